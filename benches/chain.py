@@ -1,0 +1,142 @@
+"""Deck builder and ngspice runner shared by the command benches."""
+import os
+import pathlib
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from rutmix.spice_data import read_wrdata  # noqa: E402
+from rutmix.trim import trim  # noqa: E402
+
+RF_FREQ = 60e9
+LO_FREQ = 55e9
+IF_FREQ = 5e9
+RECORD = 200e-12
+LO_EMF = 0.632
+PAD_SIDE = "4.4e-6"
+SWEEP_RAMP = 20e-9
+SWEEP_SETTLE = 400e-9
+SWEEP_HOLD = 40e-9
+
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+
+def emf_peak(dbm):
+    """Peak EMF of a 50 ohm source whose available power is dbm."""
+    return (8 * 50 * 1e-3 * 10 ** (dbm / 10)) ** 0.5
+
+
+class Run:
+    """One corner's run folder, as signoff hands it to a command bench."""
+
+    def __init__(self):
+        missing = [k for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD",
+                               "SIGNOFF_TEMP", "SIGNOFF_VDD_CTRL") if not os.environ.get(k)]
+        if missing:
+            raise SystemExit("bench needs " + ", ".join(missing) + " from signoff")
+        self.dir = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        self.header = os.environ["SIGNOFF_HEADER"]
+        self.netlist = os.environ["SIGNOFF_NETLIST"]
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.temp = float(os.environ["SIGNOFF_TEMP"])
+        self.vdd_ctrl = float(os.environ["SIGNOFF_VDD_CTRL"])
+        osdi_dir = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+        lines = [f"osdi '{osdi_dir / name}'" for name in OSDI] + ["set num_threads=1"]
+        (self.dir / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+    def chip(self, code, gain_hi, rf_dbm=None, lo_on=True, rf_freq=RF_FREQ):
+        """The chip with its sources, pad, control drive and IF load."""
+        bits = [(code >> k) & 1 for k in range(4)]
+        lines = [
+            f".include {self.header}",
+            f".include {self.netlist}",
+            f".include {ROOT}/spice/passives.spice",
+            f".include {ROOT}/spice/rutmix.spice",
+            "Vdd vdd 0 {vdd}",
+            "Vlna vdd_lna 0 {vdd}",
+            "Xchip rf_in lo_in if_p if_n trim0 trim1 trim2 trim3 gain_hi vdd_lna vdd 0 rutmix",
+            "Rif if_p if_n 100",
+            f"XCpad rf_in 0 cap_cmim w={PAD_SIDE} l={PAD_SIDE} m=1",
+            "Rrf rf_src rf_in 50",
+            "Rlo lo_src lo_in 50",
+        ]
+        for k, bit in enumerate(bits):
+            lines += [f"Vtrim{k} trim{k}_drive 0 {bit * self.vdd_ctrl:g}", f"Rtrim{k} trim{k}_drive trim{k} 1k"]
+        lines += [f"Vgain gain_drive 0 {int(gain_hi) * self.vdd_ctrl:g}", "Rgain gain_drive gain_hi 1k"]
+
+        # Envelopes ramp over one whole record, so both tones start clean
+        if rf_dbm is None:
+            lines.append("Vrf rf_src 0 dc 0 ac 1")
+        else:
+            amplitude = emf_peak(rf_dbm)
+            lines.append(f"Brf rf_src 0 v = {amplitude:.6g}*min(time/{RECORD:g},1)*sin(2*pi*{rf_freq:g}*time)")
+        if lo_on:
+            lines.append(f"Blo lo_src 0 v = {LO_EMF:g}*min(time/{RECORD:g},1)*sin(2*pi*{LO_FREQ:g}*time)")
+        else:
+            lines.append("Vlo lo_src 0 0")
+        return lines
+
+    def simulate(self, name, lines):
+        """Run one deck in the run folder; any ngspice error voids the bench."""
+        deck = self.dir / f"{name}.sp"
+        deck.write_text(f"* rutmix {name}\n" + "\n".join(lines) + "\n.end\n")
+        log = self.dir / f"{name}.log"
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir, capture_output=True, text=True)
+        log.write_text(result.stdout + result.stderr)
+        text = result.stdout + result.stderr
+        if result.returncode != 0 or "rror" in text.replace("reltol", ""):
+            sys.stdout.write(text[-3000:])
+            raise SystemExit(f"ngspice failed in {name}, see {log}")
+        return log
+
+    def data(self, name, vectors):
+        return read_wrdata(self.dir / f"{name}.txt", vectors)
+
+
+def trim_sweep(run):
+    """All 16 codes in one transient after a supply ramp and a settling time, read at the end of each hold."""
+    lines = run.chip(code=0, gain_hi=True, lo_on=False)
+    lines = [line for line in lines if not line.startswith(("Vdd ", "Vlna ", "Vtrim"))]
+    lines += [f"Vdd vdd 0 pwl(0 0 {SWEEP_RAMP:g} {{vdd}})", f"Vlna vdd_lna 0 pwl(0 0 {SWEEP_RAMP:g} {{vdd}})"]
+    for bit in range(4):
+        points = ["0 0"]
+        for code in range(16):
+            level = ((code >> bit) & 1) * run.vdd_ctrl
+            start = SWEEP_SETTLE + code * SWEEP_HOLD
+            points.append(f"{start + 0.2e-9:g} {level:g}")
+            points.append(f"{start + SWEEP_HOLD:g} {level:g}")
+        lines.append(f"Vtrim{bit} trim{bit}_drive 0 pwl({' '.join(points)})")
+    samples = [SWEEP_SETTLE + (code + 1) * SWEEP_HOLD - 1e-9 for code in range(16)]
+    lines += [
+        ".options method=gear reltol=1e-4",
+        ".control",
+        f"tran 0.2n {SWEEP_SETTLE + 16 * SWEEP_HOLD:g} uic",
+        "let current = -i(Vlna)",
+        "let vbe = v(xchip.xfront.b1) - v(xchip.xfront.e1)",
+    ]
+    for code, at in enumerate(samples):
+        lines.append(f"meas tran i{code} find current at={at:g}")
+        lines.append(f"meas tran v{code} find vbe at={at:g}")
+    lines += [
+        "echo sweep > sweep.txt",
+    ]
+    for code in range(16):
+        lines.append(f"echo {code} $&i{code} $&v{code} >> sweep.txt")
+    lines += [".endc"]
+    run.simulate("sweep", lines)
+    rows = (run.dir / "sweep.txt").read_text().split("\n")[1:17]
+    current = [float(row.split()[1]) for row in rows]
+    vbe = [float(row.split()[2]) for row in rows]
+    return current, vbe
+
+
+def trimmed_code(run):
+    """Sweep, pick and report the trim code, as every trimmed bench does for itself."""
+    current, vbe = trim_sweep(run)
+    picked = trim(current, vbe, run.temp)
+    print(f"trim_code = {picked.code}")
+    print(f"trim_clipped = {int(picked.clipped)}")
+    print(f"lna_current_ma = {current[picked.code] * 1e3:.4g}")
+    return picked.code

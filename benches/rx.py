@@ -1,0 +1,67 @@
+"""rx bench: trim sweep, then the trimmed chain in both gain ranges."""
+import math
+
+from chain import IF_FREQ, LO_FREQ, RECORD, RF_FREQ, Run, emf_peak, trimmed_code
+from rutmix.measure import conversion_gain_db, tone
+
+RF_DBM = -40
+SETTLE_RECORDS = 10
+MEASURE_RECORDS = 2
+
+
+def chain(run, code, gain_hi):
+    """One trimmed transient; returns the tones and supply power of the record."""
+    name = "high" if gain_hi else "low"
+    start = SETTLE_RECORDS * RECORD
+    stop = start + MEASURE_RECORDS * RECORD
+    nodes = ["if_p", "if_n", "xchip.rf_p", "xchip.rf_n", "xchip.if_tank_p", "xchip.if_tank_n",
+             "xchip.lob_p", "xchip.lob_n"]
+    vectors = [f"v({node})" for node in nodes] + ["i(Vdd)", "i(Vlna)"]
+    lines = run.chip(code=code, gain_hi=gain_hi, rf_dbm=RF_DBM)
+    lines += [
+        ".control",
+        "save " + " ".join(vectors),
+        f"tran 0.5p {stop:g} {start - 2e-12:g} 0.5p",
+        f"wrdata {name}.txt " + " ".join(vectors),
+        ".endc",
+    ]
+    run.simulate(name, lines)
+    data = run.data(name, vectors)
+    t = data["x"]
+
+    def diff(a, b, freq):
+        return abs(tone(t, data[f"v({a})"] - data[f"v({b})"], freq, start, stop))
+
+    supply = -(data["i(Vdd)"] + data["i(Vlna)"])
+    power = run.vdd * float((supply[1:] * (t[1:] - t[:-1])).sum() / (t[-1] - t[0]))
+    return {
+        "rf": diff("xchip.rf_p", "xchip.rf_n", RF_FREQ),
+        "tank": diff("xchip.if_tank_p", "xchip.if_tank_n", IF_FREQ),
+        "out": diff("if_p", "if_n", IF_FREQ),
+        "lo": diff("xchip.lob_p", "xchip.lob_n", LO_FREQ),
+        "power": power,
+    }
+
+
+def main():
+    run = Run()
+    code = trimmed_code(run)
+
+    emf = emf_peak(RF_DBM)
+    gains = {}
+    for gain_hi in (True, False):
+        tones = chain(run, code, gain_hi)
+        label = "high" if gain_hi else "low"
+        gains[label] = conversion_gain_db(tones["out"], emf)
+        print(f"gain_{label}_db = {gains[label]:.4g}")
+        print(f"lna_gain_{label}_db = {20 * math.log10(tones['rf'] / (emf / 2)):.4g}")
+        print(f"mixer_gain_{label}_db = {20 * math.log10(tones['tank'] / tones['rf']):.4g}")
+        print(f"if_buffer_gain_{label}_db = {20 * math.log10(tones['out'] / tones['tank']):.4g}")
+        print(f"lo_swing_{label}_v = {tones['lo']:.4g}")
+        if gain_hi:
+            print(f"power_mw = {tones['power'] * 1e3:.4g}")
+    print(f"gain_step_db = {gains['high'] - gains['low']:.4g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,42 @@
+"""stress bench: code 15, RF at -10 dBm, LO on, both ranges; largest HBT collector-emitter voltage."""
+from chain import ROOT, RECORD, Run
+from rutmix.measure import worst
+from rutmix.netlist import hbt_terminals
+
+RF_DBM = -10
+SETTLE = 10
+MEASURE = 2
+
+
+def main():
+    run = Run()
+    text = open(run.netlist).read() + (ROOT / "spice/rutmix.spice").read_text()
+    hbts = hbt_terminals(text, ["Xchip rf_in lo_in if_p if_n trim0 trim1 trim2 trim3 gain_hi vdd_lna vdd 0 rutmix"])
+    if not hbts:
+        raise SystemExit("no HBT found under the chip")
+    peaks = {}
+    for gain_hi in (True, False):
+        name = "stress_high" if gain_hi else "stress_low"
+        lines = run.chip(code=15, gain_hi=gain_hi, rf_dbm=RF_DBM)
+        lines += [".control", "save " + " ".join(f"v({c}) v({e})" for _, c, e in hbts if c != "0")]
+        lines.append(f"tran 0.5p {(SETTLE + MEASURE) * RECORD:g} {SETTLE * RECORD:g} 0.5p")
+        for k, (_, c, e) in enumerate(hbts):
+            emitter = "0" if e == "0" else f"v({e})"
+            lines.append(f"let vce{k} = v({c}) - {emitter}")
+            lines.append(f"meas tran peak{k} max vce{k}")
+            lines.append(f"echo {k} $&peak{k} >> {name}.txt")
+        lines.append(".endc")
+        (run.dir / f"{name}.txt").write_text("")
+        run.simulate(name, lines)
+        rows = (run.dir / f"{name}.txt").read_text().split()
+        if len(rows) != 2 * len(hbts):
+            raise SystemExit(f"{name}: {len(rows) // 2} of {len(hbts)} HBTs measured")
+        for k in range(len(hbts)):
+            peaks[f"{name}:{hbts[k][0]}"] = float(rows[2 * k + 1])
+    where, value = worst(peaks, "max")
+    print(f"worst HBT {where}")
+    print(f"vce_max_v = {value:.4g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,215 @@
+import math
+
+import numpy as np
+
+SOURCE_OHM = 50.0
+LOAD_DIFFERENTIAL_OHM = 100.0
+MIN_POINTS_PER_CYCLE = 64
+MIN_DATA_POINTS_PER_CYCLE = 8
+WHOLE_CYCLE_TOLERANCE = 1e-6
+# The first two steps of a compression sweep set the small-signal gain.
+SMALL_SIGNAL_STEPS = 2
+SMALL_SIGNAL_SPREAD_DB = 0.5
+
+
+def _finite_number(name, value):
+    if isinstance(value, (complex, np.complexfloating)):
+        raise ValueError(f"{name} must be a real number, got {value!r}")
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} must be a real number, got {value!r}") from None
+    if not math.isfinite(number):
+        raise ValueError(f"{name} must be finite, got {number}")
+    return number
+
+
+def _positive(name, value):
+    number = _finite_number(name, value)
+    if number <= 0:
+        raise ValueError(f"{name} must be positive, got {number}")
+    return number
+
+
+def _finite_array(name, values, dtype=float):
+    try:
+        array = np.asarray(values, dtype=dtype)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} must be numeric") from None
+    if array.ndim != 1 or array.size == 0:
+        raise ValueError(f"{name} must be a non-empty 1-D sequence")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds a value that is not finite")
+    return array
+
+
+def _same_length(**arrays):
+    lengths = {name: len(array) for name, array in arrays.items()}
+    if len(set(lengths.values())) != 1:
+        raise ValueError(f"lengths differ: {lengths}")
+
+
+def _band(freq, fmin, fmax):
+    fmin = _finite_number("fmin", fmin)
+    fmax = _finite_number("fmax", fmax)
+    if not fmin < fmax:
+        raise ValueError(f"band {fmin}..{fmax} is empty")
+
+    # Edges are inclusive, with room for the rounding of a swept frequency.
+    slack = 1e-9 * max(abs(fmin), abs(fmax))
+    inside = (freq >= fmin - slack) & (freq <= fmax + slack)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"fewer than 2 points in {fmin:g}..{fmax:g} Hz")
+    return inside
+
+
+def tone(t, v, freq, start, stop=None, *, periods=None):
+    """Complex peak amplitude of the tone at `freq` in v(t).
+
+    The window is start..stop, or start plus `periods` whole cycles of 1/freq;
+    give exactly one of the two. It must hold a whole number of cycles within
+    1e-6 relative. The result X satisfies v(t) ~ Re(X exp(j 2 pi freq t)) with t
+    the simulator's own time, so a sine of amplitude A and phase 0 gives -jA.
+    """
+    t = _finite_array("t", t)
+    v = _finite_array("v", v)
+    _same_length(t=t, v=v)
+    if len(t) < 2 or not np.all(np.diff(t) > 0):
+        raise ValueError("time must be strictly increasing")
+    freq = _positive("freq", freq)
+    start = _finite_number("start", start)
+
+    # Window
+    if (stop is None) == (periods is None):
+        raise ValueError("give exactly one of stop and periods")
+    if periods is not None:
+        if isinstance(periods, bool) or int(periods) != periods or periods < 1:
+            raise ValueError(f"periods must be a positive whole number, got {periods!r}")
+        stop = start + int(periods) / freq
+    stop = _finite_number("stop", stop)
+    cycles = (stop - start) * freq
+    whole = round(cycles)
+    if whole < 1 or abs(cycles - whole) > WHOLE_CYCLE_TOLERANCE * whole:
+        raise ValueError(f"window {start:g}..{stop:g} s holds {cycles:.9g} cycles of {freq:g} Hz")
+    period = 1.0 / freq
+    slack = 1e-9 * period
+    if start < t[0] - slack or stop > t[-1] + slack:
+        raise ValueError(f"window {start:g}..{stop:g} s lies outside the data {t[0]:g}..{t[-1]:g} s")
+
+    # Data density over the samples that the interpolation uses
+    first = max(int(np.searchsorted(t, start, side="right")) - 1, 0)
+    last = min(int(np.searchsorted(t, stop, side="left")), len(t) - 1)
+    used = t[first:last + 1]
+    if len(used) < 2 or np.max(np.diff(used)) > period / MIN_DATA_POINTS_PER_CYCLE:
+        raise ValueError(f"fewer than {MIN_DATA_POINTS_PER_CYCLE} samples per cycle of {freq:g} Hz")
+
+    # The grid is never coarser than the data, so the resampling adds no alias of
+    # content that the simulator resolved.
+    per_cycle = max(MIN_POINTS_PER_CYCLE, math.ceil(2 * len(used) / whole))
+    count = whole * per_cycle
+    grid = start + (stop - start) * np.arange(count) / count
+    samples = np.interp(grid, t, v)
+
+    # Single-bin DFT at the window's own whole-cycle frequency
+    bin_freq = whole / (stop - start)
+    return complex(2.0 / count * np.sum(samples * np.exp(-2j * np.pi * bin_freq * grid)))
+
+
+def conversion_gain_db(v_if_peak, v_source_emf_peak):
+    """Conversion gain in dB from the differential IF peak and the source EMF peak.
+
+    The 50 ohm source's available voltage is half its EMF, and 10 log10(2) refers
+    the power in the 100 ohm differential load to the 50 ohm input.
+    """
+    v_if = _positive("v_if_peak", v_if_peak)
+    v_source = _positive("v_source_emf_peak", v_source_emf_peak)
+    return 20 * math.log10(v_if / (v_source / 2)) - 10 * math.log10(LOAD_DIFFERENTIAL_OHM / SOURCE_OHM)
+
+
+def p1db_input_dbm(pin_dbm, gain_db):
+    """Input 1 dB compression point of a stepped sweep, in dBm.
+
+    The mean gain of the first two steps is the small-signal reference, and the
+    result is interpolated linearly between the two steps that straddle 1 dB
+    below it.
+    """
+    pin = _finite_array("pin_dbm", pin_dbm)
+    gain = _finite_array("gain_db", gain_db)
+    _same_length(pin_dbm=pin, gain_db=gain)
+    if len(pin) < 4:
+        raise ValueError(f"a compression sweep needs at least 4 steps, got {len(pin)}")
+    if not np.all(np.diff(pin) > 0):
+        raise ValueError("input levels must be strictly ascending")
+
+    small_signal = gain[:SMALL_SIGNAL_STEPS]
+    if np.ptp(small_signal) > SMALL_SIGNAL_SPREAD_DB:
+        raise ValueError(
+            f"first steps differ by {np.ptp(small_signal):.2f} dB, so they are not small-signal"
+        )
+    target = np.mean(small_signal) - 1.0
+
+    compressed = np.nonzero(gain <= target)[0]
+    if compressed.size == 0:
+        raise ValueError(f"gain never falls 1 dB below {target + 1.0:.2f} dB")
+    step = int(compressed[0])
+    fraction = (gain[step - 1] - target) / (gain[step - 1] - gain[step])
+    return float(pin[step - 1] + fraction * (pin[step] - pin[step - 1]))
+
+
+def s11_from_impedance(z, z0=SOURCE_OHM):
+    """Reflection coefficient of impedance z (scalar or array) against z0."""
+    z = np.asarray(z, dtype=complex)
+    z0 = _positive("z0", z0)
+    if not np.all(np.isfinite(z)):
+        raise ValueError("impedance holds a value that is not finite")
+    if np.any(z + z0 == 0):
+        raise ValueError("impedance equals -z0")
+    return (z - z0) / (z + z0)
+
+
+def s11_db(freq, s11, fmin, fmax):
+    """Worst (largest) |S11| in dB over fmin..fmax inclusive."""
+    freq = _finite_array("freq", freq)
+    s11 = _finite_array("s11", s11, dtype=complex)
+    _same_length(freq=freq, s11=s11)
+    magnitude = np.abs(s11[_band(freq, fmin, fmax)])
+
+    # An exact zero comes from a port on no simulated network, not from a match.
+    if np.any(magnitude == 0):
+        raise ValueError("|S11| is exactly zero in the band")
+    return float(20 * np.log10(np.max(magnitude)))
+
+
+def mu_min(freq, s11, s12, s21, s22, fmin, fmax):
+    """Least Edwards-Sinsky mu over fmin..fmax inclusive, as (mu, frequency).
+
+    mu = (1 - |S11|^2) / (|S22 - D conj(S11)| + |S12 S21|), D = S11 S22 - S12 S21.
+    """
+    freq = _finite_array("freq", freq)
+    s11 = _finite_array("s11", s11, dtype=complex)
+    s12 = _finite_array("s12", s12, dtype=complex)
+    s21 = _finite_array("s21", s21, dtype=complex)
+    s22 = _finite_array("s22", s22, dtype=complex)
+    _same_length(freq=freq, s11=s11, s12=s12, s21=s21, s22=s22)
+    inside = _band(freq, fmin, fmax)
+    freq, s11, s12, s21, s22 = (array[inside] for array in (freq, s11, s12, s21, s22))
+
+    delta = s11 * s22 - s12 * s21
+    denominator = np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21)
+    if np.any(denominator == 0):
+        raise ValueError("mu is undefined where S22 and S12 S21 both vanish")
+    mu = (1 - np.abs(s11) ** 2) / denominator
+    least = int(np.argmin(mu))
+    return float(mu[least]), float(freq[least])
+
+
+def worst(values, kind):
+    """The worst of named figures as (name, value); kind is 'max' or 'min'."""
+    if kind not in ("max", "min"):
+        raise ValueError(f"kind must be 'max' or 'min', got {kind!r}")
+    if not values:
+        raise ValueError("no figures to pick from")
+    figures = {name: _finite_number(name, value) for name, value in values.items()}
+    pick = max if kind == "max" else min
+    name = pick(figures, key=figures.__getitem__)
+    return name, figures[name]

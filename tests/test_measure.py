@@ -1,0 +1,259 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from rutmix.measure import (
+    conversion_gain_db,
+    mu_min,
+    p1db_input_dbm,
+    s11_db,
+    s11_from_impedance,
+    tone,
+    worst,
+)
+from rutmix.spice_data import read_wrdata
+
+CASES = Path(__file__).parent / "cases"
+GHZ = 1e9
+PS = 1e-12
+
+
+def jittered_time(stop, mean_step, seed=1):
+    steps = np.random.default_rng(seed).uniform(0.4, 1.6, int(2 * stop / mean_step)) * mean_step
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return time[time <= stop]
+
+
+# tone
+
+def test_tone_of_sine_on_nonuniform_time():
+    t = jittered_time(1000 * PS, 0.5 * PS)
+    v = 0.2 + 3e-3 * np.sin(2 * np.pi * 5 * GHZ * t + math.radians(40))
+    result = tone(t, v, 5 * GHZ, 400 * PS, 600 * PS)
+    assert abs(result - 3e-3 * np.exp(1j * math.radians(40 - 90))) < 3e-6
+
+
+def test_tone_rejects_other_whole_cycle_tones():
+    t = jittered_time(600 * PS, 0.5 * PS)
+    rf = 10e-3 * np.sin(2 * np.pi * 60 * GHZ * t)
+    lo = 50e-3 * np.cos(2 * np.pi * 55 * GHZ * t)
+    intermediate = 3e-3 * np.cos(2 * np.pi * 5 * GHZ * t)
+    v = rf + lo + intermediate
+    # Linear interpolation of the strong LO leaves about 0.2 % in the IF bin.
+    assert abs(tone(t, v, 5 * GHZ, 200 * PS, periods=1) - 3e-3) < 1e-5
+    assert abs(tone(t, v, 55 * GHZ, 200 * PS, 400 * PS) - 50e-3) < 5e-4
+    assert abs(tone(t, v, 60 * GHZ, 200 * PS, 400 * PS) + 10e-3j) < 1e-4
+
+
+def test_tone_window_and_periods_forms_agree():
+    t = jittered_time(600 * PS, 0.5 * PS)
+    v = 1e-3 * np.cos(2 * np.pi * 60 * GHZ * t + 1.0)
+    by_window = tone(t, v, 60 * GHZ, 100 * PS, 300 * PS)
+    by_periods = tone(t, v, 60 * GHZ, 100 * PS, periods=12)
+    assert by_window == pytest.approx(by_periods, rel=1e-9)
+
+
+def test_tone_on_ngspice_transient():
+    data = read_wrdata(CASES / "wrdata_tran_rc.txt", ["vin", "vout"])
+    source = tone(data["x"], data["vin"], 5 * GHZ, 200 * PS, 400 * PS)
+    output = tone(data["x"], data["vout"], 5 * GHZ, 200 * PS, 400 * PS)
+    assert abs(source - 3e-3 * np.exp(-1j * math.radians(60))) < 3e-6
+    low_pass = 1 / (1 + 2j * np.pi * 5 * GHZ * 50 * 0.2e-12)
+    assert abs(output / source - low_pass) < 1e-3
+
+
+def _tone_case(change):
+    t = jittered_time(600 * PS, 0.5 * PS)
+    arguments = dict(t=t, v=np.sin(2 * np.pi * 5 * GHZ * t), freq=5 * GHZ, start=200 * PS, stop=400 * PS)
+    change(arguments)
+    return arguments
+
+
+@pytest.mark.parametrize(
+    "change",
+    [
+        lambda a: a.update(stop=450 * PS),
+        lambda a: a.update(start=-100 * PS, stop=100 * PS),
+        lambda a: a.update(start=500 * PS, stop=700 * PS),
+        lambda a: a.update(t=a["t"][::60], v=a["v"][::60]),
+        lambda a: a["v"].__setitem__(500, np.nan),
+        lambda a: a["t"].__setitem__(500, a["t"][499]),
+        lambda a: a.update(v=a["v"][:-1]),
+        lambda a: a.update(stop=None),
+        lambda a: a.update(periods=1),
+        lambda a: a.update(stop=None, periods=1.5),
+        lambda a: a.update(freq=-5 * GHZ, start=400 * PS, stop=200 * PS),
+    ],
+    ids=["partial cycle", "before data", "after data", "too sparse", "nan", "repeated time",
+         "lengths differ", "no stop", "stop and periods", "half period", "negative frequency"],
+)
+def test_tone_bad_input_raises(change):
+    with pytest.raises(ValueError):
+        tone(**_tone_case(change))
+
+
+# conversion gain
+
+def test_conversion_gain_known_value():
+    assert conversion_gain_db(0.1, 0.02) == pytest.approx(20 - 3.0103, abs=1e-4)
+    assert conversion_gain_db(0.02, 0.1) == pytest.approx(-20 + 12.0412 - 3.0103, abs=1e-4)
+
+
+@pytest.mark.parametrize("v_if, v_source", [(0, 0.1), (-0.1, 0.1), (0.1, 0), (0.1, -0.2),
+                                            (np.nan, 0.1), (0.1, np.inf), (0.1j, 0.1)])
+def test_conversion_gain_bad_input_raises(v_if, v_source):
+    with pytest.raises(ValueError):
+        conversion_gain_db(v_if, v_source)
+
+
+# P1dB
+
+def test_p1db_of_tanh_compression():
+    # Output amplitude v0 tanh(a / v0) compresses 1 dB where tanh(x) / x = 10^(-1/20).
+    low, high = 0.1, 2.0
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if math.tanh(middle) / middle > 10 ** -0.05 else (low, middle)
+    v0 = 0.06
+    expected_dbm = 10 * math.log10((low * v0) ** 2 / (2 * 50) / 1e-3)
+
+    pin = np.arange(-40.0, -8.0, 2.0)
+    amplitude = np.sqrt(2 * 50 * 1e-3 * 10 ** (pin / 10))
+    gain = 12 + 20 * np.log10(v0 * np.tanh(amplitude / v0) / amplitude)
+    assert p1db_input_dbm(pin, gain) == pytest.approx(expected_dbm, abs=0.1)
+
+
+def test_p1db_interpolates_between_straddling_steps():
+    assert p1db_input_dbm([-30, -28, -26, -24], [10.1, 9.9, 9.5, 8.5]) == pytest.approx(-25.0)
+    assert p1db_input_dbm([-30, -28, -26, -24, -22], [10, 10, 8.6, 9.5, 7]) == pytest.approx(-26 - 2 * 0.4 / 1.4)
+
+
+@pytest.mark.parametrize(
+    "pin, gain",
+    [
+        ([-30, -28, -26, -24], [10, 10, 9.5, 9.1]),
+        ([-30, -28, -28, -24], [10, 10, 9.5, 8.0]),
+        ([-30, -32, -26, -24], [10, 10, 9.5, 8.0]),
+        ([-30, -28, -26], [10, 10, 8.0]),
+        ([-30, -28, -26, -24], [10, 10, 9.5]),
+        ([-30, -28, -26, -24], [10, np.nan, 9.5, 8.0]),
+        ([-30, -28, -26, -24], [10, 11, 9.5, 8.0]),
+    ],
+    ids=["never compresses", "repeated level", "descending", "three steps", "lengths differ",
+         "nan", "not small-signal"],
+)
+def test_p1db_bad_sweep_raises(pin, gain):
+    with pytest.raises(ValueError):
+        p1db_input_dbm(pin, gain)
+
+
+# S11
+
+def test_s11_from_impedance_known_values():
+    np.testing.assert_allclose(s11_from_impedance([50, 100, 25, 50 + 50j]),
+                               [0, 1 / 3, -1 / 3, 50j / (100 + 50j)], atol=1e-15)
+    assert s11_from_impedance(75, z0=75) == 0
+
+
+@pytest.mark.parametrize("z", [-50, np.nan])
+def test_s11_from_impedance_bad_input_raises(z):
+    with pytest.raises(ValueError):
+        s11_from_impedance(z)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_s11_db_worst_in_band(reverse):
+    freq = np.array([57, 58, 60, 62, 63]) * GHZ
+    s11 = np.array([0.9, 0.2j, -0.3, 0.25, 0.8])
+    edge = np.array([0.9, 0.35j, -0.3, 0.25, 0.8])
+    if reverse:
+        freq, s11, edge = freq[::-1], s11[::-1], edge[::-1]
+    assert s11_db(freq, s11, 58 * GHZ, 62 * GHZ) == pytest.approx(20 * math.log10(0.3))
+    assert s11_db(freq, edge, 58 * GHZ, 62 * GHZ) == pytest.approx(20 * math.log10(0.35))
+
+
+@pytest.mark.parametrize(
+    "freq, s11, band",
+    [
+        ([57e9, 60e9, 63e9], [0.1, 0.2, 0.1], (58e9, 62e9)),
+        ([58e9, 60e9, 62e9], [0.1, np.nan, 0.1], (58e9, 62e9)),
+        ([58e9, 60e9, 62e9], [0.1, 0.2], (58e9, 62e9)),
+        ([58e9, 60e9, 62e9], [0.1, 0.2, 0.1], (62e9, 58e9)),
+        ([58e9, 60e9, 62e9], [0, 0, 0], (58e9, 62e9)),
+    ],
+    ids=["one point in band", "nan", "lengths differ", "empty band", "exact zero"],
+)
+def test_s11_db_bad_input_raises(freq, s11, band):
+    with pytest.raises(ValueError):
+        s11_db(freq, s11, *band)
+
+
+# Stability
+
+def mu_of(s11, s12, s21, s22):
+    one = np.ones(2)
+    value, _ = mu_min([1 * GHZ, 2 * GHZ], s11 * one, s12 * one, s21 * one, s22 * one, 1 * GHZ, 2 * GHZ)
+    return value
+
+
+def test_mu_of_hand_worked_two_ports():
+    # Matched 6 dB attenuator: mu = 1 / |S21|^2
+    assert mu_of(0, 0.5, 0.5, 0) == pytest.approx(4.0)
+    # Unilateral amplifier: mu = 1 / |S22|, which needs conj(S11)
+    assert mu_of(0.5j, 0, 3, 0.3) == pytest.approx(1 / 0.3)
+    # Ports swapped give 1 / |S11| instead
+    assert mu_of(0.3, 0, 3, 0.5j) == pytest.approx(1 / 0.5)
+    # Bilateral and unstable: D = -0.75, mu = 0.75 / (0.875 + 1)
+    assert mu_of(0.5, 0.5, 2, 0.5) == pytest.approx(0.4)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_mu_min_picks_least_frequency(reverse):
+    freq = np.array([1, 2, 3, 4]) * GHZ
+    loss = np.array([0.5, 0.8, 0.6, 0.9])
+    zero = np.zeros(4)
+    if reverse:
+        freq, loss = freq[::-1], loss[::-1]
+    assert mu_min(freq, zero, loss, loss, zero, 1 * GHZ, 3 * GHZ) == pytest.approx((1 / 0.64, 2 * GHZ))
+    assert mu_min(freq, zero, loss, loss, zero, 3 * GHZ, 4 * GHZ) == pytest.approx((1 / 0.81, 4 * GHZ))
+
+
+def test_mu_of_ngspice_passive_network_exceeds_one():
+    names = ["s11", "s21", "s12", "s22"]
+    data = read_wrdata(CASES / "wrdata_sp.txt", names, complex_names=names)
+    value, _ = mu_min(data["x"], data["s11"], data["s12"], data["s21"], data["s22"], 1 * GHZ, 3 * GHZ)
+    assert value > 1
+
+
+@pytest.mark.parametrize(
+    "change",
+    [
+        lambda s: s.update(s21=[0.5, np.nan, 0.5]),
+        lambda s: s.update(s22=[0, 0]),
+        lambda s: s.update(s12=[0, 0, 0], s22=[0, 0, 0]),
+        lambda s: s.update(fmin=2.5 * GHZ),
+    ],
+    ids=["nan", "lengths differ", "zero denominator", "one point in band"],
+)
+def test_mu_min_bad_input_raises(change):
+    arguments = dict(freq=[1 * GHZ, 2 * GHZ, 3 * GHZ], s11=[0.1, 0.1, 0.1], s12=[0.5, 0.5, 0.5],
+                     s21=[0.5, 0.5, 0.5], s22=[0.1, 0.1, 0.1], fmin=1 * GHZ, fmax=3 * GHZ)
+    change(arguments)
+    with pytest.raises(ValueError):
+        mu_min(**arguments)
+
+
+# Worst case across runs
+
+@pytest.mark.parametrize("figures", [{"high": 13.4, "low": 12.1}, {"low": 12.1, "high": 13.4}])
+def test_worst_in_both_orders(figures):
+    assert worst(figures, "max") == ("high", 13.4)
+    assert worst(figures, "min") == ("low", 12.1)
+
+
+@pytest.mark.parametrize("figures, kind", [({}, "max"), ({"a": 1.0}, "mean"), ({"a": 1.0, "b": np.nan}, "min")])
+def test_worst_bad_input_raises(figures, kind):
+    with pytest.raises(ValueError):
+        worst(figures, kind)
