@@ -1,6 +1,7 @@
 """Deck builder and ngspice runner shared by the command benches."""
 import os
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -19,6 +20,8 @@ PAD_SIDE = "4.4e-6"
 SWEEP_RAMP = 20e-9
 SWEEP_SETTLE = 400e-9
 SWEEP_HOLD = 40e-9
+
+FAILURE = re.compile(r"\berror\b|timestep too small|aborted|singular matrix|no such vector", re.IGNORECASE)
 
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
@@ -86,13 +89,14 @@ class Run:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir, capture_output=True, text=True)
         log.write_text(result.stdout + result.stderr)
         text = result.stdout + result.stderr
-        if result.returncode != 0 or "rror" in text.replace("reltol", ""):
-            sys.stdout.write(text[-3000:])
+        failed = [line for line in text.splitlines() if FAILURE.search(line)]
+        if result.returncode != 0 or failed:
+            sys.stdout.write("\n".join(failed[:20]) + "\n")
             raise SystemExit(f"ngspice failed in {name}, see {log}")
         return log
 
-    def data(self, name, vectors):
-        return read_wrdata(self.dir / f"{name}.txt", vectors)
+    def data(self, name, vectors, complex_names=()):
+        return read_wrdata(self.dir / f"{name}.txt", vectors, complex_names=complex_names)
 
 
 def trim_sweep(run):

@@ -22,7 +22,7 @@ def main():
             ".endc",
         ]
         run.simulate(name, lines)
-        data = run.data(name, ["zin"])
+        data = run.data(name, ["zin"], complex_names=["zin"])
         freq = numpy.real(data["x"])
         s11 = s11_from_impedance(data["zin"])
         worst[name] = s11_db(freq, s11, *BAND)

@@ -1,0 +1,7 @@
+# vb_lo follower oscillated after a fast ramp
+
+After the 10 ns supply ramp, `vb_lo` swung between 1.02 and 1.36 V with the LO pair as its load. A 20 ns maximum step in the slow-ramp run had hidden it.
+
+Cause: two high-impedance nodes inside the follower loop, driving capacitively loaded emitter followers.
+
+Fix: 1 pF from the fold node to `vdd`, and 5 pF with a 1 kohm series zero resistor on the output. A 10 uA load step now settles within 200 ns with one overshoot at every corner.
