@@ -8,6 +8,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from rutmix.measure import emf_peak  # noqa: E402
 from rutmix.spice_data import read_wrdata  # noqa: E402
 from rutmix.trim import trim  # noqa: E402
 
@@ -24,11 +25,6 @@ SWEEP_HOLD = 40e-9
 FAILURE = re.compile(r"\berror\b|timestep too small|aborted|singular matrix|no such vector", re.IGNORECASE)
 
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
-
-
-def emf_peak(dbm):
-    """Peak EMF of a 50 ohm source whose available power is dbm."""
-    return (8 * 50 * 1e-3 * 10 ** (dbm / 10)) ** 0.5
 
 
 class Run:

@@ -7,9 +7,8 @@ LO stopped, and refer it to the input by the conversion gain of one transient.
 """
 import math
 
-import numpy
-
-from chain import Run, emf_peak, trimmed_code
+from chain import Run, trimmed_code
+from rutmix.measure import dsb_noise_figure_db, emf_peak
 from rx import RF_DBM, chain
 
 BOLTZMANN = 1.380649e-23
@@ -40,9 +39,8 @@ def main():
 
     tones = chain(run, run.code, True)
     gain = tones["out"] / emf_peak(RF_DBM)
-    factor = factor_lna + output_if ** 2 / (2 * kt4r * gain ** 2)
     print(f"nf_lna_db = {10 * math.log10(factor_lna):.4g}")
-    print(f"nf_dsb_db = {10 * math.log10(factor):.4g}")
+    print(f"nf_dsb_db = {dsb_noise_figure_db(input_lna, output_if, gain, run.temp):.4g}")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
 """p1db bench: trim, then one low-range transient with the RF stepped in 2 dB steps."""
-from chain import IF_FREQ, LO_EMF, LO_FREQ, RECORD, RF_FREQ, Run, emf_peak, trimmed_code
-from rutmix.measure import conversion_gain_db, p1db_input_dbm, tone
+from chain import IF_FREQ, LO_EMF, LO_FREQ, RECORD, RF_FREQ, Run, trimmed_code
+from rutmix.measure import conversion_gain_db, emf_peak, p1db_input_dbm, tone
 
 LEVELS = list(range(-36, -4, 2))
 SETTLE = 10

@@ -1,8 +1,8 @@
 """rx bench: trim sweep, then the trimmed chain in both gain ranges."""
 import math
 
-from chain import IF_FREQ, LO_FREQ, RECORD, RF_FREQ, Run, emf_peak, trimmed_code
-from rutmix.measure import conversion_gain_db, tone
+from chain import IF_FREQ, LO_FREQ, RECORD, RF_FREQ, Run, trimmed_code
+from rutmix.measure import conversion_gain_db, emf_peak, time_average, tone
 
 RF_DBM = -40
 SETTLE_RECORDS = 10
@@ -33,7 +33,7 @@ def chain(run, code, gain_hi):
         return abs(tone(t, data[f"v({a})"] - data[f"v({b})"], freq, start, stop))
 
     supply = -(data["i(Vdd)"] + data["i(Vlna)"])
-    power = run.vdd * float((supply[1:] * (t[1:] - t[:-1])).sum() / (t[-1] - t[0]))
+    power = run.vdd * time_average(t, supply)
     return {
         "rf": diff("xchip.rf_p", "xchip.rf_n", RF_FREQ),
         "tank": diff("xchip.if_tank_p", "xchip.if_tank_n", IF_FREQ),

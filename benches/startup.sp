@@ -20,10 +20,10 @@ XRgain gain_src gh 0 rppd w=1u l=3.62u m=1 b=0
 * the cell; vcas sits on the LNA supply, which is vdd here
 Xbias vdd 0 t0 t1 t2 t3 gh vb_q1 vb_q3 vdd twin i_rf i_lo i_if vb_lo bias
 
-* LNA stage 1: Q1 with its 1 kohm feed and 0.3 ohm emitter coil, main cascode and twin
+* LNA stage 1: Q1 with its 1 kohm feed and 0.75 ohm emitter coil, main cascode and twin
 XRfeed1 vb_q1 q1_base 0 rppd w=1u l=3.62u m=1 b=0
 XQ1 q1_collector q1_base q1_emitter 0 npn13G2 Nx=4
-XRcoil1 q1_emitter 0 0 rsil w=40u l=0.4u m=1 b=0
+XRcoil1 q1_emitter 0 0 rsil w=40u l=3u m=1 b=0
 XQmain1 vdd vdd q1_collector 0 npn13G2 Nx=2
 XQmain2 vdd vdd q1_collector 0 npn13G2 Nx=2
 XQtwin1 vdd twin q1_collector 0 npn13G2 Nx=2

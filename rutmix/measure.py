@@ -213,3 +213,44 @@ def worst(values, kind):
     pick = max if kind == "max" else min
     name = pick(figures, key=figures.__getitem__)
     return name, figures[name]
+
+
+def emf_peak(dbm, source_ohm=SOURCE_OHM):
+    """Peak EMF of a source whose available power into a matched load is dbm."""
+    dbm = _finite_number("dbm", dbm)
+    return math.sqrt(8 * _positive("source_ohm", source_ohm) * 1e-3 * 10 ** (dbm / 10))
+
+
+def power_dbm(v_peak, load_ohm=LOAD_DIFFERENTIAL_OHM):
+    """Power in dBm of a sine of peak amplitude v_peak across load_ohm."""
+    v_peak = _positive("v_peak", v_peak)
+    return 10 * math.log10(v_peak ** 2 / (2 * _positive("load_ohm", load_ohm)) / 1e-3)
+
+
+def time_average(t, values):
+    """Mean of values(t) weighted by time, for the uneven steps of a transient."""
+    t = _finite_array("t", t)
+    values = _finite_array("values", values)
+    _same_length(t=t, values=values)
+    if len(t) < 2 or not np.all(np.diff(t) > 0):
+        raise ValueError("time must be strictly increasing")
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(t)) / (t[-1] - t[0]))
+
+
+def dsb_noise_figure_db(input_noise_lna, output_noise_if, conversion_gain, temp_c, source_ohm=SOURCE_OHM):
+    """DSB noise figure estimate from two .noise runs and a conversion gain.
+
+    input_noise_lna is the LNA's input-referred noise density (V/sqrt(Hz)) with
+    the source resistor in it, output_noise_if the IF output noise density with
+    the LO stopped, and conversion_gain the IF voltage over the source EMF. The
+    source noise of both sidebands reaches the IF, hence the factor 2.
+    """
+    input_noise_lna = _positive("input_noise_lna", input_noise_lna)
+    output_noise_if = _positive("output_noise_if", output_noise_if)
+    conversion_gain = _positive("conversion_gain", conversion_gain)
+    kelvin = _finite_number("temp_c", temp_c) + 273.15
+    if kelvin <= 0:
+        raise ValueError(f"temperature {temp_c} C is below absolute zero")
+    source = 4 * 1.380649e-23 * kelvin * _positive("source_ohm", source_ohm)
+    factor = input_noise_lna ** 2 / source + output_noise_if ** 2 / (2 * source * conversion_gain ** 2)
+    return 10 * math.log10(factor)

@@ -9,7 +9,7 @@ from rutmix.spice_data import read_wrdata
 
 # Target re + 1/gm of Q1, read from the rx bench's sweep at tt, code 8 (schematic).
 # The temperature law is flat until the corner runs give it a slope.
-R_TARGET_300K = 12.47
+R_TARGET_300K = 12.50
 R_TARGET_EXPONENT = 0.0
 
 CODES = 16

@@ -6,6 +6,10 @@ import pytest
 
 from rutmix.measure import (
     conversion_gain_db,
+    dsb_noise_figure_db,
+    emf_peak,
+    power_dbm,
+    time_average,
     mu_min,
     p1db_input_dbm,
     s11_db,
@@ -257,3 +261,58 @@ def test_worst_in_both_orders(figures):
 def test_worst_bad_input_raises(figures, kind):
     with pytest.raises(ValueError):
         worst(figures, kind)
+
+
+# source and load levels
+
+def test_emf_of_zero_dbm_is_0632_volts():
+    assert emf_peak(0) == pytest.approx(0.6325, abs=1e-4)
+    assert emf_peak(-40) == pytest.approx(6.325e-3, rel=1e-3)
+
+
+def test_power_of_one_volt_peak_in_100_ohm():
+    assert power_dbm(1.0) == pytest.approx(10 * math.log10(5), abs=1e-9)
+    assert power_dbm(2.0) - power_dbm(1.0) == pytest.approx(6.0206, abs=1e-4)
+
+
+@pytest.mark.parametrize("call", [lambda: emf_peak(float("nan")), lambda: power_dbm(0), lambda: power_dbm(-1e-3)])
+def test_levels_reject_bad_input(call):
+    with pytest.raises(ValueError):
+        call()
+
+
+# time average
+
+def test_time_average_weights_uneven_steps():
+    t = np.array([0.0, 1.0, 1.1, 1.2, 4.0])
+    values = np.where(t <= 1.2, 1.0, 3.0)
+    # 1.2 s at 1, then a ramp from 1 to 3 over 2.8 s
+    assert time_average(t, values) == pytest.approx((1.2 + 2.8 * 2.0) / 4.0)
+    assert time_average(t, -values) == pytest.approx(-(1.2 + 2.8 * 2.0) / 4.0)
+
+
+@pytest.mark.parametrize("t", [[0.0, 1.0, 1.0], [0.0], [0.0, float("nan"), 2.0]])
+def test_time_average_rejects_bad_time(t):
+    with pytest.raises(ValueError):
+        time_average(t, np.ones(len(t)))
+
+
+# noise figure estimate
+
+def test_noise_figure_known_answers():
+    source = math.sqrt(4 * 1.380649e-23 * 300.0 * 50)
+    # Only the source: 0 dB, whatever the gain
+    assert dsb_noise_figure_db(source, 1e-30, 3.0, 26.85) == pytest.approx(0.0, abs=1e-9)
+    # IF noise equal to both sidebands of source noise through the gain doubles the factor
+    assert dsb_noise_figure_db(source, math.sqrt(2) * source * 2, 2.0, 26.85) == pytest.approx(10 * math.log10(2), abs=1e-9)
+
+
+def test_noise_figure_falls_with_gain():
+    source = math.sqrt(4 * 1.380649e-23 * 300.0 * 50)
+    assert dsb_noise_figure_db(source, 1e-8, 4.0, 26.85) < dsb_noise_figure_db(source, 1e-8, 2.0, 26.85)
+
+
+@pytest.mark.parametrize("args", [(0, 1e-9, 2.0, 27), (1e-9, 1e-9, 0, 27), (1e-9, 1e-9, 2.0, -300), (1e-9, float("inf"), 2.0, 27)])
+def test_noise_figure_rejects_bad_input(args):
+    with pytest.raises(ValueError):
+        dsb_noise_figure_db(*args)

@@ -204,10 +204,10 @@ C {sg13g2_pr/rppd.sym} 1260 2040 0 0 {name=RC1 w=2.0u l=0.4u model=rppd body=vss
 C {lab_pin.sym} 1260 2010 0 0 {name=l117 lab=vb_q1}
 C {lab_pin.sym} 1260 2070 0 0 {name=l118 lab=rep1_collector}
 T {drops the replica Vce towards Q1's} 1240 1965 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 0 2260 0 0 {name=RE1 w=10u l=0.4u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 2260 0 0 {name=RE1 w=10u l=3u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 2230 0 0 {name=l119 lab=rep1_emitter}
 C {lab_pin.sym} 0 2290 0 0 {name=l120 lab=vss}
-T {4x the emitter coil's DC resistance} -20 2185 0 0 0.2 0.2 {}
+T {3 ohm, 4x the 0.75 ohm DC resistance of the 20 pH emitter coil} -20 2185 0 0 0.2 0.2 {}
 T {vb_q3: diode-connected Q3 replica, half density, Vt ln2 added in RCB3} -20 2360 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2480 0 0 {name=MPQ3 w=105u l=0.5u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2450 0 1 {name=l121 lab=vdd}

@@ -121,7 +121,7 @@ T {estimated collector wire} 1130 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 -600 0 0 {name=Rload1 w=1.5e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -630 0 0 {name=l65 sig_type=std_logic lab=vdd_lna}
 C {lab_pin.sym} 300 -570 0 0 {name=l66 sig_type=std_logic lab=c1}
-T {220 ohm shunt load, sets the stage-1 tank near Q 4} 330 -620 0 0 0.2 0.2 {}
+T {220 ohm shunt load, in parallel with the coil loss gives about 160 ohm, Q near 2.6} 330 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 300 0 0 {name=Ccouple model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 270 0 0 {name=l67 sig_type=std_logic lab=c1}
 C {lab_pin.sym} 300 330 0 0 {name=l68 sig_type=std_logic lab=b3}

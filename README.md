@@ -20,19 +20,20 @@ Every figure below is from the schematic (transistor netlists from xschem, with 
 
 | Row | Limit | tt | Worst | Where | State |
 |---|---|---|---|---|---|
-| Conversion gain, high range, trimmed | 12 to 15 dB | 13.43 dB | 10.56 dB | ss_cold | met at tt, pending at ss_cold |
-| Gain step between ranges | 12 to 18 dB | 14.37 dB | 13.75 dB | ss_cold | met |
-| Input P1dB, low range | at least -20 dBm | -11.92 dBm | -11.92 dBm | tt | met |
-| S11, 58 to 62 GHz, both ranges | at most -10 dB | -15.44 dB | -13.29 dB | ss_cold | met |
+| Conversion gain, high range, trimmed | 12 to 15 dB | 13.46 dB | 10.58 dB | ss_cold | met at tt, pending at ss_cold |
+| Gain step between ranges | 12 to 18 dB | 14.36 dB | 13.75 dB | ss_cold | met |
+| Input P1dB, low range | at least -20 dBm | -11.87 dBm | -11.87 dBm | tt | met |
+| S11, 58 to 62 GHz, both ranges | at most -10 dB | -15.29 dB | -13.18 dB | ss_cold | met |
 | LO feedthrough, worst of 20 mismatch samples | at most -40 dBm | -51.51 dBm | -51.51 dBm | tt | met on the schematic |
-| Supply power, high range, LO on | at most 70 mW | 46.37 mW | | tt only | met |
-| Largest HBT Vce at 1.57 V | at most 1.6 V | | 1.479 V | ff_hot | met |
+| Supply power, high range, LO on | at most 70 mW | 46.68 mW | | tt only | met |
+| Largest HBT Vce at 1.57 V | at most 1.6 V | | 1.476 V | ff_hot | met |
 | LNA stability, least mu | at least 1 | | 1.203 | ff_hot | met |
 | Bias start-up error | at most 5 % | 2.62 % | 3.80 % | ff_hot | met |
 | Model against transistors | within 1 dB | | | | not built |
-| DSB noise figure, an estimate from .noise | stretch, 10 dB | 5.94 dB | 7.36 dB | ss_cold | met (stretch) |
+| DSB noise figure, an estimate from .noise | stretch, 10 dB | 5.93 dB | 7.36 dB | ss_cold | met (stretch) |
+| Mixer gain, RF-pair bases to IF tank (the project's own row) | -4 to 0 dB | -2.10 dB | -2.34 dB | ss_cold | met |
 
-The rx bench also prints the block gains at the trimmed code. At tt (code 8) the LNA and RF balun give 21.05 dB from the source's available voltage to the RF-pair bases, the mixer -2.10 dB to the IF tank and the IF buffer -2.51 dB, with 0.46 V peak differential of LO at the quad bases.
+The rx bench also prints the block gains at the trimmed code. At tt (code 8) the LNA and RF balun give 21.08 dB from the source's available voltage to the RF-pair bases, the mixer -2.10 dB to the IF tank and the IF buffer -2.51 dB, with 0.46 V peak differential of LO at the quad bases.
 
 What is not met or not built is listed in `signoff/pending`, which `make check` prints at its end.
 

@@ -5,3 +5,5 @@ After the 10 ns supply ramp, `vb_lo` swung between 1.02 and 1.36 V with the LO p
 Cause: two high-impedance nodes inside the follower loop, driving capacitively loaded emitter followers.
 
 Fix: 1 pF from the fold node to `vdd`, and 5 pF with a 1 kohm series zero resistor on the output. A 10 uA load step now settles within 200 ns with one overshoot at every corner.
+
+The figures here are schematic figures from DC and supply-ramp decks of the bias cell with stand-in loads, run outside the project and not kept, except the start-up errors, which the startup bench gives.
