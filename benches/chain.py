@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 
 from rutmix.measure import emf_peak  # noqa: E402
 from rutmix.spice_data import read_wrdata  # noqa: E402
-from rutmix.trim import trim  # noqa: E402
+from rutmix.trim import READINGS, read_sweep_table, trim  # noqa: E402
 
 RF_FREQ = 60e9
 LO_FREQ = 55e9
@@ -95,6 +95,16 @@ class Run:
         return read_wrdata(self.dir / f"{name}.txt", vectors, complex_names=complex_names)
 
 
+# Q1's Vce gives the law its self-heating term
+SWEEP_READINGS = {
+    "current": "-i(Vlna)",
+    "vbe": "v(xchip.xfront.b1) - v(xchip.xfront.e1)",
+    "vce": "v(xchip.xfront.xlna.n1) - v(xchip.xfront.e1)",
+    "supply": "v(vdd_lna)",
+}
+assert tuple(SWEEP_READINGS) == READINGS
+
+
 def trim_sweep(run):
     """All 16 codes in one transient after a supply ramp and a settling time, read at the end of each hold."""
     lines = run.chip(code=0, gain_hi=True, lo_on=False)
@@ -113,30 +123,26 @@ def trim_sweep(run):
         ".options method=gear reltol=1e-4",
         ".control",
         f"tran 0.2n {SWEEP_SETTLE + 16 * SWEEP_HOLD:g} uic",
-        "let current = -i(Vlna)",
-        "let vbe = v(xchip.xfront.b1) - v(xchip.xfront.e1)",
     ]
+    for name, expression in SWEEP_READINGS.items():
+        lines.append(f"let {name} = {expression}")
     for code, at in enumerate(samples):
-        lines.append(f"meas tran i{code} find current at={at:g}")
-        lines.append(f"meas tran v{code} find vbe at={at:g}")
-    lines += [
-        "echo sweep > sweep.txt",
-    ]
+        for name in SWEEP_READINGS:
+            lines.append(f"meas tran {name}{code} find {name} at={at:g}")
+    lines.append("echo code " + " ".join(SWEEP_READINGS) + " > sweep.txt")
     for code in range(16):
-        lines.append(f"echo {code} $&i{code} $&v{code} >> sweep.txt")
+        values = " ".join(f"$&{name}{code}" for name in SWEEP_READINGS)
+        lines.append(f"echo {code} {values} >> sweep.txt")
     lines += [".endc"]
     run.simulate("sweep", lines)
-    rows = (run.dir / "sweep.txt").read_text().split("\n")[1:17]
-    current = [float(row.split()[1]) for row in rows]
-    vbe = [float(row.split()[2]) for row in rows]
-    return current, vbe
+    return read_sweep_table(run.dir / "sweep.txt")
 
 
 def trimmed_code(run):
     """Sweep, pick and report the trim code, as every trimmed bench does for itself."""
-    current, vbe = trim_sweep(run)
-    picked = trim(current, vbe, run.temp)
+    readings = trim_sweep(run)
+    picked = trim(readings, run.temp)
     print(f"trim_code = {picked.code}")
     print(f"trim_clipped = {int(picked.clipped)}")
-    print(f"lna_current_ma = {current[picked.code] * 1e3:.4g}")
+    print(f"lna_current_ma = {readings['current'][picked.code] * 1e3:.4g}")
     return picked.code

@@ -2,20 +2,30 @@ import argparse
 import math
 import sys
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
-from rutmix.spice_data import read_wrdata
-
-# Target re + 1/gm of Q1, read from the rx bench's sweep at tt, code 8 (schematic).
-# The temperature law is flat until the corner runs give it a slope.
-R_TARGET_300K = 12.50
-R_TARGET_EXPONENT = 0.0
-
 CODES = 16
-# Q1 carries 6 mA of the 10 mA into vdd_lna at code 8.
-Q1_SHARE = 0.6
+READINGS = ("current", "vbe", "vce", "supply")
+
+# DAC law: 10 + 3 code half-units feed Q1, and the rest of the vdd_lna current does not
+# move with the code.
+DAC_FIXED = 10
+DAC_STEP = 3
+
+# Q1's own heating, from the kit's npn13G2 at Nx=4: Vbe falls by KAPPA for each kelvin
+# and the junction rises by THERMAL_RESISTANCE for each watt.
+KAPPA = 1.3e-3
+THERMAL_RESISTANCE = 3.3e3
+
+BOLTZMANN_OVER_CHARGE = 8.617333e-5
 KELVIN_OFFSET = 273.15
+
+# Law fitted on tt, ss_cold and ff_hot of the schematic: the trimmed code is the first whose
+# 1/gm + WEIGHT * r_series falls to TARGET_OHM.
+TARGET_OHM = 27.3
+WEIGHT = 1.8
 
 
 @dataclass(frozen=True)
@@ -26,67 +36,80 @@ class TrimResult:
     readings: tuple
 
 
-def _sweep_array(name, values):
-    try:
-        array = np.asarray(values, dtype=float)
-    except (TypeError, ValueError):
-        raise ValueError(f"{name} must be numeric") from None
-    if array.shape != (CODES,):
-        raise ValueError(f"{name} must hold {CODES} values, one a code, got shape {array.shape}")
-    if not np.all(np.isfinite(array)):
-        raise ValueError(f"{name} holds a value that is not finite")
-    return array
+def check_sweep(readings):
+    """The sweep as arrays, or ValueError unless every reading holds 16 finite values,
+    the current rises strictly and Q1's Vce and the supply are positive."""
+    if not isinstance(readings, dict):
+        raise ValueError("sweep must map reading names to 16 values")
+    missing = [name for name in READINGS if name not in readings]
+    if missing:
+        raise ValueError(f"sweep lacks {', '.join(missing)}")
+    arrays = {}
+    for name in READINGS:
+        try:
+            array = np.asarray(readings[name], dtype=float)
+        except (TypeError, ValueError):
+            raise ValueError(f"{name} must be numeric") from None
+        if array.shape != (CODES,):
+            raise ValueError(f"{name} must hold {CODES} values, one a code, got shape {array.shape}")
+        if not np.all(np.isfinite(array)):
+            raise ValueError(f"{name} holds a value that is not finite")
+        arrays[name] = array
+    if np.any(arrays["current"] <= 0) or not np.all(np.diff(arrays["current"]) > 0):
+        raise ValueError("current into vdd_lna must be positive and rise strictly with code")
+    if np.any(arrays["vce"] <= 0) or np.any(arrays["supply"] <= 0):
+        raise ValueError("Q1's Vce and the supply must be positive")
+    return arrays
 
 
-def check_sweep(current, vbe):
-    """Raise ValueError unless the sweep is 16 finite, positive, rising currents and 16 finite Vbe."""
-    current = _sweep_array("current", current)
-    vbe = _sweep_array("vbe", vbe)
-    if np.any(current <= 0):
-        raise ValueError("current into vdd_lna must be positive at every code")
-    if not np.all(np.diff(current) > 0):
-        raise ValueError("current into vdd_lna must rise strictly with code")
-    return current, vbe
+def q1_current(current):
+    """Q1's share of the vdd_lna current at each code, from the DAC's straight line."""
+    codes = np.arange(len(current))
+    slope = np.polyfit(codes, current, 1)[0]
+    if not slope > 0:
+        raise ValueError("current does not rise with code")
+    return slope * (DAC_FIXED / DAC_STEP + codes)
 
 
-def incremental_resistance(current, vbe, share=Q1_SHARE):
-    """dVbe/dI of Q1 per code, which is its re + 1/gm.
+def junction_temperature(temp_c, vce, collector):
+    kelvin = float(temp_c) + KELVIN_OFFSET
+    if not math.isfinite(kelvin) or kelvin <= 0:
+        raise ValueError(f"temperature {temp_c} C is not physical")
+    return kelvin + THERMAL_RESISTANCE * np.asarray(vce) * np.asarray(collector)
 
-    Central differences inside, one-sided differences at codes 0 and 15.
+
+def series_resistance(vbe, vce, collector, temp_c):
+    """Q1's emitter and base resistance, from Vbe at the two ends of the sweep.
+
+    The span less the diode's Vt ln(I15/I0) at the ambient temperature leaves the
+    resistive drop, once the drop of Vbe with the junction's own heating is added back.
     """
-    current = np.asarray(current, dtype=float)
-    vbe = np.asarray(vbe, dtype=float)
-    if current.shape != vbe.shape or current.ndim != 1 or len(current) < 3:
-        raise ValueError("current and vbe must be equal 1-D sequences of at least 3 codes")
-    if not 0 < share <= 1:
-        raise ValueError(f"Q1 share must lie in (0, 1], got {share}")
-    q1_current = share * current
-
-    resistance = np.empty_like(q1_current)
-    resistance[1:-1] = (vbe[2:] - vbe[:-2]) / (q1_current[2:] - q1_current[:-2])
-    resistance[0] = (vbe[1] - vbe[0]) / (q1_current[1] - q1_current[0])
-    resistance[-1] = (vbe[-1] - vbe[-2]) / (q1_current[-1] - q1_current[-2])
-    if not np.all(np.isfinite(resistance) & (resistance > 0)):
-        raise ValueError(f"re + 1/gm must be positive at every code, got {resistance}")
+    junction_temperature(temp_c, vce, collector)
+    thermal = BOLTZMANN_OVER_CHARGE * (float(temp_c) + KELVIN_OFFSET)
+    heating = KAPPA * THERMAL_RESISTANCE * (vce[-1] * collector[-1] - vce[0] * collector[0])
+    span = vbe[-1] - vbe[0] - thermal * math.log(collector[-1] / collector[0]) + heating
+    resistance = span / (collector[-1] - collector[0])
+    if not resistance > 0:
+        raise ValueError(f"series resistance must be positive, got {resistance:.3g} ohm")
     return resistance
 
 
-def target_resistance(temp_c):
-    """Design target of re + 1/gm at temp_c in degrees Celsius."""
-    temp_c = float(temp_c)
-    kelvin = temp_c + KELVIN_OFFSET
-    if not math.isfinite(kelvin) or kelvin <= 0:
-        raise ValueError(f"temperature {temp_c} C is not physical")
-    return R_TARGET_300K * (kelvin / 300.0) ** R_TARGET_EXPONENT
+def law_readings(readings, temp_c):
+    """1/gm + WEIGHT * r_series of Q1 at each code, falling with code."""
+    sweep = check_sweep(readings)
+    collector = q1_current(sweep["current"])
+    kelvin = junction_temperature(temp_c, sweep["vce"], collector)
+    inverse_gm = BOLTZMANN_OVER_CHARGE * kelvin / collector
+    resistance = series_resistance(sweep["vbe"], sweep["vce"], collector, temp_c)
+    return inverse_gm + WEIGHT * resistance
 
 
-def pick_code(readings, target):
-    """The code whose reading is nearest to target, as a TrimResult.
+def first_crossing(readings, target):
+    """The first code whose reading falls to target or below, as a TrimResult.
 
-    Readings must be strictly monotonic, rising or falling with code. The
-    result is clipped when target lies more than half an end step beyond
-    either end, and its code is then that end's. An exact tie goes to the
-    lower code.
+    Readings must fall strictly with code. With no crossing the code is 15, and with a
+    crossing at code 0 it is 0. Either is clipped when the target lies more than half
+    that end's step beyond it.
     """
     readings = np.asarray(readings, dtype=float)
     target = float(target)
@@ -94,44 +117,60 @@ def pick_code(readings, target):
         raise ValueError("need at least 2 readings")
     if not (np.all(np.isfinite(readings)) and math.isfinite(target)):
         raise ValueError("readings and target must be finite")
-    steps = np.diff(readings)
-    if not (np.all(steps > 0) or np.all(steps < 0)):
-        raise ValueError(f"readings must be strictly monotonic with code, got {readings}")
+    if not np.all(np.diff(readings) < 0):
+        raise ValueError(f"readings must fall strictly with code, got {readings}")
 
-    code = int(np.argmin(np.abs(readings - target)))
+    crossed = np.nonzero(readings <= target)[0]
+    code = int(crossed[0]) if len(crossed) else len(readings) - 1
 
-    # Distance beyond each end, counted outwards along that end's step
     low_step = readings[0] - readings[1]
-    high_step = readings[-1] - readings[-2]
-    beyond_low = (target - readings[0]) * np.sign(low_step)
-    beyond_high = (target - readings[-1]) * np.sign(high_step)
-    clipped = bool(beyond_low > abs(low_step) / 2 or beyond_high > abs(high_step) / 2)
-
+    high_step = readings[-2] - readings[-1]
+    clipped = bool(target - readings[0] > low_step / 2 or readings[-1] - target > high_step / 2)
     return TrimResult(code=code, clipped=clipped, target=target,
                       readings=tuple(float(value) for value in readings))
 
 
-def trim(current, vbe, temp_c):
-    """Trim code from a 16-code sweep of the vdd_lna current and Q1's Vbe."""
-    current, vbe = check_sweep(current, vbe)
-    readings = incremental_resistance(current, vbe)
-    return pick_code(readings, target_resistance(temp_c))
+def trim(readings, temp_c):
+    """Trim code from a 16-code sweep and the temperature."""
+    return first_crossing(law_readings(readings, temp_c), TARGET_OHM)
+
+
+def read_sweep_table(path):
+    """The table that the sweep writes: a header 'code' plus reading names, then 16 rows.
+    Lines that start with # are comments."""
+    try:
+        lines = [line.split() for line in Path(path).read_text().splitlines()
+                 if line.strip() and not line.startswith("#")]
+    except OSError as error:
+        raise ValueError(f"cannot read sweep table {path}: {error}") from None
+    if not lines or lines[0][:1] != ["code"]:
+        raise ValueError(f"sweep table {path} has no header")
+    names = lines[0][1:]
+    if len(set(names)) != len(names) or not names:
+        raise ValueError(f"sweep table {path} has bad columns {names}")
+    rows = lines[1:]
+    if len(rows) != CODES or any(len(row) != len(names) + 1 for row in rows):
+        raise ValueError(f"sweep table {path} does not hold {CODES} full rows")
+    try:
+        values = np.array([[float(value) for value in row] for row in rows])
+    except ValueError:
+        raise ValueError(f"sweep table {path} holds a value that is not a number") from None
+    if not np.array_equal(values[:, 0], np.arange(CODES)):
+        raise ValueError(f"sweep table {path} must list the codes 0..{CODES - 1} in order")
+    return {name: values[:, k + 1] for k, name in enumerate(names)}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m rutmix.trim",
-        description="Pick the LNA trim code from a wrdata sweep of current and vbe against code.",
+        description="Pick the LNA trim code from the sweep table that the benches write.",
     )
-    parser.add_argument("sweep", help="wrdata file of the vectors current and vbe, x = code 0..15")
+    parser.add_argument("sweep", help="sweep table: code and the readings, one row a code")
     parser.add_argument("temp_c", type=float, help="temperature in degrees Celsius")
     arguments = parser.parse_args(argv)
 
     try:
-        data = read_wrdata(arguments.sweep, ["current", "vbe"])
-        if not np.array_equal(data["x"], np.arange(CODES)):
-            raise ValueError(f"scale must be the codes 0..{CODES - 1}, got {data['x']}")
-        result = trim(data["current"], data["vbe"], arguments.temp_c)
+        result = trim(read_sweep_table(arguments.sweep), arguments.temp_c)
     except ValueError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

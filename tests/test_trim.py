@@ -9,206 +9,236 @@ import pytest
 
 from rutmix import trim as trim_module
 from rutmix.trim import (
-    Q1_SHARE,
-    R_TARGET_300K,
+    BOLTZMANN_OVER_CHARGE,
+    DAC_FIXED,
+    DAC_STEP,
+    KAPPA,
+    THERMAL_RESISTANCE,
     TrimResult,
     check_sweep,
-    incremental_resistance,
+    first_crossing,
+    law_readings,
     main,
-    pick_code,
-    target_resistance,
+    q1_current,
+    read_sweep_table,
+    series_resistance,
     trim,
 )
 
 ROOT = Path(__file__).parents[1]
 CASES = Path(__file__).parent / "cases"
 CODES = np.arange(16)
-BOLTZMANN_OVER_CHARGE = 8.617333e-5
+FIXED_CURRENT = 4.3e-3
 
 
-def lna_sweep(target, temp_c, centre):
-    """Sweep of an ideal Q1 whose re and 1/gm are each target / 2 at code `centre`."""
-    thermal = BOLTZMANN_OVER_CHARGE * (temp_c + 273.15)
-    dac = 0.68 + 0.04 * CODES
-    current = 2 * thermal / target / Q1_SHARE * dac / dac[centre]
-    q1_current = Q1_SHARE * current
-    vbe = thermal * np.log(q1_current / 1e-17) + target / 2 * q1_current
-    return current, vbe
+def sweep(series, temp_c, half_unit=0.116e-3, vce=0.6, supply=1.5):
+    """An ideal Q1 with series resistance `series`, its own heating, and a DAC of
+    DAC_FIXED + DAC_STEP code half-units on top of a fixed current."""
+    collector = half_unit * (DAC_FIXED + DAC_STEP * CODES)
+    vce = np.full(16, vce)
+    heating = THERMAL_RESISTANCE * vce * collector
+    vbe = (BOLTZMANN_OVER_CHARGE * (temp_c + 273.15) * np.log(collector / 1e-16) + series * collector
+           - KAPPA * heating)
+    return {"current": FIXED_CURRENT + collector, "vbe": vbe, "vce": vce, "supply": np.full(16, supply)}
 
 
-def write_wrdata(path, current, vbe):
-    rows = (f" {code:.8e}  {i:.8e}  {code:.8e}  {v:.8e} " for code, i, v in zip(CODES, current, vbe))
+def write_table(path, readings):
+    names = list(readings)
+    rows = ["code " + " ".join(names)]
+    rows += [f"{code} " + " ".join(f"{readings[name][code]:.9e}" for name in names) for code in range(16)]
     path.write_text("\n".join(rows) + "\n")
     return path
 
 
 # Sweep checks
 
-def test_check_sweep_accepts_rising_current():
-    current, vbe = lna_sweep(6.0, 27, 8)
-    checked_current, checked_vbe = check_sweep(list(current), list(vbe))
-    np.testing.assert_array_equal(checked_current, current)
-    np.testing.assert_array_equal(checked_vbe, vbe)
+def test_check_sweep_accepts_a_good_sweep():
+    good = sweep(10.0, 27)
+    checked = check_sweep({name: list(values) for name, values in good.items()})
+    for name in good:
+        np.testing.assert_array_equal(checked[name], good[name])
 
 
-def _garbled_sweep(change):
-    current, vbe = (list(values) for values in lna_sweep(6.0, 27, 8))
-    change(current, vbe)
-    return current, vbe
+def _garbled(change):
+    readings = {name: list(values) for name, values in sweep(10.0, 27).items()}
+    change(readings)
+    return readings
 
 
 @pytest.mark.parametrize(
     "change",
     [
-        lambda i, v: i.pop(),
-        lambda i, v: i.append(i[-1] * 1.04),
-        lambda i, v: v.pop(),
-        lambda i, v: i.__setitem__(7, math.nan),
-        lambda i, v: v.__setitem__(3, math.inf),
-        lambda i, v: i.__setitem__(9, i[8]),
-        lambda i, v: i.reverse(),
-        lambda i, v: i.__setitem__(slice(None), [-x for x in reversed(i)]),
+        lambda r: r["current"].pop(),
+        lambda r: r["vbe"].append(0.9),
+        lambda r: r.pop("vce"),
+        lambda r: r["current"].__setitem__(7, math.nan),
+        lambda r: r["vbe"].__setitem__(3, math.inf),
+        lambda r: r["current"].__setitem__(9, r["current"][8]),
+        lambda r: r["current"].reverse(),
+        lambda r: r.__setitem__("current", [-x for x in r["current"]]),
+        lambda r: r["vce"].__setitem__(0, -0.1),
+        lambda r: r["supply"].__setitem__(4, "1.5 V"),
     ],
-    ids=["15 currents", "17 currents", "15 vbe", "nan current", "inf vbe", "flat step",
-         "falling current", "source sign"],
+    ids=["15 currents", "17 vbe", "no vce", "nan current", "inf vbe", "flat step",
+         "falling current", "source sign", "negative vce", "text supply"],
 )
 def test_check_sweep_bad_sweep_raises(change):
     with pytest.raises(ValueError):
-        check_sweep(*_garbled_sweep(change))
+        check_sweep(_garbled(change))
 
 
-# Incremental resistance
-
-def test_incremental_resistance_of_linear_vbe():
-    current = 10e-3 * (0.68 + 0.04 * CODES)
-    vbe = 0.8 + 5.0 * Q1_SHARE * current
-    np.testing.assert_allclose(incremental_resistance(current, vbe), 5.0, rtol=1e-9)
-    np.testing.assert_allclose(incremental_resistance(current, vbe, share=1.0), 3.0, rtol=1e-9)
-
-
-def test_incremental_resistance_of_ideal_transistor():
-    current, vbe = lna_sweep(6.0, 27, 8)
-    q1_current = Q1_SHARE * current
-    thermal = BOLTZMANN_OVER_CHARGE * 300.15
-    resistance = incremental_resistance(current, vbe)
-    np.testing.assert_allclose(resistance[1:-1], thermal / q1_current[1:-1] + 3.0, rtol=1e-3)
-    assert resistance[8] == pytest.approx(6.0, rel=1e-3)
-    assert resistance[0] == pytest.approx((vbe[1] - vbe[0]) / (q1_current[1] - q1_current[0]), rel=1e-12)
-    assert resistance[15] == pytest.approx((vbe[15] - vbe[14]) / (q1_current[15] - q1_current[14]), rel=1e-12)
-
-
-@pytest.mark.parametrize("vbe", [0.9 - 0.001 * CODES, np.full(16, 0.9)], ids=["falling", "flat"])
-def test_incremental_resistance_not_positive_raises(vbe):
+def test_check_sweep_needs_a_mapping():
     with pytest.raises(ValueError):
-        incremental_resistance(10e-3 * (0.68 + 0.04 * CODES), vbe)
+        check_sweep([1.0] * 16)
 
 
-# Target
+# DAC line and series resistance
 
-def test_target_at_300_kelvin_is_the_constant():
-    assert target_resistance(26.85) == pytest.approx(R_TARGET_300K)
+def test_q1_current_removes_the_fixed_current():
+    readings = sweep(10.0, 27)
+    np.testing.assert_allclose(q1_current(readings["current"]), readings["current"] - FIXED_CURRENT, rtol=1e-9)
 
 
-def test_target_follows_absolute_temperature(monkeypatch):
-    monkeypatch.setattr(trim_module, "R_TARGET_300K", 6.0)
-    monkeypatch.setattr(trim_module, "R_TARGET_EXPONENT", 1.0)
-    assert target_resistance(126.85) == pytest.approx(8.0)
-    assert target_resistance(-73.15) == pytest.approx(4.0)
+@pytest.mark.parametrize("series", [5.0, 12.0])
+@pytest.mark.parametrize("temp_c", [0.0, 85.0])
+def test_series_resistance_known_answer(series, temp_c):
+    readings = sweep(series, temp_c)
+    collector = q1_current(readings["current"])
+    found = series_resistance(readings["vbe"], readings["vce"], collector, temp_c)
+    assert found == pytest.approx(series, abs=0.05)
+
+
+def test_series_resistance_adds_back_the_heating():
+    # Without the heating term the same sweep reads about kappa Rth Vce low, 2.6 ohm here
+    readings = sweep(10.0, 27)
+    collector = q1_current(readings["current"])
+    with_heat = series_resistance(readings["vbe"], readings["vce"], collector, 27)
+    cold = readings["vce"] * 0 + 1e-12
+    without = series_resistance(readings["vbe"], cold, collector, 27)
+    assert with_heat - without == pytest.approx(KAPPA * THERMAL_RESISTANCE * 0.6, rel=0.05)
+
+
+def test_series_resistance_not_positive_raises():
+    readings = sweep(10.0, 27)
+    collector = q1_current(readings["current"])
+    with pytest.raises(ValueError):
+        series_resistance(np.full(16, 0.9), readings["vce"], collector, 27)
 
 
 @pytest.mark.parametrize("temp_c", [-300.0, math.nan])
-def test_target_unphysical_temperature_raises(temp_c):
+def test_unphysical_temperature_raises(temp_c):
     with pytest.raises(ValueError):
-        target_resistance(temp_c)
+        law_readings(sweep(10.0, 27), temp_c)
 
 
-# Code pick
+# First crossing
 
-# End steps differ, 2 ohm at code 0 and 0.5 ohm at code 15, so a swap of ends shows.
-RISING = np.concatenate(([8.0], np.linspace(10.0, 25.0, 14), [25.5]))
+# Steps differ, 2 ohm at code 0 and 0.5 ohm at code 15, so a swap of the ends shows.
+FALLING = np.concatenate(([27.0], np.linspace(25.0, 10.0, 14), [9.5]))
 
 
-@pytest.mark.parametrize("falling", [False, True], ids=["rising", "falling"])
 @pytest.mark.parametrize(
-    "target, rising_code, clipped",
-    [(12.3, 3, False), (7.2, 0, False), (6.9, 0, True), (25.7, 15, False), (25.8, 15, True)],
+    "target, code, clipped",
+    [(20.0, 6, False), (25.0, 1, False), (25.9, 1, False), (27.9, 0, False), (28.1, 0, True),
+     (9.3, 15, False), (9.2, 15, True), (9.6, 15, False)],
 )
-def test_pick_code_in_both_orders(falling, target, rising_code, clipped):
-    readings = RISING[::-1] if falling else RISING
-    result = pick_code(readings, target)
-    assert result.code == (15 - rising_code if falling else rising_code)
-    assert result.clipped is clipped
-    assert result.target == target
-    assert result.readings == tuple(readings)
+def test_first_crossing(target, code, clipped):
+    result = first_crossing(FALLING, target)
+    assert (result.code, result.clipped, result.target) == (code, clipped, target)
+    assert result.readings == tuple(FALLING)
 
 
-def test_pick_code_tie_goes_to_lower_code():
-    assert pick_code([1.0, 2.0, 3.0], 2.5).code == 1
-    assert pick_code([3.0, 2.0, 1.0], 2.5).code == 0
+def test_first_crossing_takes_the_first_code_not_the_nearest():
+    # 12.1 is nearer to 12.0 than 11.0 is, yet code 1 does not cross
+    assert first_crossing([13.0, 12.1, 11.0], 12.0).code == 2
 
 
-@pytest.mark.parametrize("readings, target", [([1.0, 3.0, 2.0, 4.0], 2.5), ([1.0, 2.0, 2.0], 2.0),
-                                              ([1.0, math.nan, 3.0], 2.0), ([1.0, 2.0, 3.0], math.inf),
-                                              ([1.0], 1.0)])
-def test_pick_code_bad_readings_raise(readings, target):
+@pytest.mark.parametrize("readings, target", [([3.0, 1.0, 2.0], 2.5), ([3.0, 2.0, 2.0], 2.0),
+                                              ([1.0, 2.0, 3.0], 2.0), ([3.0, math.nan, 1.0], 2.0),
+                                              ([3.0, 2.0, 1.0], math.inf), ([1.0], 1.0)])
+def test_first_crossing_bad_readings_raise(readings, target):
     with pytest.raises(ValueError):
-        pick_code(readings, target)
+        first_crossing(readings, target)
 
 
 # Whole routine
 
-def test_trim_picks_the_code_that_meets_the_target():
-    result = trim(*lna_sweep(target_resistance(27), 27, 5), 27)
-    assert result == TrimResult(code=5, clipped=False, target=target_resistance(27), readings=result.readings)
+def test_trim_gives_more_current_to_a_larger_series_resistance():
+    slow = trim(sweep(12.0, 27), 27).code
+    typical = trim(sweep(10.0, 27), 27).code
+    fast = trim(sweep(8.0, 27), 27).code
+    assert slow > typical > fast
 
 
-def test_trim_target_moves_with_temperature(monkeypatch):
-    monkeypatch.setattr(trim_module, "R_TARGET_EXPONENT", 1.0)
-    sweep = lna_sweep(target_resistance(85), 85, 11)
-    assert trim(*sweep, 85).code == 11
-    assert trim(*sweep, 0).code != 11
+def test_trim_known_code(monkeypatch):
+    # Code 5 carries 2.900 mA at a junction 5.74 K above 27 C, so 1/gm is 9.089 ohm, and
+    # code 6 carries 3.248 mA at 6.43 K above, 8.134 ohm. Each adds 1.8 x 10 ohm.
+    monkeypatch.setattr(trim_module, "WEIGHT", 1.8)
+    readings = sweep(10.0, 27)
+    values = law_readings(readings, 27)
+    assert values[5] == pytest.approx(27.089, abs=0.02)
+    assert values[6] == pytest.approx(26.134, abs=0.02)
+    for target, code in ((27.3, 5), (27.0, 6)):
+        monkeypatch.setattr(trim_module, "TARGET_OHM", target)
+        result = trim(readings, 27)
+        assert result == TrimResult(code=code, clipped=False, target=target, readings=result.readings)
 
 
-def test_trim_clips_when_every_reading_is_above_target():
-    current, vbe = lna_sweep(3 * target_resistance(27), 27, 8)
-    result = trim(current, vbe, 27)
+def test_trim_clips_where_no_code_reaches_the_target():
+    result = trim(sweep(25.0, 27), 27)
     assert (result.code, result.clipped) == (15, True)
 
 
 def test_trim_rejects_bad_sweep():
-    current, vbe = lna_sweep(6.0, 27, 8)
+    readings = sweep(10.0, 27)
+    readings["current"] = readings["current"][::-1]
     with pytest.raises(ValueError):
-        trim(current[::-1], vbe, 27)
+        trim(readings, 27)
 
 
-# Command line
+# Sweep table and command line
+
+def test_read_sweep_table_round_trip(tmp_path):
+    readings = sweep(10.0, 27)
+    table = read_sweep_table(write_table(tmp_path / "sweep.txt", readings))
+    for name in readings:
+        np.testing.assert_allclose(table[name], readings[name], rtol=1e-8)
+
+
+@pytest.mark.parametrize(
+    "text",
+    ["", "current vbe\n", "code current\n0 1e-3\n",
+     "code current\n" + "".join(f"{c} 1e-3\n" for c in range(15)) + "15 one\n",
+     "code current\n" + "".join(f"{c} 1e-3\n" for c in reversed(range(16)))],
+    ids=["empty", "no code column", "short", "not a number", "codes out of order"],
+)
+def test_read_sweep_table_garbled_raises(tmp_path, text):
+    path = tmp_path / "sweep.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        read_sweep_table(path)
+
+
+def test_read_sweep_table_missing_file_raises(tmp_path):
+    with pytest.raises(ValueError):
+        read_sweep_table(tmp_path / "none.txt")
+
 
 def test_command_line(tmp_path):
-    sweep = write_wrdata(tmp_path / "sweep.txt", *lna_sweep(target_resistance(85), 85, 12))
+    table = write_table(tmp_path / "sweep.txt", sweep(25.0, 85))
     environment = dict(os.environ, PYTHONPATH=str(ROOT))
-    run = subprocess.run([sys.executable, "-m", "rutmix.trim", str(sweep), "85"], cwd=ROOT,
+    run = subprocess.run([sys.executable, "-m", "rutmix.trim", str(table), "85"], cwd=ROOT,
                          env=environment, capture_output=True, text=True, timeout=60)
     assert run.returncode == 0, run.stderr
-    assert run.stdout.splitlines() == ["trim_code = 12", "trim_clipped = 0"]
+    assert run.stdout.splitlines() == ["trim_code = 15", "trim_clipped = 1"]
 
 
-def test_main_reads_ngspice_code_sweep(capsys):
-    assert main([str(CASES / "wrdata_code_sweep.txt"), "27"]) == 0
-    lines = capsys.readouterr().out.splitlines()
-    assert len(lines) == 2
-    assert lines[0].startswith("trim_code = ") and 0 <= int(lines[0].split("=")[1]) <= 15
-    assert lines[1] in ("trim_clipped = 0", "trim_clipped = 1")
+def test_main_reads_an_ngspice_sweep(capsys):
+    assert main([str(CASES / "sweep_tt.txt"), "27"]) == 0
+    assert capsys.readouterr().out.splitlines() == ["trim_code = 5", "trim_clipped = 0"]
 
 
-def test_main_bad_sweep_exits_nonzero(tmp_path, capsys):
-    current, vbe = lna_sweep(6.0, 27, 8)
-    falling = write_wrdata(tmp_path / "falling.txt", current[::-1], vbe)
-    good = write_wrdata(tmp_path / "good.txt", current, vbe)
-    shifted = tmp_path / "shifted.txt"
-    shifted.write_text(good.read_text().replace(" 0.00000000e+00 ", " 1.60000000e+01 "))
-    assert main([str(falling), "27"]) != 0
-    assert main([str(tmp_path / "absent.txt"), "27"]) != 0
-    assert main([str(shifted), "27"]) != 0
-    captured = capsys.readouterr()
-    assert "trim_code" not in captured.out
-    assert "scale must be the codes" in captured.err
+def test_main_fails_on_a_garbled_table(tmp_path, capsys):
+    path = tmp_path / "sweep.txt"
+    path.write_text("code current\n0 x\n")
+    assert main([str(path), "27"]) == 1

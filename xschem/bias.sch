@@ -121,56 +121,56 @@ C {lab_pin.sym} 440 1130 0 1 {name=l63 lab=nmos_gate}
 C {lab_pin.sym} 400 1160 0 0 {name=l64 lab=nmos_gate}
 C {lab_pin.sym} 440 1190 0 1 {name=l65 lab=vss}
 C {lab_pin.sym} 440 1160 0 1 {name=l66 lab=vss}
-T {NMOS line diode, 10 DAC units of 2 uA} 400 1085 0 0 0.2 0.2 {}
-T {Trim DAC: 17 + code units, switched on the drain side} -20 1260 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1380 0 0 {name=MDBASE w=34.0u l=3.0u ng=17 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {NMOS line diode, 1 uA per um of DAC width} 400 1085 0 0 0.2 0.2 {}
+T {Trim DAC: 10 + 3 code half-units of 1 uA, switched on the drain side} -20 1260 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1380 0 0 {name=MDBASE w=10.0u l=3.0u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1350 0 1 {name=l67 lab=dac_sum}
 C {lab_pin.sym} -20 1380 0 0 {name=l68 lab=nmos_gate}
 C {lab_pin.sym} 20 1410 0 1 {name=l69 lab=vss}
 C {lab_pin.sym} 20 1380 0 1 {name=l70 lab=vss}
-T {17 fixed units, code 0 gives 0.68} -20 1305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 1380 0 0 {name=MDU0 w=2.0u l=3.0u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {10 fixed half-units, code 0 gives 0.2 of the old code 8} -20 1305 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 1380 0 0 {name=MDU0 w=3.0u l=3.0u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 1350 0 1 {name=l71 lab=dac_bit0}
 C {lab_pin.sym} 400 1380 0 0 {name=l72 lab=nmos_gate}
 C {lab_pin.sym} 440 1410 0 1 {name=l73 lab=vss}
 C {lab_pin.sym} 440 1380 0 1 {name=l74 lab=vss}
-T {1 unit for trim0} 400 1305 0 0 0.2 0.2 {}
+T {3 half-units for trim0} 400 1305 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 1380 0 0 {name=MDS0 w=10.0u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 1350 0 1 {name=l75 lab=dac_sum}
 C {lab_pin.sym} 820 1380 0 0 {name=l76 lab=trim0}
 C {lab_pin.sym} 860 1410 0 1 {name=l77 lab=dac_bit0}
 C {lab_pin.sym} 860 1380 0 1 {name=l78 lab=vss}
 T {drain-side switch, the pin drives its gate only} 820 1305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1380 0 0 {name=MDU1 w=4.0u l=3.0u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1380 0 0 {name=MDU1 w=6.0u l=3.0u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 1350 0 1 {name=l79 lab=dac_bit1}
 C {lab_pin.sym} 1240 1380 0 0 {name=l80 lab=nmos_gate}
 C {lab_pin.sym} 1280 1410 0 1 {name=l81 lab=vss}
 C {lab_pin.sym} 1280 1380 0 1 {name=l82 lab=vss}
-T {2 units for trim1} 1240 1305 0 0 0.2 0.2 {}
+T {6 half-units for trim1} 1240 1305 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1600 0 0 {name=MDS1 w=10.0u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 1 {name=l83 lab=dac_sum}
 C {lab_pin.sym} -20 1600 0 0 {name=l84 lab=trim1}
 C {lab_pin.sym} 20 1630 0 1 {name=l85 lab=dac_bit1}
 C {lab_pin.sym} 20 1600 0 1 {name=l86 lab=vss}
 T {drain-side switch, the pin drives its gate only} -20 1525 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 1600 0 0 {name=MDU2 w=8.0u l=3.0u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 1600 0 0 {name=MDU2 w=12.0u l=3.0u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 1570 0 1 {name=l87 lab=dac_bit2}
 C {lab_pin.sym} 400 1600 0 0 {name=l88 lab=nmos_gate}
 C {lab_pin.sym} 440 1630 0 1 {name=l89 lab=vss}
 C {lab_pin.sym} 440 1600 0 1 {name=l90 lab=vss}
-T {4 units for trim2} 400 1525 0 0 0.2 0.2 {}
+T {12 half-units for trim2} 400 1525 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 1600 0 0 {name=MDS2 w=10.0u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 1570 0 1 {name=l91 lab=dac_sum}
 C {lab_pin.sym} 820 1600 0 0 {name=l92 lab=trim2}
 C {lab_pin.sym} 860 1630 0 1 {name=l93 lab=dac_bit2}
 C {lab_pin.sym} 860 1600 0 1 {name=l94 lab=vss}
 T {drain-side switch, the pin drives its gate only} 820 1525 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1600 0 0 {name=MDU3 w=16.0u l=3.0u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1600 0 0 {name=MDU3 w=24.0u l=3.0u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 1570 0 1 {name=l95 lab=dac_bit3}
 C {lab_pin.sym} 1240 1600 0 0 {name=l96 lab=nmos_gate}
 C {lab_pin.sym} 1280 1630 0 1 {name=l97 lab=vss}
 C {lab_pin.sym} 1280 1600 0 1 {name=l98 lab=vss}
-T {8 units for trim3} 1240 1525 0 0 0.2 0.2 {}
+T {24 half-units for trim3} 1240 1525 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1820 0 0 {name=MDS3 w=10.0u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1790 0 1 {name=l99 lab=dac_sum}
 C {lab_pin.sym} -20 1820 0 0 {name=l100 lab=trim3}
@@ -189,7 +189,7 @@ C {lab_pin.sym} 20 2010 0 1 {name=l107 lab=vdd}
 C {lab_pin.sym} -20 2040 0 0 {name=l108 lab=dac_sum}
 C {lab_pin.sym} 20 2070 0 1 {name=l109 lab=vb_q1}
 C {lab_pin.sym} 20 2040 0 1 {name=l110 lab=vdd}
-T {1.55 mA at code 8, Q1/4 plus the base currents} -20 1965 0 0 0.2 0.2 {}
+T {32.7 times the DAC, Q1/4 plus the base currents} -20 1965 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 420 2040 0 0 {name=QR1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 440 2010 0 1 {name=l111 lab=rep1_collector}
 C {lab_pin.sym} 400 2040 0 0 {name=l112 lab=rep1_base}
@@ -209,12 +209,12 @@ C {lab_pin.sym} 0 2230 0 0 {name=l119 lab=rep1_emitter}
 C {lab_pin.sym} 0 2290 0 0 {name=l120 lab=vss}
 T {3 ohm, 4x the 0.75 ohm DC resistance of the 20 pH emitter coil} -20 2185 0 0 0.2 0.2 {}
 T {vb_q3: diode-connected Q3 replica, half density, Vt ln2 added in RCB3} -20 2360 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2480 0 0 {name=MPQ3 w=105u l=0.5u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2480 0 0 {name=MPQ3 w=500u l=1.0u ng=50 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2450 0 1 {name=l121 lab=vdd}
-C {lab_pin.sym} -20 2480 0 0 {name=l122 lab=dac_sum}
+C {lab_pin.sym} -20 2480 0 0 {name=l122 lab=pmos_gate}
 C {lab_pin.sym} 20 2510 0 1 {name=l123 lab=vb_q3}
 C {lab_pin.sym} 20 2480 0 1 {name=l124 lab=vdd}
-T {250 uA at code 8, about Q3/16} -20 2405 0 0 0.2 0.2 {}
+T {250 uA from the PTAT line, about Q3/16; the trim does not move stage 2} -20 2405 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 420 2480 0 0 {name=QR3 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 440 2450 0 1 {name=l125 lab=vb_q3}
 C {lab_pin.sym} 400 2480 0 0 {name=l126 lab=rep3_base}

@@ -118,10 +118,10 @@ C {sg13g2_pr/cap_cpara.sym} 1100 0 0 0 {name=Cwire2 model=cparasitic C=5f spicep
 C {lab_pin.sym} 1100 -30 0 0 {name=l63 sig_type=std_logic lab=c1}
 C {lab_pin.sym} 1100 30 0 0 {name=l64 sig_type=std_logic lab=vss}
 T {estimated collector wire} 1130 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 -600 0 0 {name=Rload1 w=1.5e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 -600 0 0 {name=Rload1 w=1.5e-6 l=8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -630 0 0 {name=l65 sig_type=std_logic lab=vdd_lna}
 C {lab_pin.sym} 300 -570 0 0 {name=l66 sig_type=std_logic lab=c1}
-T {220 ohm shunt load, in parallel with the coil loss gives about 160 ohm, Q near 2.6} 330 -620 0 0 0.2 0.2 {}
+T {1.4 kohm shunt, Q near 5 with the coil loss, so that a slow HBT corner pulls the tank down towards 60 GHz} 330 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 300 0 0 {name=Ccouple model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 270 0 0 {name=l67 sig_type=std_logic lab=c1}
 C {lab_pin.sym} 300 330 0 0 {name=l68 sig_type=std_logic lab=b3}
