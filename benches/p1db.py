@@ -2,7 +2,7 @@
 from chain import IF_FREQ, LO_EMF, LO_FREQ, RECORD, RF_FREQ, Run, trimmed_code
 from rutmix.measure import conversion_gain_db, emf_peak, p1db_input_dbm, tone
 
-LEVELS = list(range(-36, -4, 2))
+LEVELS = list(range(-36, 6, 2))
 SETTLE = 10
 STEP = 3
 

@@ -19,10 +19,10 @@ XMlo i_lo i_lo 0 0 sg13_lv_nmos w=10u l=0.5u ng=2 m=1
 XMif i_if i_if 0 0 sg13_lv_nmos w=10u l=0.5u ng=2 m=1
 XRlo vb_lo 0 0 rppd w=0.5e-6 l=20e-6 b=0 m=1
 
-* code 8 through 1 kohm; the range is set below
-Vtrim0 trim0_drive 0 0
-Vtrim1 trim1_drive 0 0
-Vtrim2 trim2_drive 0 0
+* code 15 through 1 kohm, the most current and gain that the trim can set; the range is set below
+Vtrim0 trim0_drive 0 {vdd_ctrl}
+Vtrim1 trim1_drive 0 {vdd_ctrl}
+Vtrim2 trim2_drive 0 {vdd_ctrl}
 Vtrim3 trim3_drive 0 {vdd_ctrl}
 Vgain gain_drive 0 {vdd_ctrl}
 Rtrim0 trim0_drive trim0 1k
