@@ -17,7 +17,8 @@ LO_FREQ = 55e9
 IF_FREQ = 5e9
 RECORD = 200e-12
 LO_EMF = 0.632
-PAD_SIDE = "4.4e-6"
+# Antenna pad, a 4.4 um square kit MIM of 30 fF, unless a corner sets pad_side
+PAD_SIDE = os.environ.get("SIGNOFF_PAD_SIDE", "4.4e-6")
 SWEEP_RAMP = 20e-9
 SWEEP_SETTLE = 400e-9
 SWEEP_HOLD = 40e-9
