@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-.PHONY: all netlists sim check test signoff clean
+.PHONY: all netlists sim check test signoff clean crossings gain_table
 
 all: netlists
 
@@ -32,6 +32,24 @@ signoff: netlists
 
 check: netlists test signoff
 	@echo "== signoff/pending"; cat signoff/pending
+
+# Records outside CI: each crossing's benches in their own run folders, three at a time.
+# A bench that misses is recorded; one that cannot run fails the target after the
+# table is written.
+RECORD_JOBS := 3
+CROSSING_BENCHES := rx s11 p1db stress stab startup
+CROSSINGS_RUN := build/records/crossings
+
+crossings: netlists
+	@rm -rf $(CROSSINGS_RUN); mkdir -p $(CROSSINGS_RUN) doc
+	$(PYTHON) -m rutmix.records corners records/crossings.toml | tr ' ' '\n' | \
+	  xargs -P $(RECORD_JOBS) -I{} sh -c '\
+	    signoff sim records/crossings.toml $(CROSSING_BENCHES) --corner {} --samples 0 -j 1 \
+	      --out $(CROSSINGS_RUN)/{} > $(CROSSINGS_RUN)/{}.log 2>&1; \
+	    signoff sim records/crossings.toml lo_ft --corner {} --samples 2 -j 1 \
+	      --out $(CROSSINGS_RUN)/{}.lo_ft > $(CROSSINGS_RUN)/{}.lo_ft.log 2>&1; \
+	    echo "crossing {} done"'
+	$(PYTHON) -m rutmix.records crossings records/crossings.toml $(CROSSINGS_RUN) doc/crossings.md
 
 clean:
 	rm -rf build

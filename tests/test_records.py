@@ -1,0 +1,87 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from rutmix.records import (
+    crossings_markdown,
+    load_config,
+    main,
+    own_corners,
+    read_figures,
+    read_status_table,
+    verdict,
+)
+
+CASES = Path(__file__).parent / "cases" / "records"
+
+
+def config():
+    return load_config("records/crossings.toml", root=CASES)
+
+
+def test_config_and_includes():
+    loaded = config()
+    assert own_corners(loaded) == ["hot", "cold"]
+    assert [corner["name"] for corner in loaded["corner"]] == ["tt", "hot", "cold"]
+    assert [spec["name"] for spec in loaded["spec"]] == ["gain", "power", "feedthrough", "stress"]
+
+
+def test_known_crossings_table():
+    text, errors = crossings_markdown("records/crossings.toml", config(), CASES / "run", "make crossings")
+    assert text == (CASES / "expected_crossings.md").read_text()
+    assert errors == 2
+
+
+def test_miss_is_marked_and_listed():
+    text, _ = crossings_markdown("records/crossings.toml", config(), CASES / "run", "make crossings")
+    assert "| gain | at least 12, at most 15 | dB | **16.1 miss** | 13.2 |" in text
+    assert "- gain at hot: 16.1 dB against at least 12, at most 15" in text
+    # a tt-only row is not a crossing's row
+    assert "power" not in text
+
+
+def test_error_is_recorded_and_fails_the_command(tmp_path, monkeypatch):
+    monkeypatch.chdir(CASES)
+    output = tmp_path / "crossings.md"
+    assert main(["crossings", "records/crossings.toml", "run", str(output)]) == 1
+    assert "- stress at cold: 1 of 1 runs gave no value" in output.read_text()
+
+
+def test_clean_run_passes(tmp_path, monkeypatch):
+    run = tmp_path / "run"
+    shutil.copytree(CASES / "run", run)
+    shutil.rmtree(run / "cold")
+    (run / "cold.log").unlink()
+    shutil.copytree(run / "hot", run / "cold")
+    shutil.copytree(run / "hot.lo_ft", run / "cold.lo_ft")
+    monkeypatch.chdir(CASES)
+    assert main(["crossings", "records/crossings.toml", str(run), str(tmp_path / "crossings.md")]) == 0
+
+
+def test_missing_run_folder_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(CASES)
+    with pytest.raises(ValueError, match="no run folder"):
+        crossings_markdown("records/crossings.toml", config(), tmp_path, "make crossings")
+    assert main(["crossings", "records/crossings.toml", str(tmp_path), str(tmp_path / "out.md")]) == 1
+    assert not (tmp_path / "out.md").exists()
+
+
+def test_garbled_table_fails(tmp_path):
+    table = tmp_path / "table.md"
+    table.write_text("| Row | Limit | Worst |\n|---|---|---|\n| gain | at least 12 | 13 |\n")
+    with pytest.raises(ValueError, match="header"):
+        read_status_table(table)
+    with pytest.raises(ValueError):
+        verdict("passed, more or less")
+
+
+def test_figures_of_a_bench_log(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("trim_code = 8\nworst HBT xchip.xq1\ngain_high_db = 13.46\nlevels_dbm -36 -34\n")
+    assert read_figures(log) == {"trim_code": 8.0, "gain_high_db": 13.46}
+    log.write_text("gain_high_db = nan\n")
+    with pytest.raises(ValueError):
+        read_figures(log)
+    with pytest.raises(ValueError, match="not found"):
+        read_figures(tmp_path / "none.log")
