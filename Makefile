@@ -42,7 +42,7 @@ CROSSINGS_RUN := build/records/crossings
 
 crossings: netlists
 	@rm -rf $(CROSSINGS_RUN); mkdir -p $(CROSSINGS_RUN) doc
-	$(PYTHON) -m rutmix.records corners records/crossings.toml | tr ' ' '\n' | \
+	$(PYTHON) -m rutmix.records corners records/crossings.toml | tr ',' '\n' | \
 	  xargs -P $(RECORD_JOBS) -I{} sh -c '\
 	    signoff sim records/crossings.toml $(CROSSING_BENCHES) --corner {} --samples 0 -j 1 \
 	      --out $(CROSSINGS_RUN)/{} > $(CROSSINGS_RUN)/{}.log 2>&1; \
@@ -50,6 +50,29 @@ crossings: netlists
 	      --out $(CROSSINGS_RUN)/{}.lo_ft > $(CROSSINGS_RUN)/{}.lo_ft.log 2>&1; \
 	    echo "crossing {} done"'
 	$(PYTHON) -m rutmix.records crossings records/crossings.toml $(CROSSINGS_RUN) doc/crossings.md
+
+# Records outside CI: the rx bench's block gains at the locked corners and the
+# crossings, the LNA alone against one factor at a time and over the band at the
+# trimmed code, and the typical parts of the first-order estimate.
+GAIN_RUN := build/records/gain_table
+LOCKED = $(shell $(PYTHON) -m rutmix.records corners --included records/crossings.toml)
+CROSSING_CORNERS = $(shell $(PYTHON) -m rutmix.records corners records/crossings.toml)
+LNA_CORNERS = $(shell $(PYTHON) -m rutmix.records corners records/lna.toml)
+SIM_RECORD = signoff sim --samples 0 -j $(RECORD_JOBS)
+
+gain_table: netlists
+	@rm -rf $(GAIN_RUN); mkdir -p $(GAIN_RUN) doc
+	$(SIM_RECORD) records/crossings.toml rx --corner $(LOCKED),$(CROSSING_CORNERS) \
+	  --out $(GAIN_RUN)/rx > $(GAIN_RUN)/rx.log 2>&1 || true
+	$(SIM_RECORD) records/lna.toml lna_fixed --corner tt,$(LNA_CORNERS) \
+	  --out $(GAIN_RUN)/fixed > $(GAIN_RUN)/fixed.log 2>&1 || true
+	$(SIM_RECORD) records/lna.toml lna_trimmed --corner $(LOCKED) \
+	  --out $(GAIN_RUN)/trimmed > $(GAIN_RUN)/trimmed.log 2>&1 || true
+	$(SIM_RECORD) records/lna.toml stage_parts --corner tt \
+	  --out $(GAIN_RUN)/parts > $(GAIN_RUN)/parts.log 2>&1 || true
+	$(PYTHON) -m rutmix.records gain-table --crossings records/crossings.toml --lna records/lna.toml \
+	  --stages records/stages.toml --rx $(GAIN_RUN)/rx --fixed $(GAIN_RUN)/fixed \
+	  --trimmed $(GAIN_RUN)/trimmed --parts $(GAIN_RUN)/parts doc/gain_table.md
 
 clean:
 	rm -rf build

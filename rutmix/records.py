@@ -2,11 +2,14 @@
 import argparse
 import csv
 import math
+import os
 import pathlib
 import re
 import subprocess
 import sys
 import tomllib
+
+from rutmix import gain_estimate
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
@@ -264,22 +267,275 @@ def crossings_markdown(config_path, config, run_dir, command, commit=None):
     return "\n".join(text) + "\n", len(errors)
 
 
+# gain table
+
+BLOCK_FIGURES = [
+    ("trim_code", "Code"),
+    ("lna_current_ma", "LNA mA"),
+    ("lna_gain_high_db", "LNA and balun dB"),
+    ("mixer_gain_high_db", "Mixer dB"),
+    ("if_buffer_gain_high_db", "IF buffer dB"),
+    ("lo_swing_high_v", "LO swing V"),
+    ("gain_high_db", "Gain dB"),
+    ("gain_step_db", "Step dB"),
+    ("power_mw", "Power mW"),
+]
+BAND_GHZ = [58, 59, 60, 61, 62]
+
+
+def bench_figures(run_dir, bench, corner):
+    """Figures that one bench printed at one corner, or None where it gave no log."""
+    folder = pathlib.Path(run_dir) / "spec" / bench / corner
+    for name in ("command.log", "post.log", "run.log"):
+        if (folder / name).is_file():
+            figures = read_figures(folder / name)
+            return figures or None
+    return None
+
+
+def corner_description(corner, typical):
+    """The settings in which a corner differs from the typical one, in words."""
+    words = []
+    if corner.get("process", "tt") != typical.get("process", "tt"):
+        words.append(f"MOS {corner['process']}")
+    for key, label in (("hbt", "HBT"), ("res", "res"), ("cap", "cap")):
+        if corner.get(key, "typ") != typical.get(key, "typ"):
+            words.append(f"{label} {corner[key]}")
+    if corner["vdd"] != typical["vdd"]:
+        words.append(f"{corner['vdd']:.2f} V")
+    if corner["temp"] != typical["temp"]:
+        words.append(f"{corner['temp']:g} C")
+    params = corner.get("params", {})
+    for key, value in params.items():
+        if key != "vdd_ctrl" and typical.get("params", {}).get(key) != value:
+            words.append(f"code {value:g}" if key == "lna_code" else f"{key} {value:g}")
+    return ", ".join(words) or "typical"
+
+
+def number(value, digits=2):
+    return f"{value:.{digits}f}"
+
+
+def gain_table_markdown(configs, runs, stages, factors, command, commit=None):
+    """The gain table as Markdown, and the number of runs that gave no figures.
+
+    configs holds the loaded 'crossings' and 'lna' configurations; runs the
+    folders 'rx', 'fixed', 'trimmed' and 'parts'; stages the estimate's
+    Stage objects with the rx figure that each moves; factors the kit's
+    're' and 'rppd' factors by corner name (wcs, typ, bcs).
+    """
+    errors = []
+    corners = {corner["name"]: corner for corner in configs["crossings"]["corner"]}
+    lna_corners = {corner["name"]: corner for corner in configs["lna"]["corner"]}
+    locked = [name for name, corner in corners.items() if not corner["own"]]
+    crossings = own_corners(configs["crossings"])
+    one_factor = ["tt"] + own_corners(configs["lna"])
+    if "tt" not in corners:
+        raise ValueError("the configurations have no tt corner")
+
+    def figures(run, bench, corner):
+        found = bench_figures(runs[run], bench, corner)
+        if found is None:
+            errors.append(f"{bench} at {corner} gave no figures (see {runs[run]})")
+        return found or {}
+
+    # rows on rx figures that hold at every corner
+    limits = {}
+    for spec in crossing_rows(configs["crossings"], {"rx"}):
+        limits[spec["figure"].split(".", 1)[1]] = {"min": spec.get("min", -math.inf),
+                                                  "max": spec.get("max", math.inf), "text": limit_text(spec)}
+    misses = []
+
+    def cell(found, name, digits=2, where=""):
+        if name not in found:
+            return "error"
+        if name == "trim_code":
+            return f"{found[name]:g}" + (" clipped" if found.get("trim_clipped") else "")
+        if name == "lna_code":
+            return f"{found[name]:g}"
+        if name in limits and not limits[name]["min"] <= found[name] <= limits[name]["max"]:
+            misses.append(f"{name} at {where}: {found[name]:g} against {limits[name]['text']}")
+            return f"**{number(found[name], digits)} miss**"
+        return number(found[name], digits)
+
+    # block gains
+    rx = {name: figures("rx", "rx", name) for name in locked + crossings}
+    block_rows = [[name] + [cell(rx[name], figure, where=name) for figure, _ in BLOCK_FIGURES]
+                  for name in locked + crossings]
+    try:
+        netlists = netlist_words(read_netlists(pathlib.Path(runs["rx"]) / "spec" / "values.csv"))
+    except ValueError as error:
+        errors.append(str(error))
+        netlists = "a netlist that the rx run did not name"
+
+    # estimate beside the simulated shift
+    typical = rx["tt"]
+    estimate_rows = []
+    for name in locked + crossings:
+        corner = corners[name]
+        re_factor = factors["re"][corner.get("hbt", "typ")]
+        rppd_factor = factors["rppd"][corner.get("res", "typ")]
+        row = [name, number(re_factor), number(rppd_factor)]
+        for stage, figure in stages:
+            row.append(f"{stage.shift_db(re_factor, rppd_factor):+.2f}")
+            if figure in rx[name] and figure in typical:
+                row.append(f"{rx[name][figure] - typical[figure]:+.2f}")
+            else:
+                row.append("error")
+        estimate_rows.append(row)
+
+    # LNA against one factor
+    base = figures("fixed", "lna_fixed", "tt")
+    factor_rows = []
+    for name in one_factor:
+        found = figures("fixed", "lna_fixed", name)
+        shift = (f"{found['lna_s21_60g_db'] - base['lna_s21_60g_db']:+.2f}"
+                 if "lna_s21_60g_db" in found and "lna_s21_60g_db" in base else "error")
+        factor_rows.append([corner_description(lna_corners[name], lna_corners["tt"]), cell(found, "lna_code"),
+                            cell(found, "lna_s21_60g_db"), shift, cell(found, "lna_peak_ghz", 1),
+                            cell(found, "lna_peak_db"), cell(found, "lna_supply_ma")])
+
+    # LNA over the band at the trimmed code
+    band_rows = []
+    for name in locked:
+        found = figures("trimmed", "lna_trimmed", name)
+        band_rows.append([name, cell(found, "trim_code")]
+                         + [cell(found, f"lna_s21_{ghz}g_db") for ghz in BAND_GHZ]
+                         + [cell(found, "lna_peak_ghz", 1), cell(found, "lna_peak_db")])
+
+    stage_rows = [[stage.name, figure, number(stage.re), number(stage.inverse_gm),
+                   number(stage.gain(), 3)] for stage, figure in stages]
+
+    made = f"`{command}`" + (f" at commit {commit}" if commit else "")
+    stage_columns = []
+    for stage, _ in stages:
+        stage_columns += [f"{stage.name} estimate", "simulated"]
+    text = [
+        "# Gain table",
+        "",
+        "The conversion gain must stay within 12 to 15 dB at every corner, so we track where each block's gain "
+        f"moves. This file was written by {made}. Its figures are from {netlists}, with lumped coils and "
+        "baluns. A figure outside its row's limit is marked, and misses and errors are listed as they came out.",
+        "",
+        "## Block gains at the corners",
+        "",
+        "The rx bench picks its trim code at each corner and prints the gain of each block in the high range. "
+        "The LNA and balun gain runs from the source's available voltage to the RF-pair bases, the mixer's from "
+        "there to the IF tank and the IF buffer's from the tank to the 100 ohm load.",
+        "",
+        markdown_table(["Corner"] + [label for _, label in BLOCK_FIGURES], block_rows),
+        "",
+        "## First-order estimate of the degenerated stages",
+        "",
+        "Each degenerated stage's gain is its load over its emitter's impedance, re + 1/gm plus the "
+        "degeneration, and a follower's is its load over the load plus that. Only re and the rppd parts move with "
+        "the corner. The kit scales re by vbic_re of its HBT corner and rppd by the sheet resistance of its res "
+        "corner, and 1/gm follows rppd because every bias current is a Delta-Vbe over rppd. The estimate is the "
+        "shift from the typical corner at code 8. Beside it is the simulated shift of the block that holds the "
+        "stage, which also carries the other stages of that block and the trim code that the corner picked.",
+        "",
+        markdown_table(["Stage", "Block figure", "re ohm", "1/gm ohm", "Typical gain"], stage_rows),
+        "",
+        markdown_table(["Corner", "re factor", "rppd factor"] + stage_columns, estimate_rows),
+        "",
+        "## The LNA against one factor",
+        "",
+        "The LNA alone is the stab bench's two-port, from the 50 ohm source and the pad to the stage-2 output "
+        "behind its bias tee, in the high range. Each row moves one setting from the typical corner (tt, 1.50 V, "
+        "27 C, code 8). The supply current is the LNA's own at that code.",
+        "",
+        markdown_table(["Setting", "Code", "S21 at 60 GHz dB", "Change dB", "Peak GHz", "Peak dB", "Supply mA"],
+                       factor_rows),
+        "",
+        "## The LNA over the band at the trimmed code",
+        "",
+        "The same two-port at each locked corner, at the code that the trim routine picks there.",
+        "",
+        markdown_table(["Corner", "Code"] + [f"{ghz} GHz dB" for ghz in BAND_GHZ] + ["Peak GHz", "Peak dB"],
+                       band_rows),
+        "",
+        "## Misses",
+        "",
+    ]
+    text += [f"- {line}" for line in misses] or ["No figure missed its row's limit."]
+    text += ["", "## Errors", ""]
+    text += [f"- {line}" for line in errors] or ["Every bench gave its figures."]
+    return "\n".join(text) + "\n", len(errors)
+
+
+def gain_table(arguments):
+    """Load what the gain table needs and write it."""
+    models = pathlib.Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.tech/ngspice/models"
+    if not models.is_dir():
+        raise ValueError(f"kit models not found at {models}")
+    factors = {"re": gain_estimate.re_factors((models / "cornerHBT.lib").read_text()),
+               "rppd": gain_estimate.rppd_factors((models / "cornerRES.lib").read_text())}
+
+    parts = bench_figures(arguments.parts, "stage_parts", "tt")
+    if not parts:
+        raise ValueError(f"the stage parts gave no values in {arguments.parts}")
+
+    def read(path):
+        file = models / "sg13g2_hbt_mod.lib" if path == "$HBT_MODEL" else pathlib.Path(path)
+        if not file.is_file():
+            raise ValueError(f"{file} not found")
+        return file.read_text()
+
+    def rppd_ohm(reference):
+        name = reference.split(":")[-1].lower() + "_ohm"
+        if name not in parts:
+            raise ValueError(f"no measured value of {reference}")
+        return parts[name]
+
+    stages_file = pathlib.Path(arguments.stages)
+    if not stages_file.is_file():
+        raise ValueError(f"{stages_file} not found")
+    entries = tomllib.loads(stages_file.read_text()).get("stage", [])
+    if not entries:
+        raise ValueError(f"{stages_file} lists no stage")
+    stages = [(gain_estimate.build_stage(entry, read, rppd_ohm), entry["figure"]) for entry in entries]
+
+    configs = {"crossings": load_config(arguments.crossings), "lna": load_config(arguments.lna)}
+    runs = {name: getattr(arguments, name) for name in ("rx", "fixed", "trimmed", "parts")}
+    return gain_table_markdown(configs, runs, stages, factors, arguments.command, revision())
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rutmix.records")
     commands = parser.add_subparsers(dest="command", required=True)
     corners = commands.add_parser("corners", help="print the corners that a configuration itself defines")
     corners.add_argument("config")
+    corners.add_argument("--included", action="store_true", help="the included corners instead")
     crossings = commands.add_parser("crossings", help="write the crossings record")
     crossings.add_argument("config")
     crossings.add_argument("run_dir")
     crossings.add_argument("output")
     crossings.add_argument("--command", default="make crossings")
+    table = commands.add_parser("gain-table", help="write the gain table")
+    for name in ("crossings", "lna", "stages", "rx", "fixed", "trimmed", "parts"):
+        table.add_argument(f"--{name}", required=True)
+    table.add_argument("output")
+    table.add_argument("--command", default="make gain_table")
     arguments = parser.parse_args(argv)
+
+    if arguments.command == "gain-table":
+        try:
+            text, errors = gain_table(arguments)
+        except ValueError as error:
+            print(f"records: {error}", file=sys.stderr)
+            return 1
+        pathlib.Path(arguments.output).write_text(text)
+        print(f"wrote {arguments.output}")
+        if errors:
+            print(f"records: {errors} runs gave no figures, see {arguments.output}", file=sys.stderr)
+            return 1
+        return 0
 
     try:
         config = load_config(arguments.config)
         if arguments.command == "corners":
-            print(" ".join(own_corners(config)))
+            names = [corner["name"] for corner in config["corner"] if corner["own"] != arguments.included]
+            print(",".join(names))
             return 0
         text, errors = crossings_markdown(arguments.config, config, arguments.run_dir,
                                           arguments.command, revision())

@@ -85,3 +85,41 @@ def test_figures_of_a_bench_log(tmp_path):
         read_figures(log)
     with pytest.raises(ValueError, match="not found"):
         read_figures(tmp_path / "none.log")
+
+
+# gain table
+
+def gain_table(monkeypatch, runs=None):
+    from rutmix.gain_estimate import Stage
+    from rutmix.records import gain_table_markdown
+
+    monkeypatch.chdir(CASES)
+    configs = {"crossings": config(), "lna": load_config("records/lna.toml", root=CASES)}
+    runs = runs or {name: f"gain/{name}" for name in ("rx", "fixed", "trimmed", "parts")}
+    stages = [(Stage(name="Stage 2", re=3.57, inverse_gm=6.46, load_rppd=(200,), emitter_rppd=(30,)),
+               "lna_gain_high_db")]
+    factors = {"re": {"wcs": 1.27, "typ": 1.0, "bcs": 0.73}, "rppd": {"wcs": 1.1, "typ": 1.0, "bcs": 0.9}}
+    return gain_table_markdown(configs, runs, stages, factors, "make gain_table")
+
+
+def test_known_gain_table(monkeypatch):
+    text, errors = gain_table(monkeypatch)
+    assert text == (CASES / "expected_gain_table.md").read_text()
+    # cold has no rx run
+    assert errors == 1
+
+
+def test_gain_table_rows(monkeypatch):
+    text, _ = gain_table(monkeypatch)
+    # 200 / (30 + 3.57 x 0.73 + 6.46) against 200 / 40.03 is +0.21 dB
+    assert "| hot | 0.73 | 1.00 | +0.21 | +0.92 |" in text
+    assert "| HBT wcs | 8 | 11.90 | -3.30 | 52.5 | 16.00 | 10.00 |" in text
+    assert "| hot | 0 clipped | 9.50 | 22.00 | -1.90 | -2.40 | 0.48 | **15.50 miss** |" in text
+    assert "- gain_high_db at hot: 15.5 against at least 12, at most 15" in text
+
+
+def test_gain_table_without_runs_fails(monkeypatch, tmp_path):
+    runs = {name: str(tmp_path / name) for name in ("rx", "fixed", "trimmed", "parts")}
+    text, errors = gain_table(monkeypatch, runs)
+    assert errors >= 5
+    assert "Every bench gave its figures." not in text
