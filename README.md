@@ -44,6 +44,8 @@ make sim      # netlists, then the rx bench at typical: trimmed code and gains
 make check    # the test command: netlists, pytest, signoff run on every configuration, pending list
 ```
 
+Two records run outside CI on three cores and write Markdown into `doc/`. `make crossings` runs each block's shortest bench once at the crossings of `records/crossings.toml` and writes `doc/crossings.md`. `make gain_table` runs the rx bench at the locked corners and the crossings, the LNA alone against one factor at a time (`records/lna.toml`) and the first-order estimate of the degenerated stages (`records/stages.toml`), and writes `doc/gain_table.md`. Both tables record misses as they come out, and both targets exit non-zero when a bench cannot run.
+
 `make check` needs the project's `signoff` command on the PATH, with ngspice 45, xschem and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` ends with a verdict line, and only a last line of SIGNOFF PASS is signed off. While rows stay in `signoff/pending`, the run ends SIGNOFF OPEN.
 
 ## Layout of the project
@@ -56,4 +58,5 @@ make check    # the test command: netlists, pytest, signoff run on every configu
 | `rutmix/` | Trim routine, measurements, wrdata reader, netlist walker |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | Configuration, the locked limits and the pending list |
-| `doc/` | Design review table and notes on each design failure met |
+| `records/` | Configurations of the records outside CI: crossings, the LNA alone, the estimate's stages |
+| `doc/` | Design review table, notes on each design failure met, and the generated crossings and gain tables |
