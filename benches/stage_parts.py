@@ -29,7 +29,8 @@ def main():
     stages = tomllib.loads((ROOT / sys.argv[1]).read_text())["stage"]
     parts = rppd_parts(stages)
     run = Run()
-    lines = [f".include {run.header}"]
+    # signoff wants the netlist read, though only lone resistors are simulated
+    lines = [f".include {run.header}", f".include {run.netlist}"]
     for name, parameters in parts.items():
         size = " ".join(f"{key}={parameters[key]}" for key in ("w", "l", "b") if key in parameters)
         lines += [f"V{name} {name} 0 {SENSE_V}", f"X{name} {name} 0 0 rppd {size} m=1"]
