@@ -342,9 +342,16 @@ def gain_table_markdown(configs, runs, stages, factors, command, commit=None):
     # rows on rx figures that hold at every corner
     limits = {}
     for spec in crossing_rows(configs["crossings"], {"rx"}):
-        limits[spec["figure"].split(".", 1)[1]] = {"min": spec.get("min", -math.inf),
-                                                  "max": spec.get("max", math.inf), "text": limit_text(spec)}
+        limits.setdefault(spec["figure"].split(".", 1)[1], []).append(spec)
     misses = []
+
+    def judged(name, value, where):
+        missed = [spec for spec in limits.get(name, [])
+                  if not spec.get("min", -math.inf) <= value <= spec.get("max", math.inf)]
+        for spec in missed:
+            misses.append(f"{spec['name']} at {where}: {value:g} {spec.get('unit', '')} against "
+                          f"{limit_text(spec)}".replace("  ", " "))
+        return bool(missed)
 
     def cell(found, name, digits=2, where=""):
         if name not in found:
@@ -353,8 +360,7 @@ def gain_table_markdown(configs, runs, stages, factors, command, commit=None):
             return f"{found[name]:g}" + (" clipped" if found.get("trim_clipped") else "")
         if name == "lna_code":
             return f"{found[name]:g}"
-        if name in limits and not limits[name]["min"] <= found[name] <= limits[name]["max"]:
-            misses.append(f"{name} at {where}: {found[name]:g} against {limits[name]['text']}")
+        if judged(name, found[name], where):
             return f"**{number(found[name], digits)} miss**"
         return number(found[name], digits)
 
@@ -468,8 +474,9 @@ def gain_table(arguments):
     models = pathlib.Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.tech/ngspice/models"
     if not models.is_dir():
         raise ValueError(f"kit models not found at {models}")
-    factors = {"re": gain_estimate.re_factors((models / "cornerHBT.lib").read_text()),
-               "rppd": gain_estimate.rppd_factors((models / "cornerRES.lib").read_text())}
+    # the kit's model files are not all UTF-8
+    factors = {"re": gain_estimate.re_factors((models / "cornerHBT.lib").read_text(encoding="latin-1")),
+               "rppd": gain_estimate.rppd_factors((models / "cornerRES.lib").read_text(encoding="latin-1"))}
 
     parts = bench_figures(arguments.parts, "stage_parts", "tt")
     if not parts:
@@ -479,7 +486,7 @@ def gain_table(arguments):
         file = models / "sg13g2_hbt_mod.lib" if path == "$HBT_MODEL" else pathlib.Path(path)
         if not file.is_file():
             raise ValueError(f"{file} not found")
-        return file.read_text()
+        return file.read_text(encoding="latin-1")
 
     def rppd_ohm(reference):
         name = reference.split(":")[-1].lower() + "_ohm"
@@ -502,7 +509,7 @@ def gain_table(arguments):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rutmix.records")
-    commands = parser.add_subparsers(dest="command", required=True)
+    commands = parser.add_subparsers(dest="action", required=True)
     corners = commands.add_parser("corners", help="print the corners that a configuration itself defines")
     corners.add_argument("config")
     corners.add_argument("--included", action="store_true", help="the included corners instead")
@@ -518,7 +525,7 @@ def main(argv=None):
     table.add_argument("--command", default="make gain_table")
     arguments = parser.parse_args(argv)
 
-    if arguments.command == "gain-table":
+    if arguments.action == "gain-table":
         try:
             text, errors = gain_table(arguments)
         except ValueError as error:
@@ -533,7 +540,7 @@ def main(argv=None):
 
     try:
         config = load_config(arguments.config)
-        if arguments.command == "corners":
+        if arguments.action == "corners":
             names = [corner["name"] for corner in config["corner"] if corner["own"] != arguments.included]
             print(",".join(names))
             return 0

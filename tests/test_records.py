@@ -115,7 +115,7 @@ def test_gain_table_rows(monkeypatch):
     assert "| hot | 0.73 | 1.00 | +0.21 | +0.92 |" in text
     assert "| HBT wcs | 8 | 11.90 | -3.30 | 52.5 | 16.00 | 10.00 |" in text
     assert "| hot | 0 clipped | 9.50 | 22.00 | -1.90 | -2.40 | 0.48 | **15.50 miss** |" in text
-    assert "- gain_high_db at hot: 15.5 against at least 12, at most 15" in text
+    assert "- gain at hot: 15.5 dB against at least 12, at most 15" in text
 
 
 def test_gain_table_without_runs_fails(monkeypatch, tmp_path):
@@ -123,3 +123,13 @@ def test_gain_table_without_runs_fails(monkeypatch, tmp_path):
     text, errors = gain_table(monkeypatch, runs)
     assert errors >= 5
     assert "Every bench gave its figures." not in text
+
+
+def test_gain_table_without_the_kit_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.chdir(CASES)
+    runs = [f"--{name}=gain/{name}" for name in ("rx", "fixed", "trimmed", "parts")]
+    arguments = ["gain-table", "--crossings=records/crossings.toml", "--lna=records/lna.toml",
+                 "--stages=none.toml"] + runs + [str(tmp_path / "gain_table.md")]
+    assert main(arguments) == 1
+    assert not (tmp_path / "gain_table.md").exists()

@@ -46,7 +46,7 @@ The same two-port at each locked corner, at the code that the trim routine picks
 
 ## Misses
 
-- gain_high_db at hot: 15.5 against at least 12, at most 15
+- gain at hot: 15.5 dB against at least 12, at most 15
 
 ## Errors
 
