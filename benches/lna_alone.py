@@ -18,18 +18,19 @@ def circuit(run, code):
     text = (ROOT / "benches/stab.sp").read_text().replace("$ROOT", str(ROOT))
     body = text.split("\n.control", 1)[0].splitlines()[1:]
     lines = [f".include {run.header}", f".include {run.netlist}"]
-    drives = 0
+    drives = pads = 0
     for line in body:
         if line.startswith(".param pad_side"):
             line = f".param pad_side={PAD_SIDE}"
+            pads += 1
         match = TRIM_DRIVE.match(line)
         if match:
             bit = (code >> int(match.group(1))) & 1
             line = f"{match.group(0)}{bit * run.vdd_ctrl:g}"
             drives += 1
         lines.append(line)
-    if drives != 4:
-        raise SystemExit(f"found {drives} of 4 trim drives in the stab deck")
+    if drives != 4 or pads != 1:
+        raise SystemExit(f"found {drives} of 4 trim drives and {pads} of 1 pad sizes in the stab deck")
     return lines
 
 
