@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-.PHONY: all netlists sim check test signoff clean crossings gain_table
+.PHONY: all netlists sim check test signoff clean trim_mismatch crossings gain_table
 
 all: netlists
 
@@ -73,6 +73,19 @@ gain_table: netlists
 	$(PYTHON) -m rutmix.records gain-table --crossings records/crossings.toml --lna records/lna.toml \
 	  --stages records/stages.toml --rx $(GAIN_RUN)/rx --fixed $(GAIN_RUN)/fixed \
 	  --trimmed $(GAIN_RUN)/trimmed --parts $(GAIN_RUN)/parts doc/gain_table.md
+
+# Record outside CI: the trimmed chain over 20 mismatch samples at tt and ss_cold, each
+# sample with its own trim sweep.
+MISMATCH_RUN := build/records/trim_mismatch
+
+trim_mismatch: netlists
+	@rm -rf $(MISMATCH_RUN); mkdir -p $(MISMATCH_RUN) doc
+	for corner in tt ss_cold; do \
+	  signoff sim records/trim_mismatch.toml rx --corner $$corner --samples 20 -j $(RECORD_JOBS) \
+	    --out $(MISMATCH_RUN)/$$corner > $(MISMATCH_RUN)/$$corner.log 2>&1 || true; \
+	done
+	$(PYTHON) -m rutmix.mismatch doc/trim_mismatch.md tt=$(MISMATCH_RUN)/tt ss_cold=$(MISMATCH_RUN)/ss_cold \
+	  --command "make trim_mismatch"
 
 clean:
 	rm -rf build

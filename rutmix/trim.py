@@ -14,18 +14,19 @@ READINGS = ("current", "vbe", "vce", "supply")
 DAC_FIXED = 10
 DAC_STEP = 3
 
-# Q1's own heating, from the kit's npn13G2 at Nx=4: Vbe falls by KAPPA for each kelvin
-# and the junction rises by THERMAL_RESISTANCE for each watt.
+# Q1's own heating, from the kit's npn13G2: Vbe falls by KAPPA for each kelvin
+# and the junction rises by THERMAL_RESISTANCE for each watt of Q1's four Nx=1 units, each
+# 3.26 K/mW (4/Nx)^0.9 at a quarter of the current.
 KAPPA = 1.3e-3
-THERMAL_RESISTANCE = 3.3e3
+THERMAL_RESISTANCE = 2.84e3
 
 BOLTZMANN_OVER_CHARGE = 8.617333e-5
 KELVIN_OFFSET = 273.15
 
 # Law fitted on tt, ss_cold and ff_hot of the schematic: the trimmed code is the first whose
 # 1/gm + WEIGHT * r_series falls to TARGET_OHM.
-TARGET_OHM = 27.3
-WEIGHT = 1.8
+TARGET_OHM = 23.1
+WEIGHT = 1.45
 
 
 @dataclass(frozen=True)

@@ -171,13 +171,13 @@ def test_trim_gives_more_current_to_a_larger_series_resistance():
 
 
 def test_trim_known_code(monkeypatch):
-    # Code 5 carries 2.900 mA at a junction 5.74 K above 27 C, so 1/gm is 9.089 ohm, and
-    # code 6 carries 3.248 mA at 6.43 K above, 8.134 ohm. Each adds 1.8 x 10 ohm.
+    # Code 5 carries 2.900 mA at a junction 4.94 K above 27 C, so 1/gm is 9.066 ohm, and
+    # code 6 carries 3.248 mA at 5.53 K above, 8.110 ohm. Each adds 1.8 x 10 ohm.
     monkeypatch.setattr(trim_module, "WEIGHT", 1.8)
     readings = sweep(10.0, 27)
     values = law_readings(readings, 27)
-    assert values[5] == pytest.approx(27.089, abs=0.02)
-    assert values[6] == pytest.approx(26.134, abs=0.02)
+    assert values[5] == pytest.approx(27.066, abs=0.02)
+    assert values[6] == pytest.approx(26.110, abs=0.02)
     for target, code in ((27.3, 5), (27.0, 6)):
         monkeypatch.setattr(trim_module, "TARGET_OHM", target)
         result = trim(readings, 27)
@@ -235,10 +235,26 @@ def test_command_line(tmp_path):
 
 def test_main_reads_an_ngspice_sweep(capsys):
     assert main([str(CASES / "sweep_tt.txt"), "27"]) == 0
-    assert capsys.readouterr().out.splitlines() == ["trim_code = 5", "trim_clipped = 0"]
+    assert capsys.readouterr().out.splitlines() == ["trim_code = 6", "trim_clipped = 0"]
 
 
 def test_main_fails_on_a_garbled_table(tmp_path, capsys):
     path = tmp_path / "sweep.txt"
     path.write_text("code current\n0 x\n")
     assert main([str(path), "27"]) == 1
+
+
+# Locked corners from the schematic's sweeps
+
+@pytest.mark.parametrize("corner, temp_c, code", [("tt", 27, 6), ("ss_cold", 0, 12), ("ff_hot", 85, 3)])
+def test_locked_corner_codes_with_margin(corner, temp_c, code):
+    readings = read_sweep_table(CASES / f"sweep_{corner}.txt")
+    result = trim(readings, temp_c)
+    assert (result.code, result.clipped) == (code, False)
+
+    # The target must sit at least a quarter of a step from the readings on either side,
+    # so that reltol or DAC steps cannot move the code.
+    values = law_readings(readings, temp_c)
+    step = values[code - 1] - values[code]
+    assert values[code - 1] - trim_module.TARGET_OHM > 0.25 * step
+    assert trim_module.TARGET_OHM - values[code] > 0.25 * step

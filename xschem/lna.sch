@@ -28,12 +28,28 @@ C {sg13g2_pr/cap_cpara.sym} 0 400 0 0 {name=Cwire1 model=cparasitic C=5f spicepr
 C {lab_pin.sym} 0 370 0 0 {name=l5 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 0 430 0 0 {name=l6 sig_type=std_logic lab=vss}
 T {estimated base wire} 30 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 300 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=4}
-C {lab_pin.sym} 320 -30 0 0 {name=l7 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 280 0 0 0 {name=l8 sig_type=std_logic lab=b1}
-C {lab_pin.sym} 320 30 0 0 {name=l9 sig_type=std_logic lab=e1}
-C {lab_pin.sym} 320 0 0 0 {name=l10 sig_type=std_logic lab=vss}
-T {Nx=4: 1.5 mA a unit at 6 mA, near peak fT, for the match and the low-range P1dB} 340 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 300 800 0 0 {name=Q1a model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 320 770 0 0 {name=lq0c sig_type=std_logic lab=n1}
+C {lab_pin.sym} 280 800 0 0 {name=lq0b sig_type=std_logic lab=b1}
+C {lab_pin.sym} 320 830 0 0 {name=lq0e sig_type=std_logic lab=e1}
+C {lab_pin.sym} 320 800 0 0 {name=lq0s sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 600 800 0 0 {name=Q1b model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 620 770 0 0 {name=lq1c sig_type=std_logic lab=n1}
+C {lab_pin.sym} 580 800 0 0 {name=lq1b sig_type=std_logic lab=b1}
+C {lab_pin.sym} 620 830 0 0 {name=lq1e sig_type=std_logic lab=e1}
+C {lab_pin.sym} 620 800 0 0 {name=lq1s sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 900 800 0 0 {name=Q1c model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 920 770 0 0 {name=lq2c sig_type=std_logic lab=n1}
+C {lab_pin.sym} 880 800 0 0 {name=lq2b sig_type=std_logic lab=b1}
+C {lab_pin.sym} 920 830 0 0 {name=lq2e sig_type=std_logic lab=e1}
+C {lab_pin.sym} 920 800 0 0 {name=lq2s sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1200 800 0 0 {name=Q1d model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1220 770 0 0 {name=lq3c sig_type=std_logic lab=n1}
+C {lab_pin.sym} 1180 800 0 0 {name=lq3b sig_type=std_logic lab=b1}
+C {lab_pin.sym} 1220 830 0 0 {name=lq3e sig_type=std_logic lab=e1}
+C {lab_pin.sym} 1220 800 0 0 {name=lq3s sig_type=std_logic lab=vss}
+T {Q1: four separate Nx=1 units, about 0.8 mA each when trimmed, below peak fT so that gain follows the trim;} 300 720 0 0 0.2 0.2 {}
+T {four mismatch draws halve the spread of the series resistance that the trim reads} 300 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 300 -300 0 0 {name=Qmain1 model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 320 -330 0 0 {name=l11 sig_type=std_logic lab=c1}
 C {lab_pin.sym} 280 -300 0 0 {name=l12 sig_type=std_logic lab=vcas}
