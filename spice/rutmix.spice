@@ -14,6 +14,8 @@ Xload1 c1 vdd_lna coil l=170p f=60g q=10
 * LNA and RF balun
 Xfront rf_in lna_out vdd_lna vss vb_q1 vb_q3 twin lna_front
 Xbalun_rf lna_out vdd_lna rf_p rf_n vb_rf balun l=150p f=60g q=10 k=0.8 kh=0.9 cw=10f
+* 1 pF at the centre tap, 2.7 ohm at 60 GHz, a kit MIM beside the balun rather than in the drawn core
+XCtap vb_rf vss cap_cmim w=26u l=26u m=1
 
 * Mixer core, its degeneration, LO loads and IF tank
 Xmixer vdd vss rf_p rf_n e_p e_n vb_rf i_rf lo_p lo_n lob_p lob_n i_lo if_tank_p if_tank_n mixer_core

@@ -43,21 +43,6 @@ C {lab_pin.sym} 640 -470 0 1 {name=l15 sig_type=std_logic lab=x_n}
 C {lab_pin.sym} 640 -500 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {Nx=2 each: 1 to 2 mA a device near peak fT,} -80 -430 0 0 0.2 0.2 {}
 T {and a lower Vbe than Nx=1 leaves the RF pair more of its 0.48 V} -80 -410 0 0 0.2 0.2 {}
-T {Wire loads} 880 -600 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 -500 0 0 {name=CWC1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 900 -530 0 1 {name=l17 sig_type=std_logic lab=out_p}
-C {lab_pin.sym} 900 -470 0 1 {name=l18 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 -500 0 0 {name=CWC2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1000 -530 0 1 {name=l19 sig_type=std_logic lab=out_n}
-C {lab_pin.sym} 1000 -470 0 1 {name=l20 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1100 -500 0 0 {name=CWB1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1100 -530 0 1 {name=l21 sig_type=std_logic lab=lob_p}
-C {lab_pin.sym} 1100 -470 0 1 {name=l22 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 -500 0 0 {name=CWB2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1200 -530 0 1 {name=l23 sig_type=std_logic lab=lob_n}
-C {lab_pin.sym} 1200 -470 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {10 fF: quad collectors to the IF tank and buffer} 880 -430 0 0 0.2 0.2 {}
-T {5 fF: LO buffer collector to two quad bases} 880 -410 0 0 0.2 0.2 {}
 T {RF pair} -80 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 60 -250 0 0 {name=QRFP model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 80 -280 0 1 {name=l25 sig_type=std_logic lab=x_p}
@@ -87,10 +72,6 @@ C {lab_pin.sym} 1260 -280 0 1 {name=l39 sig_type=std_logic lab=i_rf}
 C {lab_pin.sym} 1260 -220 0 1 {name=l40 sig_type=std_logic lab=vb_rf}
 T {RSER 220 ohm: keeps the centre tap off the reference,} 1240 -180 0 0 0.2 0.2 {}
 T {2 mV of base-current drop} 1240 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 -100 0 0 {name=CTAP model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
-C {lab_pin.sym} 1260 -130 0 1 {name=l41 sig_type=std_logic lab=vb_rf}
-C {lab_pin.sym} 1260 -70 0 1 {name=l42 sig_type=std_logic lab=vss}
-T {CTAP 1 pF: centre tap an AC ground, 2.7 ohm at 60 GHz} 1240 -30 0 0 0.2 0.2 {}
 T {LO buffer} -80 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 60 0 0 0 {name=QLOP model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 80 -30 0 1 {name=l43 sig_type=std_logic lab=lob_p}

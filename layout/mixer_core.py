@@ -1,0 +1,380 @@
+"""Layout of mixer_core: kit PCells placed and wired in KLayout, written as build/mixer_core.gds."""
+import argparse
+import os
+import pathlib
+import sys
+
+import klayout.db as db
+
+KIT_PYTHON = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
+sys.path[:0] = [str(KIT_PYTHON), str(KIT_PYTHON / "pycell4klayout-api/source/python")]
+import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
+    "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
+    "TopMetal1": (126, 0), "TopMetal2": (134, 0),
+    "Via1": (19, 0), "Via2": (29, 0), "Via3": (49, 0), "Via4": (66, 0), "TopVia1": (125, 0), "TopVia2": (133, 0),
+    "TopMetal2.text": (134, 25),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+
+# cut, space, enclosure by the lower and by the upper metal (um)
+CUTS = {
+    "Via1": (0.19, 0.29, 0.05, 0.05), "Via2": (0.19, 0.29, 0.05, 0.05), "Via3": (0.19, 0.29, 0.05, 0.05),
+    "Via4": (0.19, 0.29, 0.05, 0.05), "TopVia1": (0.42, 0.42, 0.1, 0.42), "TopVia2": (0.9, 1.06, 0.5, 0.5),
+}
+VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
+PIN = 2.0
+
+# Floorplan: the centre line is x = 0
+PITCH = 8.9                                       # quad slots: 8.55 of cell and 0.35 between pSD
+SLOTS = [(k - 2.5) * PITCH for k in range(6)]     # dummy Q1 Q3 Q2 Q4 dummy
+PAIR_X = 8.0                                      # RF pair and LO buffer, either side of the line
+QUAD_Y, LO_Y, RF_Y, REF_Y = 0.0, 10.2, -14.5, -28.5
+TAIL_Y = 15.0                                     # bottom of MTAIL's active
+TRACK = 0.8
+LOB_Y = 5.0
+OUT_N_Y, OUT_P_Y, X_P_Y, X_N_Y = -5.0, -6.4, -7.8, -9.2
+SPINE_X, SPINE_W = 28.5, 1.5
+BOTTOM_Y = REF_Y - 8.75                           # centre of the bottom vss bar
+
+
+def box(x0, y0, x1, y1):
+    return db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+
+
+class Drawing:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("mixer_core")
+        self.layers = {name: self.layout.layer(*number) for name, number in LAYERS.items()}
+        self.cells = {}
+
+    def device(self, key, pcell, params):
+        """A static copy of one kit PCell, made alone in its own layout."""
+        if key not in self.cells:
+            scratch = db.Layout()
+            scratch.dbu = self.layout.dbu
+            made = scratch.create_cell(pcell, "SG13_dev", params)
+            if made is None:
+                raise SystemExit(f"the kit has no PCell {pcell}")
+            cell = self.layout.create_cell(key)
+            cell.copy_tree(made)
+            self.cells[key] = cell
+        return self.cells[key]
+
+    def place(self, cell, x, y, flip=False):
+        turn = db.DTrans(db.DTrans.M0 if flip else db.DTrans.R0)
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y)) * turn))
+
+    def rect(self, layer, x0, y0, x1, y1):
+        self.top.shapes(self.layers[layer]).insert(box(x0, y0, x1, y1))
+
+    def via(self, name, x0, y0, x1, y1, side=None):
+        """An array of cuts in a box, with both metals drawn over it.
+
+        side narrows the enclosure left and right to the rule's least (0.01 um
+        of Metal1 on Via1), for a via on a MOS finger's Metal1.
+        """
+        cut, space, below, above = CUTS[name]
+        level = VIAS.index(name)
+        area = box(x0, y0, x1, y1)
+        self.rect(METALS[level], area.left, area.bottom, area.right, area.top)
+        self.rect(METALS[level + 1], area.left, area.bottom, area.right, area.top)
+        margin = max(below, above)
+        columns = int((area.width() - 2 * (margin if side is None else side) + space) // (cut + space) + 1e-9)
+        rows = int((area.height() - 2 * margin + space) // (cut + space) + 1e-9)
+        if columns < 1 or rows < 1:
+            raise SystemExit(f"{name} does not fit in {area}")
+        left = area.center().x - (columns * cut + (columns - 1) * space) / 2
+        bottom = area.center().y - (rows * cut + (rows - 1) * space) / 2
+        for i in range(columns):
+            for j in range(rows):
+                x, y = left + i * (cut + space), bottom + j * (cut + space)
+                self.rect(name, x, y, x + cut, y + cut)
+
+    def stack(self, lower, upper, x0, y0, x1, y1):
+        """Cuts from metal lower up to metal upper in one box."""
+        for level in range(METALS.index(lower), METALS.index(upper)):
+            self.via(VIAS[level], x0, y0, x1, y1)
+
+    def pin(self, net, lower, x, y):
+        """A labelled pin on TopMetal2, stacked down to the net's metal."""
+        half = PIN / 2
+        self.stack(lower, "TopMetal2", x - half, y - half, x + half, y + half)
+        self.label(net, x, y)
+
+    def label(self, net, x, y):
+        self.top.shapes(self.layers["TopMetal2.text"]).insert(db.DText(net, db.DTrans(x, y)))
+
+    def write(self, path):
+        options = db.SaveLayoutOptions()
+        options.format = "GDS2"
+        options.write_context_info = False
+        self.layout.write(str(path), options)
+
+
+
+
+def shapes(d, cell, layer):
+    """The boxes of one layer of a kit cell, in um."""
+    return [polygon.bbox().to_dtype(d.layout.dbu) for polygon in db.Region(cell.begin_shapes_rec(d.layers[layer])).each()]
+
+
+class Npn:
+    """An npn13G2 of nx emitters placed with its emitters centred on (x, y).
+
+    Unflipped, its collector strip faces up and its base strip down. c and b are
+    the Metal1 strips, e the Metal2 plate over the emitters.
+    """
+
+    def __init__(self, d, nx, x, y, flip=False):
+        cell = d.device(f"npn13G2_nx{nx}", "npn13G2", {"Nx": nx})
+        strips = sorted(shapes(d, cell, "Metal1"), key=lambda b: b.center().y)
+        plate = shapes(d, cell, "Metal2")[0]
+        middle = plate.center().x
+        d.place(cell, x - middle, y, flip=flip)
+        sign = -1 if flip else 1
+
+        def moved(b):
+            return box(b.left - middle + x, y + sign * b.bottom, b.right - middle + x, y + sign * b.top)
+        self.c, self.b, self.e = moved(strips[-1]), moved(strips[0]), moved(plate)
+        self.x, self.y = x, y
+
+
+def riser(d, strip, direction, reach=1.7):
+    """Metal1 out of a strip's middle and Via1 at its end: returns the Metal2 end (x, y)."""
+    x = strip.center().x
+    edge = strip.top if direction > 0 else strip.bottom
+    far = edge + direction * reach
+    d.rect("Metal1", x - 0.5, strip.center().y, x + 0.5, far)
+    d.via("Via1", x - 0.45, far - direction * 0.55, x + 0.45, far)
+    return x, far - direction * 0.55
+
+
+def legs(plate, width=0.6):
+    """The x spans of two Metal2 legs at the ends of an emitter plate."""
+    return [(plate.left, plate.left + width), (plate.right - width, plate.right)]
+
+
+def track(d, y, x0, x1):
+    d.rect("Metal3", x0, y - TRACK / 2, x1, y + TRACK / 2)
+
+
+def tap(d, x, y):
+    """A substrate tie, the kit's ptap1 of 1 um, centred on (x, y)."""
+    d.place(d.device("ptap1", "ptap1", {"w": "1u", "l": "1u"}), x - 0.5, y - 0.5)
+
+
+def mos(d, key, w, l, ng):
+    cell = d.device(key, "nmos", {"w": w, "l": l, "ng": ng})
+    return cell, sorted(shapes(d, cell, "Metal1"), key=lambda b: b.left), shapes(d, cell, "GatPoly")
+
+
+def quad(d, wiring):
+    """Dummy Q1 Q3 Q2 Q4 dummy in one row, bases up towards the LO buffer."""
+    out_tracks = {"out_n": OUT_N_Y, "out_p": OUT_P_Y}
+    x_tracks = {"x_p": X_P_Y, "x_n": X_N_Y}
+    for x, nets in zip(SLOTS, wiring):
+        device = Npn(d, 2, x, QUAD_Y, flip=True)
+        if nets is None:
+            dummy_ties(d, device)
+            continue
+        collector, base, emitter = nets
+        # collector down to its out track, every column as long
+        column, end = riser(d, device.c, -1)
+        d.rect("Metal2", column - 0.45, end, column + 0.45, OUT_P_Y - TRACK / 2)
+        d.via("Via2", column - 0.45, out_tracks[collector] - TRACK / 2, column + 0.45, out_tracks[collector] + TRACK / 2)
+        # emitter legs down to its x track, every leg to the lowest track
+        for left, right in legs(device.e):
+            d.rect("Metal2", left, device.e.center().y, right, X_N_Y - TRACK / 2)
+            d.via("Via2", left, x_tracks[emitter] - TRACK / 2, right, x_tracks[emitter] + TRACK / 2)
+        # base up to its LO track
+        column, end = riser(d, device.b, +1)
+        d.rect("Metal2", column - 0.45, end, column + 0.45, LOB_Y + TRACK / 2)
+        d.via("Via2", column - 0.45, LOB_Y - TRACK / 2, column + 0.45, LOB_Y + TRACK / 2)
+    span = SLOTS[1] - 2.0, SLOTS[4] + 2.0
+    for y in (OUT_N_Y, OUT_P_Y, X_P_Y, X_N_Y):
+        track(d, y, *span)
+
+
+def dummy_ties(d, device):
+    """Collector, base and emitter of an end dummy to the vss spine beside it."""
+    side = 1 if device.x > 0 else -1
+    spine = side * (SPINE_X - SPINE_W / 2)
+    for strip in (device.c, device.b):
+        d.rect("Metal1", strip.right if side > 0 else strip.left, strip.bottom, spine, strip.top)
+    d.rect("Metal2", device.e.right if side > 0 else device.e.left, device.e.center().y - 0.3,
+           spine, device.e.center().y + 0.3)
+
+
+def pairs(d):
+    """RF pair below the quad and LO buffer above it, each mirrored about the centre line."""
+    for side, rf, e, lo, lob in ((-1, "rf_p", "e_p", "lo_p", "lob_p"), (1, "rf_n", "e_n", "lo_n", "lob_n")):
+        x = side * PAIR_X
+
+        # RF pair: collector up to its x track, stubs as long on both sides
+        device = Npn(d, 4, x, RF_Y)
+        column, end = riser(d, device.c, +1)
+        d.rect("Metal2", column - 0.45, end, column + 0.45, X_P_Y + TRACK / 2)
+        own = X_P_Y if side < 0 else X_N_Y
+        d.via("Via2", column - 0.45, own - TRACK / 2, column + 0.45, own + TRACK / 2)
+        # base down to the RF pin
+        column, end = riser(d, device.b, -1)
+        d.rect("Metal2", column - 0.45, end, column + 0.45, RF_Y - 7.5)
+        d.pin(rf, "Metal2", column, RF_Y - 7.5)
+        # emitter legs to a Metal3 bar and the degeneration pin outside
+        bar = RF_Y - 4.2
+        for left, right in legs(device.e):
+            d.rect("Metal2", left, device.e.center().y, right, bar - TRACK / 2)
+            d.via("Via2", left, bar - TRACK / 2, right, bar + TRACK / 2)
+        outside = x + side * 6.5
+        track(d, bar, min(outside, device.e.left), max(outside, device.e.right))
+        d.pin(e, "Metal3", outside, bar)
+
+        # LO buffer, collector down to the LO track of its quad bases
+        device = Npn(d, 4, x, LO_Y, flip=True)
+        column, end = riser(d, device.c, -1)
+        d.rect("Metal2", column - 0.45, end, column + 0.45, LOB_Y - TRACK / 2)
+        d.via("Via2", column - 0.45, LOB_Y - TRACK / 2, column + 0.45, LOB_Y + TRACK / 2)
+        inner = side * (SLOTS[3] - 0.8)
+        track(d, LOB_Y, side * 16.5, inner)
+        d.pin(lob, "Metal3", side * 15.5, LOB_Y)
+        # base up and out on Metal4 to the LO pin
+        column, end = riser(d, device.b, +1)
+        top = end + 0.55
+        d.stack("Metal2", "Metal4", column - 0.45, end, column + 0.45, top)
+        d.rect("Metal4", column, end, side * 17.0, top)
+        d.pin(lo, "Metal4", side * 17.0, (end + top) / 2)
+        # emitter legs up into the tail band of MTAIL
+        for left, right in legs(device.e):
+            d.rect("Metal2", left, device.e.center().y, right, TAIL_Y + 4.4)
+
+
+def tail(d):
+    """MTAIL across the centre line with MREF beside it, gates joined along the top."""
+    cell, strips, gates = mos(d, "nmos_tail", "390u", "0.5u", 39)
+    left = -cell.dbbox().width() / 2
+    d.place(cell, left, TAIL_Y)
+    mirror, mirror_strips, mirror_gates = mos(d, "nmos_ref", "20u", "0.5u", 2)
+    ref_left = left + cell.dbbox().width() + 1.0
+    d.place(mirror, ref_left, TAIL_Y)
+
+    tail_band = (TAIL_Y + 1.0, TAIL_Y + 4.4)
+    vss_band = (TAIL_Y + 5.6, TAIL_Y + 9.0)
+    d.rect("Metal2", left, tail_band[0], -left, tail_band[1])
+    d.rect("Metal2", -SPINE_X, vss_band[0], SPINE_X, vss_band[1])
+
+    def finger_via(strip, offset, band):
+        middle = strip.center().x + offset
+        d.via("Via1", middle - 0.105, band[0], middle + 0.105, band[1], side=0.01)
+
+    # MTAIL: even fingers are sources, odd ones drains
+    for index, strip in enumerate(strips):
+        finger_via(strip, left, vss_band if index % 2 == 0 else tail_band)
+    # MREF: sources to vss, the drain up into the gate bar
+    for index, strip in enumerate(mirror_strips):
+        if index % 2 == 0:
+            finger_via(strip, ref_left, vss_band)
+        else:
+            middle = strip.center().x + ref_left
+            d.rect("Metal1", middle - 0.08, TAIL_Y + 9.9, middle + 0.08, TAIL_Y + 10.5)
+
+    # gate bar in GatPoly with a row of contacts under a Metal1 bar
+    first = min(g.left for g in gates) + left
+    last = max(g.right for g in mirror_gates) + ref_left
+    d.rect("GatPoly", first, TAIL_Y + 10.1, last, TAIL_Y + 10.7)
+    x = first + 0.15
+    while x + 0.16 <= last - 0.15:
+        d.rect("Cont", x, TAIL_Y + 10.32, x + 0.16, TAIL_Y + 10.48)
+        x += 0.4
+    d.rect("Metal1", first, TAIL_Y + 10.27, 24.5, TAIL_Y + 10.53)
+    d.pin("i_lo", "Metal1", 23.5, TAIL_Y + 10.4)
+
+    # substrate ties above the gates
+    d.rect("Metal1", -SPINE_X, TAIL_Y + 11.3, 21.0, TAIL_Y + 12.1)
+    for x in (-15.0, -5.0, 5.0, 15.0):
+        tap(d, x, TAIL_Y + 11.7)
+
+
+def reference(d):
+    """QREF with RREF and RSER below the RF pair, on the centre line."""
+    device = Npn(d, 1, 0.0, REF_Y)
+    # collector and base joined on the left: i_rf
+    wrap = -1.7, -1.3
+    d.rect("Metal1", wrap[0], device.b.bottom, wrap[1], device.c.top)
+    d.rect("Metal1", wrap[0], device.c.bottom, device.c.left + 0.1, device.c.top)
+    d.rect("Metal1", wrap[0], device.b.bottom, device.b.left + 0.1, device.b.top)
+
+    # RREF from the emitter to vss, on the right
+    resistor = d.device("rppd_ref", "rppd", {"w": "2u", "l": "2.8u", "b": 0})
+    origin = 5.0, REF_Y - 1.4
+    d.place(resistor, *origin)
+    low, high = [box(b.left + origin[0], b.bottom + origin[1], b.right + origin[0], b.top + origin[1])
+                 for b in sorted(shapes(d, resistor, "Metal1"), key=lambda b: b.bottom)]
+    d.rect("Metal2", device.e.center().x, REF_Y - 0.3, high.center().x + 0.5, REF_Y + 0.3)
+    d.rect("Metal2", high.center().x - 0.5, REF_Y - 0.3, high.center().x + 0.5, high.top)
+    d.via("Via1", high.left, high.bottom, high.right, high.top)
+    d.rect("Metal1", low.center().x - 0.5, BOTTOM_Y, low.center().x + 0.5, low.top)
+
+    # RSER from i_rf to the vb_rf pin, on the left
+    resistor = d.device("rppd_ser", "rppd", {"w": "2u", "l": "1.4u", "b": 0})
+    origin = -7.0, REF_Y - 0.7
+    d.place(resistor, *origin)
+    low, high = [box(b.left + origin[0], b.bottom + origin[1], b.right + origin[0], b.top + origin[1])
+                 for b in sorted(shapes(d, resistor, "Metal1"), key=lambda b: b.bottom)]
+    d.rect("Metal1", -12.5, high.bottom, wrap[1], high.top)
+    d.pin("i_rf", "Metal1", -12.5, high.center().y)
+    d.rect("Metal1", low.center().x - 0.5, REF_Y - 5.5, low.center().x + 0.5, low.top)
+    d.pin("vb_rf", "Metal1", low.center().x, REF_Y - 5.5)
+
+
+def supplies(d):
+    """vss spines at both sides, the bottom bar with the vss pin, and the vdd strap."""
+    top = TAIL_Y + 12.1
+    for side in (-1, 1):
+        x = side * SPINE_X
+        d.via("Via1", x - SPINE_W / 2, BOTTOM_Y - 0.75, x + SPINE_W / 2, top)
+        for y in range(-30, 21, 10):
+            tap(d, x, y)
+    d.via("Via1", -SPINE_X + SPINE_W / 2, BOTTOM_Y - 0.75, SPINE_X - SPINE_W / 2, BOTTOM_Y + 0.75)
+    for x in (-15.0, 0.0, 15.0):
+        tap(d, x, BOTTOM_Y)
+    d.pin("vss", "Metal2", 12.0, BOTTOM_Y)
+    # No device of the core is on vdd. The strap carries it across for the
+    # loads of the level above, and gives the port its pin.
+    d.rect("TopMetal2", -SPINE_X, TAIL_Y + 14.0, SPINE_X, TAIL_Y + 17.0)
+    d.label("vdd", 0.0, TAIL_Y + 15.5)
+
+
+# Nets of the quad slots, left to right: (collector, base, emitter)
+QUAD = [None, ("out_p", "lob_p", "x_p"), ("out_n", "lob_p", "x_n"),
+        ("out_n", "lob_n", "x_p"), ("out_p", "lob_n", "x_n"), None]
+
+
+def build(d, wiring=QUAD):
+    quad(d, wiring)
+    track(d, OUT_N_Y, -17.5, SLOTS[1])
+    d.pin("out_n", "Metal3", -17.5, OUT_N_Y)
+    track(d, OUT_P_Y, SLOTS[4], 17.5)
+    d.pin("out_p", "Metal3", 17.5, OUT_P_Y)
+    pairs(d)
+    tail(d)
+    reference(d)
+    supplies(d)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("gds", type=pathlib.Path)
+    target = parser.parse_args().gds
+    d = Drawing()
+    build(d)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    d.write(target)
+
+
+if __name__ == "__main__":
+    main()
