@@ -26,6 +26,7 @@ CUTS = {
 }
 VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
 PIN = 2.0
+GRID = 0.005
 
 # Floorplan: the centre line is x = 0
 PITCH = 8.9                                       # quad slots: 8.55 of cell and 0.35 between pSD
@@ -38,6 +39,11 @@ LOB_Y = 5.0
 OUT_N_Y, OUT_P_Y, X_P_Y, X_N_Y = -5.0, -6.4, -7.8, -9.2
 SPINE_X, SPINE_W = 28.5, 1.5
 BOTTOM_Y = REF_Y - 8.75                           # centre of the bottom vss bar
+
+
+def snap(value):
+    """The nearest point of the 5 nm drawing grid."""
+    return round(value / GRID) * GRID
 
 
 def box(x0, y0, x1, y1):
@@ -70,7 +76,7 @@ class Drawing:
         self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y)) * turn))
 
     def rect(self, layer, x0, y0, x1, y1):
-        self.top.shapes(self.layers[layer]).insert(box(x0, y0, x1, y1))
+        self.top.shapes(self.layers[layer]).insert(box(snap(x0), snap(y0), snap(x1), snap(y1)))
 
     def via(self, name, x0, y0, x1, y1, side=None):
         """An array of cuts in a box, with both metals drawn over it.
@@ -88,8 +94,8 @@ class Drawing:
         rows = int((area.height() - 2 * margin + space) // (cut + space) + 1e-9)
         if columns < 1 or rows < 1:
             raise SystemExit(f"{name} does not fit in {area}")
-        left = area.center().x - (columns * cut + (columns - 1) * space) / 2
-        bottom = area.center().y - (rows * cut + (rows - 1) * space) / 2
+        left = snap(area.center().x - (columns * cut + (columns - 1) * space) / 2)
+        bottom = snap(area.center().y - (rows * cut + (rows - 1) * space) / 2)
         for i in range(columns):
             for j in range(rows):
                 x, y = left + i * (cut + space), bottom + j * (cut + space)
