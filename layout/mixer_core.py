@@ -188,7 +188,7 @@ def quad(d, wiring):
         if nets is None:
             dummy_ties(d, device)
             continue
-        collector, base, emitter = nets
+        _device, collector, emitter = nets
         # collector down to its out track, every column as long
         column, end = riser(d, device.c, -1)
         d.rect("Metal2", column - 0.45, end, column + 0.45, OUT_P_Y - TRACK / 2)
@@ -355,9 +355,11 @@ def supplies(d):
     d.label("vdd", 0.0, TAIL_Y + 15.5)
 
 
-# Nets of the quad slots, left to right: (collector, base, emitter)
-QUAD = [None, ("out_p", "lob_p", "x_p"), ("out_n", "lob_p", "x_n"),
-        ("out_n", "lob_n", "x_p"), ("out_p", "lob_n", "x_n"), None]
+# The quad slots, left to right, as (device, collector, emitter). The bases of
+# the left half meet lob_p and those of the right half lob_n on the LO track
+# above, so the slot also sets a device's LO phase.
+QUAD = [None, ("Q1", "out_p", "x_p"), ("Q3", "out_n", "x_n"),
+        ("Q2", "out_n", "x_p"), ("Q4", "out_p", "x_n"), None]
 
 
 def build(d, wiring=QUAD):
