@@ -34,9 +34,9 @@ SLOTS = [(k - 2.5) * PITCH for k in range(6)]     # dummy Q1 Q3 Q2 Q4 dummy
 PAIR_X = 8.0                                      # RF pair and LO buffer, either side of the line
 QUAD_Y, LO_Y, RF_Y, REF_Y = 0.0, 10.2, -14.5, -28.5
 TAIL_Y = 15.0                                     # bottom of MTAIL's active
-TRACK = 0.8
+TRACK = 0.5
 LOB_Y = 5.0
-OUT_N_Y, OUT_P_Y, X_P_Y, X_N_Y = -5.0, -6.4, -7.8, -9.2
+OUT_N_Y, OUT_P_Y, X_P_Y, X_N_Y = -5.0, -6.0, -7.5, -9.0
 SPINE_X, SPINE_W = 28.5, 1.5
 BOTTOM_Y = REF_Y - 8.75                           # centre of the bottom vss bar
 
@@ -201,9 +201,11 @@ def quad(d, wiring):
         column, end = riser(d, device.b, +1)
         d.rect("Metal2", column - 0.45, end, column + 0.45, LOB_Y + TRACK / 2)
         d.via("Via2", column - 0.45, LOB_Y - TRACK / 2, column + 0.45, LOB_Y + TRACK / 2)
-    span = SLOTS[1] - 2.0, SLOTS[4] + 2.0
-    for y in (OUT_N_Y, OUT_P_Y, X_P_Y, X_N_Y):
-        track(d, y, *span)
+    # out tracks across all four, x tracks over the three devices that each joins
+    for y in (OUT_N_Y, OUT_P_Y):
+        track(d, y, SLOTS[1] - 2.0, SLOTS[4] + 2.0)
+    track(d, X_P_Y, SLOTS[1] - 2.0, SLOTS[3] + 2.0)
+    track(d, X_N_Y, SLOTS[2] - 2.0, SLOTS[4] + 2.0)
 
 
 def dummy_ties(d, device):
@@ -227,18 +229,16 @@ def pairs(d):
         d.rect("Metal2", column - 0.45, end, column + 0.45, X_P_Y + TRACK / 2)
         own = X_P_Y if side < 0 else X_N_Y
         d.via("Via2", column - 0.45, own - TRACK / 2, column + 0.45, own + TRACK / 2)
-        # base down to the RF pin
+        # base down to the RF pin just below
         column, end = riser(d, device.b, -1)
-        d.rect("Metal2", column - 0.45, end, column + 0.45, RF_Y - 7.5)
-        d.pin(rf, "Metal2", column, RF_Y - 7.5)
-        # emitter legs to a Metal3 bar and the degeneration pin outside
-        bar = RF_Y - 4.2
-        for left, right in legs(device.e):
-            d.rect("Metal2", left, device.e.center().y, right, bar - TRACK / 2)
-            d.via("Via2", left, bar - TRACK / 2, right, bar + TRACK / 2)
+        d.rect("Metal2", column - 0.45, end, column + 0.45, RF_Y - 4.5)
+        d.pin(rf, "Metal2", column, RF_Y - 4.5)
+        # The emitter plate runs straight out to the degeneration pin: every fF
+        # here detunes the degeneration coil and costs conversion gain.
         outside = x + side * 6.5
-        track(d, bar, min(outside, device.e.left), max(outside, device.e.right))
-        d.pin(e, "Metal3", outside, bar)
+        edge = device.e.right if side > 0 else device.e.left
+        d.rect("Metal2", edge - side * 0.1, RF_Y - 0.3, outside, RF_Y + 0.3)
+        d.pin(e, "Metal2", outside, RF_Y)
 
         # LO buffer, collector down to the LO track of its quad bases
         device = Npn(d, 4, x, LO_Y, flip=True)
