@@ -6,8 +6,8 @@ import pathlib
 import klayout.lay as lay
 
 LAYER_COLOURS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
-# Drawn layers only: implants, markers and text would hide the wiring
-SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0), (128, 0), (33, 0)}
+# Drawn layers and the pin names only: implants and markers would hide the wiring
+SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0), (128, 0), (33, 0), (134, 25)}
 
 
 def main():
@@ -23,6 +23,8 @@ def main():
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
+    view.set_config("default-text-size", "1.2")
+    view.set_config("text-font", "1")
     layer = view.begin_layers()
     while not layer.at_end():
         node = layer.current()
