@@ -16,7 +16,7 @@ The chain is a two-stage npn13G2 cascode LNA, a transformer balun, a double-bala
 
 ## Results
 
-Every figure below is from the schematic (transistor netlists from xschem, with estimated wire loads, lumped coils and baluns of Q 10), made by `signoff run signoff/rutmix.toml` at the corners tt (1.50 V, 27 C), ss_cold (1.43 V, 0 C) and ff_hot (1.57 V, 85 C). Nothing has been drawn or extracted yet, and the model does not exist yet.
+Every figure below is from the schematic (transistor netlists from xschem, with estimated wire loads, lumped coils and baluns of Q 10), made by `signoff run signoff/rutmix.toml` at the corners tt (1.50 V, 27 C), ss_cold (1.43 V, 0 C) and ff_hot (1.57 V, 85 C). That run came before the mixer core was drawn. The chain now simulates the core's extraction, and a full run on it has not been made yet. The first figures of the drawn core, at tt only, are in `doc/mixer_core_layout.md`. The model does not exist yet.
 
 | Row | Limit | tt | Worst | Where | State |
 |---|---|---|---|---|---|
@@ -40,11 +40,12 @@ What is not met or not built is listed in `signoff/pending`, which `make check` 
 ## Use
 
 ```
-make sim      # netlists, then the rx bench at typical: trimmed code and gains
-make check    # the test command: netlists, pytest, signoff run on every configuration, pending list
+make sim      # netlists and layout, then the rx bench at typical: trimmed code and gains
+make layout   # build/mixer_core.gds from layout/mixer_core.py
+make check    # the test command: netlists, layout, pytest, signoff run on every configuration, pending list
 ```
 
-`make check` needs the project's `signoff` command on the PATH, with ngspice 45, xschem and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` ends with a verdict line, and only a last line of SIGNOFF PASS is signed off. While rows stay in `signoff/pending`, the run ends SIGNOFF OPEN.
+`make check` needs the project's `signoff` command on the PATH, with ngspice 45, xschem, Magic, Netgen, KLayout and its Python module (found through `$PYTHON_EXE`), and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` ends with a verdict line, and only a last line of SIGNOFF PASS is signed off. While rows stay in `signoff/pending`, the run ends SIGNOFF OPEN.
 
 ## Layout of the project
 
@@ -52,6 +53,7 @@ make check    # the test command: netlists, pytest, signoff run on every configu
 |---|---|
 | `xschem/` | Leaf cells: `lna`, `mixer_core`, `if_buffer`, `bias` |
 | `spice/` | `passives.spice` (coil and balun models), `rutmix.spice` (the top level) |
+| `layout/` | The layout script of `mixer_core` and the script of its picture |
 | `benches/` | The benches that `signoff/rutmix.toml` names |
 | `rutmix/` | Trim routine, measurements, wrdata reader, netlist walker |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
