@@ -23,8 +23,8 @@ def main():
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
-    view.set_config("default-text-size", "1.2")
-    view.set_config("text-font", "1")
+    view.set_config("default-text-size", "1.6")
+    view.set_config("text-font", "0")
     layer = view.begin_layers()
     while not layer.at_end():
         node = layer.current()
