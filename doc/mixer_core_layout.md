@@ -42,3 +42,22 @@ Every port has a labelled pin on TopMetal2, stacked down to the metal of its net
 
 ## Results
 
+`signoff run signoff/mixer_core.toml -j 2` ends in SIGNOFF PASS. The kit's DRC deck finds no error, the match passes with both dummies dropped, and the core's one row holds.
+
+| Figure | Value | Limit |
+|---|---|---|
+| LO power at the IF output, worst of 20 mismatch samples at tt (core_lo_feedthrough) | -54.15 dBm at sample 5, the best -87.94 dBm | at most -40 dBm |
+| Area | 4,110 um2 | |
+| Wiring capacitance that Magic extracts | 148.6 fF | |
+
+The chain's benches at tt, without mismatch, on the schematic of the core and on its extraction, came from `signoff sim signoff/rutmix.toml BENCH --corner tt`, with `--samples 0` for lo_ft and with `--schematic` for the schematic figures. Their output folders are build/signoff/layout_lo_ft, layout_lo_ft_sch, layout_rx and layout_rx_sch. The schematic no longer carries wire-load estimates, which it dropped when the layout came in.
+
+| Figure | Schematic | Extracted |
+|---|---|---|
+| LO feedthrough, lo_ft_dbm | -113.3 dBm | -83.78 dBm |
+| Trimmed conversion gain, high range, gain_high_db | 13.48 dB | 13.05 dB |
+| Mixer gain, RF-pair bases to IF tank, high range | -2.09 dB | -2.68 dB |
+| LNA and RF balun gain, high range | 21.08 dB | 21.25 dB |
+| LO swing at the quad bases, peak differential | 0.460 V | 0.467 V |
+
+The drawn core loses 0.6 dB of mixer gain to the capacitance on its emitters and x nodes, which the design note 'The drawn core lost conversion gain' explains. Without mismatch its LO feedthrough is 30 dB worse than the schematic's but stays far below the mismatch figure above. We have not traced which part of the drawing sets it. The halves differ where the pins of out_p and out_n sit at opposite ends of their tracks and where x_p runs above x_n. The other corners of the chain have not been run on the extraction yet.
