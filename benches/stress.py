@@ -1,7 +1,7 @@
 """stress bench: code 15, RF at -10 dBm, LO on, both ranges; largest HBT collector-emitter voltage."""
 from chain import ROOT, RECORD, Run
 from rutmix.measure import worst
-from rutmix.netlist import hbt_terminals
+from rutmix.netlist import hbt_terminals, vce_expression
 
 RF_DBM = -10
 SETTLE = 10
@@ -11,18 +11,20 @@ MEASURE = 2
 def main():
     run = Run()
     text = open(run.netlist).read() + (ROOT / "spice/rutmix.spice").read_text()
-    hbts = hbt_terminals(text, ["Xchip rf_in lo_in if_p if_n trim0 trim1 trim2 trim3 gain_hi vdd_lna vdd 0 rutmix"])
+    found = hbt_terminals(text, ["Xchip rf_in lo_in if_p if_n trim0 trim1 trim2 trim3 gain_hi vdd_lna vdd 0 rutmix"])
+    # the drawn core's end dummies have every terminal on vss
+    hbts = [(path, c, e, vce_expression(c, e)) for path, c, e in found if vce_expression(c, e)]
     if not hbts:
         raise SystemExit("no HBT found under the chip")
     peaks = {}
     for gain_hi in (True, False):
         name = "stress_high" if gain_hi else "stress_low"
         lines = run.chip(code=15, gain_hi=gain_hi, rf_dbm=RF_DBM)
-        lines += [".control", "save " + " ".join(f"v({c}) v({e})" for _, c, e in hbts if c != "0")]
+        nodes = dict.fromkeys(node for _, c, e, _ in hbts for node in (c, e) if node not in ("0", "gnd"))
+        lines += [".control", "save " + " ".join(f"v({node})" for node in nodes)]
         lines.append(f"tran 0.5p {(SETTLE + MEASURE) * RECORD:g} {SETTLE * RECORD:g} 0.5p")
-        for k, (_, c, e) in enumerate(hbts):
-            emitter = "0" if e == "0" else f"v({e})"
-            lines.append(f"let vce{k} = v({c}) - {emitter}")
+        for k, (_, _, _, vce) in enumerate(hbts):
+            lines.append(f"let vce{k} = {vce}")
             lines.append(f"meas tran peak{k} max vce{k}")
             lines.append(f"echo {k} $&peak{k} >> {name}.txt")
         lines.append(".endc")

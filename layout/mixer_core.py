@@ -122,8 +122,6 @@ class Drawing:
         self.layout.write(str(path), options)
 
 
-
-
 def shapes(d, cell, layer):
     """The boxes of one layer of a kit cell, in um."""
     return [polygon.bbox().to_dtype(d.layout.dbu) for polygon in db.Region(cell.begin_shapes_rec(d.layers[layer])).each()]

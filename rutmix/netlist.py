@@ -76,3 +76,18 @@ def hbt_terminals(text, top_lines):
     for line in top_lines:
         walk(line.lower().split(), "", {})
     return found
+
+
+def _voltage(node):
+    return "0" if node in ("0", "gnd") else f"v({node})"
+
+
+def vce_expression(collector, emitter):
+    """ngspice expression of an HBT's collector-emitter voltage, or None where both are one node.
+
+    Ground has no vector in ngspice. A shorted dummy, such as those at the ends of
+    the drawn quad, has no Vce to measure.
+    """
+    if collector == emitter or {collector, emitter} <= {"0", "gnd"}:
+        return None
+    return f"{_voltage(collector)} - {_voltage(emitter)}"

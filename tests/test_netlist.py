@@ -1,6 +1,6 @@
 import pytest
 
-from rutmix.netlist import hbt_terminals, parse_subckts
+from rutmix.netlist import hbt_terminals, parse_subckts, vce_expression
 
 CELLS = """
 .subckt pair c1 c2 b e vss
@@ -39,3 +39,15 @@ def test_wrong_node_count_fails():
 def test_unclosed_subcircuit_fails():
     with pytest.raises(ValueError, match="no .ends"):
         parse_subckts(".subckt open a b\nXQ a b 0 0 npn13G2\n")
+
+
+def test_vce_of_nodes_and_ground():
+    assert vce_expression("xchip.c", "xchip.e") == "v(xchip.c) - v(xchip.e)"
+    assert vce_expression("xchip.c", "0") == "v(xchip.c) - 0"
+    assert vce_expression("0", "xchip.e") == "0 - v(xchip.e)"
+
+
+def test_shorted_dummy_has_no_vce():
+    assert vce_expression("0", "0") is None
+    assert vce_expression("0", "gnd") is None
+    assert vce_expression("xchip.n", "xchip.n") is None
