@@ -22,7 +22,7 @@ The RF pair (QRFP left, QRFN right) sits below the quad, and the LO buffer (QLOP
 | tail | Metal2 legs up from the LO buffer's emitter plates into a Metal2 band over MTAIL's drains |
 | vss | Metal1 and Metal2 spines at both sides, a bar along the bottom and a band over MTAIL's sources, with ptap1 ties along them |
 
-The wires of the left and right halves are mirror images of each other, with the same lengths and neighbours. The x tracks are the one exception. They cross, so x_p runs 1.5 um above x_n.
+The RF and LO paths of the left and right halves are mirror images, with the same lengths and neighbours. Three things are not. The x tracks cross between the halves, so x_p runs 1.5 um above x_n. The out_n pin sits at the left end of its track and the out_p pin at the right end. MREF, RSER and RREF sit to one side of the centre line.
 
 ## Pins
 
@@ -59,5 +59,6 @@ The chain's benches at tt, without mismatch, on the schematic of the core and on
 | Mixer gain, RF-pair bases to IF tank, high range | -2.09 dB | -2.68 dB |
 | LNA and RF balun gain, high range | 21.08 dB | 21.25 dB |
 | LO swing at the quad bases, peak differential | 0.460 V | 0.467 V |
+| Largest HBT Vce at ff_hot, 1.57 V (stress bench, `--corner ff_hot`, folders layout_stress and layout_stress_sch) | 1.477 V | 1.479 V |
 
 The drawn core loses 0.6 dB of mixer gain to the capacitance on its emitters and x nodes, which the design note 'The drawn core lost conversion gain' explains. Without mismatch its LO feedthrough is 30 dB worse than the schematic's but stays far below the mismatch figure above. We have not traced which part of the drawing sets it. The halves differ where the pins of out_p and out_n sit at opposite ends of their tracks and where x_p runs above x_n. The other corners of the chain have not been run on the extraction yet.
