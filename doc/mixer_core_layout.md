@@ -61,4 +61,6 @@ The chain's benches at tt, without mismatch, on the schematic of the core and on
 | LO swing at the quad bases, peak differential | 0.460 V | 0.467 V |
 | Largest HBT Vce at ff_hot, 1.57 V (stress bench, `--corner ff_hot`, folders layout_stress and layout_stress_sch) | 1.477 V | 1.479 V |
 
+The benches p1db, s11 and noise also ran on the extraction at tt (folders layout_p1db, layout_s11 and layout_noise) and gave -11.86 dBm of low-range input P1dB, -15.29 dB of S11 and 6.03 dB of DSB noise figure, each within its limit.
+
 The drawn core loses 0.6 dB of mixer gain to the capacitance on its emitters and x nodes, which the design note 'The drawn core lost conversion gain' explains. Without mismatch its LO feedthrough is 30 dB worse than the schematic's but stays far below the mismatch figure above. We have not traced which part of the drawing sets it. The halves differ where the pins of out_p and out_n sit at opposite ends of their tracks and where x_p runs above x_n. The other corners of the chain have not been run on the extraction yet.
