@@ -4,10 +4,12 @@ CELLS := lna mixer_core if_buffer bias
 NETLISTS := $(CELLS:%=build/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
+# KLayout's Python, with the klayout module that runs the kit's PCells
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all netlists sim check test signoff clean trim_mismatch crossings gain_table
+.PHONY: all netlists layout picture sim check test signoff clean crossings gain_table trim_mismatch
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -18,19 +20,30 @@ build/%.spice: xschem/%.sch
 	  --rcfile $(XSCHEMRC) -o $(CURDIR)/build -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
-sim: netlists
+# The GDS is built, never committed
+layout: build/mixer_core.gds
+
+build/mixer_core.gds: layout/mixer_core.py
+	@mkdir -p build
+	$(KLAYOUT_PYTHON) layout/mixer_core.py $@
+
+# The committed picture of the layout in doc/
+picture: build/mixer_core.gds
+	$(KLAYOUT_PYTHON) layout/picture.py build/mixer_core.gds doc/mixer_core_layout.png
+
+sim: netlists layout
 	signoff sim signoff/rutmix.toml rx --corner tt
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; signoff run $$config; \
 	done
 
-check: netlists test signoff
+check: netlists layout test signoff
 	@echo "== signoff/pending"; cat signoff/pending
 
 # Records outside CI: each crossing's benches in their own run folders, three at a time.
@@ -40,7 +53,7 @@ RECORD_JOBS := 3
 CROSSING_BENCHES := rx s11 p1db stress stab startup
 CROSSINGS_RUN := build/records/crossings
 
-crossings: netlists
+crossings: netlists layout
 	@rm -rf $(CROSSINGS_RUN); mkdir -p $(CROSSINGS_RUN) doc
 	$(PYTHON) -m rutmix.records corners records/crossings.toml | tr ',' '\n' | \
 	  xargs -P $(RECORD_JOBS) -I{} sh -c '\
@@ -60,7 +73,7 @@ CROSSING_CORNERS = $(shell $(PYTHON) -m rutmix.records corners records/crossings
 LNA_CORNERS = $(shell $(PYTHON) -m rutmix.records corners records/lna.toml)
 SIM_RECORD = signoff sim --samples 0 -j $(RECORD_JOBS)
 
-gain_table: netlists
+gain_table: netlists layout
 	@rm -rf $(GAIN_RUN); mkdir -p $(GAIN_RUN) doc
 	$(SIM_RECORD) records/crossings.toml rx --corner $(LOCKED),$(CROSSING_CORNERS) \
 	  --out $(GAIN_RUN)/rx > $(GAIN_RUN)/rx.log 2>&1 || true
@@ -78,7 +91,7 @@ gain_table: netlists
 # sample with its own trim sweep.
 MISMATCH_RUN := build/records/trim_mismatch
 
-trim_mismatch: netlists
+trim_mismatch: netlists layout
 	@rm -rf $(MISMATCH_RUN); mkdir -p $(MISMATCH_RUN) doc
 	for corner in tt ss_cold; do \
 	  signoff sim records/trim_mismatch.toml rx --corner $$corner --samples 20 -j $(RECORD_JOBS) \
