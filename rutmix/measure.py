@@ -254,3 +254,83 @@ def dsb_noise_figure_db(input_noise_lna, output_noise_if, conversion_gain, temp_
     source = 4 * 1.380649e-23 * kelvin * _positive("source_ohm", source_ohm)
     factor = input_noise_lna ** 2 / source + output_noise_if ** 2 / (2 * source * conversion_gain ** 2)
     return 10 * math.log10(factor)
+
+
+# Phase steps above this between sweep points cannot be unwrapped safely.
+MAX_PHASE_STEP_DEG = 90.0
+
+
+def injection_loop_gain(v_forward, v_return, i_return, injected=1.0):
+    """Loop gain T from a voltage and a current injection at one break point.
+
+    The voltage run drives a series source between the return side (the node
+    that drives the break) and the forward side (the input that the loop goes on
+    from), and gives v_forward and v_return. The current run drives `injected`
+    into the break point with the series source at 0 V, and gives i_return, the
+    current that the return side delivers into the break point. T is positive
+    real for negative feedback at DC, and 1 + T is the return difference.
+    """
+    v_forward = _finite_array("v_forward", v_forward, dtype=complex)
+    v_return = _finite_array("v_return", v_return, dtype=complex)
+    i_return = _finite_array("i_return", i_return, dtype=complex)
+    _same_length(v_forward=v_forward, v_return=v_return, i_return=i_return)
+    injected = _finite_number("injected", injected)
+    if injected == 0:
+        raise ValueError("the injected current must not be zero")
+    if np.any(v_forward == 0):
+        raise ValueError("v_forward is zero, so the voltage injection reached no loop")
+    i_forward = injected + i_return
+    if np.any(i_forward == 0):
+        raise ValueError("no injected current reaches the forward side")
+
+    # Middlebrook's combination of the voltage and current ratios
+    t_voltage = -v_return / v_forward
+    t_current = -i_return / i_forward
+    denominator = t_voltage + t_current + 2
+    if np.any(denominator == 0):
+        raise ValueError("the two injections are inconsistent (Tv + Ti = -2)")
+    return (t_voltage * t_current - 1) / denominator
+
+
+def phase_margin_deg(freq, loop_gain):
+    """Least phase margin of a loop gain T(f) over its unity-gain crossings, as (degrees, Hz).
+
+    T must be above unity with a phase within 90 degrees of zero at the first
+    frequency (negative feedback at DC) and below unity at the last, with the
+    phase sampled finely enough to unwrap. The margin at each crossing is 180
+    degrees plus the unwrapped phase there, interpolated in log frequency.
+    """
+    freq = _finite_array("freq", freq)
+    gain = _finite_array("loop_gain", loop_gain, dtype=complex)
+    _same_length(freq=freq, loop_gain=gain)
+    if len(freq) < 3:
+        raise ValueError("a loop gain sweep needs at least 3 points")
+    if freq[0] <= 0 or not np.all(np.diff(freq) > 0):
+        raise ValueError("frequencies must be positive and strictly increasing")
+    magnitude = np.abs(gain)
+    if np.any(magnitude == 0):
+        raise ValueError("the loop gain is exactly zero at some frequency")
+
+    # Sweep ends
+    if magnitude[0] <= 1:
+        raise ValueError(f"|T| is {magnitude[0]:.3g} at the first frequency, so the loop never has gain")
+    if magnitude[-1] >= 1:
+        raise ValueError(f"|T| is still {magnitude[-1]:.3g} at the last frequency, so it never crosses unity")
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if abs(phase[0]) >= 90:
+        raise ValueError(f"the loop gain's phase is {phase[0]:.1f} deg at the first frequency, "
+                         "so the loop is not negative feedback there")
+    if np.max(np.abs(np.diff(phase))) > MAX_PHASE_STEP_DEG:
+        raise ValueError("the phase moves too far between sweep points to unwrap")
+
+    # Every crossing of unity, up or down
+    level = np.log10(magnitude)
+    log_freq = np.log10(freq)
+    margins = []
+    above = level > 0
+    for k in np.nonzero(above[:-1] != above[1:])[0]:
+        fraction = level[k] / (level[k] - level[k + 1])
+        crossing_phase = phase[k] + fraction * (phase[k + 1] - phase[k])
+        crossing_freq = 10 ** (log_freq[k] + fraction * (log_freq[k + 1] - log_freq[k]))
+        margins.append((180.0 + crossing_phase, crossing_freq))
+    return tuple(float(x) for x in min(margins))

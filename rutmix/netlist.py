@@ -76,3 +76,51 @@ def hbt_terminals(text, top_lines):
     for line in top_lines:
         walk(line.lower().split(), "", {})
     return found
+
+
+def break_loop(text, cell, instance, terminal, node, forward="loop_forward"):
+    """Insert a loop-gain injection at one terminal of one instance in a subcircuit.
+
+    The terminal (0-based among the instance's nodes) must sit on `node`. It is
+    moved to a new node `forward`, and a series source Vloop from `forward` to
+    `node` and a shunt source Iloop into `forward` are added, both at 0 V and
+    0 A DC, so the operating point stays the closed loop's. Raises ValueError
+    where the subcircuit, the instance or the node is not as expected.
+    """
+    lines = text.splitlines()
+    cell, instance, node, forward = cell.lower(), instance.lower(), node.lower(), forward.lower()
+    start = end = None
+    for number, line in enumerate(lines):
+        words = line.lower().split()
+        if words[:2] == [".subckt", cell]:
+            if start is not None:
+                raise ValueError(f"subcircuit {cell} is defined twice")
+            start = number
+        elif start is not None and end is None and words[:1] == [".ends"]:
+            end = number
+    if start is None or end is None:
+        raise ValueError(f"no complete subcircuit {cell}")
+
+    body = [line.lower().split() for line in lines[start + 1:end]]
+    if any(forward in words for words in body):
+        raise ValueError(f"node {forward} already exists in {cell}")
+    found = [k for k, words in enumerate(body) if words[:1] == [instance]]
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} instances named {instance} in {cell}")
+    index = start + 1 + found[0]
+    if index + 1 < len(lines) and lines[index + 1].lstrip().startswith("+"):
+        raise ValueError(f"{instance} continues on a second line")
+
+    words = lines[index].split()
+    nodes = [w for w in words[1:] if "=" not in w]
+    if not 0 <= terminal < len(nodes) - 1:
+        raise ValueError(f"{instance} has no terminal {terminal}")
+    if nodes[terminal].lower() != node:
+        raise ValueError(f"terminal {terminal} of {instance} is on {nodes[terminal]}, not {node}")
+    words[1 + terminal] = forward
+    lines[index] = " ".join(words)
+    lines[index + 1:index + 1] = [
+        f"Vloop {forward} {node} dc 0 ac 0",
+        f"Iloop 0 {forward} dc 0 ac 0",
+    ]
+    return "\n".join(lines) + "\n"
