@@ -309,10 +309,10 @@ C {sg13g2_pr/cap_cmim.sym} 420 3580 0 0 {name=CLO model=cap_cmim w=58.0u l=58.0u
 C {lab_pin.sym} 420 3550 0 0 {name=l181 lab=lo_zero}
 C {lab_pin.sym} 420 3610 0 0 {name=l182 lab=vss}
 T {vb_lo bypass for the LO pair} 400 3505 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 3580 0 0 {name=RZ w=1u l=3.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 840 3580 0 0 {name=RZ w=1u l=14.4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 3550 0 0 {name=l183 lab=vb_lo}
 C {lab_pin.sym} 840 3610 0 0 {name=l184 lab=lo_zero}
-T {zero that keeps the follower loop stable with CLO} 820 3505 0 0 0.2 0.2 {}
+T {3.8 kohm: zero with CLO at 8 MHz, under the loop crossover} 820 3505 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1260 3580 0 0 {name=CF model=cap_cmim w=26.0u l=26.0u m=1 spiceprefix=X}
 C {lab_pin.sym} 1260 3550 0 0 {name=l185 lab=vdd}
 C {lab_pin.sym} 1260 3610 0 0 {name=l186 lab=lo_fold}
