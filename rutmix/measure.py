@@ -334,3 +334,24 @@ def phase_margin_deg(freq, loop_gain):
         crossing_freq = 10 ** (log_freq[k] + fraction * (log_freq[k + 1] - log_freq[k]))
         margins.append((180.0 + crossing_phase, crossing_freq))
     return tuple(float(x) for x in min(margins))
+
+
+def value_at(freq, values, at):
+    """The sample of values at the swept frequency `at`, which must be one of the points."""
+    freq = _finite_array("freq", freq)
+    values = _finite_array("values", values, dtype=complex)
+    _same_length(freq=freq, values=values)
+    at = _positive("at", at)
+    hits = np.nonzero(np.abs(freq - at) <= 1e-9 * at)[0]
+    if len(hits) != 1:
+        raise ValueError(f"{len(hits)} sweep points at {at:g} Hz")
+    return complex(values[hits[0]])
+
+
+def available_gain_db(v_out, v_source_emf):
+    """Voltage gain in dB from a source's available voltage (half its EMF) to v_out (peak or phasor)."""
+    v_out = _finite_number("|v_out|", abs(complex(v_out)))
+    v_source = _finite_number("|v_source_emf|", abs(complex(v_source_emf)))
+    if v_out == 0 or v_source == 0:
+        raise ValueError("a gain needs non-zero voltages")
+    return 20 * math.log10(v_out / (v_source / 2))
