@@ -32,6 +32,10 @@ Every figure below is from the schematic (transistor netlists from xschem, with 
 | Model against transistors | within 1 dB | | | | not built |
 | DSB noise figure, an estimate from .noise | stretch, 10 dB | 5.93 dB | 7.36 dB | ss_cold | met (stretch) |
 | Mixer gain, RF-pair bases to IF tank (the project's own row) | -4 to 0 dB | -2.10 dB | -2.34 dB | ss_cold | met |
+| vb_lo follower phase margin (the project's own row) | at least 45 deg | 60.94 deg | 59.35 deg | ff_hot | met |
+| Gain step at code 8, 20 mismatch samples (the project's own row) | 12 to 18 dB | 14.38 dB | 13.28 dB | tt sample 15 | met |
+
+The last two rows come from `signoff sim` runs of their own benches (vb_lo_loop at the three corners, step at tt with 20 samples), not yet from a whole `signoff run`.
 
 The rx bench also prints the block gains at the trimmed code. At tt (code 8) the LNA and RF balun give 21.08 dB from the source's available voltage to the RF-pair bases, the mixer -2.10 dB to the IF tank and the IF buffer -2.51 dB, with 0.46 V peak differential of LO at the quad bases.
 

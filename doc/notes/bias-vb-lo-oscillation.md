@@ -7,3 +7,5 @@ Cause: two high-impedance nodes inside the follower loop, driving capacitively l
 Fix: 1 pF from the fold node to `vdd`, and 5 pF with a 1 kohm series zero resistor on the output. A 10 uA load step now settles within 200 ns with one overshoot at every corner.
 
 The figures here are schematic figures from DC and supply-ramp decks of the bias cell with stand-in loads, run outside the project and not kept, except the start-up errors, which the startup bench gives.
+
+RZ was later raised to 3.8 kohm, which moved the zero under the loop's crossover (see the note 'vb_lo follower had 30 degrees of phase margin').
