@@ -10,6 +10,8 @@ The gain step between the ranges is set by instance count in stage 1 of the LNA,
 | Sigma (sample standard deviation) | 0.62 dB |
 | Step without mismatch | 14.38 dB |
 
+Without mismatch the same bench gives 13.85 dB at ss_cold and 14.64 dB at ff_hot, also at code 8.
+
 Every sample lies within the specification's 12 to 18 dB. The sigma agrees with the 0.6 dB that the plan estimated from 12 unit instances.
 
-These are schematic figures, made by `signoff sim signoff/rutmix.toml step --corner tt --samples 20` (the step without mismatch by the same command with `--samples 0`). The seeds are signoff's fixed ones.
+These are schematic figures, made by `signoff sim signoff/rutmix.toml step --corner tt --samples 20` (the steps without mismatch by the same command with `--corner tt,ss_cold,ff_hot --samples 0`). The seeds are signoff's fixed ones.
