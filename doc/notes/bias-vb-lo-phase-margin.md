@@ -8,4 +8,4 @@ Fix: RZ was made 3.8 kohm (rppd, 14.4 um long), which moves the zero to 8 MHz, u
 
 A planted fault that puts RZ back to 1 kohm fails the vb_lo_phase_margin row.
 
-The figures are schematic figures from `signoff sim signoff/rutmix.toml vb_lo_loop --corner tt,ss_cold,ff_hot`, before and after the change, and from `signoff sim` of lo_ft (`--corner tt --samples 2`) and rx (`--corner tt`). The inductor break was a copy of the tt deck run by hand and not kept.
+The figures are schematic figures from `signoff sim signoff/rutmix.toml vb_lo_loop --corner tt,ss_cold,ff_hot`, before and after the change, and from `signoff sim` of lo_ft (`--corner tt --samples 2`) and rx (`--corner tt`). The inductor break was run in a copy of the tt deck outside the project and was not kept.
