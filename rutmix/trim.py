@@ -25,8 +25,8 @@ KELVIN_OFFSET = 273.15
 
 # Law fitted on tt, ss_cold and ff_hot of the schematic: the trimmed code is the first whose
 # 1/gm + WEIGHT * r_series falls to TARGET_OHM.
-TARGET_OHM = 23.1
-WEIGHT = 1.45
+TARGET_OHM = 23.9
+WEIGHT = 1.55
 
 
 @dataclass(frozen=True)

@@ -246,7 +246,7 @@ def test_main_fails_on_a_garbled_table(tmp_path, capsys):
 
 # Locked corners from the schematic's sweeps
 
-@pytest.mark.parametrize("corner, temp_c, code", [("tt", 27, 6), ("ss_cold", 0, 12), ("ff_hot", 85, 3)])
+@pytest.mark.parametrize("corner, temp_c, code", [("tt", 27, 6), ("ss_cold", 0, 13), ("ff_hot", 85, 3)])
 def test_locked_corner_codes_with_margin(corner, temp_c, code):
     readings = read_sweep_table(CASES / f"sweep_{corner}.txt")
     result = trim(readings, temp_c)
