@@ -50,7 +50,7 @@ check: netlists layout test signoff
 # A bench that misses is recorded; one that cannot run fails the target after the
 # table is written.
 RECORD_JOBS := 3
-CROSSING_BENCHES := rx s11 p1db stress stab startup
+CROSSING_BENCHES := rx s11 p1db stress stab startup vb_lo_loop
 CROSSINGS_RUN := build/records/crossings
 
 crossings: netlists layout

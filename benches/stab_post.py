@@ -20,6 +20,11 @@ def main():
         least[label] = value
         print(f"mu_{label} = {value:.4g}")
         print(f"mu_{label}_ghz = {frequency / 1e9:.4g}")
+
+        # The stage-1 tank peaks at 63 to 70 GHz, well above the least mu at 1 GHz
+        band, band_frequency = mu_min(data["x"].real, *(data[n] for n in NAMES), 40e9, 90e9)
+        print(f"mu_{label}_40_90ghz = {band:.4g}")
+        print(f"mu_{label}_40_90ghz_at = {band_frequency / 1e9:.4g}")
     print(f"mu_min = {worst(least, 'min')[1]:.4g}")
 
 

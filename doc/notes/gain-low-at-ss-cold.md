@@ -14,16 +14,18 @@ We centred the stage-1 tank on 60 GHz (140 pH in place of 170 pH) and tried to b
 
 ## Attempt 3
 
-Three changes together.
+Three changes together, then two more after a review.
 
 - The stage-1 tank is tuned above the band (115 pH, 66 GHz at the typical corner) and its shunt resistor is raised to 1.4 kohm, for a Q near 5. A slow HBT adds capacitance and pulls the tank down towards 60 GHz while its fT falls, and a fast HBT does the reverse, so the two effects cancel in part. At code 8 the LNA's spread over the HBT corner fell to 2.2 dB (20.8, 22.2 and 23.0 dB for wcs, typical and bcs), and its typical gain rose from 21.2 to 22.2 dB at 0.68 of the old current, which lets the trim run Q1 below its peak-fT density.
 - The trim DAC feeds Q1 alone, with 10 + 3 code half-units, which is 0.2 to 1.1 of the old code-8 current. Stage 2 takes its current from the PTAT line, so that its degeneration stays at three times re + 1/gm.
-- The routine reads the HBT corner from the sweep. The Vbe span between codes 0 and 15, less Vt ln(I15/I0) and with Q1's own heating added back, gives Q1's series resistance: 8.0 to 8.3 ohm with the bcs HBT, 10.1 ohm typical and 11.9 to 12.0 ohm with the wcs HBT, whatever the temperature and supply. The trimmed code is the first whose 1/gm + 1.8 r_series falls to 27.3 ohm. The weight and the target were fitted on tt, ss_cold and ff_hot, and the junction temperature uses Q1's Vce, so the law follows the supply.
+- The routine reads the HBT corner from the sweep. The Vbe span between codes 0 and 15, less Vt ln(I15/I0) and with Q1's own heating added back, gives Q1's series resistance: about 8 ohm with the bcs HBT, 10 ohm typical and 12 ohm with the wcs HBT, within 0.3 ohm over temperature and supply. The trimmed code is the first whose 1/gm + 1.55 r_series falls to 23.9 ohm. The junction temperature in 1/gm and in the heating term comes from Q1's Vce and current, so the law follows the supply.
 
-With these the `rx` bench gives 13.74 dB at tt (code 5), 13.17 dB at ss_cold (code 11) and 13.17 dB at ff_hot (code 2), none clipped. The crossings, which were never used in the fit, are in `doc/crossings.md`.
+The review of this change (cases L1 to L6 of the review table) found the first fit's target within a fraction of a millivolt of the readings, and one sigma of Q1's area moving the ss_cold code by 7. So Q1 became four separate Nx=1 units, whose series resistance averages four mismatch draws. The drawn mixer core then cost 0.4 dB, and the stage-2 load went from 110 to 118 ohm to win it back. The weight and target were refitted on the three locked corners of the extracted chain, with the target between the readings of adjacent codes and at least 0.4 of a step from either.
 
-The figures of attempts 2 and 3 before the last step come from AC runs of the whole chain with the LO off, made with exploration decks outside the project and not kept. The last three figures come from `signoff sim signoff/rutmix.toml rx` at each corner on the schematic.
+With these the `rx` bench gives 13.99 dB at tt (code 6), 13.33 dB at ss_cold (code 13) and 13.76 dB at ff_hot (code 3), none clipped, with the mixer core extracted. The crossings, which were never used in the fit, are in `doc/crossings.md`, and the trimmed chain over 20 mismatch samples is in `doc/trim_mismatch.md`.
+
+The figures of attempts 2 and 3 before the last paragraph come from AC runs of the whole chain with the LO off, made with exploration decks outside the project and not kept. The last three figures come from `signoff sim signoff/rutmix.toml rx --corner CORNER` on the extracted core.
 
 ## What a comparator will read
 
-The law is a threshold on one falling reading, so a successive-approximation search with one comparator bit finds the same code. On chip the two sides are Q1's current, which moves by 3 half-units a code (12 % at code 5, 3 mV a code on a diode-connected replica), and a target current set once from the Vbe span, which is 67 to 110 mV over the corners and crossings and moves by about 20 mV between the HBT corners.
+The law is a threshold on one reading that falls with code, so a successive-approximation search on one comparator bit reproduces it in logic. Its comparator is not settled yet. Q1's current moves by only 1.3 to 3.3 mV a code on a diode-connected replica, below a kit comparator's offset, but a copy of the DAC's current into a resistor moves by tens of millivolts a code (3 uA a code into 20 kohm is 60 mV). The target current follows the series resistance hyperbolically, so at ss_cold one code is under 1 mV of Vbe span. The trim search must read a resistor's drop, cancel its comparator's offset, or use a proxy within one code of the routine, and it stays in `signoff/pending` until it does.
