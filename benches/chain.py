@@ -1,7 +1,6 @@
 """Deck builder and ngspice runner shared by the command benches."""
 import os
 import pathlib
-import re
 import subprocess
 import sys
 
@@ -9,7 +8,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from rutmix.measure import emf_peak  # noqa: E402
-from rutmix.spice_data import read_wrdata  # noqa: E402
+from rutmix.spice_data import log_failures, read_wrdata  # noqa: E402
 from rutmix.trim import READINGS, read_sweep_table, trim  # noqa: E402
 
 RF_FREQ = 60e9
@@ -23,7 +22,6 @@ SWEEP_RAMP = 20e-9
 SWEEP_SETTLE = 400e-9
 SWEEP_HOLD = 40e-9
 
-FAILURE = re.compile(r"\berror\b|timestep too small|aborted|singular matrix|no such vector", re.IGNORECASE)
 
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
@@ -86,7 +84,7 @@ class Run:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir, capture_output=True, text=True)
         log.write_text(result.stdout + result.stderr)
         text = result.stdout + result.stderr
-        failed = [line for line in text.splitlines() if FAILURE.search(line)]
+        failed = log_failures(text)
         if result.returncode != 0 or failed:
             sys.stdout.write("\n".join(failed[:20]) + "\n")
             raise SystemExit(f"ngspice failed in {name}, see {log}")

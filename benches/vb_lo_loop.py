@@ -11,10 +11,9 @@ sys.path.insert(0, str(ROOT))
 
 from rutmix.measure import injection_loop_gain, phase_margin_deg  # noqa: E402
 from rutmix.netlist import break_loop  # noqa: E402
-from rutmix.spice_data import read_wrdata  # noqa: E402
+from rutmix.spice_data import log_failures, read_wrdata  # noqa: E402
 
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
-FAILURE = re.compile(r"\berror\b|timestep too small|aborted|singular matrix|no such vector", re.IGNORECASE)
 SWEEP = "ac dec 40 10 100g"
 PROBE = "xchip.xbias"
 
@@ -84,7 +83,7 @@ def main():
     result = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True)
     text = result.stdout + result.stderr
     (folder / "loop.log").write_text(text)
-    failed = [line for line in text.splitlines() if FAILURE.search(line)]
+    failed = log_failures(text)
     if result.returncode != 0 or failed:
         sys.stdout.write("\n".join(failed[:20]) + "\n")
         raise SystemExit(f"ngspice failed, see {folder / 'loop.log'}")

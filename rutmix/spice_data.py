@@ -1,3 +1,4 @@
+import re
 import math
 from pathlib import Path
 
@@ -83,3 +84,27 @@ def read_wrdata(path, names, complex_names=()):
             result[name] = table[:, column + 1]
         column += width
     return result
+
+
+LOG_FAILURE = re.compile(r"\berror\b|timestep too small|aborted|singular matrix|no such vector", re.IGNORECASE)
+GMIN_DONE = re.compile(r"gmin stepping completed", re.IGNORECASE)
+
+
+def log_failures(text):
+    """The lines of an ngspice log that void its run.
+
+    A singular matrix met inside gmin stepping, which ngspice then completes, is
+    passed over: the operating point that follows is a converged one. Every other
+    singular matrix, error, abort or too-small timestep counts.
+    """
+    lines = text.splitlines()
+    failures = []
+    for number, line in enumerate(lines):
+        if not LOG_FAILURE.search(line):
+            continue
+        if "singular matrix" in line.lower():
+            following = [later for later in lines[number + 1:number + 4] if later.strip()]
+            if following and GMIN_DONE.search(following[0]):
+                continue
+        failures.append(line)
+    return failures

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from rutmix.measure import s11_from_impedance
-from rutmix.spice_data import read_wrdata
+from rutmix.spice_data import log_failures, read_wrdata
 
 # The case files are ngspice 45 `wrdata` output, trimmed by hand.
 #   wrdata_tran_rc.txt   `tran 2p 400p`, `wrdata v(in) v(out)`, rows from 190 ps on, of
@@ -120,3 +120,26 @@ def test_bad_names_raise(names, complex_names):
 def test_missing_file_raises(tmp_path):
     with pytest.raises(ValueError):
         read_wrdata(tmp_path / "absent.txt", ["vin", "vout"])
+
+
+# Log checks
+
+RECOVERED = """Note: Starting dynamic gmin stepping
+Warning: singular matrix:  check node q.xchip.xmixer.x45.qnpn13g2#emitter
+
+Note: Dynamic gmin stepping completed
+"""
+
+
+def test_log_failures_passes_a_singular_matrix_that_gmin_stepping_recovers():
+    assert log_failures(RECOVERED) == []
+
+
+@pytest.mark.parametrize("text", [
+    "Warning: singular matrix:  check node n1\ndoAnalyses: TRAN:  Timestep too small\n",
+    "Warning: singular matrix:  check node n1\n",
+    "Error: no such vector v(out)\n",
+    "tran simulation(s) aborted\n",
+])
+def test_log_failures_counts_every_other_failure(text):
+    assert log_failures(text)

@@ -162,10 +162,10 @@ C {lab_pin.sym} 2980 0 0 0 {name=l78 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 3020 30 0 0 {name=l79 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 3020 0 0 0 {name=l80 sig_type=std_logic lab=vss}
 T {cascode, same size as Q3} 3040 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3020 -300 0 0 {name=Rload2 w=2.8e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3020 -300 0 0 {name=Rload2 w=3e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3020 -330 0 0 {name=l81 sig_type=std_logic lab=vdd_lna}
 C {lab_pin.sym} 3020 -270 0 0 {name=l82 sig_type=std_logic lab=out}
-T {118 ohm shunt load, dominates the balun load so the stage gain is a resistor ratio} 3050 -320 0 0 0.2 0.2 {}
+T {110 ohm shunt load, dominates the balun load so the stage gain is a resistor ratio} 3050 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 3200 0 0 0 {name=Cwire3 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 3200 -30 0 0 {name=l83 sig_type=std_logic lab=out}
 C {lab_pin.sym} 3200 30 0 0 {name=l84 sig_type=std_logic lab=vss}

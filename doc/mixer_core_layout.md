@@ -50,7 +50,7 @@ Every port has a labelled pin on TopMetal2, stacked down to the metal of its net
 | Area | 4,110 um2 | |
 | Wiring capacitance that Magic extracts | 148.6 fF | |
 
-The chain's benches at tt, without mismatch, on the schematic of the core and on its extraction, came from `signoff sim signoff/rutmix.toml BENCH --corner tt`, with `--samples 0` for lo_ft and with `--schematic` for the schematic figures. Their output folders are build/signoff/layout_lo_ft, layout_lo_ft_sch, layout_rx and layout_rx_sch. The schematic no longer carries wire-load estimates, which it dropped when the layout came in.
+The chain's benches below ran before the LNA's corner rework, with the first cut's LNA and trim law, so they compare the core's two views and not today's chain, whose figures are in the README. They ran at tt, without mismatch, on the schematic of the core and on its extraction, and came from `signoff sim signoff/rutmix.toml BENCH --corner tt`, with `--samples 0` for lo_ft and with `--schematic` for the schematic figures. Their output folders are build/signoff/layout_lo_ft, layout_lo_ft_sch, layout_rx and layout_rx_sch. The schematic no longer carries wire-load estimates, which it dropped when the layout came in.
 
 | Figure | Schematic | Extracted |
 |---|---|---|

@@ -20,9 +20,9 @@ Three changes together, then two more after a review.
 - The trim DAC feeds Q1 alone, with 10 + 3 code half-units, which is 0.2 to 1.1 of the old code-8 current. Stage 2 takes its current from the PTAT line, so that its degeneration stays at three times re + 1/gm.
 - The routine reads the HBT corner from the sweep. The Vbe span between codes 0 and 15, less Vt ln(I15/I0) and with Q1's own heating added back, gives Q1's series resistance: about 8 ohm with the bcs HBT, 10 ohm typical and 12 ohm with the wcs HBT, within 0.3 ohm over temperature and supply. The trimmed code is the first whose 1/gm + 1.55 r_series falls to 23.9 ohm. The junction temperature in 1/gm and in the heating term comes from Q1's Vce and current, so the law follows the supply.
 
-The review of this change (cases L1 to L6 of the review table) found the first fit's target within a fraction of a millivolt of the readings, and one sigma of Q1's area moving the ss_cold code by 7. So Q1 became four separate Nx=1 units, whose series resistance averages four mismatch draws. The drawn mixer core then cost 0.4 dB, and the stage-2 load went from 110 to 118 ohm to win it back. The weight and target were refitted on the three locked corners of the extracted chain, with the target between the readings of adjacent codes and at least 0.4 of a step from either.
+The review of this change (cases L1 to L6 of the review table) found the first fit's target within a fraction of a millivolt of the readings, and one sigma of Q1's area moving the ss_cold code by 7. So Q1 became four separate Nx=1 units, whose series resistance averages four mismatch draws. The drawn mixer core then cost 0.4 dB, and the IF tank's shunt resistor went from 121 to 128 ohm to win it back at 5 GHz, where a larger stage-2 load would have raised stage 2's cascode to 1.600 V of Vce at the crossing of ff devices with wcs passives. The weight and target were refitted on the three locked corners of the extracted chain, with the target between the readings of adjacent codes and at least 0.4 of a step from either.
 
-With these the `rx` bench gives 13.99 dB at tt (code 6), 13.33 dB at ss_cold (code 13) and 13.76 dB at ff_hot (code 3), none clipped, with the mixer core extracted. The crossings, which were never used in the fit, are in `doc/crossings.md`, and the trimmed chain over 20 mismatch samples is in `doc/trim_mismatch.md`.
+With these the `rx` bench gives 13.96 dB at tt (code 6), 13.27 dB at ss_cold (code 13) and 13.74 dB at ff_hot (code 3), none clipped, with the mixer core extracted. The crossings, which were never used in the fit, are in `doc/crossings.md`, and the trimmed chain over 20 mismatch samples is in `doc/trim_mismatch.md`.
 
 The figures of attempts 2 and 3 before the last paragraph come from AC runs of the whole chain with the LO off, made with exploration decks outside the project and not kept. The last three figures come from `signoff sim signoff/rutmix.toml rx --corner CORNER` on the extracted core.
 
