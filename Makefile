@@ -62,7 +62,8 @@ crossings: netlists layout
 	    signoff sim records/crossings.toml lo_ft --corner {} --samples 2 -j 1 \
 	      --out $(CROSSINGS_RUN)/{}.lo_ft > $(CROSSINGS_RUN)/{}.lo_ft.log 2>&1; \
 	    echo "crossing {} done"'
-	$(PYTHON) -m rutmix.records crossings records/crossings.toml $(CROSSINGS_RUN) doc/crossings.md
+	$(PYTHON) -m rutmix.records crossings records/crossings.toml $(CROSSINGS_RUN) doc/crossings.md \
+	  --benches "$(CROSSING_BENCHES) lo_ft"
 
 # Records outside CI: the rx bench's block gains at the locked corners and the
 # crossings, the LNA alone against one factor at a time and over the band at the

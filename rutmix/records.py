@@ -204,9 +204,15 @@ def revision(root="."):
     return result.stdout.strip() or None
 
 
-def crossings_markdown(config_path, config, run_dir, command, commit=None):
-    """The crossings record as Markdown, and the number of rows that could not be measured."""
-    benches = {bench["name"] for bench in config["bench"]}
+def crossings_markdown(config_path, config, run_dir, command, commit=None, benches=None):
+    """The crossings record as Markdown, and the number of rows that could not be measured.
+    Only rows of the benches given are recorded, all the configuration's by default."""
+    known = {bench["name"] for bench in config["bench"]}
+    if benches is None:
+        benches = known
+    unknown = set(benches) - known
+    if unknown:
+        raise ValueError(f"{config_path} has no bench {', '.join(sorted(unknown))}")
     rows = crossing_rows(config, benches)
     corners = [corner for corner in config["corner"] if corner["own"]]
     if not corners:
@@ -518,6 +524,7 @@ def main(argv=None):
     crossings.add_argument("run_dir")
     crossings.add_argument("output")
     crossings.add_argument("--command", default="make crossings")
+    crossings.add_argument("--benches", help="the benches that ran, with spaces between them")
     table = commands.add_parser("gain-table", help="write the gain table")
     for name in ("crossings", "lna", "stages", "rx", "fixed", "trimmed", "parts"):
         table.add_argument(f"--{name}", required=True)
@@ -544,8 +551,9 @@ def main(argv=None):
             names = [corner["name"] for corner in config["corner"] if corner["own"] != arguments.included]
             print(",".join(names))
             return 0
+        benches = set(arguments.benches.split()) if arguments.benches else None
         text, errors = crossings_markdown(arguments.config, config, arguments.run_dir,
-                                          arguments.command, revision())
+                                          arguments.command, revision(), benches)
     except ValueError as error:
         print(f"records: {error}", file=sys.stderr)
         return 1

@@ -133,3 +133,9 @@ def test_gain_table_without_the_kit_fails(monkeypatch, tmp_path):
                  "--stages=none.toml"] + runs + [str(tmp_path / "gain_table.md")]
     assert main(arguments) == 1
     assert not (tmp_path / "gain_table.md").exists()
+
+
+def test_crossings_rejects_a_bench_the_configuration_lacks(tmp_path):
+    config = {"bench": [{"name": "rx"}], "spec": [], "corner": [{"name": "x", "own": True}]}
+    with pytest.raises(ValueError):
+        crossings_markdown("crossings.toml", config, tmp_path, "make crossings", benches={"missing_bench"})
