@@ -99,7 +99,7 @@ trim_mismatch: netlists layout
 	    --out $(MISMATCH_RUN)/$$corner > $(MISMATCH_RUN)/$$corner.log 2>&1 || true; \
 	done
 	$(PYTHON) -m rutmix.mismatch doc/trim_mismatch.md tt=$(MISMATCH_RUN)/tt ss_cold=$(MISMATCH_RUN)/ss_cold \
-	  --command "make trim_mismatch"
+	  --command "make trim_mismatch" --config records/trim_mismatch.toml
 
 clean:
 	rm -rf build

@@ -5,7 +5,7 @@ import re
 import statistics
 import sys
 
-from rutmix.records import markdown_table, read_figures, revision
+from rutmix.records import drawn_cells, load_config, markdown_table, read_figures, revision
 
 SAMPLE = re.compile(r"^(?P<corner>.+)_sample_(?P<sample>\d+)$")
 COLUMNS = ["trim_code", "trim_clipped", "gain_high_db", "lna_gain_high_db", "mixer_gain_high_db",
@@ -43,9 +43,15 @@ def summary(rows):
     }
 
 
-def markdown(run_dirs, command, commit=None):
+def views(drawn):
+    if not drawn:
+        return "on the schematic"
+    return "with the extraction of " + " and ".join(drawn) + " and the other cells from their schematics"
+
+
+def markdown(run_dirs, command, commit=None, drawn=()):
     lines = ["# Trimmed gain over mismatch", "",
-             f"Made by `{command}`" + (f" at {commit}" if commit else "") + ", on the schematic. "
+             f"Made by `{command}`" + (f" at {commit}" if commit else "") + f", {views(drawn)}. "
              "Each sample draws the kit's mismatch with a fixed seed, runs the trim sweep and picks its own code, "
              "then runs the chain in both ranges, as the rx bench does at the locked corners.", ""]
     header = ["Corner", "Samples", "Least (dB)", "Greatest (dB)", "Mean (dB)", "Sigma (dB)", "Clipped", "Outside 12 to 15 dB"]
@@ -68,12 +74,14 @@ def main(argv=None):
     parser.add_argument("output")
     parser.add_argument("runs", nargs="+", help="CORNER=RUN_DIR, one a corner")
     parser.add_argument("--command", required=True)
+    parser.add_argument("--config", required=True, help="the configuration that the runs used")
     arguments = parser.parse_args(argv)
     try:
         run_dirs = [tuple(item.split("=", 1)) for item in arguments.runs]
         if any(len(item) != 2 for item in run_dirs):
             raise ValueError("runs must be CORNER=RUN_DIR")
-        text = markdown(run_dirs, arguments.command, revision())
+        drawn = drawn_cells(load_config(arguments.config))
+        text = markdown(run_dirs, arguments.command, revision(), drawn)
     except ValueError as error:
         print(f"mismatch: {error}", file=sys.stderr)
         return 1

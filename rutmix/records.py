@@ -29,7 +29,7 @@ def load_config(path, root="."):
         if not file.is_file():
             raise ValueError(f"configuration {relative} not found")
         data = tomllib.loads(file.read_text())
-        merged = {"corner": [], "spec": [], "bench": []}
+        merged = {"corner": [], "spec": [], "bench": [], "cell": []}
         includes = data.get("include", [])
         for name in [includes] if isinstance(includes, str) else includes:
             for key, items in walk(name, False).items():
@@ -43,6 +43,11 @@ def load_config(path, root="."):
         return merged
 
     return walk(path, True)
+
+
+def drawn_cells(config):
+    """Cells that the configuration gives a layout, which signoff simulates extracted."""
+    return [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
 
 
 def own_corners(config):
@@ -173,12 +178,15 @@ def limit_text(spec):
     return text
 
 
-def netlist_words(netlists):
+def netlist_words(netlists, drawn=()):
+    """Words for the netlists of a run. signoff labels the rows of a configuration of kind
+    models 'schematic' even where a cell has a layout, so the drawn cells are named too."""
     if not netlists:
         return "no netlist, since no row was measured"
-    if netlists == {"schematic"}:
-        return "the schematic"
-    return " and ".join(f"the {kind}" for kind in sorted(netlists))
+    words = "the schematic" if netlists == {"schematic"} else " and ".join(f"the {kind}" for kind in sorted(netlists))
+    if drawn:
+        words += ", with " + " and ".join(drawn) + " extracted from its layout"
+    return words
 
 
 def corner_cells(corner):
@@ -245,7 +253,7 @@ def crossings_markdown(config_path, config, run_dir, command, commit=None, bench
         "",
         "The locked corners pair the slow devices with the cold, low supply and the fast ones with the hot, "
         "high supply. The crossings below break those pairings, so each block's shortest bench ran once at "
-        f"each of them. This file was written by {made}, and its figures are from {netlist_words(netlists)}. "
+        f"each of them. This file was written by {made}, and its figures are from {netlist_words(netlists, drawn_cells(config))}. "
         "Misses and errors are listed as they came out.",
         "",
         "## Crossings",
@@ -375,7 +383,8 @@ def gain_table_markdown(configs, runs, stages, factors, command, commit=None):
     block_rows = [[name] + [cell(rx[name], figure, where=name) for figure, _ in BLOCK_FIGURES]
                   for name in locked + crossings]
     try:
-        netlists = netlist_words(read_netlists(pathlib.Path(runs["rx"]) / "spec" / "values.csv"))
+        netlists = netlist_words(read_netlists(pathlib.Path(runs["rx"]) / "spec" / "values.csv"),
+                                 drawn_cells(configs["crossings"]))
     except ValueError as error:
         errors.append(str(error))
         netlists = "a netlist that the rx run did not name"

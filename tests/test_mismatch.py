@@ -52,3 +52,10 @@ def test_samples_needs_two(tmp_path):
     write_sample(tmp_path, "tt", 1, GOOD)
     with pytest.raises(ValueError):
         samples(tmp_path, "tt")
+
+
+def test_markdown_names_the_extracted_cell(tmp_path):
+    write_sample(tmp_path, "tt", 1, GOOD)
+    write_sample(tmp_path, "tt", 2, GOOD)
+    assert "with the extraction of mixer_core" in markdown([("tt", tmp_path)], "make trim_mismatch", drawn=["mixer_core"])
+    assert "on the schematic" in markdown([("tt", tmp_path)], "make trim_mismatch")

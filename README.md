@@ -16,30 +16,32 @@ The chain is a two-stage npn13G2 cascode LNA, a transformer balun, a double-bala
 
 ## Results
 
-Every figure below is from the schematic (transistor netlists from xschem, with estimated wire loads, lumped coils and baluns of Q 10), made by `signoff run signoff/rutmix.toml` at the corners tt (1.50 V, 27 C), ss_cold (1.43 V, 0 C) and ff_hot (1.57 V, 85 C). That run came before the mixer core was drawn. The chain now simulates the core's extraction, and a full run on it has not been made yet. The first figures of the drawn core, at tt only, are in `doc/mixer_core_layout.md`. The model does not exist yet.
+The figures below come from one `signoff run signoff/rutmix.toml` at the corners tt (1.50 V, 27 C), ss_cold (1.43 V, 0 C) and ff_hot (1.57 V, 85 C), and one `signoff run signoff/mixer_core.toml`. The LNA, IF buffer and bias cell are simulated from their xschem schematics, and the mixer core from the extraction of its drawn layout (capacitance only), with lumped coils and baluns of Q 10 around it. signoff's own table labels every row of `signoff/rutmix.toml` "on the schematic", but its run folders hold the extracted mixer core, and its notes name only the other three cells as simulated with no layout. The model does not exist yet.
 
-| Row | Limit | tt | Worst | Where | State |
-|---|---|---|---|---|---|
-| Conversion gain, high range, trimmed | 12 to 15 dB | 13.46 dB | 10.58 dB | ss_cold | met at tt, pending at ss_cold |
-| Gain step between ranges | 12 to 18 dB | 14.36 dB | 13.75 dB | ss_cold | met |
-| Input P1dB, low range | at least -20 dBm | -11.87 dBm | -11.87 dBm | tt | met |
-| S11, 58 to 62 GHz, both ranges | at most -10 dB | -15.29 dB | -13.18 dB | ss_cold | met |
-| LO feedthrough, worst of 20 mismatch samples | at most -40 dBm | -51.51 dBm | -51.51 dBm | tt | met on the schematic |
-| Supply power, high range, LO on | at most 70 mW | 46.68 mW | | tt only | met |
-| Largest HBT Vce at 1.57 V | at most 1.6 V | | 1.476 V | ff_hot | met |
-| LNA stability, least mu | at least 1 | | 1.203 | ff_hot | met |
-| Bias start-up error | at most 5 % | 2.62 % | 3.80 % | ff_hot | met |
-| Model against transistors | within 1 dB | | | | not built |
-| DSB noise figure, an estimate from .noise | stretch, 10 dB | 5.93 dB | 7.36 dB | ss_cold | met (stretch) |
-| Mixer gain, RF-pair bases to IF tank (the project's own row) | -4 to 0 dB | -2.10 dB | -2.34 dB | ss_cold | met |
-| vb_lo follower phase margin (the project's own row) | at least 45 deg | 60.94 deg | 59.35 deg | ff_hot | met |
-| Gain step at code 8, 20 mismatch samples (the project's own row) | 12 to 18 dB | 14.38 dB | 13.28 dB | tt sample 15 | met |
+| Row | Limit | Worst | Where | tt | Netlist | State |
+|---|---|---|---|---|---|---|
+| Conversion gain, high range, trimmed | 12 to 15 dB | 13.27 dB | ss_cold | 13.96 dB | extracted core | met |
+| Gain step between ranges | 12 to 18 dB | 14.14 dB | ss_cold | 14.65 dB | extracted core | met |
+| Input P1dB, low range | at least -20 dBm | -13.53 dBm | ss_cold | -12.70 dBm | extracted core | met |
+| S11, 58 to 62 GHz, both ranges | at most -10 dB | -14.71 dB | ss_cold | -16.94 dB | extracted core | met |
+| LO feedthrough, worst of 20 mismatch samples, chain | at most -40 dBm | -53.75 dBm | tt sample 9 | | extracted core | met |
+| LO feedthrough, worst of 20 mismatch samples, `mixer_core` configuration | at most -40 dBm | -53.75 dBm | tt sample 9 | | extracted core | met |
+| Supply power, high range, LO on | at most 70 mW | 41.89 mW | tt only | 41.89 mW | extracted core | met |
+| Largest HBT Vce at 1.57 V | at most 1.6 V | 1.504 V | ff_hot | 1.498 V | extracted core | met |
+| LNA stability, least mu | at least 1 | 1.203 | ff_hot | 1.204 | schematic | met |
+| Bias start-up error | at most 5 % | 3.80 % | ff_hot | 2.62 % | schematic | met |
+| Model against transistors | within 1 dB | | | | | not built |
+| DSB noise figure, an estimate from .noise | stretch, 10 dB | 6.69 dB | ss_cold | 5.95 dB | extracted core | met (stretch) |
+| Mixer gain, RF-pair bases to IF tank (the project's own row) | -4 to 0 dB | -2.63 dB | ss_cold | -2.35 dB | extracted core | met |
+| vb_lo follower phase margin (the project's own row) | at least 45 deg | 59.28 deg | ff_hot | 60.87 deg | extracted core | met |
+| Gain step at code 8, 20 mismatch samples (the project's own row) | 12 to 18 dB | 13.39 dB | tt sample 18 | | extracted core | met |
+| Trim search, its reset test and its flow | | | | | | not built |
 
-The last two rows come from `signoff sim` runs of their own benches (vb_lo_loop at the three corners, step at tt with 20 samples), not yet from a whole `signoff run`.
+The trim routine picks code 6 at tt, 13 at ss_cold and 3 at ff_hot, none clipped. At tt the LNA and RF balun give 21.83 dB from the source's available voltage to the RF-pair bases, the mixer -2.35 dB to the IF tank and the IF buffer -2.51 dB, with 0.47 V peak differential of LO at the quad bases. The `mixer_core` configuration also passes the kit's DRC with no error and matches its schematic in LVS.
 
-The rx bench also prints the block gains at the trimmed code. At tt (code 8) the LNA and RF balun give 21.08 dB from the source's available voltage to the RF-pair bases, the mixer -2.10 dB to the IF tank and the IF buffer -2.51 dB, with 0.46 V peak differential of LO at the quad bases.
+Four records outside CI are kept in `doc/`, each with the command that made it: the crossings of the specification's ranges (`doc/crossings.md`, no row missed), the gain table (`doc/gain_table.md`), the trimmed gain over 20 mismatch samples at tt and ss_cold (`doc/trim_mismatch.md`), and the gain step over mismatch (`doc/gain_step_mismatch.md`). The design notes in `doc/notes/` keep each design failure met, and `doc/design_review.rst` the review table.
 
-What is not met or not built is listed in `signoff/pending`, which `make check` prints at its end.
+What is not met or not built is listed in `signoff/pending`, which `make check` prints at its end. Beyond the parts not built yet, it holds two figures that no row of the specification gates. Over the corners and the crossings the trimmed gain spans 12.26 to 14.66 dB, wider than the plan's 1 dB either side of the centre, and over 20 mismatch samples it spreads with about 0.7 dB sigma, so 1 sample at tt and 2 at ss_cold fall outside 12 to 15 dB.
 
 ## Use
 
@@ -49,7 +51,7 @@ make layout   # build/mixer_core.gds from layout/mixer_core.py
 make check    # the test command: netlists, layout, pytest, signoff run on every configuration, pending list
 ```
 
-Two records run outside CI on three cores and write Markdown into `doc/`. `make crossings` runs each block's shortest bench once at the crossings of `records/crossings.toml` and writes `doc/crossings.md`. `make gain_table` runs the rx bench at the locked corners and the crossings, the LNA alone against one factor at a time (`records/lna.toml`) and the first-order estimate of the degenerated stages (`records/stages.toml`), and writes `doc/gain_table.md`. Both tables record misses as they come out, and both targets exit non-zero when a bench cannot run.
+Three records run outside CI on three cores and write Markdown into `doc/`. `make crossings` runs each block's shortest bench once at the crossings of `records/crossings.toml` and writes `doc/crossings.md`. `make gain_table` runs the rx bench at the locked corners and the crossings, the LNA alone against one factor at a time (`records/lna.toml`) and the first-order estimate of the degenerated stages (`records/stages.toml`), and writes `doc/gain_table.md`. `make trim_mismatch` runs the trimmed chain over 20 mismatch samples at tt and ss_cold (`records/trim_mismatch.toml`) and writes `doc/trim_mismatch.md`. They record misses as they come out, and the first two exit non-zero when a bench cannot run. Each took between 6 and 30 minutes of wall time here.
 
 `make check` needs the project's `signoff` command on the PATH, with ngspice 45, xschem, Magic, Netgen, KLayout and its Python module (found through `$PYTHON_EXE`), and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` ends with a verdict line, and only a last line of SIGNOFF PASS is signed off. While rows stay in `signoff/pending`, the run ends SIGNOFF OPEN.
 
@@ -61,8 +63,8 @@ Two records run outside CI on three cores and write Markdown into `doc/`. `make 
 | `spice/` | `passives.spice` (coil and balun models), `rutmix.spice` (the top level) |
 | `layout/` | The layout script of `mixer_core` and the script of its picture |
 | `benches/` | The benches that `signoff/rutmix.toml` names |
-| `rutmix/` | Trim routine, measurements, wrdata reader, netlist walker |
+| `rutmix/` | Trim routine, measurements, wrdata and log readers, netlist walker, the records' writers |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | Configuration, the locked limits and the pending list |
-| `records/` | Configurations of the records outside CI: crossings, the LNA alone, the estimate's stages |
+| `records/` | Configurations of the records outside CI: crossings, the LNA alone, the estimate's stages, the trimmed gain over mismatch |
 | `doc/` | Design review table, notes on each design failure met, and the generated crossings and gain tables |

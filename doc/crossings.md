@@ -1,6 +1,6 @@
 # Crossings
 
-The locked corners pair the slow devices with the cold, low supply and the fast ones with the hot, high supply. The crossings below break those pairings, so each block's shortest bench ran once at each of them. This file was written by `make crossings` at commit 6a0fea9-dirty, and its figures are from the schematic. Misses and errors are listed as they came out.
+The locked corners pair the slow devices with the cold, low supply and the fast ones with the hot, high supply. The crossings below break those pairings, so each block's shortest bench ran once at each of them. This file was written by `make crossings` at commit d6a2df4-dirty, and its figures are from the schematic, with mixer_core extracted from its layout. Misses and errors are listed as they came out.
 
 ## Crossings
 

@@ -4,14 +4,14 @@ The gain step between the ranges is set by instance count in stage 1 of the LNA,
 
 | Figure over 20 samples at tt | Value |
 |---|---|
-| Worst (least) step | 13.28 dB, sample 15 |
-| Greatest step | 15.97 dB, sample 2 |
-| Mean | 14.56 dB |
-| Sigma (sample standard deviation) | 0.62 dB |
-| Step without mismatch | 14.38 dB |
+| Worst (least) step | 13.39 dB, sample 18 |
+| Greatest step | 15.06 dB, sample 5 |
+| Mean | 14.45 dB |
+| Sigma (sample standard deviation) | 0.38 dB |
+| Step without mismatch | 14.58 dB |
 
-Without mismatch the same bench gives 13.85 dB at ss_cold and 14.64 dB at ff_hot, also at code 8.
+Without mismatch the same bench gives 14.34 dB at ss_cold and 14.70 dB at ff_hot, also at code 8.
 
-Every sample lies within the specification's 12 to 18 dB. The sigma agrees with the 0.6 dB that the plan estimated from 12 unit instances.
+Every sample lies within the specification's 12 to 18 dB. The sigma is below the 0.6 dB that the plan estimated from 12 unit instances.
 
-These are schematic figures, made by `signoff sim signoff/rutmix.toml step --corner tt --samples 20` (the steps without mismatch by the same command with `--corner tt,ss_cold,ff_hot --samples 0`). The seeds are signoff's fixed ones.
+These are schematic figures of the LNA, made by the whole `signoff run signoff/rutmix.toml` (the 20 samples) and by `signoff sim signoff/rutmix.toml step --corner tt,ss_cold,ff_hot --samples 0` (the steps without mismatch). The seeds are signoff's fixed ones.

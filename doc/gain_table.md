@@ -1,6 +1,6 @@
 # Gain table
 
-The conversion gain must stay within 12 to 15 dB at every corner, so we track where each block's gain moves. This file was written by `make gain_table` at commit dd25215. Its figures are from the schematic, with lumped coils and baluns. A figure outside its row's limit is marked, and misses and errors are listed as they came out.
+The conversion gain must stay within 12 to 15 dB at every corner, so we track where each block's gain moves. This file was written by `make gain_table` at commit d6a2df4-dirty. Its figures are from the schematic, with mixer_core extracted from its layout, with lumped coils and baluns. A figure outside its row's limit is marked, and misses and errors are listed as they came out.
 
 ## Block gains at the corners
 
@@ -8,17 +8,17 @@ The rx bench picks its trim code at each corner and prints the gain of each bloc
 
 | Corner | Code | LNA mA | LNA and balun dB | Mixer dB | IF buffer dB | LO swing V | Gain dB | Step dB | Power mW |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 8 | 10.07 | 21.08 | -2.10 | -2.51 | 0.46 | 13.46 | 14.36 | 46.68 |
-| ss_cold | 15 clipped | 10.07 | 18.76 | -2.34 | -2.83 | 0.40 | **10.58 miss** | 13.75 | 39.02 |
-| ff_hot | 0 clipped | 9.75 | 21.69 | -2.34 | -2.22 | 0.54 | 14.12 | 14.76 | 58.93 |
-| ss_0c_1v43 | 15 clipped | 10.91 | 18.48 | -2.42 | -2.74 | 0.40 | **10.30 miss** | 13.68 | 42.35 |
-| ff_85c_1v43 | 0 clipped | 8.64 | 21.48 | -1.78 | -2.38 | 0.53 | 14.31 | 14.71 | 47.69 |
-| ss_bcs_passives | 15 clipped | 13.37 | 17.73 | -2.89 | -2.61 | 0.43 | **9.22 miss** | 13.55 | 54.36 |
-| ff_wcs_passives | 1 | 7.07 | 22.90 | -1.72 | -2.42 | 0.48 | **15.75 miss** | 14.85 | 39.81 |
-| ss_85c_1v57 | 15 clipped | 14.68 | 16.66 | -2.42 | -2.68 | 0.49 | **8.56 miss** | 13.33 | 62.52 |
-| ff_0c_1v43 | 0 | 6.48 | 22.57 | -1.91 | -2.35 | 0.44 | **15.30 miss** | 14.78 | 36.15 |
-| pad_20ff | 8 | 10.07 | 21.08 | -2.10 | -2.51 | 0.46 | 13.46 | 14.31 | 46.68 |
-| pad_40ff | 8 | 10.07 | 20.99 | -2.10 | -2.51 | 0.46 | 13.38 | 14.40 | 46.67 |
+| tt | 6 | 7.56 | 21.83 | -2.35 | -2.51 | 0.47 | 13.96 | 14.65 | 41.89 |
+| ss_cold | 13 | 8.01 | 21.74 | -2.63 | -2.83 | 0.40 | 13.27 | 14.14 | 35.45 |
+| ff_hot | 3 | 8.81 | 21.49 | -2.52 | -2.22 | 0.55 | 13.74 | 14.93 | 56.62 |
+| ss_0c_1v43 | 12 | 8.38 | 21.50 | -2.68 | -2.74 | 0.40 | 13.07 | 14.09 | 37.95 |
+| ff_85c_1v43 | 4 | 8.31 | 22.05 | -2.00 | -2.38 | 0.54 | 14.66 | 14.94 | 46.70 |
+| ss_bcs_passives | 10 | 9.52 | 20.99 | -3.11 | -2.61 | 0.43 | 12.26 | 14.13 | 47.27 |
+| ff_wcs_passives | 4 | 6.47 | 21.86 | -2.01 | -2.42 | 0.49 | 14.42 | 14.95 | 38.39 |
+| ss_85c_1v57 | 11 | 10.81 | 20.76 | -2.64 | -2.68 | 0.50 | 12.44 | 14.25 | 55.06 |
+| ff_0c_1v43 | 4 | 6.30 | 21.94 | -2.15 | -2.35 | 0.45 | 14.43 | 14.86 | 35.55 |
+| pad_20ff | 6 | 7.56 | 21.84 | -2.35 | -2.51 | 0.47 | 13.97 | 14.61 | 41.89 |
+| pad_40ff | 6 | 7.56 | 21.74 | -2.35 | -2.51 | 0.47 | 13.87 | 14.69 | 41.89 |
 
 ## First-order estimate of the degenerated stages
 
@@ -27,21 +27,21 @@ Each degenerated stage's gain is its load over its emitter's impedance, re + 1/g
 | Stage | Block figure | re ohm | 1/gm ohm | Typical gain |
 |---|---|---|---|---|
 | LNA stage 2 | lna_gain_high_db | 3.56 | 6.46 | 2.714 |
-| Mixer RF pair | mixer_gain_high_db | 7.13 | 12.93 | 1.217 |
+| Mixer RF pair | mixer_gain_high_db | 7.13 | 12.93 | 1.266 |
 | IF emitter follower | if_buffer_gain_high_db | 3.56 | 8.62 | 0.804 |
 
 | Corner | re factor | rppd factor | LNA stage 2 estimate | simulated | Mixer RF pair estimate | simulated | IF emitter follower estimate | simulated |
 |---|---|---|---|---|---|---|---|---|
 | tt | 1.00 | 1.00 | +0.00 | +0.00 | +0.00 | +0.00 | +0.00 | +0.00 |
-| ss_cold | 1.27 | 1.10 | -0.12 | -2.32 | +0.33 | -0.24 | -0.25 | -0.32 |
-| ff_hot | 0.73 | 0.90 | +0.15 | +0.61 | -0.43 | -0.24 | +0.26 | +0.29 |
-| ss_0c_1v43 | 1.27 | 1.00 | -0.20 | -2.60 | -0.12 | -0.33 | -0.13 | -0.23 |
-| ff_85c_1v43 | 0.73 | 1.00 | +0.21 | +0.40 | +0.12 | +0.32 | +0.14 | +0.13 |
-| ss_bcs_passives | 1.27 | 0.90 | -0.31 | -3.35 | -0.66 | -0.79 | -0.01 | -0.10 |
-| ff_wcs_passives | 0.73 | 1.10 | +0.26 | +1.82 | +0.57 | +0.37 | +0.01 | +0.09 |
-| ss_85c_1v57 | 1.27 | 1.00 | -0.20 | -4.42 | -0.12 | -0.32 | -0.13 | -0.17 |
-| ff_0c_1v43 | 0.73 | 1.00 | +0.21 | +1.49 | +0.12 | +0.19 | +0.14 | +0.16 |
-| pad_20ff | 1.00 | 1.00 | +0.00 | +0.00 | +0.00 | -0.00 | +0.00 | +0.00 |
+| ss_cold | 1.27 | 1.10 | -0.12 | -0.09 | +0.32 | -0.28 | -0.25 | -0.32 |
+| ff_hot | 0.73 | 0.90 | +0.15 | -0.34 | -0.42 | -0.17 | +0.26 | +0.29 |
+| ss_0c_1v43 | 1.27 | 1.00 | -0.20 | -0.33 | -0.12 | -0.33 | -0.13 | -0.23 |
+| ff_85c_1v43 | 0.73 | 1.00 | +0.21 | +0.22 | +0.12 | +0.35 | +0.14 | +0.13 |
+| ss_bcs_passives | 1.27 | 0.90 | -0.31 | -0.84 | -0.65 | -0.76 | -0.01 | -0.10 |
+| ff_wcs_passives | 0.73 | 1.10 | +0.26 | +0.03 | +0.57 | +0.34 | +0.01 | +0.09 |
+| ss_85c_1v57 | 1.27 | 1.00 | -0.20 | -1.07 | -0.12 | -0.29 | -0.13 | -0.17 |
+| ff_0c_1v43 | 0.73 | 1.00 | +0.21 | +0.11 | +0.12 | +0.20 | +0.14 | +0.16 |
+| pad_20ff | 1.00 | 1.00 | +0.00 | +0.01 | +0.00 | +0.00 | +0.00 | +0.00 |
 | pad_40ff | 1.00 | 1.00 | +0.00 | -0.09 | +0.00 | +0.00 | +0.00 | +0.00 |
 
 ## The LNA against one factor
@@ -50,21 +50,21 @@ The LNA alone is the stab bench's two-port, from the 50 ohm source and the pad t
 
 | Setting | Code | S21 at 60 GHz dB | Change dB | Peak GHz | Peak dB | Supply mA |
 |---|---|---|---|---|---|---|
-| typical | 8 | 15.20 | +0.00 | 55.0 | 15.95 | 10.07 |
-| HBT wcs | 8 | 11.93 | -3.27 | 52.6 | 13.49 | 9.85 |
-| HBT bcs | 8 | 18.03 | +2.83 | 57.5 | 18.21 | 10.25 |
-| 0 C | 8 | 15.67 | +0.47 | 55.5 | 16.27 | 9.14 |
-| 85 C | 8 | 13.93 | -1.27 | 53.7 | 15.09 | 12.04 |
-| 1.43 V | 8 | 14.84 | -0.36 | 54.6 | 15.70 | 9.91 |
-| 1.57 V | 8 | 15.48 | +0.28 | 55.2 | 16.14 | 10.22 |
-| res wcs, cap wcs | 8 | 15.20 | +0.00 | 54.9 | 16.01 | 9.29 |
-| res bcs, cap bcs | 8 | 15.13 | -0.07 | 55.0 | 15.80 | 11.01 |
-| MOS ss | 8 | 15.18 | -0.02 | 55.0 | 15.92 | 9.98 |
-| MOS ff | 8 | 15.23 | +0.03 | 55.0 | 15.97 | 10.16 |
-| code 0 | 0 | 13.79 | -1.41 | 55.0 | 14.52 | 7.09 |
-| code 4 | 4 | 14.65 | -0.55 | 55.0 | 15.38 | 8.59 |
-| code 12 | 12 | 15.57 | +0.37 | 54.9 | 16.34 | 11.54 |
-| code 15 | 15 | 15.74 | +0.54 | 54.8 | 16.55 | 12.64 |
+| typical | 8 | 16.12 | +0.00 | 66.4 | 18.25 | 8.24 |
+| HBT wcs | 8 | 14.65 | -1.47 | 63.5 | 15.36 | 8.06 |
+| HBT bcs | 8 | 17.04 | +0.92 | 69.7 | 20.94 | 8.38 |
+| 0 C | 8 | 16.18 | +0.06 | 67.0 | 18.62 | 7.50 |
+| 85 C | 8 | 15.91 | -0.21 | 65.1 | 17.36 | 9.82 |
+| 1.43 V | 8 | 16.10 | -0.02 | 66.0 | 18.00 | 8.16 |
+| 1.57 V | 8 | 16.13 | +0.01 | 66.8 | 18.43 | 8.32 |
+| res wcs, cap wcs | 8 | 15.90 | -0.22 | 66.2 | 17.96 | 7.59 |
+| res bcs, cap bcs | 8 | 16.29 | +0.17 | 66.7 | 18.49 | 9.02 |
+| MOS ss | 8 | 16.09 | -0.03 | 66.4 | 18.22 | 8.19 |
+| MOS ff | 8 | 16.14 | +0.02 | 66.4 | 18.27 | 8.29 |
+| code 0 | 0 | 11.04 | -5.08 | 66.7 | 13.27 | 5.44 |
+| code 4 | 4 | 14.85 | -1.27 | 66.5 | 17.02 | 6.86 |
+| code 12 | 12 | 16.71 | +0.59 | 66.4 | 18.80 | 9.63 |
+| code 15 | 15 | 16.96 | +0.84 | 66.3 | 19.00 | 10.66 |
 
 ## The LNA over the band at the trimmed code
 
@@ -72,22 +72,13 @@ The same two-port at each locked corner, at the code that the trim routine picks
 
 | Corner | Code | 58 GHz dB | 59 GHz dB | 60 GHz dB | 61 GHz dB | 62 GHz dB | Peak GHz | Peak dB |
 |---|---|---|---|---|---|---|---|---|
-| tt | 8 | 15.67 | 15.46 | 15.20 | 14.91 | 14.57 | 55.0 | 15.95 |
-| ss_cold | 15 clipped | 13.38 | 13.03 | 12.65 | 12.24 | 11.81 | 52.7 | 14.32 |
-| ff_hot | 0 clipped | 16.37 | 16.28 | 16.14 | 15.95 | 15.72 | 56.8 | 16.41 |
+| tt | 6 | 14.56 | 15.10 | 15.62 | 16.13 | 16.60 | 66.5 | 17.77 |
+| ss_cold | 13 | 14.36 | 14.83 | 15.23 | 15.56 | 15.80 | 63.3 | 15.92 |
+| ff_hot | 3 | 14.60 | 15.12 | 15.64 | 16.17 | 16.69 | 69.2 | 19.19 |
 
 ## Misses
 
-- function at ss_cold: 10.58 dB against at least 12
-- conv_gain_high at ss_cold: 10.58 dB against at least 12, at most 15
-- function at ss_0c_1v43: 10.3 dB against at least 12
-- conv_gain_high at ss_0c_1v43: 10.3 dB against at least 12, at most 15
-- function at ss_bcs_passives: 9.216 dB against at least 12
-- conv_gain_high at ss_bcs_passives: 9.216 dB against at least 12, at most 15
-- conv_gain_high at ff_wcs_passives: 15.75 dB against at least 12, at most 15
-- function at ss_85c_1v57: 8.557 dB against at least 12
-- conv_gain_high at ss_85c_1v57: 8.557 dB against at least 12, at most 15
-- conv_gain_high at ff_0c_1v43: 15.3 dB against at least 12, at most 15
+No figure missed its row's limit.
 
 ## Errors
 

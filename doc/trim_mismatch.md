@@ -1,6 +1,6 @@
 # Trimmed gain over mismatch
 
-Made by `make trim_mismatch` at 6a0fea9-dirty, on the schematic. Each sample draws the kit's mismatch with a fixed seed, runs the trim sweep and picks its own code, then runs the chain in both ranges, as the rx bench does at the locked corners.
+Made by `make trim_mismatch` at d6a2df4-dirty, with the extraction of mixer_core and the other cells from their schematics. Each sample draws the kit's mismatch with a fixed seed, runs the trim sweep and picks its own code, then runs the chain in both ranges, as the rx bench does at the locked corners.
 
 | Corner | Samples | Least (dB) | Greatest (dB) | Mean (dB) | Sigma (dB) | Clipped | Outside 12 to 15 dB |
 |---|---|---|---|---|---|---|---|
