@@ -26,6 +26,28 @@ SWEEP_HOLD = 40e-9
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 
+def chip_lines(header, netlist, code, gain_hi, vdd_ctrl):
+    """The chip, its pad, IF load, control drive and the source resistors, without the sources."""
+    bits = [(code >> k) & 1 for k in range(4)]
+    lines = [
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT}/spice/passives.spice",
+        f".include {ROOT}/spice/rutmix.spice",
+        "Vdd vdd 0 {vdd}",
+        "Vlna vdd_lna 0 {vdd}",
+        "Xchip rf_in lo_in if_p if_n trim0 trim1 trim2 trim3 gain_hi vdd_lna vdd 0 rutmix",
+        "Rif if_p if_n 100",
+        f"XCpad rf_in 0 cap_cmim w={PAD_SIDE} l={PAD_SIDE} m=1",
+        "Rrf rf_src rf_in 50",
+        "Rlo lo_src lo_in 50",
+    ]
+    for k, bit in enumerate(bits):
+        lines += [f"Vtrim{k} trim{k}_drive 0 {bit * vdd_ctrl:g}", f"Rtrim{k} trim{k}_drive trim{k} 1k"]
+    lines += [f"Vgain gain_drive 0 {int(gain_hi) * vdd_ctrl:g}", "Rgain gain_drive gain_hi 1k"]
+    return lines
+
+
 class Run:
     """One corner's run folder, as signoff hands it to a command bench."""
 
@@ -46,23 +68,7 @@ class Run:
 
     def chip(self, code, gain_hi, rf_dbm=None, lo_on=True, rf_freq=RF_FREQ):
         """The chip with its sources, pad, control drive and IF load."""
-        bits = [(code >> k) & 1 for k in range(4)]
-        lines = [
-            f".include {self.header}",
-            f".include {self.netlist}",
-            f".include {ROOT}/spice/passives.spice",
-            f".include {ROOT}/spice/rutmix.spice",
-            "Vdd vdd 0 {vdd}",
-            "Vlna vdd_lna 0 {vdd}",
-            "Xchip rf_in lo_in if_p if_n trim0 trim1 trim2 trim3 gain_hi vdd_lna vdd 0 rutmix",
-            "Rif if_p if_n 100",
-            f"XCpad rf_in 0 cap_cmim w={PAD_SIDE} l={PAD_SIDE} m=1",
-            "Rrf rf_src rf_in 50",
-            "Rlo lo_src lo_in 50",
-        ]
-        for k, bit in enumerate(bits):
-            lines += [f"Vtrim{k} trim{k}_drive 0 {bit * self.vdd_ctrl:g}", f"Rtrim{k} trim{k}_drive trim{k} 1k"]
-        lines += [f"Vgain gain_drive 0 {int(gain_hi) * self.vdd_ctrl:g}", "Rgain gain_drive gain_hi 1k"]
+        lines = chip_lines(self.header, self.netlist, code, gain_hi, self.vdd_ctrl)
 
         # Envelopes ramp over one whole record, so both tones start clean
         if rf_dbm is None:

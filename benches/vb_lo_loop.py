@@ -9,6 +9,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from chain import chip_lines  # noqa: E402
 from rutmix.measure import injection_loop_gain, phase_margin_deg  # noqa: E402
 from rutmix.netlist import break_loop  # noqa: E402
 from rutmix.spice_data import log_failures, read_wrdata  # noqa: E402
@@ -28,26 +29,8 @@ def environment():
 
 def deck(header, netlist, vdd_ctrl):
     """The whole chip at code 8, high range, RF and LO sources at rest."""
-    lines = [
-        "* rutmix vb_lo loop gain",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {ROOT}/spice/passives.spice",
-        f".include {ROOT}/spice/rutmix.spice",
-        "Vdd vdd 0 {vdd}",
-        "Vlna vdd_lna 0 {vdd}",
-        "Xchip rf_in lo_in if_p if_n trim0 trim1 trim2 trim3 gain_hi vdd_lna vdd 0 rutmix",
-        "Rif if_p if_n 100",
-        "XCpad rf_in 0 cap_cmim w=4.4e-6 l=4.4e-6 m=1",
-        "Rrf rf_src rf_in 50",
-        "Vrf rf_src 0 0",
-        "Rlo lo_src lo_in 50",
-        "Vlo lo_src 0 0",
-    ]
-    for bit in range(4):
-        level = vdd_ctrl if bit == 3 else 0
-        lines += [f"Vtrim{bit} trim{bit}_drive 0 {level:g}", f"Rtrim{bit} trim{bit}_drive trim{bit} 1k"]
-    lines += [f"Vgain gain_drive 0 {vdd_ctrl:g}", "Rgain gain_drive gain_hi 1k"]
+    lines = ["* rutmix vb_lo loop gain"] + chip_lines(header, netlist, 8, True, vdd_ctrl)
+    lines += ["Vrf rf_src 0 0", "Vlo lo_src 0 0"]
 
     # Voltage injection, then current injection, at the same break point
     lines += [

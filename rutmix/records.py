@@ -522,6 +522,16 @@ def gain_table(arguments):
     return gain_table_markdown(configs, runs, stages, factors, arguments.command, revision())
 
 
+def write_record(output, text, errors, what):
+    """Write the record, and fail when any of it could not be measured."""
+    pathlib.Path(output).write_text(text)
+    print(f"wrote {output}")
+    if errors:
+        print(f"records: {errors} {what}, see {output}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rutmix.records")
     commands = parser.add_subparsers(dest="action", required=True)
@@ -547,12 +557,7 @@ def main(argv=None):
         except ValueError as error:
             print(f"records: {error}", file=sys.stderr)
             return 1
-        pathlib.Path(arguments.output).write_text(text)
-        print(f"wrote {arguments.output}")
-        if errors:
-            print(f"records: {errors} runs gave no figures, see {arguments.output}", file=sys.stderr)
-            return 1
-        return 0
+        return write_record(arguments.output, text, errors, "runs gave no figures")
 
     try:
         config = load_config(arguments.config)
@@ -566,12 +571,7 @@ def main(argv=None):
     except ValueError as error:
         print(f"records: {error}", file=sys.stderr)
         return 1
-    pathlib.Path(arguments.output).write_text(text)
-    print(f"wrote {arguments.output}")
-    if errors:
-        print(f"records: {errors} rows could not be measured, see {arguments.output}", file=sys.stderr)
-        return 1
-    return 0
+    return write_record(arguments.output, text, errors, "rows could not be measured")
 
 
 if __name__ == "__main__":
