@@ -7,7 +7,7 @@ Xlna vdd_lna vss rf_in rf_c b1 e1 c1 out vb_q1 vb_q3 vdd_lna twin lna
 Xbase rf_c b1 coil l=220p f=60g q=10
 Xemitter e1 vss coil l=20p f=60g q=10
 * 115 pH tunes c1 to 66 GHz at the typical corner. The HBT corner moves the tank with its
-* capacitance and its gain with fT in opposite senses at 60 GHz, which halves the corner spread.
+* capacitance and its gain with fT in opposite senses at 60 GHz, which more than halves the corner spread.
 Xload1 c1 vdd_lna coil l=115p f=60g q=10
 .ends lna_front
 

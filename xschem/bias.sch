@@ -128,7 +128,7 @@ C {lab_pin.sym} 20 1350 0 1 {name=l67 lab=dac_sum}
 C {lab_pin.sym} -20 1380 0 0 {name=l68 lab=nmos_gate}
 C {lab_pin.sym} 20 1410 0 1 {name=l69 lab=vss}
 C {lab_pin.sym} 20 1380 0 1 {name=l70 lab=vss}
-T {10 fixed half-units, code 0 gives 0.2 of the old code 8} -20 1305 0 0 0.2 0.2 {}
+T {10 fixed half-units, 10 uA at code 0} -20 1305 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 1380 0 0 {name=MDU0 w=3.0u l=3.0u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 1350 0 1 {name=l71 lab=dac_bit0}
 C {lab_pin.sym} 400 1380 0 0 {name=l72 lab=nmos_gate}
@@ -189,7 +189,7 @@ C {lab_pin.sym} 20 2010 0 1 {name=l107 lab=vdd}
 C {lab_pin.sym} -20 2040 0 0 {name=l108 lab=dac_sum}
 C {lab_pin.sym} 20 2070 0 1 {name=l109 lab=vb_q1}
 C {lab_pin.sym} 20 2040 0 1 {name=l110 lab=vdd}
-T {32.7 times the DAC, Q1/4 plus the base currents} -20 1965 0 0 0.2 0.2 {}
+T {32.7 times the DAC, one of Q1's four units plus the base currents} -20 1965 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 420 2040 0 0 {name=QR1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 440 2010 0 1 {name=l111 lab=rep1_collector}
 C {lab_pin.sym} 400 2040 0 0 {name=l112 lab=rep1_base}
