@@ -5,7 +5,9 @@ Vdd vdd 0 {vdd}
 Vlna vdd_lna 0 {vdd}
 Xchip rf_in lo_in if_p if_n trim0 trim1 trim2 trim3 gain_hi vdd_lna vdd 0 rutmix
 Rif if_p if_n 100
-XCpad rf_in 0 cap_cmim w=4.4e-6 l=4.4e-6 m=1
+* antenna pad, 30 fF unless a corner sets pad_side
+.param pad_side=4.4e-6
+XCpad rf_in 0 cap_cmim w={pad_side} l={pad_side} m=1
 
 * RF source behind 50 ohm, LO source at rest
 Vrf rf_src 0 dc 0 ac 1

@@ -59,3 +59,10 @@ def test_markdown_names_the_extracted_cell(tmp_path):
     write_sample(tmp_path, "tt", 2, GOOD)
     assert "with the extraction of mixer_core" in markdown([("tt", tmp_path)], "make trim_mismatch", drawn=["mixer_core"])
     assert "on the schematic" in markdown([("tt", tmp_path)], "make trim_mismatch")
+
+
+def test_summary_in_both_orders():
+    rows = [dict(GOOD, gain_high_db=value) for value in (14.9, 11.8, 13.2)]
+    for ordered in (rows, rows[::-1]):
+        figures = summary(ordered)
+        assert (figures["least"], figures["greatest"], figures["misses"]) == (11.8, 14.9, 1)

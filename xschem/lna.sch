@@ -48,7 +48,7 @@ C {lab_pin.sym} 1220 770 0 0 {name=lq3c sig_type=std_logic lab=n1}
 C {lab_pin.sym} 1180 800 0 0 {name=lq3b sig_type=std_logic lab=b1}
 C {lab_pin.sym} 1220 830 0 0 {name=lq3e sig_type=std_logic lab=e1}
 C {lab_pin.sym} 1220 800 0 0 {name=lq3s sig_type=std_logic lab=vss}
-T {Q1: four separate Nx=1 units, about 0.8 mA each when trimmed, below peak fT so that gain follows the trim;} 300 720 0 0 0.2 0.2 {}
+T {Q1: four separate Nx=1 units, 0.76 to 1.1 mA each when trimmed, below peak fT so that gain follows the trim;} 300 720 0 0 0.2 0.2 {}
 T {four mismatch draws halve the spread of the series resistance that the trim reads} 300 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 300 -300 0 0 {name=Qmain1 model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 320 -330 0 0 {name=l11 sig_type=std_logic lab=c1}
