@@ -3,8 +3,9 @@
 // high while the reading at the trial code lies above the target. Each trial puts
 // the found bits, a 0 at the bit under test and 1s below it on the trim pins, waits
 // a fixed count for the bias to settle, and sets the bit when the comparator is
-// still high there. A start while the search runs is ignored, and the comparator
-// is read on the last settle cycle alone.
+// still high there. A start while the search runs is ignored. The comparator
+// passes a two-flop synchroniser and is read on the last settle cycle alone, so
+// it must hold its level over the last three cycles of each trial.
 module trim_search #(
     parameter int SETTLE_CYCLES = 200
 ) (
