@@ -1,0 +1,87 @@
+# Rutmix datasheet
+
+Rutmix is a 60 GHz receive front end on IHP SG13G2 for a radar sensor chip. It takes 58 to 62 GHz from the antenna pad, mixes it with a 55 GHz LO and delivers a 5 GHz IF into 100 ohm differential, with 12 to 15 dB of conversion gain in its high range after trim. A second range, selected by one pin, lowers the gain by about 15 dB for near targets. The block is tiled behind the antenna pad, so the RF input sees the pad and nothing else.
+
+## Block diagram
+
+```
+               vdd_lna                                  vdd
+                  |                                      |
+ rf_in -[pad]-[ lna ]-[ balun_rf ]==>[ mixer_core ]==>[ IF tank ]==>[ if_buffer ]==> if_p, if_n
+                         centre tap: vb_rf   ^^ quad bases                          (100 ohm diff)
+ lo_in --[ match ]--[ balun_lo ]==>[ mixer_core: LO buffer ]
+                      centre tap: vb_lo
+ trim[3:0], gain_hi ->[ bias ]-> currents and bias voltages to every block
+```
+
+The LNA has two npn13G2 cascode stages. Its first stage is matched to 50 ohm through the pad, and its main cascode shares Q1's current with a twin of five times its size, which `gain_hi` turns off in the high range. A transformer balun turns the LNA's output into a differential drive for the mixer's RF pair, whose bias comes through the balun's centre tap with no tail source. That keeps the mixer's stack inside 1.43 V at 0 C. A second balun drives the LO buffer, which switches a double-balanced quad. The IF tank (a coil, a MIM capacitor and an rppd shunt, Q about 2) sets the IF bandwidth, and two emitter followers drive the 100 ohm load. A PTAT reference biases every block, and its 4-bit DAC scales the current of Q1 alone.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| `rf_in` | in | 58 to 62 GHz from the antenna pad, 50 ohm |
+| `lo_in` | in | 55 GHz LO, 0 dBm from 50 ohm, matched on chip |
+| `if_p`, `if_n` | out | IF into 100 ohm differential, equal DC levels |
+| `trim[3:0]` | in | LNA bias trim code at `vdd_ctrl` levels, 8 from reset |
+| `gain_hi` | in | 1 selects the high range (far targets), 0 the low range |
+| `vdd_lna` | supply | LNA collectors, kept apart so that the trim can read the LNA's current |
+| `vdd` | supply | Everything else |
+| `vss` | ground | |
+
+## Operating conditions
+
+| Quantity | Range |
+|---|---|
+| `vdd` and `vdd_lna` | 1.43 to 1.57 V, 1.50 V typical |
+| Control level `vdd_ctrl` (host's logic supply) | 1.08 to 1.32 V |
+| Temperature | 0 to 85 C |
+| RF | 58 to 62 GHz from 50 ohm through a 30 fF pad |
+| LO | 55 GHz, 0 dBm available from 50 ohm |
+| IF load | 100 ohm differential |
+
+The control pins take CMOS levels of `vdd_ctrl`, and the benches drive them through 1 kohm.
+
+## Trim
+
+At a fixed code the kit's HBT corner moves the LNA's gain at 60 GHz by about 2 dB, and the trim code brings it back. The code is found from a DC sweep of the 16 codes with the RF and LO off. At each code we read the current into `vdd_lna`, Q1's base-emitter and collector-emitter voltages and the supply. The trim routine (`python3 -m rutmix.trim SWEEP TEMP_C`) then takes Q1's share of the current from the DAC's straight line, and Q1's series resistance from the Vbe span over the sweep, with its self-heating added back. The code is the first whose 1/gm + 1.55 r_series of Q1 falls to 23.9 ohm or below. A sweep that is not 16 finite readings with a rising current is refused, and a code more than half a step beyond either end is reported as clipped. The routine uses the sweep and the temperature alone, never the corner's name.
+
+The routine picks code 6 at tt, 13 at ss_cold and 3 at ff_hot, none clipped, on the extracted core. Q1 carries 10 + 3 code units of the PTAT reference, so its current spans 5.5 to 1 over the codes, and the rest of the `vdd_lna` current does not move with the code.
+
+### On-chip search
+
+`rtl/trim_search.sv` does the same search on chip, from one comparator bit that is high while the reading at the trial code lies above its target. It is a 4-bit successive-approximation search that puts out code 8 from reset. A start pulse begins a search. Each trial drives the bits found so far, a 0 at the bit under test and 1s below it, waits a fixed settle count, and sets the bit when the comparator is still high. After the fourth trial the code is held and `done` rises.
+
+| Port | Direction | Description |
+|---|---|---|
+| `clk` | in | Host clock, 50 MHz |
+| `rst_n` | in | Asynchronous reset, active low: code 8, `done` low |
+| `start` | in | One-cycle pulse, synchronous to `clk` |
+| `above` | in | Comparator, high while the reading lies above its target, asynchronous |
+| `trim[3:0]` | out | Trial code during a search, then the result |
+| `done` | out | High from the end of a search until the next start |
+
+Each trial lasts `SETTLE_CYCLES` cycles (200, 4 us at 50 MHz), so `done` rises 800 cycles (16 us) after the start. The sweep shows the bias settled 40 ns after a code step, so the count has wide margin. The comparator passes a two-flop synchroniser and is read on the last settle cycle alone, so it must hold its level over the last three cycles of each trial, and any change before them is ignored. A start while a search runs is ignored. A start after `done` begins a new search and drops `done`.
+
+The comparator that the search reads is not built. The routine's law needs Q1's series resistance, and we have found no one-bit reading that gives it to within one code at every corner (see the limits below). Until a comparator exists, the host runs the routine from the DC sweep and writes the code to `trim[3:0]`.
+
+## Results
+
+Every figure below comes from one whole run of each sign-off configuration at the corners tt (1.50 V, 27 C), ss_cold (ss devices, wcs HBT and passives, 1.43 V, 0 C) and ff_hot (ff devices, bcs HBT and passives, 1.57 V, 85 C). The Netlist column gives what was simulated. "Extracted core" means the LNA, IF buffer and bias cell from their schematics and the mixer core from the extraction of its drawn layout (capacitance only), with lumped coils and baluns of Q 10. "Schematic" means the schematics alone, "model" the Verilog-A model of the chain, "RTL" the trim search in Icarus and "routed" its layout from the stock OpenROAD flow. The table is written from the runs' `spec/values.csv` by `python3 -m rutmix.datasheet`.
+
+<!-- results table: written by python3 -m rutmix.datasheet -->
+<!-- end of results table -->
+
+## Curves
+
+The plots are made by `python3 -m rutmix.datasheet` from the same runs and from the model records (`make model_records`). Each says what made it.
+
+![S11 over the band](plots/s11.png)
+
+![LO feedthrough of 20 mismatch samples](plots/lo_feedthrough.png)
+
+![Drawn mixer core](mixer_core_layout.png)
+
+## Limits of this release
+
+The on-chip search's comparator is not built, as described under Trim. The trimmed gain spans 12.26 to 14.66 dB over the crossings of the supply, temperature and process ranges, recorded outside CI in `doc/crossings.md`. Under mismatch it spreads with about 0.7 dB sigma, and 1 of 20 samples at tt and 2 of 20 at ss_cold fell outside 12 to 15 dB (`doc/trim_mismatch.md`). No row of the specification holds the gain under mismatch. The noise figure is an estimate from .noise, since ngspice has no periodic noise analysis.
