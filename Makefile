@@ -7,7 +7,7 @@ PYTHON ?= python3
 # KLayout's Python, with the klayout module that runs the kit's PCells
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all netlists layout picture sim check test signoff clean crossings gain_table trim_mismatch
+.PHONY: all netlists layout picture sim check test signoff clean crossings gain_table trim_mismatch trim_cases
 
 all: netlists layout
 
@@ -103,3 +103,17 @@ trim_mismatch: netlists layout
 
 clean:
 	rm -rf build
+
+# Committed test cases of the trim search's bench: the trim sweep alone at the locked
+# corners and the crossings, two at a time, each with its temperature.
+TRIM_CASES_RUN := build/records/trim_cases
+TRIM_CASES_JOBS := 2
+
+trim_cases: netlists layout
+	@rm -rf $(TRIM_CASES_RUN) $(TRIM_CASES_RUN).log; mkdir -p build/records
+	signoff sim records/trim_cases.toml trim_sweep --corner $(LOCKED),$(CROSSING_CORNERS) --samples 0 \
+	  -j $(TRIM_CASES_JOBS) --out $(TRIM_CASES_RUN) > $(TRIM_CASES_RUN).log 2>&1 \
+	  || { tail -20 $(TRIM_CASES_RUN).log; exit 1; }
+	$(PYTHON) -m rutmix.trim_vectors collect $(TRIM_CASES_RUN)/spec/trim_sweep tests/cases/trim \
+	  --corners $(LOCKED),$(CROSSING_CORNERS) --command "make trim_cases" \
+	  --views "$$(sed -n 's/^Not a sign-off\. Schematic of \([^;]*\);.*/schematic of \1/p' $(TRIM_CASES_RUN).log)"

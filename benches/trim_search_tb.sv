@@ -49,6 +49,7 @@ module trim_search_tb;
     integer printed_unknowns = 0;
     integer edge_count = 0;
     integer search_edge = -1;
+    reg [3:0] last_result = 4'd8;
     reg     reset_seen = 1'b0;
 
     // comparator model
@@ -182,6 +183,7 @@ module trim_search_tb;
 
             // done rises after four trials with the result
             result = trim;
+            last_result = result;
             if (done !== 1'b1)
                 fail(index, $sformatf("done was %b after %0d cycles", done, SEARCH_CYCLES));
             if (result !== expected)
@@ -299,6 +301,7 @@ module trim_search_tb;
 
             // a search with a settling comparator
             run_search(index, SETTLED, 0);
+            $display("case %0s: routine code %0d, search code %0d", case_name[index], case_code[index], last_result);
 
             // a start after done runs a new search, here on the next case
             run_search(other, SETTLED, 1);
