@@ -127,10 +127,12 @@ module trim_search_tb;
 
     always @(negedge clk) if (reset_seen) count_unknowns("at a falling clock edge");
 
+    string test_name = "reset";
+
     task automatic fail(input integer index, input string what);
         begin
             failures = failures + 1;
-            $display("FAIL %0s: %0s", case_name[index], what);
+            $display("FAIL %0s, %0s: %0s", case_name[index], test_name, what);
         end
     endtask
 
@@ -143,6 +145,7 @@ module trim_search_tb;
         integer    trial;
         integer    first_bad_done;
         integer    bad_trial [0:3];
+        reg [3:0]  bad_code [0:3];
         reg [3:0]  result;
         reg [3:0]  expected;
         reg        held;
@@ -168,8 +171,10 @@ module trim_search_tb;
                 trial = since / SETTLE_CYCLES;
                 if (done !== 1'b0 && first_bad_done < 0)
                     first_bad_done = since;
-                if (trim !== trial_code(case_bits[index], trial) && bad_trial[trial] < 0)
+                if (trim !== trial_code(case_bits[index], trial) && bad_trial[trial] < 0) begin
                     bad_trial[trial] = since;
+                    bad_code[trial]  = trim;
+                end
                 @(negedge clk);
                 start = extra_starts[since + 2];
             end
@@ -179,7 +184,7 @@ module trim_search_tb;
             for (trial = 0; trial < 4; trial = trial + 1)
                 if (bad_trial[trial] >= 0)
                     fail(index, $sformatf("trial %0d put code %0d on the pins, not %0d, in cycle %0d", trial,
-                                          trim, trial_code(case_bits[index], trial), bad_trial[trial]));
+                                          bad_code[trial], trial_code(case_bits[index], trial), bad_trial[trial]));
 
             // done rises after four trials with the result
             result = trim;
@@ -300,13 +305,16 @@ module trim_search_tb;
             other = (index + 1) % case_count;
 
             // a search with a settling comparator
+            test_name = "search";
             run_search(index, SETTLED, 0);
             $display("case %0s: routine code %0d, search code %0d", case_name[index], case_code[index], last_result);
 
             // a start after done runs a new search, here on the next case
+            test_name = $sformatf("start after done on %0s", case_name[index]);
             run_search(other, SETTLED, 1);
 
             // starts during the search are ignored
+            test_name = "starts during the search";
             extra_starts[1] = 1'b1;
             extra_starts[SETTLE_CYCLES + 37 + 13 * index] = 1'b1;
             extra_starts[SEARCH_CYCLES - 1] = 1'b1;
@@ -314,10 +322,13 @@ module trim_search_tb;
             run_search(index, SETTLED, 1);
 
             // a comparator that toggles until the last three cycles of each trial
+            test_name = "comparator toggling before its window";
             run_search(index, TOGGLING, 1);
 
             // reset in the middle of a search, then a clean search
+            test_name = "reset during a search";
             reset_during_search(index, 50 + (SEARCH_CYCLES - 100) * index / case_count);
+            test_name = "search after a reset";
             run_search(index, SETTLED, 0);
         end
 
