@@ -7,7 +7,7 @@ PYTHON ?= python3
 # KLayout's Python, with the klayout module that runs the kit's PCells
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all netlists layout picture sim check test signoff clean crossings gain_table trim_mismatch trim_cases
+.PHONY: all netlists layout picture sim check test signoff clean crossings gain_table trim_mismatch
 
 all: netlists layout
 
@@ -108,6 +108,8 @@ clean:
 # corners and the crossings, two at a time, each with its temperature.
 TRIM_CASES_RUN := build/records/trim_cases
 TRIM_CASES_JOBS := 2
+
+.PHONY: trim_cases
 
 trim_cases: netlists layout
 	@rm -rf $(TRIM_CASES_RUN) $(TRIM_CASES_RUN).log; mkdir -p build/records
