@@ -103,3 +103,9 @@ trim_mismatch: netlists layout
 
 clean:
 	rm -rf build
+
+# Stock OpenROAD flow of the trim search into build/flow (CI runs it in the trim_flow bench)
+.PHONY: flow
+
+flow:
+	flow/trim_search.sh build/flow
