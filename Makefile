@@ -119,3 +119,9 @@ trim_cases: netlists layout
 	$(PYTHON) -m rutmix.trim_vectors collect $(TRIM_CASES_RUN)/spec/trim_sweep tests/cases/trim \
 	  --corners $(LOCKED),$(CROSSING_CORNERS) --command "make trim_cases" \
 	  --views "$$(sed -n 's/^Not a sign-off\. Schematic of \([^;]*\);.*/schematic of \1/p' $(TRIM_CASES_RUN).log)"
+
+# Stock OpenROAD flow of the trim search into build/flow (CI runs it in the trim_flow bench)
+.PHONY: flow
+
+flow:
+	flow/trim_search.sh build/flow
