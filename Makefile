@@ -125,3 +125,10 @@ trim_cases: netlists layout
 
 flow:
 	flow/trim_search.sh build/flow
+
+# Record outside CI: readings that a one-bit comparator could take in place of the
+# routine's law, tried on the committed trim cases
+.PHONY: trim_proxies
+
+trim_proxies:
+	$(PYTHON) -m rutmix.proxy tests/cases/trim doc/trim_proxies.md --command "make trim_proxies"
