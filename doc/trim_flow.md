@@ -12,7 +12,7 @@ The block runs on the host's 50 MHz clock `clk` (20 ns). Every delay and load be
 | `start` | in | synchronous to `clk` | input delay 0 to 4 ns |
 | `rst_n` | in | asserts asynchronously, released from the host's `clk` domain | input delay 0 to 4 ns, timed as recovery and removal |
 | `above` | in | asynchronous, into a two-flop synchroniser | at most 4 ns from the port to the first flop, no hold check |
-| `trim[3:0]` | out | sampled on `clk` by the bias DAC | output delay 0 to 4 ns |
+| `trim[3:0]` | out | static levels into the bias cell's DAC between searches | output delay 0 to 4 ns |
 | `done` | out | sampled on `clk` by the host | output delay 0 to 4 ns |
 
 The external share of each port path is 20 % of the period. Inputs are driven by an sg13g2_buf_4 and outputs load 10 fF. A 5 % derate applies to cells and nets on clock and data paths, 0.95 early and 1.05 late. The release of `rst_n` must come from the host's clock domain, since the block has no reset synchroniser of its own.
