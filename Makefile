@@ -132,3 +132,11 @@ flow:
 
 trim_proxies:
 	$(PYTHON) -m rutmix.proxy tests/cases/trim doc/trim_proxies.md --command "make trim_proxies"
+
+# The datasheet's results table and plots, from the last whole signoff run of each
+# configuration (make signoff) and the committed model records
+.PHONY: datasheet
+
+datasheet:
+	$(PYTHON) -m rutmix.datasheet --run build/signoff/rutmix --core-run build/signoff/mixer_core \
+	  --datasheet doc/datasheet.md --plots doc/plots
