@@ -7,9 +7,9 @@ PYTHON ?= python3
 # KLayout's Python, with the klayout module that runs the kit's PCells
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all netlists layout picture sim check test signoff clean crossings gain_table trim_mismatch
+.PHONY: all netlists layout model picture sim check test signoff clean crossings gain_table trim_mismatch
 
-all: netlists layout
+all: netlists layout model
 
 netlists: $(NETLISTS)
 
@@ -27,6 +27,13 @@ build/mixer_core.gds: layout/mixer_core.py
 	@mkdir -p build
 	$(KLAYOUT_PYTHON) layout/mixer_core.py $@
 
+# Verilog-A model of the chain, compiled by OpenVAF
+model: build/rutmix_rx.osdi
+
+build/rutmix_rx.osdi: model/rutmix_rx.va
+	@mkdir -p build
+	openvaf $< -o $@
+
 # The committed picture of the layout in doc/
 picture: build/mixer_core.gds
 	$(KLAYOUT_PYTHON) layout/picture.py build/mixer_core.gds doc/mixer_core_layout.png
@@ -37,13 +44,13 @@ sim: netlists layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists layout
+signoff: netlists layout model
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; signoff run $$config; \
 	done
 
-check: netlists layout test signoff
+check: netlists layout model test signoff
 	@echo "== signoff/pending"; cat signoff/pending
 
 # Records outside CI: each crossing's benches in their own run folders, three at a time.
