@@ -7,6 +7,7 @@ import numpy as np
 from chain import IF_FREQ, LO_EMF, LO_FREQ, RECORD, RF_FREQ, ROOT, Run, chip_lines, trimmed_code
 from rutmix.measure import conversion_gain_db, emf_peak, tone
 from rutmix.model_fit import (
+    MODEL_PARAMETERS,
     equivalent_resistance,
     loaded_two_port,
     mixer_transconductance,
@@ -254,6 +255,8 @@ def parameters(run, code):
 
 
 def model_card(values, gain_hi):
+    if tuple(values) != MODEL_PARAMETERS:
+        raise SystemExit(f"model parameters {sorted(values)} are not the model's {sorted(MODEL_PARAMETERS)}")
     settings = " ".join(f"{name}={value:.6g}" for name, value in values.items())
     return f".model rx rutmix_rx gain_hi={int(gain_hi)} {settings}"
 

@@ -13,6 +13,12 @@ MAX_FIT_COMPRESSION_DB = 6.0
 MIN_SEEN_COMPRESSION_DB = 0.5
 SMALL_SIGNAL_SPREAD_DB = 0.2
 
+# Parameters of model/rutmix_rx.va that block runs give, beside the range select gain_hi
+MODEL_PARAMETERS = (
+    "r_in_high", "r_in_low", "lna_gain_high", "lna_gain_low", "lna_limit_high", "lna_limit_low",
+    "r_lo", "lo_gain", "mixer_gm", "mixer_limit", "tank_r", "tank_l", "tank_c", "buffer_gain", "buffer_r_out",
+)
+
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 
