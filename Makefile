@@ -7,7 +7,7 @@ PYTHON ?= python3
 # KLayout's Python, with the klayout module that runs the kit's PCells
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all netlists layout model picture sim check test signoff clean crossings gain_table trim_mismatch
+.PHONY: all netlists layout model picture sim check test signoff clean crossings gain_table trim_mismatch model_records
 
 all: netlists layout model
 
@@ -107,6 +107,17 @@ trim_mismatch: netlists layout
 	done
 	$(PYTHON) -m rutmix.mismatch doc/trim_mismatch.md tt=$(MISMATCH_RUN)/tt ss_cold=$(MISMATCH_RUN)/ss_cold \
 	  --command "make trim_mismatch" --config records/trim_mismatch.toml
+
+# Records outside CI from the Verilog-A model: gain over the codes and the band, and
+# compression, at the locked corners, with parameters from block runs at each code.
+MODEL_RUN := build/records/model
+MODEL_CORNERS := tt,ss_cold,ff_hot
+
+model_records: netlists layout model
+	@rm -rf $(MODEL_RUN); mkdir -p $(MODEL_RUN) doc records/model
+	signoff sim records/model.toml model_codes_even model_codes_odd model_band --corner $(MODEL_CORNERS) \
+	  --samples 0 -j 2 --out $(MODEL_RUN) > $(MODEL_RUN).log 2>&1 || true
+	$(PYTHON) -m rutmix.model_records $(MODEL_RUN) doc/model_records.md records/model --command "make model_records"
 
 clean:
 	rm -rf build

@@ -261,12 +261,13 @@ def model_card(values, gain_hi):
     return f".model rx rutmix_rx gain_hi={int(gain_hi)} {settings}"
 
 
-def model_chain(run, values, gain_hi, name="model", rf_dbm=RF_DBM, rf_freq=RF_FREQ, lo_freq=LO_FREQ):
+def model_chain(run, values, gain_hi, name="model", rf_dbm=RF_DBM, rf_freq=RF_FREQ, lo_freq=LO_FREQ,
+                measure_records=MODEL_MEASURE_RECORDS):
     """The Verilog-A chain with the rx bench's sources and load; returns the IF peak at rf - lo."""
     if not OSDI.exists():
         raise SystemExit(f"{OSDI} is missing; make model builds it")
     if_freq = abs(rf_freq - lo_freq)
-    start, stop = records_window(MODEL_SETTLE_RECORDS, MODEL_MEASURE_RECORDS)
+    start, stop = records_window(MODEL_SETTLE_RECORDS, measure_records)
     lines = [
         ".control",
         f"pre_osdi {OSDI}",

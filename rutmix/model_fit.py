@@ -183,3 +183,35 @@ def open_circuit_gain(loaded_gain, r_out, load_ohm):
         raise ValueError(f"output resistance {r_out} is negative")
     load = _positive("load_ohm", load_ohm)
     return gain * (r_out + load) / load
+
+
+def band_parameters(values, gain_hi, freq, pad, bases, index, reference_freq):
+    """Model parameters at one RF frequency of an AC sweep of the LNA block.
+
+    The AC sweep is driven by a 1 V EMF behind 50 ohm and gives the pad voltage
+    and the RF-pair bases. The range's input share and LNA gain follow the
+    sweep's ratio to its own value at reference_freq, where values hold.
+    """
+    freq = _finite_array("freq", freq)
+    pad = _finite_array("pad", pad, dtype=complex)
+    bases = _finite_array("bases", bases, dtype=complex)
+    _same_length(freq=freq, pad=pad, bases=bases)
+    if np.any(pad == 0) or np.any(bases == 0):
+        raise ValueError("the LNA sweep holds a zero voltage")
+    hits = np.nonzero(np.abs(freq - reference_freq) <= 1e-9 * reference_freq)[0]
+    if len(hits) != 1:
+        raise ValueError(f"the sweep does not hold {reference_freq:g} Hz once")
+    reference = int(hits[0])
+    if not 0 <= index < len(freq):
+        raise ValueError(f"index {index} is outside the sweep")
+
+    label = "high" if gain_hi else "low"
+    result = dict(values)
+    r_in = _positive(f"r_in_{label}", values[f"r_in_{label}"])
+    share = r_in / (r_in + SOURCE_OHM) * abs(pad[index]) / abs(pad[reference])
+    if share >= 1:
+        raise ValueError(f"the pad holds {share:.3g} of the EMF at {freq[index]:g} Hz")
+    result[f"r_in_{label}"] = SOURCE_OHM * share / (1 - share)
+    gain = abs(bases[index] / pad[index]) / abs(bases[reference] / pad[reference])
+    result[f"lna_gain_{label}"] = _positive(f"lna_gain_{label}", values[f"lna_gain_{label}"]) * gain
+    return result

@@ -7,6 +7,7 @@ import pytest
 
 from rutmix.model_fit import (
     MODEL_PARAMETERS,
+    band_parameters,
     equivalent_resistance,
     loaded_two_port,
     mixer_transconductance,
@@ -209,3 +210,33 @@ def test_mixer_transconductance():
         mixer_transconductance(0.75, 0.0, 4 / math.pi)
     with pytest.raises(ValueError):
         mixer_transconductance(float("nan"), 190.0, 4 / math.pi)
+
+
+# band
+
+def test_band_parameters_follow_the_sweep():
+    values = {"r_in_high": 50.0, "lna_gain_high": 10.0, "r_in_low": 40.0, "lna_gain_low": 2.0}
+    freq = np.array([58, 60, 62]) * GHZ
+    pad = np.array([0.4, 0.5, 0.45]) * np.exp(1j * np.array([0.1, 0.2, 0.3]))
+    bases = pad * np.array([4.0, 8.0, 6.0])
+    at_edge = band_parameters(values, True, freq, pad, bases, 0, 60 * GHZ)
+    assert at_edge["lna_gain_high"] == pytest.approx(5.0)
+    # Share 0.5 at 60 GHz falls to 0.4, which is 33.3 ohm
+    assert at_edge["r_in_high"] == pytest.approx(50 * 0.4 / 0.6)
+    assert at_edge["lna_gain_low"] == 2.0 and at_edge["r_in_low"] == 40.0
+    at_reference = band_parameters(values, False, freq, pad, bases, 1, 60 * GHZ)
+    assert at_reference == pytest.approx(values)
+
+
+def test_band_parameters_failures():
+    values = {"r_in_high": 50.0, "lna_gain_high": 10.0}
+    freq = np.array([58, 60, 62]) * GHZ
+    pad = np.array([0.4, 0.5, 0.45], dtype=complex)
+    with pytest.raises(ValueError):
+        band_parameters(values, True, freq, pad, pad * 3, 0, 61 * GHZ)
+    with pytest.raises(ValueError):
+        band_parameters(values, True, freq, pad, pad * 3, 3, 60 * GHZ)
+    with pytest.raises(ValueError):
+        band_parameters(values, True, freq, np.array([1.2, 0.5, 0.45]), pad * 3, 0, 60 * GHZ)
+    with pytest.raises(ValueError):
+        band_parameters(values, True, freq, pad, pad * 0, 0, 60 * GHZ)
