@@ -28,8 +28,11 @@ RF_PERIOD = 1 / RF_FREQ
 LNA_LEVELS_DBM = {True: list(range(-44, -7, 3)), False: list(range(-32, 5, 3))}
 LNA_SETTLE = RECORD
 
-# Mixer block: RF-pair drive above the chain's level, in dB, each held for three records
-MIXER_STEPS_DB = [0, 6, 12, 15, 18, 21]
+# Mixer block: the chain's RF-pair level and twice it, then shares of 1.4 times the LNA's
+# output limit, since the chain cannot drive the RF pair much beyond that limit. Each step
+# after the first is held for three records.
+MIXER_DRIVE_SHARES = [0.25, 0.35, 0.5, 0.7, 1.0]
+MIXER_TOP = 1.4
 MIXER_SETTLE_RECORDS = 10
 MIXER_STEP_RECORDS = 3
 
@@ -137,7 +140,7 @@ def mixer_lines(run, code):
     return lines + ["Vrf rf_src 0 0", "Rdrive drive_src rf_drive 50"]
 
 
-def mixer_block(run, code, rf_peak):
+def mixer_block(run, code, rf_peak, lna_limit):
     """RF pair, quad and LO path with the real LO, driven through 50 ohm at the balun's primary."""
     # Drive from the balun's transfer at 60 GHz
     lines = mixer_lines(run, code) + [
@@ -151,7 +154,8 @@ def mixer_block(run, code, rf_peak):
     run.simulate("mixer_ac", lines)
     bases = run.data("mixer_ac", ["v(xchip.rf_p)", "v(xchip.rf_n)"], complex_names=["v(xchip.rf_p)", "v(xchip.rf_n)"])
     transfer = abs(bases["v(xchip.rf_p)"][0] - bases["v(xchip.rf_n)"][0])
-    emfs = [rf_peak / transfer * 10 ** (step / 20) for step in MIXER_STEPS_DB]
+    drives = [rf_peak, 2 * rf_peak] + [share * MIXER_TOP * lna_limit for share in MIXER_DRIVE_SHARES]
+    emfs = [drive / transfer for drive in drives]
 
     # Stepped drive with the real LO
     points = ["0 0", f"{RECORD:g} {emfs[0]:.6g}"]
@@ -238,7 +242,7 @@ def parameters(run, code):
 
     # The mixer is driven at the level that the LNA gives at the chain's RF level
     chain_rf = high["gain"] * high["r_in"] / (high["r_in"] + 50) * emf_peak(RF_DBM)
-    mixer = mixer_block(run, code, chain_rf)
+    mixer = mixer_block(run, code, chain_rf, high["limit"])
     fundamental = switching_fundamental(mixer["lo_quad"], run.temp)
     z_if = tank_impedance(tank["r"], tank["l"], tank["c"], IF_FREQ)
     gm = mixer_transconductance(mixer["conversion"], z_if, fundamental)

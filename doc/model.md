@@ -29,7 +29,7 @@ Every parameter comes from a block run at the corner and trim code of the bench.
 | lna_limit_high, lna_limit_low | same | Least-squares fit of the tanh's describing function to the steps compressed by up to 6 dB |
 | r_lo, lo_gain | Mixer block: the RF balun's primary driven through 50 ohm, the LNA idle on a coil of the primary's size, the real LO | Port voltage and quad-base swing at 55 GHz |
 | mixer_gm | same | Tank over bases at the chain's RF-pair level, divided by the tank's impedance at 5 GHz and by half the switching's fundamental |
-| mixer_limit | same | Fit of the stepped conversion, drive raised to 21 dB above the chain's level |
+| mixer_limit | same | Fit of the stepped conversion, drive raised to 1.4 times the LNA's fitted limit |
 | tank_r, tank_l, tank_c | Tank block: S-parameters from the IF tank to the 100 ohm load, chip biased, sources at rest | Parallel RLC fit to the tank's impedance with the buffer loaded, 3 to 7 GHz |
 | buffer_gain, buffer_r_out | same | Loaded gain at 5 GHz and the output resistance with the tank's side open |
 
