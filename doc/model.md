@@ -41,11 +41,11 @@ The `model` bench runs the trim sweep, the block runs at the picked code, the mo
 
 | Corner | Code | Model (dB) | Transistors (dB) | Error (dB) |
 |---|---|---|---|---|
-| tt | 6 | 14.06 | 13.96 | 0.10 |
+| tt | 6 | 14.07 | 13.96 | 0.10 |
 | ss_cold | 13 | 13.42 | 13.27 | 0.15 |
 | ff_hot | 3 | 13.78 | 13.74 | 0.05 |
 
-The bench takes about 2 minutes 40 seconds of one core at each corner. The row model_agreement holds the error to 1 dB, and the project row model_gain holds the model's own gain to 12 to 15 dB. The planted fault `tests/faults/quarter_tank_resistor.patch` moves the model and the transistors together and fails model_gain.
+The bench takes about 3 minutes 20 seconds of one core at each corner. The row model_agreement holds the error to 1 dB, and the project row model_gain holds the model's own gain to 12 to 15 dB. The planted fault `tests/faults/quarter_tank_resistor.patch` moves the model and the transistors together and fails model_gain.
 
 ## Limits of the model
 
