@@ -1,5 +1,4 @@
 """model bench: trim, block runs for the model's parameters, the Verilog-A chain, the transistor chain."""
-import math
 import re
 
 import numpy as np
@@ -22,7 +21,6 @@ from rx import RF_DBM, chain
 
 OSDI = ROOT / "build/rutmix_rx.osdi"
 LOAD_OHM = 100.0
-RF_PERIOD = 1 / RF_FREQ
 
 # LNA block: RF levels, each held for one record and read over its second half
 LNA_LEVELS_DBM = {True: list(range(-44, -7, 3)), False: list(range(-32, 5, 3))}
