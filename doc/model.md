@@ -50,3 +50,7 @@ The bench takes about 3 minutes 20 seconds of one core at each corner. The row m
 ## Limits of the model
 
 The model's LNA and RF pair are memoryless. The records over the band scale the LNA gain and input resistance by the LNA block's AC response at each RF frequency, and take the LO path and the RF pair as flat. The compression of the LNA is fitted from the source to the RF-pair bases, so the pad's own nonlinearity is in it, while the IF buffer is taken as linear. The model makes no noise and no LO feedthrough.
+
+## Records
+
+`make model_records` runs the model over all 16 codes in both ranges, over the band with the LO fixed and with the LO moved, and through compression in both ranges, at tt, ss_cold and ff_hot. Every code gets its own block runs, so the target takes about 66 minutes on two cores (128 minutes of CPU). It writes the model records document and the CSV data in records/model/, and lists any run that failed.
