@@ -207,6 +207,89 @@ def plot_lo_feedthrough(values, output, pyplot):
     figure.savefig(output)
 
 
+def read_record(path, columns):
+    """Rows of a model record's CSV, with the named columns as numbers and the rest as text.
+    Rows with a failure are dropped, since the record lists them in its own Markdown."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ValueError(f"model record {path} not found")
+    with path.open() as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not set(columns) <= set(reader.fieldnames):
+            raise ValueError(f"{path} lacks the columns {sorted(columns)}")
+        rows = []
+        for entry in reader:
+            if entry.get("failure"):
+                continue
+            try:
+                rows.append({**entry, **{name: float(entry[name]) for name in columns}})
+            except (TypeError, ValueError):
+                raise ValueError(f"{path}: a value of {sorted(columns)} is not a number") from None
+    if not rows:
+        raise ValueError(f"{path} holds no rows")
+    return rows
+
+
+MODEL_NOTE = "Verilog-A model, parameters from block runs on the extracted core: make model_records"
+
+
+def plot_codes(records, output, pyplot):
+    rows = read_record(pathlib.Path(records) / "codes.csv", ["code", "gain_high_db", "gain_low_db"])
+    figure, axes = pyplot.subplots(figsize=(5, 3.2), dpi=110)
+    for number, corner in enumerate(CORNERS):
+        mine = sorted((row for row in rows if row["corner"] == corner), key=lambda row: row["code"])
+        codes = [row["code"] for row in mine]
+        colour = f"C{number}"
+        axes.plot(codes, [row["gain_high_db"] for row in mine], "-o", ms=3, color=colour, label=f"{corner}, high")
+        axes.plot(codes, [row["gain_low_db"] for row in mine], "--o", ms=3, color=colour, label=f"{corner}, low")
+    axes.axhspan(12, 15, color="0.92")
+    axes.set_xlabel("Trim code")
+    axes.set_ylabel("Conversion gain (dB)")
+    axes.legend(fontsize=6, ncol=3)
+    axes.grid(alpha=0.3)
+    made_by(figure, MODEL_NOTE + ", 60 GHz, -40 dBm")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.savefig(output)
+
+
+def plot_band(records, output, pyplot):
+    rows = read_record(pathlib.Path(records) / "band.csv", ["rf_ghz", "gain_db"])
+    figure, axes = pyplot.subplots(figsize=(5, 3.2), dpi=110)
+    for number, corner in enumerate(CORNERS):
+        for lo, style in (("lo_fixed", "-"), ("lo_moved", "--")):
+            mine = sorted((row for row in rows if row["corner"] == corner and row["range"] == "high"
+                           and row["lo"] == lo), key=lambda row: row["rf_ghz"])
+            label = f"{corner}, LO {'fixed at 55 GHz' if lo == 'lo_fixed' else 'moved, IF 5 GHz'}"
+            axes.plot([row["rf_ghz"] for row in mine], [row["gain_db"] for row in mine], style,
+                      color=f"C{number}", label=label)
+    axes.axhspan(12, 15, color="0.92")
+    axes.set_xlabel("RF (GHz)")
+    axes.set_ylabel("Conversion gain, high range (dB)")
+    axes.legend(fontsize=6, ncol=2)
+    axes.grid(alpha=0.3)
+    made_by(figure, MODEL_NOTE + ", trimmed code")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.savefig(output)
+
+
+def plot_compression(records, output, pyplot):
+    rows = read_record(pathlib.Path(records) / "compression.csv", ["input_dbm", "output_dbm"])
+    figure, axes = pyplot.subplots(figsize=(5, 3.2), dpi=110)
+    for number, corner in enumerate(CORNERS):
+        for gain_range, style in (("high", "-"), ("low", "--")):
+            mine = sorted((row for row in rows if row["corner"] == corner and row["range"] == gain_range),
+                          key=lambda row: row["input_dbm"])
+            axes.plot([row["input_dbm"] for row in mine], [row["output_dbm"] for row in mine], style,
+                      color=f"C{number}", label=f"{corner}, {gain_range}")
+    axes.set_xlabel("RF input (dBm)")
+    axes.set_ylabel("IF output into 100 ohm (dBm)")
+    axes.legend(fontsize=6, ncol=3)
+    axes.grid(alpha=0.3)
+    made_by(figure, MODEL_NOTE + ", trimmed code, 60 GHz")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.savefig(output)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rutmix.datasheet",
                                      description="Write the datasheet's results table and plots.")
@@ -215,6 +298,7 @@ def main(argv=None):
                         help="folder of signoff run signoff/mixer_core.toml")
     parser.add_argument("--datasheet", default="doc/datasheet.md")
     parser.add_argument("--plots", default="doc/plots")
+    parser.add_argument("--records", default="records/model", help="folder of the model records' CSV files")
     arguments = parser.parse_args(argv)
 
     try:
@@ -231,6 +315,9 @@ def main(argv=None):
         plots.mkdir(parents=True, exist_ok=True)
         plot_s11(arguments.run, plots / "s11.png", pyplot)
         plot_lo_feedthrough(chain, plots / "lo_feedthrough.png", pyplot)
+        plot_codes(arguments.records, plots / "gain_codes.png", pyplot)
+        plot_band(arguments.records, plots / "gain_band.png", pyplot)
+        plot_compression(arguments.records, plots / "compression.png", pyplot)
     except ValueError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -59,3 +59,18 @@ def test_missing_or_garbled_values_fail(tmp_path):
     empty.write_text("row,where,value,unit,netlist\n")
     with pytest.raises(ValueError):
         read_values(empty)
+
+
+def test_model_record_drops_failed_rows_and_refuses_garbled_ones(tmp_path):
+    from rutmix.datasheet import read_record
+    record = tmp_path / "codes.csv"
+    record.write_text("corner,code,gain_high_db,failure\ntt,0,9.5,\ntt,1,,ngspice failed\n")
+    rows = read_record(record, ["code", "gain_high_db"])
+    assert [(row["code"], row["gain_high_db"]) for row in rows] == [(0.0, 9.5)]
+    record.write_text("corner,code,gain_high_db,failure\ntt,0,nine,\n")
+    with pytest.raises(ValueError):
+        read_record(record, ["code", "gain_high_db"])
+    with pytest.raises(ValueError):
+        read_record(record, ["code", "gain_low_db"])
+    with pytest.raises(ValueError):
+        read_record(tmp_path / "absent.csv", ["code"])

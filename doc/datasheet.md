@@ -76,6 +76,14 @@ Every figure below comes from one whole run of each sign-off configuration at th
 
 The plots are made by `python3 -m rutmix.datasheet` from the same runs and from the model records (`make model_records`). Each says what made it.
 
+The conversion gain over the band is shown both ways. With the LO fixed at 55 GHz, the band edges land at 3 and 7 GHz on the IF tank's skirts. With the LO moved to keep a 5 GHz IF, the gain follows the LNA alone.
+
+![Conversion gain over the band](plots/gain_band.png)
+
+![Conversion gain against the trim code](plots/gain_codes.png)
+
+![Compression in both ranges](plots/compression.png)
+
 ![S11 over the band](plots/s11.png)
 
 ![LO feedthrough of 20 mismatch samples](plots/lo_feedthrough.png)
