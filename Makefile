@@ -116,7 +116,7 @@ MODEL_CORNERS := tt,ss_cold,ff_hot
 model_records: netlists layout model
 	@rm -rf $(MODEL_RUN); mkdir -p $(MODEL_RUN) doc records/model
 	signoff sim records/model.toml model_codes_even model_codes_odd model_band --corner $(MODEL_CORNERS) \
-	  --samples 0 -j 2 --out $(MODEL_RUN) > $(MODEL_RUN).log 2>&1 || true
+	  --samples 0 -j $(RECORD_JOBS) --out $(MODEL_RUN) > $(MODEL_RUN).log 2>&1 || true
 	$(PYTHON) -m rutmix.model_records $(MODEL_RUN) doc/model_records.md records/model --command "make model_records"
 
 clean:
