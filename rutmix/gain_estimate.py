@@ -135,7 +135,12 @@ def build_stage(entry, read, rppd_ohm):
     model, parameters = part(entry["device"])
     if model != "npn13g2":
         raise ValueError(f"{name}: device is {model}, not npn13g2")
-    re_typical = npn_re(read("$HBT_MODEL"), spice_number(parameters.get("nx", "1")))
+
+    # separate units in parallel, each like the named one, share the stage's current
+    units = entry.get("units", 1)
+    if not isinstance(units, int) or isinstance(units, bool) or units < 1:
+        raise ValueError(f"{name}: units must be a whole number of at least 1, got {units!r}")
+    re_typical = npn_re(read("$HBT_MODEL"), spice_number(parameters.get("nx", "1"))) / units
 
     load_rppd, load_fixed = [], [float(r) for r in entry.get("load_ohm", [])]
     for reference in entry.get("load", []):

@@ -60,6 +60,17 @@ def test_stage_from_netlist():
     assert stage.emitter_fixed == pytest.approx(complex(reactance / 10, reactance))
 
 
+def test_stage_of_separate_units():
+    entry = {"name": "amp", "current_ma": 4.0, "device": "stage.spice:amp:XQ1", "units": 4}
+    stage = build_stage(entry, read, lambda reference: 1.0)
+    assert stage.re == pytest.approx(3.565 / 4)
+    assert stage.inverse_gm == pytest.approx(0.025852 / 4e-3)
+    for units in (0, 2.5, "8", True):
+        entry["units"] = units
+        with pytest.raises(ValueError, match="units"):
+            build_stage(entry, read, lambda reference: 1.0)
+
+
 def test_spice_numbers():
     assert spice_number("170p") == pytest.approx(170e-12)
     assert spice_number("4.4e-6") == pytest.approx(4.4e-6)
