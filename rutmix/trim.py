@@ -131,6 +131,26 @@ def first_crossing(readings, target):
                       readings=tuple(float(value) for value in readings))
 
 
+def crossing_code(readings, target):
+    """The code, as a real number, where readings that fall strictly with code reach target.
+
+    Linear between the two codes around the crossing, and extrapolated from the end
+    pair where the target lies beyond either end.
+    """
+    readings = np.asarray(readings, dtype=float)
+    target = float(target)
+    if readings.ndim != 1 or len(readings) < 2:
+        raise ValueError("need at least 2 readings")
+    if not (np.all(np.isfinite(readings)) and math.isfinite(target)):
+        raise ValueError("readings and target must be finite")
+    if not np.all(np.diff(readings) < 0):
+        raise ValueError("readings must fall strictly with code")
+    below = np.nonzero(readings <= target)[0]
+    upper = int(below[0]) if len(below) else len(readings) - 1
+    upper = max(upper, 1)
+    return upper - 1 + (readings[upper - 1] - target) / (readings[upper - 1] - readings[upper])
+
+
 def trim(readings, temp_c):
     """Trim code from a 16-code sweep and the temperature."""
     return first_crossing(law_readings(readings, temp_c), TARGET_OHM)

@@ -16,6 +16,7 @@ from rutmix.trim import (
     THERMAL_RESISTANCE,
     TrimResult,
     check_sweep,
+    crossing_code,
     first_crossing,
     law_readings,
     main,
@@ -159,6 +160,19 @@ def test_first_crossing_takes_the_first_code_not_the_nearest():
 def test_first_crossing_bad_readings_raise(readings, target):
     with pytest.raises(ValueError):
         first_crossing(readings, target)
+
+
+@pytest.mark.parametrize("target, code", [(20.0, 5 + 0.385 / 1.1538), (26.0, 0.5), (28.0, -0.5),
+                                          (9.75, 14.5), (9.0, 16.0), (25.0, 1.0)])
+def test_crossing_code(target, code):
+    assert crossing_code(FALLING, target) == pytest.approx(code, abs=1e-3)
+
+
+@pytest.mark.parametrize("readings, target", [([3.0, 1.0, 2.0], 2.5), ([1.0, 2.0, 3.0], 2.0),
+                                              ([3.0, math.nan, 1.0], 2.0), ([1.0], 1.0)])
+def test_crossing_code_bad_readings_raise(readings, target):
+    with pytest.raises(ValueError):
+        crossing_code(readings, target)
 
 
 # Whole routine
