@@ -50,78 +50,128 @@ C {lab_pin.sym} 1220 830 0 0 {name=lq3e sig_type=std_logic lab=e1}
 C {lab_pin.sym} 1220 800 0 0 {name=lq3s sig_type=std_logic lab=vss}
 T {Q1: four separate Nx=1 units, 0.76 to 1.1 mA each when trimmed, below peak fT so that gain follows the trim;} 300 720 0 0 0.2 0.2 {}
 T {four mismatch draws halve the spread of the series resistance that the trim reads} 300 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 300 -300 0 0 {name=Qmain1 model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} 320 -330 0 0 {name=l11 sig_type=std_logic lab=c1}
-C {lab_pin.sym} 280 -300 0 0 {name=l12 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 320 -270 0 0 {name=l13 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 320 -300 0 0 {name=l14 sig_type=std_logic lab=vss}
-T {main cascode unit, Nx=2 like every twin unit so the split is 1:5 by count} 340 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 500 -300 0 0 {name=Qmain2 model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} 520 -330 0 0 {name=l15 sig_type=std_logic lab=c1}
-C {lab_pin.sym} 480 -300 0 0 {name=l16 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 520 -270 0 0 {name=l17 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 520 -300 0 0 {name=l18 sig_type=std_logic lab=vss}
-T {main cascode unit} 540 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 700 -300 0 0 {name=Qtwin1 model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} 720 -330 0 0 {name=l19 sig_type=std_logic lab=vdd_lna}
-C {lab_pin.sym} 680 -300 0 0 {name=l20 sig_type=std_logic lab=twin}
-C {lab_pin.sym} 720 -270 0 0 {name=l21 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 720 -300 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {twin unit, ten of them for 5:1 in the low range} 740 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 900 -300 0 0 {name=Qtwin2 model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} 920 -330 0 0 {name=l23 sig_type=std_logic lab=vdd_lna}
-C {lab_pin.sym} 880 -300 0 0 {name=l24 sig_type=std_logic lab=twin}
-C {lab_pin.sym} 920 -270 0 0 {name=l25 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 920 -300 0 0 {name=l26 sig_type=std_logic lab=vss}
-T {twin unit, ten of them for 5:1 in the low range} 940 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1100 -300 0 0 {name=Qtwin3 model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} 1120 -330 0 0 {name=l27 sig_type=std_logic lab=vdd_lna}
-C {lab_pin.sym} 1080 -300 0 0 {name=l28 sig_type=std_logic lab=twin}
-C {lab_pin.sym} 1120 -270 0 0 {name=l29 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 1120 -300 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {twin unit, ten of them for 5:1 in the low range} 1140 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1300 -300 0 0 {name=Qtwin4 model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} 1320 -330 0 0 {name=l31 sig_type=std_logic lab=vdd_lna}
-C {lab_pin.sym} 1280 -300 0 0 {name=l32 sig_type=std_logic lab=twin}
-C {lab_pin.sym} 1320 -270 0 0 {name=l33 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 1320 -300 0 0 {name=l34 sig_type=std_logic lab=vss}
-T {twin unit, ten of them for 5:1 in the low range} 1340 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1500 -300 0 0 {name=Qtwin5 model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} 1520 -330 0 0 {name=l35 sig_type=std_logic lab=vdd_lna}
-C {lab_pin.sym} 1480 -300 0 0 {name=l36 sig_type=std_logic lab=twin}
-C {lab_pin.sym} 1520 -270 0 0 {name=l37 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 1520 -300 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {twin unit, ten of them for 5:1 in the low range} 1540 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1700 -300 0 0 {name=Qtwin6 model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} 1720 -330 0 0 {name=l39 sig_type=std_logic lab=vdd_lna}
-C {lab_pin.sym} 1680 -300 0 0 {name=l40 sig_type=std_logic lab=twin}
-C {lab_pin.sym} 1720 -270 0 0 {name=l41 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 1720 -300 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {twin unit, ten of them for 5:1 in the low range} 1740 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1900 -300 0 0 {name=Qtwin7 model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} 1920 -330 0 0 {name=l43 sig_type=std_logic lab=vdd_lna}
-C {lab_pin.sym} 1880 -300 0 0 {name=l44 sig_type=std_logic lab=twin}
-C {lab_pin.sym} 1920 -270 0 0 {name=l45 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 1920 -300 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {twin unit, ten of them for 5:1 in the low range} 1940 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 2100 -300 0 0 {name=Qtwin8 model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} 2120 -330 0 0 {name=l47 sig_type=std_logic lab=vdd_lna}
-C {lab_pin.sym} 2080 -300 0 0 {name=l48 sig_type=std_logic lab=twin}
-C {lab_pin.sym} 2120 -270 0 0 {name=l49 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 2120 -300 0 0 {name=l50 sig_type=std_logic lab=vss}
-T {twin unit, ten of them for 5:1 in the low range} 2140 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 2300 -300 0 0 {name=Qtwin9 model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} 2320 -330 0 0 {name=l51 sig_type=std_logic lab=vdd_lna}
-C {lab_pin.sym} 2280 -300 0 0 {name=l52 sig_type=std_logic lab=twin}
-C {lab_pin.sym} 2320 -270 0 0 {name=l53 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 2320 -300 0 0 {name=l54 sig_type=std_logic lab=vss}
-T {twin unit, ten of them for 5:1 in the low range} 2340 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 2500 -300 0 0 {name=Qtwin10 model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} 2520 -330 0 0 {name=l55 sig_type=std_logic lab=vdd_lna}
-C {lab_pin.sym} 2480 -300 0 0 {name=l56 sig_type=std_logic lab=twin}
-C {lab_pin.sym} 2520 -270 0 0 {name=l57 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 2520 -300 0 0 {name=l58 sig_type=std_logic lab=vss}
-T {twin unit, ten of them for 5:1 in the low range} 2540 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 300 -300 0 0 {name=Qmain1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 320 -330 0 0 {name=lm0c sig_type=std_logic lab=c1}
+C {lab_pin.sym} 280 -300 0 0 {name=lm0b sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 320 -270 0 0 {name=lm0e sig_type=std_logic lab=n1}
+C {lab_pin.sym} 320 -300 0 0 {name=lm0s sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 500 -300 0 0 {name=Qmain2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 520 -330 0 0 {name=lm1c sig_type=std_logic lab=c1}
+C {lab_pin.sym} 480 -300 0 0 {name=lm1b sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 520 -270 0 0 {name=lm1e sig_type=std_logic lab=n1}
+C {lab_pin.sym} 520 -300 0 0 {name=lm1s sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 700 -300 0 0 {name=Qmain3 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 720 -330 0 0 {name=lm2c sig_type=std_logic lab=c1}
+C {lab_pin.sym} 680 -300 0 0 {name=lm2b sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 720 -270 0 0 {name=lm2e sig_type=std_logic lab=n1}
+C {lab_pin.sym} 720 -300 0 0 {name=lm2s sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 900 -300 0 0 {name=Qmain4 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 920 -330 0 0 {name=lm3c sig_type=std_logic lab=c1}
+C {lab_pin.sym} 880 -300 0 0 {name=lm3b sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 920 -270 0 0 {name=lm3e sig_type=std_logic lab=n1}
+C {lab_pin.sym} 920 -300 0 0 {name=lm3s sig_type=std_logic lab=vss}
+T {main cascode: four separate Nx=1 units, so their capacitance on the stage-1 tank averages four mismatch draws} 300 -380 0 0 0.2 0.2 {}
+T {twin: twenty units of the same kind, 1:5 by count in the low range} 300 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1100 -300 0 0 {name=Qtwin1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1120 -330 0 0 {name=lt0c sig_type=std_logic lab=vdd_lna}
+C {lab_pin.sym} 1080 -300 0 0 {name=lt0b sig_type=std_logic lab=twin}
+C {lab_pin.sym} 1120 -270 0 0 {name=lt0e sig_type=std_logic lab=n1}
+C {lab_pin.sym} 1120 -300 0 0 {name=lt0s sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1300 -300 0 0 {name=Qtwin2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1320 -330 0 0 {name=lt1c sig_type=std_logic lab=vdd_lna}
+C {lab_pin.sym} 1280 -300 0 0 {name=lt1b sig_type=std_logic lab=twin}
+C {lab_pin.sym} 1320 -270 0 0 {name=lt1e sig_type=std_logic lab=n1}
+C {lab_pin.sym} 1320 -300 0 0 {name=lt1s sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1500 -300 0 0 {name=Qtwin3 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1520 -330 0 0 {name=lt2c sig_type=std_logic lab=vdd_lna}
+C {lab_pin.sym} 1480 -300 0 0 {name=lt2b sig_type=std_logic lab=twin}
+C {lab_pin.sym} 1520 -270 0 0 {name=lt2e sig_type=std_logic lab=n1}
+C {lab_pin.sym} 1520 -300 0 0 {name=lt2s sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1700 -300 0 0 {name=Qtwin4 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1720 -330 0 0 {name=lt3c sig_type=std_logic lab=vdd_lna}
+C {lab_pin.sym} 1680 -300 0 0 {name=lt3b sig_type=std_logic lab=twin}
+C {lab_pin.sym} 1720 -270 0 0 {name=lt3e sig_type=std_logic lab=n1}
+C {lab_pin.sym} 1720 -300 0 0 {name=lt3s sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1900 -300 0 0 {name=Qtwin5 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1920 -330 0 0 {name=lt4c sig_type=std_logic lab=vdd_lna}
+C {lab_pin.sym} 1880 -300 0 0 {name=lt4b sig_type=std_logic lab=twin}
+C {lab_pin.sym} 1920 -270 0 0 {name=lt4e sig_type=std_logic lab=n1}
+C {lab_pin.sym} 1920 -300 0 0 {name=lt4s sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2100 -300 0 0 {name=Qtwin6 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2120 -330 0 0 {name=lt5c sig_type=std_logic lab=vdd_lna}
+C {lab_pin.sym} 2080 -300 0 0 {name=lt5b sig_type=std_logic lab=twin}
+C {lab_pin.sym} 2120 -270 0 0 {name=lt5e sig_type=std_logic lab=n1}
+C {lab_pin.sym} 2120 -300 0 0 {name=lt5s sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2300 -300 0 0 {name=Qtwin7 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2320 -330 0 0 {name=lt6c sig_type=std_logic lab=vdd_lna}
+C {lab_pin.sym} 2280 -300 0 0 {name=lt6b sig_type=std_logic lab=twin}
+C {lab_pin.sym} 2320 -270 0 0 {name=lt6e sig_type=std_logic lab=n1}
+C {lab_pin.sym} 2320 -300 0 0 {name=lt6s sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2500 -300 0 0 {name=Qtwin8 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2520 -330 0 0 {name=lt7c sig_type=std_logic lab=vdd_lna}
+C {lab_pin.sym} 2480 -300 0 0 {name=lt7b sig_type=std_logic lab=twin}
+C {lab_pin.sym} 2520 -270 0 0 {name=lt7e sig_type=std_logic lab=n1}
+C {lab_pin.sym} 2520 -300 0 0 {name=lt7s sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2700 -300 0 0 {name=Qtwin9 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2720 -330 0 0 {name=lt8c sig_type=std_logic lab=vdd_lna}
+C {lab_pin.sym} 2680 -300 0 0 {name=lt8b sig_type=std_logic lab=twin}
+C {lab_pin.sym} 2720 -270 0 0 {name=lt8e sig_type=std_logic lab=n1}
+C {lab_pin.sym} 2720 -300 0 0 {name=lt8s sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2900 -300 0 0 {name=Qtwin10 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2920 -330 0 0 {name=lt9c sig_type=std_logic lab=vdd_lna}
+C {lab_pin.sym} 2880 -300 0 0 {name=lt9b sig_type=std_logic lab=twin}
+C {lab_pin.sym} 2920 -270 0 0 {name=lt9e sig_type=std_logic lab=n1}
+C {lab_pin.sym} 2920 -300 0 0 {name=lt9s sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 3100 -300 0 0 {name=Qtwin11 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 3120 -330 0 0 {name=lt10c sig_type=std_logic lab=vdd_lna}
+C {lab_pin.sym} 3080 -300 0 0 {name=lt10b sig_type=std_logic lab=twin}
+C {lab_pin.sym} 3120 -270 0 0 {name=lt10e sig_type=std_logic lab=n1}
+C {lab_pin.sym} 3120 -300 0 0 {name=lt10s sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 3300 -300 0 0 {name=Qtwin12 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 3320 -330 0 0 {name=lt11c sig_type=std_logic lab=vdd_lna}
+C {lab_pin.sym} 3280 -300 0 0 {name=lt11b sig_type=std_logic lab=twin}
+C {lab_pin.sym} 3320 -270 0 0 {name=lt11e sig_type=std_logic lab=n1}
+C {lab_pin.sym} 3320 -300 0 0 {name=lt11s sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 3500 -300 0 0 {name=Qtwin13 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 3520 -330 0 0 {name=lt12c sig_type=std_logic lab=vdd_lna}
+C {lab_pin.sym} 3480 -300 0 0 {name=lt12b sig_type=std_logic lab=twin}
+C {lab_pin.sym} 3520 -270 0 0 {name=lt12e sig_type=std_logic lab=n1}
+C {lab_pin.sym} 3520 -300 0 0 {name=lt12s sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 3700 -300 0 0 {name=Qtwin14 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 3720 -330 0 0 {name=lt13c sig_type=std_logic lab=vdd_lna}
+C {lab_pin.sym} 3680 -300 0 0 {name=lt13b sig_type=std_logic lab=twin}
+C {lab_pin.sym} 3720 -270 0 0 {name=lt13e sig_type=std_logic lab=n1}
+C {lab_pin.sym} 3720 -300 0 0 {name=lt13s sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 3900 -300 0 0 {name=Qtwin15 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 3920 -330 0 0 {name=lt14c sig_type=std_logic lab=vdd_lna}
+C {lab_pin.sym} 3880 -300 0 0 {name=lt14b sig_type=std_logic lab=twin}
+C {lab_pin.sym} 3920 -270 0 0 {name=lt14e sig_type=std_logic lab=n1}
+C {lab_pin.sym} 3920 -300 0 0 {name=lt14s sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 4100 -300 0 0 {name=Qtwin16 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 4120 -330 0 0 {name=lt15c sig_type=std_logic lab=vdd_lna}
+C {lab_pin.sym} 4080 -300 0 0 {name=lt15b sig_type=std_logic lab=twin}
+C {lab_pin.sym} 4120 -270 0 0 {name=lt15e sig_type=std_logic lab=n1}
+C {lab_pin.sym} 4120 -300 0 0 {name=lt15s sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 4300 -300 0 0 {name=Qtwin17 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 4320 -330 0 0 {name=lt16c sig_type=std_logic lab=vdd_lna}
+C {lab_pin.sym} 4280 -300 0 0 {name=lt16b sig_type=std_logic lab=twin}
+C {lab_pin.sym} 4320 -270 0 0 {name=lt16e sig_type=std_logic lab=n1}
+C {lab_pin.sym} 4320 -300 0 0 {name=lt16s sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 4500 -300 0 0 {name=Qtwin18 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 4520 -330 0 0 {name=lt17c sig_type=std_logic lab=vdd_lna}
+C {lab_pin.sym} 4480 -300 0 0 {name=lt17b sig_type=std_logic lab=twin}
+C {lab_pin.sym} 4520 -270 0 0 {name=lt17e sig_type=std_logic lab=n1}
+C {lab_pin.sym} 4520 -300 0 0 {name=lt17s sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 4700 -300 0 0 {name=Qtwin19 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 4720 -330 0 0 {name=lt18c sig_type=std_logic lab=vdd_lna}
+C {lab_pin.sym} 4680 -300 0 0 {name=lt18b sig_type=std_logic lab=twin}
+C {lab_pin.sym} 4720 -270 0 0 {name=lt18e sig_type=std_logic lab=n1}
+C {lab_pin.sym} 4720 -300 0 0 {name=lt18s sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 4900 -300 0 0 {name=Qtwin20 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 4920 -330 0 0 {name=lt19c sig_type=std_logic lab=vdd_lna}
+C {lab_pin.sym} 4880 -300 0 0 {name=lt19b sig_type=std_logic lab=twin}
+C {lab_pin.sym} 4920 -270 0 0 {name=lt19e sig_type=std_logic lab=n1}
+C {lab_pin.sym} 4920 -300 0 0 {name=lt19s sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=Ctwin model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 -30 0 0 {name=l59 sig_type=std_logic lab=twin}
 C {lab_pin.sym} 700 30 0 0 {name=l60 sig_type=std_logic lab=vss}
