@@ -9,8 +9,8 @@ Xemitter e1 vss coil l=20p f=60g q=10
 * 112 pH tunes c1 to 66 GHz at the typical corner. The HBT corner moves the tank with its
 * capacitance and its gain with fT in opposite senses at 60 GHz, which more than halves the corner spread.
 * Q3, its cascode and the stage-1 cascodes are separate Nx=1 units, whose capacitance is a few per cent
-* above that of the larger devices they replace. 3 pH less gives that back and 0.15 dB more, which
-* centres the trimmed gain over mismatch between tt and ss_cold.
+* above that of the larger devices they replace. 3 pH less gives that back and takes off a further
+* 0.15 dB, which centres the trimmed gain over mismatch between tt and ss_cold.
 Xload1 c1 vdd_lna coil l=112p f=60g q=10
 .ends lna_front
 
