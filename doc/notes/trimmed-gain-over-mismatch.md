@@ -90,6 +90,8 @@ The same 20 samples through `signoff sim records/lna_mismatch.toml lna_codes --c
 | gain_step_mismatch, 20 samples (dB) | 13.89 to 14.99 | not run | not run | 12 to 18 |
 | lo_feedthrough, 20 samples (dBm) | -57.0 worst | not run | not run | at most -40 |
 
+The 0.15 dB that the coil took off for centring costs the crossings at their low end. `signoff sim records/crossings.toml rx --corner ss_bcs_passives,ff_85c_1v43,ss_85c_1v57 -j 3` (1 min 24 s, at e8df9af) gave 11.95 dB for ss devices with bcs passives (12.26 dB in the crossings record, before these changes), 12.09 dB for ss at 85 C and 1.57 V (12.44 dB) and 14.56 dB for ff at 85 C and 1.43 V (14.66 dB). The first lies below 12 dB. The other crossings were not run.
+
 ## Attempt 3
 
 The tt samples sit 0.9 dB above those at ss_cold, because the law leaves the nominal tt chain 0.84 dB above ss_cold and ss_cold already runs near the top of the DAC. We refitted the law's weight and target on the three locked corners alone, keeping the target at least 0.4 of a step from the readings on either side, for the least spread between them with tt at code 5 or above. The best is 2.13 and 30.74 ohm, which picks codes 5, 13 and 2 (tt, ss_cold, ff_hot) and leaves 0.51 dB between the corners, against 0.75 dB for 1.55 and 23.9 ohm. We tried it on paper on the 20 samples of attempt 2 at each corner, each sample taking its new code from its own sweep and its gain at that code from the lna_codes run above, with the mixer and IF buffer as the rx bench gave them.
@@ -105,4 +107,4 @@ The refit moves tt down by 0.3 dB but spreads both corners more, since the heavi
 
 ## What is left
 
-The trimmed gain still leaves 12 to 15 dB in 2 of 40 samples with the circuit as it stands (attempt 2). What remains is shared by several parts, none as large as Q3 was. Q3's eight units, the main cascode's four and Q1's units (through the law) each give 0.21 to 0.24 dB of sigma at tt, the PTAT core 0.1 dB, and the mixer core 0.25 to 0.29 dB, which was not traced. No reading of the present sweep separates Q1's area from the HBT corner, since both move its series resistance, and Q1 cannot take more units without a lower current density. The 0.8 to 0.9 dB between the tt and ss_cold means takes a third of the window on its own, and ss_cold cannot gain it back with code because its LNA gain flattens near code 15.
+The trimmed gain still leaves 12 to 15 dB in 2 of 40 samples with the circuit as it stands (attempt 2), and the crossing of ss devices with bcs passives now misses 12 dB by 0.05 dB. Taking the coil back to about 112.8 pH would undo the centring, which moves that crossing back towards 12.1 dB and every mismatch sample up by about 0.15 dB; it was not run. What remains is shared by several parts, none as large as Q3 was. Q3's eight units, the main cascode's four and Q1's units (through the law) each give 0.21 to 0.24 dB of sigma at tt, the PTAT core 0.1 dB, and the mixer core 0.25 to 0.29 dB, which was not traced. No reading of the present sweep separates Q1's area from the HBT corner, since both move its series resistance, and Q1 cannot take more units without a lower current density. The 0.8 to 0.9 dB between the tt and ss_cold means takes a third of the window on its own, and ss_cold cannot gain it back with code because its LNA gain flattens near code 15.
