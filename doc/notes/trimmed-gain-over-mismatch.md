@@ -47,7 +47,7 @@ The other devices of the LNA and bias moved the trimmed gain by less than 0.06 d
 
 Q3 and Q4 became eight separate Nx=1 units each, which averages eight draws. Their capacitance is about 5 % above that of one Nx=8 device (the kit scales it as Nx to the power 0.975), which raised the LNA gain by 0.3 dB at every locked corner, and the stage-1 coil went from 115 to 113.5 pH to give it back.
 
-The rx bench (`signoff sim signoff/rutmix.toml rx --corner tt,ss_cold,ff_hot -j 3`, 1 min 40 s) gave 13.94, 13.11 and 13.78 dB at codes 6, 13 and 3, against 13.96, 13.27 and 13.74 dB before. `make trim_mismatch RECORD_JOBS=3` (24 min 30 s, record of 8cdb0a8):
+The rx bench (`signoff sim signoff/rutmix.toml rx --corner tt,ss_cold,ff_hot -j 3`, 1 min 40 s) gave 13.94, 13.11 and 13.78 dB at codes 6, 13 and 3, against 13.96, 13.27 and 13.74 dB before. `make trim_mismatch RECORD_JOBS=3` (24 min 30 s, made at 29cf9c0 and committed in 8cdb0a8):
 
 | Corner | Least (dB) | Greatest (dB) | Mean (dB) | Sigma (dB) | LNA sigma (dB) | Mixer sigma (dB) | Clipped | Outside |
 |---|---|---|---|---|---|---|---|---|
@@ -58,7 +58,7 @@ Adding instances changes the order of the kit's draws, so each circuit's 20 samp
 
 ## Attempt 2
 
-The main cascode became four separate Nx=1 units and the twin twenty, so the low range still splits 1:5 by count of the same unit. The coil went to 112 pH, which gives back the units' extra capacitance and lowers the gain by a further 0.15 dB, so that the spread sits between the high mean at tt and the low tail at ss_cold. The rx bench (1 min 47 s) gave 13.81, 12.97 and 13.64 dB at codes 6, 13 and 3. `make trim_mismatch RECORD_JOBS=3` (23 min 45 s, record of e8df9af):
+The main cascode became four separate Nx=1 units and the twin twenty, so the low range still splits 1:5 by count of the same unit. The coil went to 112 pH, which gives back the units' extra capacitance and lowers the gain by a further 0.15 dB, so that the spread sits between the high mean at tt and the low tail at ss_cold. The rx bench (1 min 47 s) gave 13.81, 12.97 and 13.64 dB at codes 6, 13 and 3. `make trim_mismatch RECORD_JOBS=3` (23 min 45 s, made at e8df9af and committed in 2809635):
 
 | Corner | Least (dB) | Greatest (dB) | Mean (dB) | Sigma (dB) | LNA sigma (dB) | Mixer sigma (dB) | Clipped | Outside |
 |---|---|---|---|---|---|---|---|---|
@@ -90,11 +90,11 @@ The same 20 samples through `signoff sim records/lna_mismatch.toml lna_codes --c
 | gain_step_mismatch, 20 samples (dB) | 13.89 to 14.99 | not run | not run | 12 to 18 |
 | lo_feedthrough, 20 samples (dBm) | -57.0 worst | not run | not run | at most -40 |
 
-The 0.15 dB that the coil took off for centring costs the crossings at their low end. `signoff sim records/crossings.toml rx --corner ss_bcs_passives,ff_85c_1v43,ss_85c_1v57 -j 3` (1 min 24 s, at e8df9af) gave 11.95 dB for ss devices with bcs passives (12.26 dB in the crossings record, before these changes), 12.09 dB for ss at 85 C and 1.57 V (12.44 dB) and 14.56 dB for ff at 85 C and 1.43 V (14.66 dB). The first lies below 12 dB. The other crossings were not run.
+The 0.15 dB that the coil took off for centring costs the crossings at their low end. `signoff sim records/crossings.toml rx --corner ss_bcs_passives,ff_85c_1v43,ss_85c_1v57 -j 3` (1 min 24 s, at e8df9af) gave 11.95 dB for ss devices with bcs passives (12.26 dB in the crossings record, before these changes), 12.09 dB for ss at 85 C and 1.57 V (12.44 dB) and 14.56 dB for ff at 85 C and 1.43 V (14.66 dB). The first lies below 12 dB. The other crossings were not run. `make trim_cases` (2 min 30 s) regenerated the trim cases, in which every locked corner and crossing keeps its code, and the trim_rtl bench still meets trim_bench and trim_reset on them.
 
 ## Attempt 3
 
-The tt samples sit 0.9 dB above those at ss_cold, because the law leaves the nominal tt chain 0.84 dB above ss_cold and ss_cold already runs near the top of the DAC. We refitted the law's weight and target on the three locked corners alone, keeping the target at least 0.4 of a step from the readings on either side, for the least spread between them with tt at code 5 or above. The best is 2.13 and 30.74 ohm, which picks codes 5, 13 and 2 (tt, ss_cold, ff_hot) and leaves 0.51 dB between the corners, against 0.75 dB for 1.55 and 23.9 ohm. We tried it on paper on the 20 samples of attempt 2 at each corner, each sample taking its new code from its own sweep and its gain at that code from the lna_codes run above, with the mixer and IF buffer as the rx bench gave them.
+The mean of the tt samples sits 0.96 dB above that at ss_cold, because the law leaves the nominal tt chain 0.84 dB above ss_cold and ss_cold already runs near the top of the DAC. We refitted the law's weight and target on the three locked corners alone, keeping the target at least 0.4 of a step from the readings on either side, for the least spread between them with tt at code 5 or above. The best is 2.13 and 30.74 ohm, which picks codes 5, 13 and 2 (tt, ss_cold, ff_hot) and leaves 0.51 dB between the corners, against 0.75 dB for 1.55 and 23.9 ohm. We tried it on paper on the 20 samples of attempt 2 at each corner, each sample taking its new code from its own sweep and its gain at that code from the lna_codes run above, with the mixer and IF buffer as the rx bench gave them.
 
 | Corner | Law | Least (dB) | Greatest (dB) | Mean (dB) | Sigma (dB) | Clipped | Outside |
 |---|---|---|---|---|---|---|---|
