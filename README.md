@@ -46,25 +46,40 @@ What is not met or not built is listed in `signoff/pending`, which `make check` 
 ## Use
 
 ```
-make sim      # netlists and layout, then the rx bench at typical: trimmed code and gains
-make layout   # build/mixer_core.gds from layout/mixer_core.py
-make check    # the test command: netlists, layout, pytest, signoff run on every configuration, pending list
+make sim        # netlists and layout, then the rx bench at typical: trimmed code and gains
+make layout     # build/mixer_core.gds from layout/mixer_core.py
+make model      # build/rutmix_rx.osdi from model/rutmix_rx.va with OpenVAF
+make flow       # the trim search through the stock OpenROAD flow into build/flow
+make check      # the test command: netlists, layout, model, pytest, signoff run on every configuration, pending list
+make datasheet  # the datasheet's results table and plots, from the last make check and the model records
 ```
 
-Three records run outside CI on three cores and write Markdown into `doc/`. `make crossings` runs each block's shortest bench once at the crossings of `records/crossings.toml` and writes `doc/crossings.md`. `make gain_table` runs the rx bench at the locked corners and the crossings, the LNA alone against one factor at a time (`records/lna.toml`) and the first-order estimate of the degenerated stages (`records/stages.toml`), and writes `doc/gain_table.md`. `make trim_mismatch` runs the trimmed chain over 20 mismatch samples at tt and ss_cold (`records/trim_mismatch.toml`) and writes `doc/trim_mismatch.md`. They record misses as they come out, and the first two exit non-zero when a bench cannot run. Each took between 6 and 30 minutes of wall time here.
+Records too long for CI run outside it, write Markdown into `doc/` and record misses as they come out. Each took between 2 and 60 minutes of wall time here, on three or four cores.
 
-`make check` needs the project's `signoff` command on the PATH, with ngspice 45, xschem, Magic, Netgen, KLayout and its Python module (found through `$PYTHON_EXE`), and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` ends with a verdict line, and only a last line of SIGNOFF PASS is signed off. While rows stay in `signoff/pending`, the run ends SIGNOFF OPEN.
+| Target | What it runs | Written to |
+|---|---|---|
+| `make crossings` | each block's shortest bench once at the crossings of `records/crossings.toml` | `doc/crossings.md` |
+| `make gain_table` | the rx bench at the locked corners and the crossings, the LNA alone against one factor at a time (`records/lna.toml`), the first-order estimate of the degenerated stages (`records/stages.toml`) | `doc/gain_table.md` |
+| `make trim_mismatch` | the trimmed chain over 20 mismatch samples at tt and ss_cold (`records/trim_mismatch.toml`) | `doc/trim_mismatch.md` |
+| `make model_records` | the Verilog-A model over all 16 codes in both ranges, over 58 to 62 GHz with the LO fixed and moved, and its compression, at the locked corners (`records/model.toml`) | `doc/model_records.md`, `records/model/` |
+| `make trim_cases` | the trim sweep alone at the locked corners and the crossings, the trim search bench's inputs | `tests/cases/trim/` |
+| `make trim_proxies` | readings that a one-bit comparator could take in place of the law, on the trim cases | `doc/trim_proxies.md` |
+
+`make check` needs the project's `signoff` command on the PATH, with ngspice 45, xschem, Magic, Netgen, KLayout and its Python module (found through `$PYTHON_EXE`), OpenVAF, Icarus Verilog, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` ends with a verdict line, and only a last line of SIGNOFF PASS is signed off. While rows stay in `signoff/pending`, the run ends SIGNOFF OPEN. `make datasheet` also needs matplotlib (`pip install ".[plot]"`).
 
 ## Layout of the project
 
 | Path | Contents |
 |---|---|
 | `xschem/` | Leaf cells: `lna`, `mixer_core`, `if_buffer`, `bias` |
+| `model/` | The Verilog-A model of the chain |
+| `rtl/` | The on-chip trim search |
+| `flow/` | The trim search's OpenROAD flow script, configuration and constraints |
 | `spice/` | `passives.spice` (coil and balun models), `rutmix.spice` (the top level) |
 | `layout/` | The layout script of `mixer_core` and the script of its picture |
 | `benches/` | The benches that `signoff/rutmix.toml` names |
-| `rutmix/` | Trim routine, measurements, wrdata and log readers, netlist walker, the records' writers |
+| `rutmix/` | Trim routine, measurements, the model's parameter fits, wrdata, log and flow report readers, netlist walker, the records' and datasheet's writers |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | Configuration, the locked limits and the pending list |
-| `records/` | Configurations of the records outside CI: crossings, the LNA alone, the estimate's stages, the trimmed gain over mismatch |
-| `doc/` | Design review table, notes on each design failure met, and the generated crossings and gain tables |
+| `records/` | Configurations of the records outside CI, and the model records' data |
+| `doc/` | Datasheet with its plots, design review table, notes on each design failure met, the model and flow descriptions, and the records |

@@ -55,13 +55,13 @@ The routine picks code 6 at tt, 13 at ss_cold and 3 at ff_hot, none clipped, on 
 | Port | Direction | Description |
 |---|---|---|
 | `clk` | in | Host clock, 50 MHz |
-| `rst_n` | in | Asynchronous reset, active low: code 8, `done` low |
+| `rst_n` | in | Reset, active low: code 8, `done` low. It asserts at once and must be released in step with `clk` |
 | `start` | in | One-cycle pulse, synchronous to `clk` |
 | `above` | in | Comparator, high while the reading lies above its target, asynchronous |
 | `trim[3:0]` | out | Trial code during a search, then the result |
 | `done` | out | High from the end of a search until the next start |
 
-Each trial lasts `SETTLE_CYCLES` cycles (200, 4 us at 50 MHz), so `done` rises 800 cycles (16 us) after the start. The sweep shows the bias settled 40 ns after a code step, so the count has wide margin. The comparator passes a two-flop synchroniser and is read on the last settle cycle alone, so it must hold its level over the last three cycles of each trial, and any change before them is ignored. A start while a search runs is ignored. A start after `done` begins a new search and drops `done`.
+Each trial lasts `SETTLE_CYCLES` cycles (200, 4 us at 50 MHz), so `done` rises 800 cycles (16 us) after the start. The routed block has 26 flip-flops and meets timing at the slow and fast corners with a 5 % derate, as described in `doc/trim_flow.md`. The trim sweep reads each code 40 ns after its step, so the count leaves wide margin for the bias and the comparator to settle. The comparator passes a two-flop synchroniser and is read on the last settle cycle alone, so it must hold its level over the last three cycles of each trial, and any change before them is ignored. A start while a search runs is ignored. A start after `done` begins a new search and drops `done`.
 
 The comparator that the search reads is not built. The routine's law needs Q1's series resistance, and we have found no one-bit reading that gives it to within one code at every corner (see the limits below). Until a comparator exists, the host runs the routine from the DC sweep and writes the code to `trim[3:0]`.
 
