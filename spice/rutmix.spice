@@ -6,12 +6,9 @@ Xlna vdd_lna vss rf_in rf_c b1 e1 c1 out vb_q1 vb_q3 vdd_lna twin lna
 * Lb and Le resonate Q1's input with the pad at 60 GHz; Le sets the 50 ohm real part
 Xbase rf_c b1 coil l=220p f=60g q=10
 Xemitter e1 vss coil l=20p f=60g q=10
-* 112.8 pH tunes c1 to 66 GHz at the typical corner. The HBT corner moves the tank with its
+* 115 pH tunes c1 to 66 GHz at the typical corner. The HBT corner moves the tank with its
 * capacitance and its gain with fT in opposite senses at 60 GHz, which more than halves the corner spread.
-* Q3, its cascode and the stage-1 cascodes are separate Nx=1 units, whose capacitance is a few per cent
-* above that of the larger devices they replace, and 2.2 pH less gives that back. A further 0.8 pH
-* would centre the trimmed gain over mismatch, but it takes the slow crossings below 12 dB.
-Xload1 c1 vdd_lna coil l=112.8p f=60g q=10
+Xload1 c1 vdd_lna coil l=115p f=60g q=10
 .ends lna_front
 
 .subckt rutmix rf_in lo_in if_p if_n trim0 trim1 trim2 trim3 gain_hi vdd_lna vdd vss

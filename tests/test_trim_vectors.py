@@ -36,7 +36,7 @@ def levels_up_to(code):
 def test_read_case_known_answer():
     readings, temp_c = read_case(CASES / "ss_cold.txt")
     assert temp_c == 0
-    assert readings["current"][0] == pytest.approx(4.50067e-3)
+    assert readings["current"][0] == pytest.approx(4.50794e-3)
     assert readings["supply"][15] == pytest.approx(1.43)
     assert read_case(CASES / "ff_hot.txt")[1] == 85
 
@@ -55,7 +55,7 @@ def test_read_case_needs_one_number_for_the_temperature(tmp_path):
 
 def test_read_case_refuses_a_garbled_table(tmp_path):
     path = tmp_path / "garbled.txt"
-    path.write_text((CASES / "tt.txt").read_text().replace("0.00547312", "0.0054x312"))
+    path.write_text((CASES / "tt.txt").read_text().replace("0.00548576", "0.0054x576"))
     with pytest.raises(ValueError):
         read_case(path)
 

@@ -108,3 +108,9 @@ The refit moves tt down by 0.3 dB but spreads both corners more, since the heavi
 ## What is left
 
 The trimmed gain still leaves 12 to 15 dB in 2 of 40 samples with the circuit as it stands (attempt 2), and the crossing of ss devices with bcs passives now misses 12 dB by 0.05 dB. Taking the coil back to about 112.8 pH would undo the centring, which moves that crossing back towards 12.1 dB and every mismatch sample up by about 0.15 dB; it was not run. What remains is shared by several parts, none as large as Q3 was. Q3's eight units, the main cascode's four and Q1's units (through the law) each give 0.21 to 0.24 dB of sigma at tt, the PTAT core 0.1 dB, and the mixer core 0.25 to 0.29 dB, which was not traced. No reading of the present sweep separates Q1's area from the HBT corner, since both move its series resistance, and Q1 cannot take more units without a lower current density. The 0.8 to 0.9 dB between the tt and ss_cold means takes a third of the window on its own, and ss_cold cannot gain it back with code because its LNA gain flattens near code 15.
+
+## Attempt 2 at 112.8 pH, and why the circuit went back
+
+We took the coil of attempt 2 back to 112.8 pH, which gave 13.97, 13.10 and 13.80 dB at tt, ss_cold and ff_hot (`signoff sim signoff/rutmix.toml rx --corner tt,ss_cold,ff_hot -j 3`) and 12.08, 12.21 and 12.91 dB at the three slow crossings. `make crossings` then ran every crossing. Its gains ran from 12.08 to 14.73 dB, but the largest HBT Vce at 1.57 V missed 1.6 V at two crossings, 1.688 V for ff devices with wcs passives and 1.702 V for ff devices at 0 C, both on a unit of the main cascode (`xqmain1`). The first cut's record gave 1.567 and 1.593 V there. The unit cascodes and Q3's units raise the stage-1 tank's swing at the fast corners, so the same change that halves the spread takes the stress row out of the specification.
+
+We therefore kept the circuit as it was before these attempts (Q3 and Q4 one Nx=8 device each, two Nx=2 main cascodes, ten twins, 115 pH), whose records in `doc/trim_mismatch.md` and `doc/crossings.md` stand. The gain at the records of attempts 1 and 2 was not rerun with the stress bench at the crossings, and a design that holds both needs a lower swing at c1 in the fast corners, for example a lower stage-1 load at code 15, which was not tried. The spread stays in `signoff/pending` with the figures of the circuit as built, after the three attempts above.
