@@ -111,6 +111,6 @@ The trimmed gain still leaves 12 to 15 dB in 2 of 40 samples with the circuit as
 
 ## Attempt 2 at 112.8 pH, and why the circuit went back
 
-We took the coil of attempt 2 back to 112.8 pH, which gave 13.97, 13.10 and 13.80 dB at tt, ss_cold and ff_hot (`signoff sim signoff/rutmix.toml rx --corner tt,ss_cold,ff_hot -j 3`) and 12.08, 12.21 and 12.91 dB at the three slow crossings. `make crossings` then ran every crossing. Its gains ran from 12.08 to 14.73 dB, but the largest HBT Vce at 1.57 V missed 1.6 V at two crossings, 1.688 V for ff devices with wcs passives and 1.702 V for ff devices at 0 C, both on a unit of the main cascode (`xqmain1`). The first cut's record gave 1.567 and 1.593 V there. The unit cascodes and Q3's units raise the stage-1 tank's swing at the fast corners, so the same change that halves the spread takes the stress row out of the specification.
+We took the coil of attempt 2 back to 112.8 pH, which gave 13.97, 13.10 and 13.80 dB at tt, ss_cold and ff_hot (`signoff sim signoff/rutmix.toml rx --corner tt,ss_cold,ff_hot -j 3`) and 12.08, 12.21 and 12.91 dB at the three slow crossings. `make crossings` then ran every crossing. Its gains ran from 12.08 to 14.73 dB, but the largest HBT Vce at 1.57 V missed 1.6 V at two crossings, 1.688 V for ff devices with wcs passives and 1.702 V for ff devices at 0 C, both on a unit of the main cascode (`xqmain1`). The first cut's record gave 1.567 and 1.593 V there. We did not trace why. The units add capacitance to the stage-1 tank, which the lower coil gives back at 60 GHz, so the tank's swing at the fast corners is the likely path. The change that halves the spread thus takes the stress row out of the specification.
 
-We therefore kept the circuit as it was before these attempts (Q3 and Q4 one Nx=8 device each, two Nx=2 main cascodes, ten twins, 115 pH), whose records in `doc/trim_mismatch.md` and `doc/crossings.md` stand. The gain at the records of attempts 1 and 2 was not rerun with the stress bench at the crossings, and a design that holds both needs a lower swing at c1 in the fast corners, for example a lower stage-1 load at code 15, which was not tried. The spread stays in `signoff/pending` with the figures of the circuit as built, after the three attempts above.
+We therefore kept the circuit as it was before these attempts (Q3 and Q4 one Nx=8 device each, two Nx=2 main cascodes, ten twins, 115 pH), whose records in `doc/trim_mismatch.md` and `doc/crossings.md` stand. Attempt 1 alone (Q3 and Q4 as units, the cascodes as before) was not run through the stress bench at the crossings, so we do not know whether it holds 1.6 V. A design that holds both needs less swing at c1 in the fast corners, which was not tried. The spread stays in `signoff/pending` with the figures of the circuit as built, after the three attempts above.
