@@ -31,7 +31,7 @@ SOURCES = {
     "core": "extracted core",
     "stab": "schematic",
     "startup": "schematic",
-    "model": "model",
+    "model": "model, its parameters from the extracted core",
     "trim_rtl": "RTL",
     "trim_flow": "routed",
 }

@@ -16,7 +16,7 @@ The chain is a two-stage npn13G2 cascode LNA, a transformer balun, a double-bala
 
 ## Results
 
-The figures below come from one `signoff run signoff/rutmix.toml` at the corners tt (1.50 V, 27 C), ss_cold (1.43 V, 0 C) and ff_hot (1.57 V, 85 C), and one `signoff run signoff/mixer_core.toml`. The LNA, IF buffer and bias cell are simulated from their xschem schematics, and the mixer core from the extraction of its drawn layout (capacitance only), with lumped coils and baluns of Q 10 around it. signoff's own table labels every row of `signoff/rutmix.toml` "on the schematic", but its run folders hold the extracted mixer core, and its notes name only the other three cells as simulated with no layout. The model does not exist yet.
+The figures below come from one `signoff run signoff/rutmix.toml` at the corners tt (1.50 V, 27 C), ss_cold (1.43 V, 0 C) and ff_hot (1.57 V, 85 C), and one `signoff run signoff/mixer_core.toml`. The LNA, IF buffer and bias cell are simulated from their xschem schematics, and the mixer core from the extraction of its drawn layout (capacitance only), with lumped coils and baluns of Q 10 around it. signoff's own table labels every row of `signoff/rutmix.toml` "on the schematic", but its run folders hold the extracted mixer core, and its notes name only the other three cells as simulated with no layout. The model's parameters come from block runs on the same netlists. The trim search's rows come from its RTL in Icarus and its routed layout from the stock OpenROAD flow.
 
 | Row | Limit | Worst | Where | tt | Netlist | State |
 |---|---|---|---|---|---|---|
@@ -30,18 +30,23 @@ The figures below come from one `signoff run signoff/rutmix.toml` at the corners
 | Largest HBT Vce at 1.57 V | at most 1.6 V | 1.504 V | ff_hot | 1.498 V | extracted core | met |
 | LNA stability, least mu | at least 1 | 1.203 | ff_hot | 1.204 | schematic | met |
 | Bias start-up error | at most 5 % | 3.80 % | ff_hot | 2.62 % | schematic | met |
-| Model against transistors | within 1 dB | | | | | not built |
+| Model against transistors, trimmed gain | within 1 dB | 0.15 dB | ss_cold | 0.10 dB | model and extracted core | met |
+| Trim search bench, failed checks | 0 | 0 | tt only | 0 | RTL | met |
+| Trim search, unknown outputs after reset | 0 | 0 | tt only | 0 | RTL | met |
+| Trim search, route violations | 0 | 0 | tt only | 0 | routed | met |
+| Trim search, worst setup slack, slow and fast, 5 % derate | at least 0 ns | 3.72 ns | tt only | 3.72 ns | routed | met |
+| Trim search, worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.10 ns | tt only | 0.10 ns | routed | met |
 | DSB noise figure, an estimate from .noise | stretch, 10 dB | 6.69 dB | ss_cold | 5.95 dB | extracted core | met (stretch) |
 | Mixer gain, RF-pair bases to IF tank (the project's own row) | -4 to 0 dB | -2.63 dB | ss_cold | -2.35 dB | extracted core | met |
 | vb_lo follower phase margin (the project's own row) | at least 45 deg | 59.28 deg | ff_hot | 60.87 deg | extracted core | met |
 | Gain step at code 8, 20 mismatch samples (the project's own row) | 12 to 18 dB | 13.39 dB | tt sample 18 | | extracted core | met |
-| Trim search, its reset test and its flow | | | | | | not built |
+| Model's own trimmed gain (the project's own row) | 12 to 15 dB | 13.42 dB | ss_cold | 14.07 dB | model | met |
 
-The trim routine picks code 6 at tt, 13 at ss_cold and 3 at ff_hot, none clipped. At tt the LNA and RF balun give 21.83 dB from the source's available voltage to the RF-pair bases, the mixer -2.35 dB to the IF tank and the IF buffer -2.51 dB, with 0.47 V peak differential of LO at the quad bases. The `mixer_core` configuration also passes the kit's DRC with no error and matches its schematic in LVS.
+The trim routine picks code 6 at tt, 13 at ss_cold and 3 at ff_hot, none clipped. At tt the LNA and RF balun give 21.83 dB from the source's available voltage to the RF-pair bases, the mixer -2.35 dB to the IF tank and the IF buffer -2.51 dB, with 0.47 V peak differential of LO at the quad bases. The `mixer_core` configuration also passes the kit's DRC with no error and matches its schematic in LVS. Six planted faults are caught: four in circuits (one of them, a quarter-size IF tank resistor, through the model's own gain row), one in the layout and one in the logic.
 
-Four records outside CI are kept in `doc/`, each with the command that made it: the crossings of the specification's ranges (`doc/crossings.md`, no row missed), the gain table (`doc/gain_table.md`), the trimmed gain over 20 mismatch samples at tt and ss_cold (`doc/trim_mismatch.md`), and the gain step over mismatch (`doc/gain_step_mismatch.md`). The design notes in `doc/notes/` keep each design failure met, and `doc/design_review.rst` the review table.
+The datasheet (`doc/datasheet.md`) describes the IP as a user meets it, with its plots in `doc/plots/`. The Verilog-A model is described in `doc/model.md` and the trim search's flow in `doc/trim_flow.md`. Records outside CI are kept in `doc/`, each with the command that made it: the crossings of the specification's ranges (`doc/crossings.md`, no row missed), the gain table (`doc/gain_table.md`), the trimmed gain over 20 mismatch samples (`doc/trim_mismatch.md`), the gain step over mismatch (`doc/gain_step_mismatch.md`), the model's records (`doc/model_records.md`) and the comparator readings tried for the trim search (`doc/trim_proxies.md`). The design notes in `doc/notes/` keep each design failure met, and `doc/design_review.rst` the review table.
 
-What is not met or not built is listed in `signoff/pending`, which `make check` prints at its end. Beyond the parts not built yet, it holds two figures that no row of the specification gates. Over the corners and the crossings the trimmed gain spans 12.26 to 14.66 dB, wider than the plan's 1 dB either side of the centre, and over 20 mismatch samples it spreads with about 0.7 dB sigma, so 1 sample at tt and 2 at ss_cold fall outside 12 to 15 dB.
+What is not met or not built is listed in `signoff/pending`, which `make check` prints at its end. No row of the specification is in it. The comparator that the on-chip search reads is not built, since no one-bit reading that we tried picks within one code of the routine, so the host runs the routine. Two figures that no row gates stay open after three recorded attempts each. Over the corners and the crossings the trimmed gain spans 12.26 to 14.66 dB, wider than the plan's 1 dB either side of the centre, and over 20 mismatch samples it spreads with about 0.7 dB sigma, so 1 sample at tt and 2 at ss_cold fall outside 12 to 15 dB.
 
 ## Use
 

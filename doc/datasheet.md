@@ -70,6 +70,31 @@ The comparator that the search reads is not built. The routine's law needs Q1's 
 Every figure below comes from one whole run of each sign-off configuration at the corners tt (1.50 V, 27 C), ss_cold (ss devices, wcs HBT and passives, 1.43 V, 0 C) and ff_hot (ff devices, bcs HBT and passives, 1.57 V, 85 C). The Netlist column gives what was simulated. "Extracted core" means the LNA, IF buffer and bias cell from their schematics and the mixer core from the extraction of its drawn layout (capacitance only), with lumped coils and baluns of Q 10. "Schematic" means the schematics alone, "model" the Verilog-A model of the chain, "RTL" the trim search in Icarus and "routed" its layout from the stock OpenROAD flow. The table is written from the runs' `spec/values.csv` by `python3 -m rutmix.datasheet`.
 
 <!-- results table: written by python3 -m rutmix.datasheet -->
+| Row | Limit | tt | ss_cold | ff_hot | Netlist | Run and bench |
+|---|---|---|---|---|---|---|
+| Trimmed conversion gain, high range, typical corner (`function_tt`) | at least 12 dB | 13.96 dB |  |  | extracted core | `signoff run signoff/rutmix.toml`, rx |
+| Trimmed conversion gain, high range, every corner (`function`) | at least 12 dB | 13.96 dB | 13.27 dB | 13.74 dB | extracted core | `signoff run signoff/rutmix.toml`, rx |
+| Conversion gain, high range, after trim, 50 ohm RF to 100 ohm IF (`conv_gain_high`) | at least 12 dB and at most 15 dB | 13.96 dB | 13.27 dB | 13.74 dB | extracted core | `signoff run signoff/rutmix.toml`, rx |
+| Gain step between high and low range, after trim (`gain_step`) | at least 12 dB and at most 18 dB | 14.65 dB | 14.14 dB | 14.93 dB | extracted core | `signoff run signoff/rutmix.toml`, rx |
+| Input 1 dB compression point, low range, after trim (`p1db_low`) | at least -20 dBm | -12.7 dBm | -13.53 dBm | -6.464 dBm | extracted core | `signoff run signoff/rutmix.toml`, p1db |
+| Worst RF input S11 from 58 to 62 GHz, both ranges (`s11`) | at most -10 dB | -16.94 dB | -14.71 dB | -15.54 dB | extracted core | `signoff run signoff/rutmix.toml`, s11 |
+| LO power at the IF output, worst of 20 mismatch samples, before trim (`lo_feedthrough`) | at most -40 dBm | -53.75 dBm, 20 samples |  |  | extracted core | `signoff run signoff/rutmix.toml`, lo_ft |
+| Supply power, trimmed, high range, LO on (`power`) | at most 70 mW | 41.89 mW |  |  | extracted core | `signoff run signoff/rutmix.toml`, rx |
+| Largest collector-emitter voltage of any HBT, RF at -10 dBm, LO on (`vce_max`) | at most 1.6 V at vdd 1.57 | 1.498 V | 1.466 V | 1.504 V | extracted core | `signoff run signoff/rutmix.toml`, stress |
+| Least Edwards-Sinsky mu of the LNA, 1 to 120 GHz, both ranges (`lna_stability`) | at least 1 | 1.204 | 1.205 | 1.203 | schematic | `signoff run signoff/rutmix.toml`, stab |
+| Bias reference after a supply ramp from 0 V, against its operating point (`bias_startup`) | at most 5 % | 2.624 % | 2.005 % | 3.799 % | schematic | `signoff run signoff/rutmix.toml`, startup |
+| Model against transistors, trimmed conversion gain, high range (`model_agreement`) | at most 1 dB | 0.1032 dB | 0.1533 dB | 0.04658 dB | model, its parameters from the extracted core | `signoff run signoff/rutmix.toml`, model |
+| Failed checks of the trim search's self-checking bench around the model (`trim_bench`) | at most 0 | 0 |  |  | RTL | `signoff run signoff/rutmix.toml`, trim_rtl |
+| Outputs of the trim search that are unknown after reset, in Icarus (`trim_reset`) | at most 0 | 0 |  |  | RTL | `signoff run signoff/rutmix.toml`, trim_rtl |
+| Violations of the routed trim search in the kit's stock OpenROAD flow (`trim_routed`) | at most 0 | 0 |  |  | routed | `signoff run signoff/rutmix.toml`, trim_flow |
+| Worst setup slack of the routed trim search at the slow and fast corners, 5 % derate (`trim_setup`) | at least 0 ns | 3.72 ns |  |  | routed | `signoff run signoff/rutmix.toml`, trim_flow |
+| Worst hold slack of the routed trim search at the slow and fast corners, 5 % derate (`trim_hold`) | at least 0 ns | 0.1013 ns |  |  | routed | `signoff run signoff/rutmix.toml`, trim_flow |
+| DSB noise figure, high range, an estimate from .noise (`nf_dsb`) | stretch, at most 10 dB | 5.953 dB | 6.687 dB | 5.568 dB | extracted core | `signoff run signoff/rutmix.toml`, noise |
+| Mixer gain from the RF-pair bases to the IF tank, high range, as the gain budget carries it (`mixer_gain`) | at least -4 dB and at most 0 dB | -2.349 dB | -2.629 dB | -2.519 dB | extracted core | `signoff run signoff/rutmix.toml`, rx |
+| Phase margin of the vb_lo follower loop in the bias cell, loaded by the LO balun and LO buffer (`vb_lo_phase_margin`) | at least 45 deg | 60.87 deg | 62.51 deg | 59.28 deg | extracted core | `signoff run signoff/rutmix.toml`, vb_lo_loop |
+| Gain step between the ranges at code 8, 60 GHz, LNA and RF balun into the RF pair, every one of 20 mismatch samples (`gain_step_mismatch`) | at least 12 dB and at most 18 dB | 13.39 to 15.06 dB, 20 samples |  |  | extracted core | `signoff run signoff/rutmix.toml`, step |
+| Trimmed conversion gain of the Verilog-A model, high range, with parameters from block runs at the corner (`model_gain`) | at least 12 dB and at most 15 dB | 14.07 dB | 13.42 dB | 13.78 dB | model, its parameters from the extracted core | `signoff run signoff/rutmix.toml`, model |
+| LO power at the IF output, worst of 20 mismatch samples, before trim, with the drawn mixer core extracted (`core_lo_feedthrough`) | at most -40 dBm | -53.75 dBm, 20 samples |  |  | extracted core | `signoff run signoff/mixer_core.toml`, core |
 <!-- end of results table -->
 
 ## Curves
