@@ -101,13 +101,15 @@ Every figure below comes from one whole run of each sign-off configuration at th
 
 The plots are made by `python3 -m rutmix.datasheet` from the same runs and from the model records (`make model_records`). Each says what made it.
 
-The conversion gain over the band is shown both ways. With the LO fixed at 55 GHz, the band edges land at 3 and 7 GHz on the IF tank's skirts. With the LO moved to keep a 5 GHz IF, the gain follows the LNA alone.
+The conversion gain over the band is shown both ways. With the LO fixed at 55 GHz, the band edges land at 3 and 7 GHz on the IF tank's skirts. With the LO moved to keep a 5 GHz IF, the model's gain follows the LNA's response, since the model takes the LO path and the RF pair as flat over the band.
 
 ![Conversion gain over the band](plots/gain_band.png)
 
 ![Conversion gain against the trim code](plots/gain_codes.png)
 
 ![Compression in both ranges](plots/compression.png)
+
+The model's input P1dB in the low range is -10.8, -13.2 and -7.0 dBm at tt, ss_cold and ff_hot, within 1.9 dB of the transistors' figures in the results table, which are the ones signed off.
 
 ![S11 over the band](plots/s11.png)
 
