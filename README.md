@@ -70,7 +70,7 @@ Records too long for CI run outside it, write Markdown into `doc/` and record mi
 | `make trim_cases` | the trim sweep alone at the locked corners and the crossings, the trim search bench's inputs | `tests/cases/trim/` |
 | `make trim_proxies` | readings that a one-bit comparator could take in place of the law, on the trim cases | `doc/trim_proxies.md` |
 
-`make check` needs the project's `signoff` command on the PATH, with ngspice 45, xschem, Magic, Netgen, KLayout and its Python module (found through `$PYTHON_EXE`), OpenVAF, Icarus Verilog, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` ends with a verdict line, and only a last line of SIGNOFF PASS is signed off. While rows stay in `signoff/pending`, the run ends SIGNOFF OPEN. `make datasheet` also needs matplotlib (`pip install ".[plot]"`).
+`make check` needs the project's `signoff` command on the PATH, with ngspice 45, xschem, Magic, Netgen, KLayout and its Python module (found through `$PYTHON_EXE`), OpenVAF, Icarus Verilog, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` ends with a verdict line, and only a last line of SIGNOFF PASS is signed off. Both configurations end SIGNOFF PASS, since `signoff/pending` holds no row of the specification, only the project's own open items. `make datasheet` also needs matplotlib (`pip install ".[plot]"`).
 
 ## Layout of the project
 
