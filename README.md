@@ -59,7 +59,7 @@ make check      # the test command: netlists, layout, model, pytest, signoff run
 make datasheet  # the datasheet's results table and plots, from the last make check and the model records
 ```
 
-Records too long for CI run outside it, write Markdown into `doc/` and record misses as they come out. Each took between 2 and 60 minutes of wall time here, on three or four cores.
+Records too long for CI run outside it, write Markdown into `doc/` and record misses as they come out. Each took between 1 and 70 minutes of wall time here, on two to four cores.
 
 | Target | What it runs | Written to |
 |---|---|---|
