@@ -155,8 +155,14 @@ def write_table(datasheet, rows):
 
 # plots
 
-def made_by(figure, text):
-    figure.text(0.01, 0.01, text, fontsize=6, color="0.35", ha="left", va="bottom")
+def finish(figure, axes, note, output, legend_columns=None, grid_axis="both"):
+    """Legend, grid and the line that says what made the plot, then the PNG."""
+    if legend_columns:
+        axes.legend(fontsize=6, ncol=legend_columns)
+    axes.grid(alpha=0.3, axis=grid_axis)
+    figure.text(0.01, 0.01, note, fontsize=6, color="0.35", ha="left", va="bottom")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.savefig(output)
 
 
 def s11_curves(run_dir):
@@ -180,11 +186,7 @@ def plot_s11(run_dir, output, pyplot):
     axes.axhline(-10, color="k", lw=0.8)
     axes.set_xlabel("Frequency (GHz)")
     axes.set_ylabel("S11 (dB)")
-    axes.legend(fontsize=6, ncol=2)
-    axes.grid(alpha=0.3)
-    made_by(figure, "Extracted core: s11 bench of signoff run signoff/rutmix.toml, trimmed code")
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    figure.savefig(output)
+    finish(figure, axes, "Extracted core: s11 bench of signoff run signoff/rutmix.toml, trimmed code", output, legend_columns=2)
 
 
 def plot_lo_feedthrough(values, output, pyplot):
@@ -201,10 +203,7 @@ def plot_lo_feedthrough(values, output, pyplot):
     axes.tick_params(axis="x", labelsize=6)
     axes.set_xlabel("Mismatch sample at tt")
     axes.set_ylabel("LO at IF output (dBm)")
-    axes.grid(alpha=0.3, axis="y")
-    made_by(figure, "Extracted core: lo_ft bench of signoff run signoff/rutmix.toml, 20 samples, code 8")
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    figure.savefig(output)
+    finish(figure, axes, "Extracted core: lo_ft bench of signoff run signoff/rutmix.toml, 20 samples, code 8", output, grid_axis="y")
 
 
 def read_record(path, columns):
@@ -245,11 +244,7 @@ def plot_codes(records, output, pyplot):
     axes.axhspan(12, 15, color="0.92")
     axes.set_xlabel("Trim code")
     axes.set_ylabel("Conversion gain (dB)")
-    axes.legend(fontsize=6, ncol=3)
-    axes.grid(alpha=0.3)
-    made_by(figure, MODEL_NOTE + ", 60 GHz, -40 dBm")
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    figure.savefig(output)
+    finish(figure, axes, MODEL_NOTE + ", 60 GHz, -40 dBm", output, legend_columns=3)
 
 
 def plot_band(records, output, pyplot):
@@ -265,11 +260,7 @@ def plot_band(records, output, pyplot):
     axes.axhspan(12, 15, color="0.92")
     axes.set_xlabel("RF (GHz)")
     axes.set_ylabel("Conversion gain, high range (dB)")
-    axes.legend(fontsize=6, ncol=2)
-    axes.grid(alpha=0.3)
-    made_by(figure, MODEL_NOTE + ", trimmed code")
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    figure.savefig(output)
+    finish(figure, axes, MODEL_NOTE + ", trimmed code", output, legend_columns=2)
 
 
 def plot_compression(records, output, pyplot):
@@ -283,11 +274,7 @@ def plot_compression(records, output, pyplot):
                       color=f"C{number}", label=f"{corner}, {gain_range}")
     axes.set_xlabel("RF input (dBm)")
     axes.set_ylabel("IF output into 100 ohm (dBm)")
-    axes.legend(fontsize=6, ncol=3)
-    axes.grid(alpha=0.3)
-    made_by(figure, MODEL_NOTE + ", trimmed code, 60 GHz")
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    figure.savefig(output)
+    finish(figure, axes, MODEL_NOTE + ", trimmed code, 60 GHz", output, legend_columns=3)
 
 
 def main(argv=None):

@@ -105,13 +105,9 @@ def law_readings(readings, temp_c):
     return inverse_gm + WEIGHT * resistance
 
 
-def first_crossing(readings, target):
-    """The first code whose reading falls to target or below, as a TrimResult.
-
-    Readings must fall strictly with code. With no crossing the code is 15, and with a
-    crossing at code 0 it is 0. Either is clipped when the target lies more than half
-    that end's step beyond it.
-    """
+def falling_readings(readings, target):
+    """Readings as an array and the target as a number, or ValueError unless there are at
+    least 2 finite readings that fall strictly with code and a finite target."""
     readings = np.asarray(readings, dtype=float)
     target = float(target)
     if readings.ndim != 1 or len(readings) < 2:
@@ -120,6 +116,17 @@ def first_crossing(readings, target):
         raise ValueError("readings and target must be finite")
     if not np.all(np.diff(readings) < 0):
         raise ValueError(f"readings must fall strictly with code, got {readings}")
+    return readings, target
+
+
+def first_crossing(readings, target):
+    """The first code whose reading falls to target or below, as a TrimResult.
+
+    Readings must fall strictly with code. With no crossing the code is 15, and with a
+    crossing at code 0 it is 0. Either is clipped when the target lies more than half
+    that end's step beyond it.
+    """
+    readings, target = falling_readings(readings, target)
 
     crossed = np.nonzero(readings <= target)[0]
     code = int(crossed[0]) if len(crossed) else len(readings) - 1
@@ -137,14 +144,7 @@ def crossing_code(readings, target):
     Linear between the two codes around the crossing, and extrapolated from the end
     pair where the target lies beyond either end.
     """
-    readings = np.asarray(readings, dtype=float)
-    target = float(target)
-    if readings.ndim != 1 or len(readings) < 2:
-        raise ValueError("need at least 2 readings")
-    if not (np.all(np.isfinite(readings)) and math.isfinite(target)):
-        raise ValueError("readings and target must be finite")
-    if not np.all(np.diff(readings) < 0):
-        raise ValueError("readings must fall strictly with code")
+    readings, target = falling_readings(readings, target)
     below = np.nonzero(readings <= target)[0]
     upper = int(below[0]) if len(below) else len(readings) - 1
     upper = max(upper, 1)

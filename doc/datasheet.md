@@ -109,7 +109,7 @@ The conversion gain over the band is shown both ways. With the LO fixed at 55 GH
 
 ![Compression in both ranges](plots/compression.png)
 
-The model's input P1dB in the low range is -10.8, -13.2 and -7.0 dBm at tt, ss_cold and ff_hot, within 1.9 dB of the transistors' figures in the results table, which are the ones signed off.
+The model's input P1dB in the low range is -10.8, -13.2 and -7.0 dBm at tt, ss_cold and ff_hot (`make model_records`), within 1.9 dB of the transistors' figures in the results table, which are the ones signed off.
 
 ![S11 over the band](plots/s11.png)
 
@@ -119,4 +119,4 @@ The model's input P1dB in the low range is -10.8, -13.2 and -7.0 dBm at tt, ss_c
 
 ## Limits of this release
 
-The on-chip search's comparator is not built, as described under Trim. The trimmed gain spans 12.26 to 14.66 dB over the crossings of the supply, temperature and process ranges, recorded outside CI in `doc/crossings.md`. Under mismatch it spreads with about 0.7 dB sigma, and 1 of 20 samples at tt and 2 of 20 at ss_cold fell outside 12 to 15 dB (`doc/trim_mismatch.md`). No row of the specification holds the gain under mismatch. The noise figure is an estimate from .noise, since ngspice has no periodic noise analysis.
+The on-chip search's comparator is not built, as described under Trim. The trimmed gain spans 12.26 to 14.66 dB over the crossings of the supply, temperature and process ranges, on the extracted core, recorded outside CI by `make crossings` in `doc/crossings.md`. Under mismatch it spreads with about 0.7 dB sigma on the extracted core, and 1 of 20 samples at tt and 2 of 20 at ss_cold fell outside 12 to 15 dB (`make trim_mismatch`, `doc/trim_mismatch.md`). No row of the specification holds the gain under mismatch. The noise figure is an estimate from .noise, since ngspice has no periodic noise analysis.

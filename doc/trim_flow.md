@@ -34,7 +34,7 @@ The external share of each port path is 20 % of the period. Inputs are driven by
 
 ## Figures
 
-These are from the routed layout, timed by the flow's finish step with OpenRCX parasitics, in `NUM_CORES=2 signoff sim signoff/rutmix.toml trim_flow` on commit 20ed175 of the branch trimflow. The flow took about 100 s of wall time on 2 cores.
+These are from the routed layout, timed by the flow's finish step with OpenRCX parasitics, in `NUM_CORES=2 signoff sim signoff/rutmix.toml trim_flow` at commit 20ed175, and the whole `signoff run signoff/rutmix.toml` gave the same three figures. The flow took about 100 s of wall time on 2 cores.
 
 | Figure | Slow | Fast | Row limit |
 |---|---|---|---|
