@@ -146,22 +146,92 @@ C {sg13g2_pr/rppd.sym} 300 500 0 0 {name=Rfeed3 w=0.5e-6 l=1.8e-6 model=rppd bod
 C {lab_pin.sym} 300 470 0 0 {name=l69 sig_type=std_logic lab=vb_q3}
 C {lab_pin.sym} 300 530 0 0 {name=l70 sig_type=std_logic lab=b3}
 T {1 kohm feed, same as Rfeed1 so the bias replica scales} 330 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 3000 300 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=8}
-C {lab_pin.sym} 3020 270 0 0 {name=l71 sig_type=std_logic lab=n3}
-C {lab_pin.sym} 2980 300 0 0 {name=l72 sig_type=std_logic lab=b3}
-C {lab_pin.sym} 3020 330 0 0 {name=l73 sig_type=std_logic lab=e3}
-C {lab_pin.sym} 3020 300 0 0 {name=l74 sig_type=std_logic lab=vss}
-T {Nx=8: 0.5 mA a unit, low re so Rdegen stays near 3 (re + 1/gm)} 3040 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 3000 300 0 0 {name=Q3a model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 3020 270 0 0 {name=lQ3ac sig_type=std_logic lab=n3}
+C {lab_pin.sym} 2980 300 0 0 {name=lQ3ab sig_type=std_logic lab=b3}
+C {lab_pin.sym} 3020 330 0 0 {name=lQ3ae sig_type=std_logic lab=e3}
+C {lab_pin.sym} 3020 300 0 0 {name=lQ3as sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 3200 300 0 0 {name=Q3b model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 3220 270 0 0 {name=lQ3bc sig_type=std_logic lab=n3}
+C {lab_pin.sym} 3180 300 0 0 {name=lQ3bb sig_type=std_logic lab=b3}
+C {lab_pin.sym} 3220 330 0 0 {name=lQ3be sig_type=std_logic lab=e3}
+C {lab_pin.sym} 3220 300 0 0 {name=lQ3bs sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 3400 300 0 0 {name=Q3c model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 3420 270 0 0 {name=lQ3cc sig_type=std_logic lab=n3}
+C {lab_pin.sym} 3380 300 0 0 {name=lQ3cb sig_type=std_logic lab=b3}
+C {lab_pin.sym} 3420 330 0 0 {name=lQ3ce sig_type=std_logic lab=e3}
+C {lab_pin.sym} 3420 300 0 0 {name=lQ3cs sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 3600 300 0 0 {name=Q3d model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 3620 270 0 0 {name=lQ3dc sig_type=std_logic lab=n3}
+C {lab_pin.sym} 3580 300 0 0 {name=lQ3db sig_type=std_logic lab=b3}
+C {lab_pin.sym} 3620 330 0 0 {name=lQ3de sig_type=std_logic lab=e3}
+C {lab_pin.sym} 3620 300 0 0 {name=lQ3ds sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 3800 300 0 0 {name=Q3e model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 3820 270 0 0 {name=lQ3ec sig_type=std_logic lab=n3}
+C {lab_pin.sym} 3780 300 0 0 {name=lQ3eb sig_type=std_logic lab=b3}
+C {lab_pin.sym} 3820 330 0 0 {name=lQ3ee sig_type=std_logic lab=e3}
+C {lab_pin.sym} 3820 300 0 0 {name=lQ3es sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 4000 300 0 0 {name=Q3f model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 4020 270 0 0 {name=lQ3fc sig_type=std_logic lab=n3}
+C {lab_pin.sym} 3980 300 0 0 {name=lQ3fb sig_type=std_logic lab=b3}
+C {lab_pin.sym} 4020 330 0 0 {name=lQ3fe sig_type=std_logic lab=e3}
+C {lab_pin.sym} 4020 300 0 0 {name=lQ3fs sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 4200 300 0 0 {name=Q3g model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 4220 270 0 0 {name=lQ3gc sig_type=std_logic lab=n3}
+C {lab_pin.sym} 4180 300 0 0 {name=lQ3gb sig_type=std_logic lab=b3}
+C {lab_pin.sym} 4220 330 0 0 {name=lQ3ge sig_type=std_logic lab=e3}
+C {lab_pin.sym} 4220 300 0 0 {name=lQ3gs sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 4400 300 0 0 {name=Q3h model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 4420 270 0 0 {name=lQ3hc sig_type=std_logic lab=n3}
+C {lab_pin.sym} 4380 300 0 0 {name=lQ3hb sig_type=std_logic lab=b3}
+C {lab_pin.sym} 4420 330 0 0 {name=lQ3he sig_type=std_logic lab=e3}
+C {lab_pin.sym} 4420 300 0 0 {name=lQ3hs sig_type=std_logic lab=vss}
+T {Q3: eight separate Nx=1 units, 0.5 mA each, so the stage-1 tank carries eight area draws; low re keeps Rdegen3 near 3 (re + 1/gm)} 3040 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3020 600 0 0 {name=Rdegen3 w=10e-6 l=0.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3020 570 0 0 {name=l75 sig_type=std_logic lab=e3}
 C {lab_pin.sym} 3020 630 0 0 {name=l76 sig_type=std_logic lab=vss}
 T {30 ohm, three times re + 1/gm of Q3 at 4 mA, so the gain is Rload2/Rdegen3} 3050 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 3000 0 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=8}
-C {lab_pin.sym} 3020 -30 0 0 {name=l77 sig_type=std_logic lab=out}
-C {lab_pin.sym} 2980 0 0 0 {name=l78 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 3020 30 0 0 {name=l79 sig_type=std_logic lab=n3}
-C {lab_pin.sym} 3020 0 0 0 {name=l80 sig_type=std_logic lab=vss}
-T {cascode, same size as Q3} 3040 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 3000 0 0 0 {name=Q4a model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 3020 -30 0 0 {name=lQ4ac sig_type=std_logic lab=out}
+C {lab_pin.sym} 2980 0 0 0 {name=lQ4ab sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 3020 30 0 0 {name=lQ4ae sig_type=std_logic lab=n3}
+C {lab_pin.sym} 3020 0 0 0 {name=lQ4as sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 3200 0 0 0 {name=Q4b model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 3220 -30 0 0 {name=lQ4bc sig_type=std_logic lab=out}
+C {lab_pin.sym} 3180 0 0 0 {name=lQ4bb sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 3220 30 0 0 {name=lQ4be sig_type=std_logic lab=n3}
+C {lab_pin.sym} 3220 0 0 0 {name=lQ4bs sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 3400 0 0 0 {name=Q4c model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 3420 -30 0 0 {name=lQ4cc sig_type=std_logic lab=out}
+C {lab_pin.sym} 3380 0 0 0 {name=lQ4cb sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 3420 30 0 0 {name=lQ4ce sig_type=std_logic lab=n3}
+C {lab_pin.sym} 3420 0 0 0 {name=lQ4cs sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 3600 0 0 0 {name=Q4d model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 3620 -30 0 0 {name=lQ4dc sig_type=std_logic lab=out}
+C {lab_pin.sym} 3580 0 0 0 {name=lQ4db sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 3620 30 0 0 {name=lQ4de sig_type=std_logic lab=n3}
+C {lab_pin.sym} 3620 0 0 0 {name=lQ4ds sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 3800 0 0 0 {name=Q4e model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 3820 -30 0 0 {name=lQ4ec sig_type=std_logic lab=out}
+C {lab_pin.sym} 3780 0 0 0 {name=lQ4eb sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 3820 30 0 0 {name=lQ4ee sig_type=std_logic lab=n3}
+C {lab_pin.sym} 3820 0 0 0 {name=lQ4es sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 4000 0 0 0 {name=Q4f model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 4020 -30 0 0 {name=lQ4fc sig_type=std_logic lab=out}
+C {lab_pin.sym} 3980 0 0 0 {name=lQ4fb sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 4020 30 0 0 {name=lQ4fe sig_type=std_logic lab=n3}
+C {lab_pin.sym} 4020 0 0 0 {name=lQ4fs sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 4200 0 0 0 {name=Q4g model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 4220 -30 0 0 {name=lQ4gc sig_type=std_logic lab=out}
+C {lab_pin.sym} 4180 0 0 0 {name=lQ4gb sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 4220 30 0 0 {name=lQ4ge sig_type=std_logic lab=n3}
+C {lab_pin.sym} 4220 0 0 0 {name=lQ4gs sig_type=std_logic lab=vss}
+C {sg13g2_pr/npn13G2.sym} 4400 0 0 0 {name=Q4h model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 4420 -30 0 0 {name=lQ4hc sig_type=std_logic lab=out}
+C {lab_pin.sym} 4380 0 0 0 {name=lQ4hb sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 4420 30 0 0 {name=lQ4he sig_type=std_logic lab=n3}
+C {lab_pin.sym} 4420 0 0 0 {name=lQ4hs sig_type=std_logic lab=vss}
+T {cascode, eight units like Q3, whose capacitance also loads the stage-1 tank through Q3's Cmu} 3040 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3020 -300 0 0 {name=Rload2 w=3e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3020 -330 0 0 {name=l81 sig_type=std_logic lab=vdd_lna}
 C {lab_pin.sym} 3020 -270 0 0 {name=l82 sig_type=std_logic lab=out}
