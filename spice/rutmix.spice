@@ -8,14 +8,14 @@ Xbase rf_c b1 coil l=220p f=60g q=10
 Xemitter e1 vss coil l=20p f=60g q=10
 * 115 pH tunes c1 to 66 GHz at the typical corner. The HBT corner moves the tank with its
 * capacitance and its gain with fT in opposite senses at 60 GHz, which more than halves the corner spread.
-Xload1 c1 vdd_lna coil l=113.5p f=60g q=10
+Xload1 c1 vdd_lna coil l=110p f=60g q=10
 .ends lna_front
 
 .subckt rutmix rf_in lo_in if_p if_n trim0 trim1 trim2 trim3 gain_hi vdd_lna vdd vss
 
 * LNA and RF balun
 Xfront rf_in lna_out vdd_lna vss vb_q1 vb_q3 twin lna_front
-Xbalun_rf lna_out vdd_lna rf_p rf_n vb_rf balun l=150p f=60g q=10 k=0.8 kh=0.9 cw=10f
+Xbalun_rf lna_out vdd_lna rf_p rf_n vb_rf balun l=175p f=60g q=10 k=0.8 kh=0.9 cw=10f
 * 1 pF at the centre tap, 2.7 ohm at 60 GHz, a kit MIM beside the balun rather than in the drawn core
 XCtap vb_rf vss cap_cmim w=26u l=26u m=1
 
@@ -51,8 +51,8 @@ Xtank_cap_p if_tank_p vdd cap_cmim w=20.8u l=20.8u m=1
 Xtank_cap_n if_tank_n vdd cap_cmim w=20.8u l=20.8u m=1
 * 128 ohm in parallel with the coil's 450 ohm and the buffer's 3 kohm gives 96 ohm a side, Q of 2.2.
 * It makes up the 0.4 dB that the drawn core's wiring costs the mixer.
-Xtank_res_p if_tank_p vdd vss rppd w=4u l=1.7u b=0 m=1
-Xtank_res_n if_tank_n vdd vss rppd w=4u l=1.7u b=0 m=1
+Xtank_res_p if_tank_p vdd vss rppd w=4u l=2.0u b=0 m=1
+Xtank_res_n if_tank_n vdd vss rppd w=4u l=2.0u b=0 m=1
 
 * LO input match and balun
 * 108 fF series and 158 fF shunt turn the balun's 5.9 + j43 ohm into 50 ohm at 55 GHz

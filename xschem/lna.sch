@@ -134,7 +134,7 @@ C {sg13g2_pr/cap_cpara.sym} 1100 0 0 0 {name=Cwire2 model=cparasitic C=5f spicep
 C {lab_pin.sym} 1100 -30 0 0 {name=l63 sig_type=std_logic lab=c1}
 C {lab_pin.sym} 1100 30 0 0 {name=l64 sig_type=std_logic lab=vss}
 T {estimated collector wire} 1130 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 -600 0 0 {name=Rload1 w=1.5e-6 l=8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 -600 0 0 {name=Rload1 w=1.5e-6 l=1.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -630 0 0 {name=l65 sig_type=std_logic lab=vdd_lna}
 C {lab_pin.sym} 300 -570 0 0 {name=l66 sig_type=std_logic lab=c1}
 T {1.4 kohm shunt, Q near 5 with the coil loss, so that a slow HBT corner pulls the tank down towards 60 GHz} 330 -620 0 0 0.2 0.2 {}
@@ -232,7 +232,7 @@ C {lab_pin.sym} 4380 0 0 0 {name=lQ4hb sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 4420 30 0 0 {name=lQ4he sig_type=std_logic lab=n3}
 C {lab_pin.sym} 4420 0 0 0 {name=lQ4hs sig_type=std_logic lab=vss}
 T {cascode, eight units like Q3, whose capacitance also loads the stage-1 tank through Q3's Cmu} 3040 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3020 -300 0 0 {name=Rload2 w=3e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3020 -300 0 0 {name=Rload2 w=3e-6 l=1.45e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3020 -330 0 0 {name=l81 sig_type=std_logic lab=vdd_lna}
 C {lab_pin.sym} 3020 -270 0 0 {name=l82 sig_type=std_logic lab=out}
 T {110 ohm shunt load, dominates the balun load so the stage gain is a resistor ratio} 3050 -320 0 0 0.2 0.2 {}
