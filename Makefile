@@ -23,7 +23,7 @@ build/%.spice: xschem/%.sch
 # The GDS is built, never committed
 layout: build/mixer_core.gds
 
-build/mixer_core.gds: layout/mixer_core.py
+build/mixer_core.gds: layout/mixer_core.py layout/drawing.py
 	@mkdir -p build
 	$(KLAYOUT_PYTHON) layout/mixer_core.py $@
 
