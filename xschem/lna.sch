@@ -24,10 +24,6 @@ C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=Rfeed1 w=0.5e-6 l=1.8e-6 model=rppd body=
 C {lab_pin.sym} 0 170 0 0 {name=l3 sig_type=std_logic lab=vb_q1}
 C {lab_pin.sym} 0 230 0 0 {name=l4 sig_type=std_logic lab=b1}
 T {1 kohm feed, 20x the input resistance so it costs little noise} 30 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 400 0 0 {name=Cwire1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 370 0 0 {name=l5 sig_type=std_logic lab=b1}
-C {lab_pin.sym} 0 430 0 0 {name=l6 sig_type=std_logic lab=vss}
-T {estimated base wire} 30 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 300 800 0 0 {name=Q1a model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 320 770 0 0 {name=lq0c sig_type=std_logic lab=n1}
 C {lab_pin.sym} 280 800 0 0 {name=lq0b sig_type=std_logic lab=b1}
@@ -130,10 +126,6 @@ C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=Ccascode model=cap_cmim w=25e-6 l=25e
 C {lab_pin.sym} 900 -30 0 0 {name=l61 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 900 30 0 0 {name=l62 sig_type=std_logic lab=vss}
 T {0.9 pF cascode base bypass} 930 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 0 0 0 {name=Cwire2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1100 -30 0 0 {name=l63 sig_type=std_logic lab=c1}
-C {lab_pin.sym} 1100 30 0 0 {name=l64 sig_type=std_logic lab=vss}
-T {estimated collector wire} 1130 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 -600 0 0 {name=Rload1 w=1.5e-6 l=8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -630 0 0 {name=l65 sig_type=std_logic lab=vdd_lna}
 C {lab_pin.sym} 300 -570 0 0 {name=l66 sig_type=std_logic lab=c1}
@@ -236,7 +228,3 @@ C {sg13g2_pr/rppd.sym} 3020 -300 0 0 {name=Rload2 w=3e-6 l=1e-6 model=rppd body=
 C {lab_pin.sym} 3020 -330 0 0 {name=l81 sig_type=std_logic lab=vdd_lna}
 C {lab_pin.sym} 3020 -270 0 0 {name=l82 sig_type=std_logic lab=out}
 T {110 ohm shunt load, dominates the balun load so the stage gain is a resistor ratio} 3050 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3200 0 0 0 {name=Cwire3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 3200 -30 0 0 {name=l83 sig_type=std_logic lab=out}
-C {lab_pin.sym} 3200 30 0 0 {name=l84 sig_type=std_logic lab=vss}
-T {estimated output wire} 3230 -20 0 0 0.2 0.2 {}
