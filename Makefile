@@ -21,11 +21,16 @@ build/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
 # The GDS is built, never committed
-layout: build/mixer_core.gds
+layout: build/mixer_core.gds build/lna.gds
 
 build/mixer_core.gds: layout/mixer_core.py layout/drawing.py
 	@mkdir -p build
 	$(KLAYOUT_PYTHON) layout/mixer_core.py $@
+
+# The LNA's sizes come from its netlist, so a retune in the schematic moves the layout too
+build/lna.gds: layout/lna.py layout/drawing.py build/lna.spice
+	@mkdir -p build
+	$(KLAYOUT_PYTHON) layout/lna.py $@ --netlist build/lna.spice
 
 # Verilog-A model of the chain, compiled by OpenVAF
 model: build/rutmix_rx.osdi
@@ -34,9 +39,10 @@ build/rutmix_rx.osdi: model/rutmix_rx.va
 	@mkdir -p build
 	openvaf $< -o $@
 
-# The committed picture of the layout in doc/
-picture: build/mixer_core.gds
+# The committed pictures of the layouts in doc/
+picture: build/mixer_core.gds build/lna.gds
 	$(KLAYOUT_PYTHON) layout/picture.py build/mixer_core.gds doc/mixer_core_layout.png
+	$(KLAYOUT_PYTHON) layout/picture.py build/lna.gds doc/lna_layout.png
 
 sim: netlists layout
 	signoff sim signoff/rutmix.toml rx --corner tt

@@ -133,6 +133,7 @@ class Npn:
         def moved(b):
             return box(b.left - middle + x, y + sign * b.bottom, b.right - middle + x, y + sign * b.top)
         self.c, self.b, self.e = moved(strips[-1]), moved(strips[0]), moved(plate)
+        self.outline = moved(cell.dbbox())
         self.x, self.y = x, y
 
 
@@ -163,3 +164,35 @@ def tap(d, x, y):
 def mos(d, key, w, l, ng):
     cell = d.device(key, "nmos", {"w": w, "l": l, "ng": ng})
     return cell, sorted(shapes(d, cell, "Metal1"), key=lambda b: b.left), shapes(d, cell, "GatPoly")
+
+
+def moved(b, x, y):
+    return box(b.left + x, b.bottom + y, b.right + x, b.top + y)
+
+
+class Resistor:
+    """A straight rppd with its body's lower left corner on (x, y).
+
+    low and high are the Metal1 heads below and above the body, outline the
+    cell's extent (its EXTBlock).
+    """
+
+    def __init__(self, d, w, l, x, y):
+        cell = d.device(f"rppd_w{w}_l{l}", "rppd", {"w": w, "l": l, "b": 0})
+        d.place(cell, x, y)
+        self.low, self.high = [moved(b, x, y) for b in sorted(shapes(d, cell, "Metal1"), key=lambda b: b.bottom)]
+        self.outline = moved(cell.dbbox(), x, y)
+
+
+class Mim:
+    """A cmim with its MIM's lower left corner on (x, y).
+
+    bottom is the Metal5 plate, top the TopMetal1 over the top plate; the
+    schematic names the top plate first.
+    """
+
+    def __init__(self, d, w, l, x, y):
+        cell = d.device(f"cmim_w{w}_l{l}", "cmim", {"w": w, "l": l})
+        d.place(cell, x, y)
+        self.bottom = moved(shapes(d, cell, "Metal5")[0], x, y)
+        self.top = moved(shapes(d, cell, "TopMetal1")[0], x, y)

@@ -1,4 +1,4 @@
-"""PNG of the mixer_core layout, drawn with the kit's KLayout layer colours."""
+"""PNG of a drawn cell's layout, with the kit's KLayout layer colours."""
 import argparse
 import os
 import pathlib
