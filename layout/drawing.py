@@ -14,7 +14,7 @@ LAYERS = {
     "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
     "TopMetal1": (126, 0), "TopMetal2": (134, 0),
     "Via1": (19, 0), "Via2": (29, 0), "Via3": (49, 0), "Via4": (66, 0), "TopVia1": (125, 0), "TopVia2": (133, 0),
-    "TopMetal2.text": (134, 25),
+    "Metal3.text": (30, 25), "TopMetal2.text": (134, 25),
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 
@@ -100,8 +100,8 @@ class Drawing:
         self.stack(lower, "TopMetal2", x - half, y - half, x + half, y + half)
         self.label(net, x, y)
 
-    def label(self, net, x, y):
-        self.top.shapes(self.layers["TopMetal2.text"]).insert(db.DText(net, db.DTrans(x, y)))
+    def label(self, net, x, y, layer="TopMetal2"):
+        self.top.shapes(self.layers[f"{layer}.text"]).insert(db.DText(net, db.DTrans(x, y)))
 
     def write(self, path):
         options = db.SaveLayoutOptions()

@@ -127,6 +127,8 @@ def cascode_row(d, devices):
     slots = row(d, emitters, 12, 0.0)
     left, main, right = slots[:5], slots[5:7], slots[7:]
     track(d, N1_Y, slots[0].e.left, slots[-1].e.right)
+    # The trim sweep probes n1 by name, and under a layout fault only labelled nets keep theirs
+    d.label("n1", 0.0, N1_Y, "Metal3")
 
     # base bars: twin on each side, vcas in the middle
     strip = main[0].b
