@@ -49,9 +49,13 @@ def chip_lines(header, netlist, code, gain_hi, vdd_ctrl):
 
 
 class Run:
-    """One corner's run folder, as signoff hands it to a command bench."""
+    """One corner's run folder, as signoff hands it to a command bench.
 
-    def __init__(self):
+    schematics names cells that the configuration does not list, whose
+    schematic netlists from build/ join signoff's netlist.
+    """
+
+    def __init__(self, schematics=()):
         missing = [k for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD",
                                "SIGNOFF_TEMP", "SIGNOFF_VDD_CTRL") if not os.environ.get(k)]
         if missing:
@@ -65,6 +69,19 @@ class Run:
         osdi_dir = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
         lines = [f"osdi '{osdi_dir / name}'" for name in OSDI] + ["set num_threads=1"]
         (self.dir / ".spiceinit").write_text("\n".join(lines) + "\n")
+        if schematics:
+            self.netlist = self.with_schematics(schematics)
+
+    def with_schematics(self, cells):
+        lines = [f".include {self.netlist}"]
+        for cell in cells:
+            path = ROOT / "build" / f"{cell}.spice"
+            if not path.is_file():
+                raise SystemExit(f"no schematic netlist {path}: run make netlists")
+            lines.append(f".include {path}")
+        combined = self.dir / "cells_with_schematics.spice"
+        combined.write_text("\n".join(lines) + "\n")
+        return str(combined)
 
     def chip(self, code, gain_hi, rf_dbm=None, lo_on=True, rf_freq=RF_FREQ):
         """The chip with its sources, pad, control drive and IF load."""

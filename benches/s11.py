@@ -7,8 +7,8 @@ from rutmix.measure import s11_db, s11_from_impedance
 BAND = (58e9, 62e9)
 
 
-def main():
-    run = Run()
+def main(run=None):
+    run = run or Run()
     code = trimmed_code(run)
     worst = {}
     for gain_hi in (True, False):
