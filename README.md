@@ -52,7 +52,7 @@ What is not met or not built is listed in `signoff/pending`, which `make check` 
 
 ```
 make sim        # netlists and layout, then the rx bench at typical: trimmed code and gains
-make layout     # build/mixer_core.gds from layout/mixer_core.py
+make layout     # build/mixer_core.gds and build/lna.gds from their scripts in layout/
 make model      # build/rutmix_rx.osdi from model/rutmix_rx.va with OpenVAF
 make flow       # the trim search through the stock OpenROAD flow into build/flow
 make check      # the test command: netlists, layout, model, pytest, signoff run on every configuration, pending list
@@ -81,7 +81,7 @@ Records too long for CI run outside it, write Markdown into `doc/` and record mi
 | `rtl/` | The on-chip trim search |
 | `flow/` | The trim search's OpenROAD flow script, configuration and constraints |
 | `spice/` | `passives.spice` (coil and balun models), `rutmix.spice` (the top level) |
-| `layout/` | The layout script of `mixer_core` and the script of its picture |
+| `layout/` | The layout scripts of `mixer_core` and `lna`, their shared drawing helpers and the script of their pictures |
 | `benches/` | The benches that `signoff/rutmix.toml` names |
 | `rutmix/` | Trim routine, measurements, the model's parameter fits, wrdata, log and flow report readers, netlist walker, the records' and datasheet's writers |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
