@@ -45,7 +45,7 @@ Every port has a labelled pin on TopMetal2 in the top cell, stacked down to the 
 
 ## Results
 
-`signoff run signoff/lna.toml -j 2` ends in SIGNOFF PASS in 74 s (folder build/signoff/lna). The kit's DRC deck finds no error, LVS matches, and the planted fault `tests/faults/lna_twin_base_on_vcas.patch` is caught by LVS ("the ports vcas and twin are shorted"). The match bench runs the s11 bench's code on the chip with the extracted LNA, its pad and coils, and the mixer core, IF buffer and bias cell from their schematics.
+`signoff run signoff/lna.toml -j 2` ends in SIGNOFF PASS in 63 s (folder build/signoff/lna). The kit's DRC deck finds no error, LVS matches, and the planted fault `tests/faults/lna_twin_base_on_vcas.patch` is caught by LVS ("the ports vcas and twin are shorted"). The match bench runs the s11 bench's code on the chip with the extracted LNA, its pad and coils, and the mixer core, IF buffer and bias cell from their schematics.
 
 | Corner | Trim code | S11, high range | S11, low range | lna_s11 (limit -10 dB) |
 |---|---|---|---|---|
