@@ -8,7 +8,7 @@ Xbase rf_c b1 coil l=220p f=60g q=10
 Xemitter e1 vss coil l=20p f=60g q=10
 * 115 pH tunes c1 to 66 GHz at the typical corner. The HBT corner moves the tank with its
 * capacitance and its gain with fT in opposite senses at 60 GHz, which more than halves the corner spread.
-Xload1 c1 vdd_lna coil l=110p f=60g q=10
+Xload1 c1 vdd_lna coil l=106p f=60g q=10
 .ends lna_front
 
 .subckt rutmix rf_in lo_in if_p if_n trim0 trim1 trim2 trim3 gain_hi vdd_lna vdd vss

@@ -126,7 +126,7 @@ C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=Ccascode model=cap_cmim w=25e-6 l=25e
 C {lab_pin.sym} 900 -30 0 0 {name=l61 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 900 30 0 0 {name=l62 sig_type=std_logic lab=vss}
 T {0.9 pF cascode base bypass} 930 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 -600 0 0 {name=Rload1 w=1.5e-6 l=1.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 -600 0 0 {name=Rload1 w=1.5e-6 l=1.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -630 0 0 {name=l65 sig_type=std_logic lab=vdd_lna}
 C {lab_pin.sym} 300 -570 0 0 {name=l66 sig_type=std_logic lab=c1}
 T {1.4 kohm shunt, Q near 5 with the coil loss, so that a slow HBT corner pulls the tank down towards 60 GHz} 330 -620 0 0 0.2 0.2 {}
