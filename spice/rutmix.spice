@@ -51,8 +51,8 @@ Xtank_cap_p if_tank_p vdd cap_cmim w=20.8u l=20.8u m=1
 Xtank_cap_n if_tank_n vdd cap_cmim w=20.8u l=20.8u m=1
 * 128 ohm in parallel with the coil's 450 ohm and the buffer's 3 kohm gives 96 ohm a side, Q of 2.2.
 * It makes up the 0.4 dB that the drawn core's wiring costs the mixer.
-Xtank_res_p if_tank_p vdd vss rppd w=4u l=2.0u b=0 m=1
-Xtank_res_n if_tank_n vdd vss rppd w=4u l=2.0u b=0 m=1
+Xtank_res_p if_tank_p vdd vss rppd w=4u l=2.4u b=0 m=1
+Xtank_res_n if_tank_n vdd vss rppd w=4u l=2.4u b=0 m=1
 
 * LO input match and balun
 * 108 fF series and 158 fF shunt turn the balun's 5.9 + j43 ohm into 50 ohm at 55 GHz
