@@ -9,10 +9,9 @@ import numpy as np
 CODES = 16
 READINGS = ("current", "vbe", "vce", "supply")
 
-# DAC law: 10 + 3 code half-units feed Q1, and the rest of the vdd_lna current does not
-# move with the code.
-DAC_FIXED = 10
-DAC_STEP = 3
+# DAC law: Q1's current grows by DAC_RATIO a code, and the rest of the vdd_lna current
+# does not move with the code. DAC_RATIO is the bias cell's dac_ratio.
+DAC_RATIO = 1.1204
 
 # Q1's own heating, from the kit's npn13G2: Vbe falls by KAPPA for each kelvin
 # and the junction rises by THERMAL_RESISTANCE for each watt of Q1's four Nx=1 units, each
@@ -64,12 +63,15 @@ def check_sweep(readings):
 
 
 def q1_current(current):
-    """Q1's share of the vdd_lna current at each code, from the DAC's straight line."""
-    codes = np.arange(len(current))
-    slope = np.polyfit(codes, current, 1)[0]
-    if not slope > 0:
+    """Q1's share of the vdd_lna current at each code, from a least-squares fit of a fixed
+    current plus a geometric one that grows by DAC_RATIO a code."""
+    current = np.asarray(current, dtype=float)
+    geometric = DAC_RATIO ** np.arange(len(current))
+    basis = np.column_stack([np.ones(len(current)), geometric])
+    scale = np.linalg.lstsq(basis, current, rcond=None)[0][1]
+    if not scale > 0:
         raise ValueError("current does not rise with code")
-    return slope * (DAC_FIXED / DAC_STEP + codes)
+    return scale * geometric
 
 
 def junction_temperature(temp_c, vce, collector):

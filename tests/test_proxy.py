@@ -46,7 +46,7 @@ def test_worst_error_needs_thresholds_and_readings():
 
 def test_law_step_at_tt_is_millivolts():
     readings, temp_c = read_case("tests/cases/trim/tt.txt")
-    step, drop = law_step_mv(readings, temp_c, 6)
+    step, drop = law_step_mv(readings, temp_c, 9)
     # Q1 moves by 0.35 mA a code on 23.9 ohm less 1.55 r_series, about 8.6 ohm
     assert 2.0 < step < 4.0
     assert 40.0 < drop < 60.0

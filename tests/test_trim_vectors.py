@@ -36,7 +36,7 @@ def levels_up_to(code):
 def test_read_case_known_answer():
     readings, temp_c = read_case(CASES / "ss_cold.txt")
     assert temp_c == 0
-    assert readings["current"][0] == pytest.approx(4.50794e-3)
+    assert readings["current"][0] == pytest.approx(4.40942e-3)
     assert readings["supply"][15] == pytest.approx(1.43)
     assert read_case(CASES / "ff_hot.txt")[1] == 85
 
@@ -55,14 +55,14 @@ def test_read_case_needs_one_number_for_the_temperature(tmp_path):
 
 def test_read_case_refuses_a_garbled_table(tmp_path):
     path = tmp_path / "garbled.txt"
-    path.write_text((CASES / "tt.txt").read_text().replace("0.00548576", "0.0054x576"))
+    path.write_text((CASES / "tt.txt").read_text().replace("0.00543826", "0.0054x826"))
     with pytest.raises(ValueError):
         read_case(path)
 
 
 def test_comparator_levels_at_the_locked_corners():
     # the routine's codes at tt, ss_cold and ff_hot
-    for name, code in [("tt", 6), ("ss_cold", 13), ("ff_hot", 3)]:
+    for name, code in [("tt", 9), ("ss_cold", 14), ("ff_hot", 5)]:
         picked, levels = comparator_levels(*read_case(CASES / f"{name}.txt"))
         assert picked == code
         assert levels == levels_up_to(code)
@@ -70,8 +70,8 @@ def test_comparator_levels_at_the_locked_corners():
 
 def test_comparator_levels_follow_the_temperature():
     readings, temp_c = read_case(CASES / "tt.txt")
-    assert comparator_levels(readings, temp_c)[0] == 6
-    assert comparator_levels(readings, temp_c + 60)[0] != 6
+    assert comparator_levels(readings, temp_c)[0] == 9
+    assert comparator_levels(readings, temp_c + 60)[0] != 9
 
 
 def test_end_cases_are_clipped_at_both_ends():
@@ -206,7 +206,7 @@ def test_bench_passes_the_search_at_every_case(tmp_path):
                             env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
     assert result.returncode == 0, result.stdout + result.stderr
     assert read_bench_output(result.stdout, 13) == {"failures": 0, "reset_unknowns": 0}
-    assert "case ss_cold: routine code 13, search code 13" in result.stdout
+    assert "case ss_cold: routine code 14, search code 14" in result.stdout
 
 
 def test_bench_fails_without_icarus(tmp_path):
