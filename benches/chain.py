@@ -1,6 +1,7 @@
 """Deck builder and ngspice runner shared by the command benches."""
 import os
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -110,8 +111,13 @@ SWEEP_READINGS = {
 assert tuple(SWEEP_READINGS) == READINGS
 
 
-def trim_sweep(run):
-    """All 16 codes in one transient after a supply ramp and a settling time, read at the end of each hold."""
+def trim_sweep(run, extra=None):
+    """All 16 codes in one transient after a supply ramp and a settling time, read at the end of each hold.
+
+    extra maps more column names to ngspice expressions; device vectors (@...[...]) among
+    them are saved as well as the nodes.
+    """
+    readings = dict(SWEEP_READINGS, **(extra or {}))
     lines = run.chip(code=0, gain_hi=True, lo_on=False)
     lines = [line for line in lines if not line.startswith(("Vdd ", "Vlna ", "Vtrim"))]
     lines += [f"Vdd vdd 0 pwl(0 0 {SWEEP_RAMP:g} {{vdd}})", f"Vlna vdd_lna 0 pwl(0 0 {SWEEP_RAMP:g} {{vdd}})"]
@@ -127,16 +133,19 @@ def trim_sweep(run):
     lines += [
         ".options method=gear reltol=1e-4",
         ".control",
-        f"tran 0.2n {SWEEP_SETTLE + 16 * SWEEP_HOLD:g} uic",
     ]
-    for name, expression in SWEEP_READINGS.items():
+    devices = sorted(set(re.findall(r"@[\w.]+\[\w+\]", " ".join(readings.values()))))
+    if devices:
+        lines.append("save all " + " ".join(devices))
+    lines.append(f"tran 0.2n {SWEEP_SETTLE + 16 * SWEEP_HOLD:g} uic")
+    for name, expression in readings.items():
         lines.append(f"let {name} = {expression}")
     for code, at in enumerate(samples):
-        for name in SWEEP_READINGS:
+        for name in readings:
             lines.append(f"meas tran {name}{code} find {name} at={at:g}")
-    lines.append("echo code " + " ".join(SWEEP_READINGS) + " > sweep.txt")
+    lines.append("echo code " + " ".join(readings) + " > sweep.txt")
     for code in range(16):
-        values = " ".join(f"$&{name}{code}" for name in SWEEP_READINGS)
+        values = " ".join(f"$&{name}{code}" for name in readings)
         lines.append(f"echo {code} {values} >> sweep.txt")
     lines += [".endc"]
     run.simulate("sweep", lines)
