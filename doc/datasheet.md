@@ -44,9 +44,24 @@ The control pins take CMOS levels of `vdd_ctrl`, and the benches drive them thro
 
 ## Trim
 
-At a fixed code the kit's HBT corner moves the LNA's gain at 60 GHz by about 2 dB, and the trim code brings it back. The code is found from a DC sweep of the 16 codes with the RF and LO off. At each code we read the current into `vdd_lna`, Q1's base-emitter and collector-emitter voltages and the supply. The trim routine (`python3 -m rutmix.trim SWEEP TEMP_C`) then takes Q1's share of the current from the DAC's straight line, and Q1's series resistance from the Vbe span over the sweep, with its self-heating added back. The code is the first whose 1/gm + 1.55 r_series of Q1 falls to 23.9 ohm or below. A sweep that is not 16 finite readings with a rising current is refused, and a code more than half a step beyond either end is reported as clipped. The routine uses the sweep and the temperature alone, never the corner's name.
+At a fixed code the kit's HBT corner moves the LNA's gain at 60 GHz by about 2 dB, and the trim code brings it back. The code is found from a DC sweep of the 16 codes with the RF and LO off. At each code we read the current into `vdd_lna`, Q1's base-emitter and collector-emitter voltages and the supply. The trim routine (`python3 -m rutmix.trim SWEEP TEMP_C`) then takes Q1's share of the current from the DAC's law, a fixed current plus one that grows by the DAC's ratio a code, and Q1's series resistance from the Vbe span over the sweep, with its self-heating added back. The code is the first whose 1/gm + 1.55 r_series of Q1 falls to 23.9 ohm or below. A sweep that is not 16 finite readings with a rising current is refused, and a code more than half a step beyond either end is reported as clipped. The routine uses the sweep and the temperature alone, never the corner's name.
 
-The routine picks code 6 at tt, 13 at ss_cold and 3 at ff_hot, none clipped, on the extracted core. Q1 carries 10 + 3 code units of the PTAT reference, so its current spans 5.5 to 1 over the codes, and the rest of the `vdd_lna` current does not move with the code.
+The routine picks code 9 at tt, 14 at ss_cold and 5 at ff_hot, none clipped, on the extracted core (`signoff sim signoff/rutmix.toml rx --corner tt,ss_cold,ff_hot`). The law's weight and target were fitted on the earlier linear DAC of 10 + 3 code units and are not refitted yet, and the results table below comes from the whole run made with that DAC.
+
+### Trim DAC
+
+The DAC multiplies Q1's current by r = 1.1204 a code, so that code 15 carries 5.5 times code 0 in the DAC and 5.3 times in Q1, and the rest of the `vdd_lna` current does not move with the code. Two mirror stages each take two bits. A stage with bits of weight a and b multiplies by (1 + (r^a - 1) b1)(1 + (r^b - 1) b2), built as a main device and three switched ones (the third switched by both bits in series), so every code is r times the one below whatever the process. The trim pins pass level shifters onto `vdd`, so that the drain switches stay in triode and every device of a stage keeps one drain voltage. The ratio and the code-0 current are the parameters `dac_ratio` and `dac_zero` of the bias cell.
+
+Q1's current, the emitter current of its four units, from `signoff sim signoff/rutmix.toml dac` on the schematic with the mixer core extracted:
+
+| Corner | Least step | Largest step | Code 0 | Code 8 | Code 15 |
+|---|---|---|---|---|---|
+| tt | 1.1143 | 1.1253 | 1.252 mA | 3.047 mA | 6.587 mA |
+| ss_cold | 1.1116 | 1.1252 | 0.992 mA | 2.404 mA | 5.198 mA |
+| ff_hot | 1.1144 | 1.1272 | 1.740 mA | 4.273 mA | 9.233 mA |
+| tt, 20 mismatch samples | 1.1073 | 1.1390 | 1.057 to 1.548 mA | 2.618 to 3.734 mA | 5.754 to 7.945 mA |
+
+The steps come out a little under r in Q1, because Q1's current falls slightly behind the DAC's at high current, and a little over r where a stage's bits change together (codes 3 to 4, 7 to 8 and 11 to 12). The rows `dac_step_min` and `dac_step_max` hold every step within 1.06 and 1.20 at each corner and over 20 samples.
 
 ### On-chip search
 
