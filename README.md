@@ -44,7 +44,7 @@ The figures below come from one `signoff run signoff/rutmix.toml` at the corners
 
 The trim routine picked code 6 at tt, 13 at ss_cold and 3 at ff_hot, none clipped, on the linear DAC of that run. At tt the LNA and RF balun give 21.83 dB from the source's available voltage to the RF-pair bases, the mixer -2.35 dB to the IF tank and the IF buffer -2.51 dB, with 0.47 V peak differential of LO at the quad bases. The `mixer_core` configuration also passes the kit's DRC with no error and matches its schematic in LVS. Six planted faults are caught: four in circuits (one of them, a quarter-size IF tank resistor, through the model's own gain row), one in the layout and one in the logic.
 
-The trim DAC has since become one whose step is a fixed ratio, 1.12 a code, with its own project rows `dac_step_min` and `dac_step_max` at every corner and over 20 mismatch samples. The whole `signoff run` has not been repeated with it, so the table above still shows the linear DAC. Single-bench runs (`signoff sim`) with the new DAC give its steps and currents in the datasheet's Trim section, and the rx, startup and vb_lo_loop benches meet their rows at the three corners: conversion gain 13.97, 13.13 and 13.65 dB at codes 9, 14 and 5 (tt, ss_cold, ff_hot), power 42.12 mW at tt, start-up error and vb_lo phase margin unchanged. The records below were made with the linear DAC and have not been redone.
+The trim DAC has since become one whose step is a fixed ratio, 1.12 a code, with its own project rows `dac_step_min` and `dac_step_max` at every corner and over 20 mismatch samples. The whole `signoff run` has not been repeated with it, so the table above still shows the linear DAC. Single-bench runs (`signoff sim`) with the new DAC give its steps and currents in the datasheet's Trim section, and the rx, startup and vb_lo_loop benches meet their rows at the three corners: conversion gain 13.97, 13.13 and 13.65 dB at codes 9, 14 and 5 (tt, ss_cold, ff_hot), power 42.12 mW at tt, start-up error and vb_lo phase margin unchanged. A seventh planted fault, MDB3 sized for r^4 - 1, fails dac_step_min with 0.805 at tt; it was checked with `signoff sim` on a patched copy, not through the faults group. The records below were made with the linear DAC and have not been redone.
 
 The datasheet (`doc/datasheet.md`) describes the IP as a user meets it, with its plots in `doc/plots/`. The Verilog-A model is described in `doc/model.md` and the trim search's flow in `doc/trim_flow.md`. Records outside CI are kept in `doc/`, each with the command that made it: the crossings of the specification's ranges (`doc/crossings.md`, no row missed), the gain table (`doc/gain_table.md`), the trimmed gain over 20 mismatch samples (`doc/trim_mismatch.md`), the gain step over mismatch (`doc/gain_step_mismatch.md`), the model's records (`doc/model_records.md`) and the comparator readings tried for the trim search (`doc/trim_proxies.md`). The design notes in `doc/notes/` keep each design failure met, and `doc/design_review.rst` the review table.
 
