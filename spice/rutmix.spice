@@ -6,8 +6,8 @@ Xlna vdd_lna vss rf_in rf_c b1 e1 c1 out vb_q1 vb_q3 vdd_lna twin lna
 * Lb and Le resonate Q1's input with the pad at 60 GHz; Le sets the 50 ohm real part
 Xbase rf_c b1 coil l=220p f=60g q=10
 Xemitter e1 vss coil l=20p f=60g q=10
-* 115 pH tunes c1 to 66 GHz at the typical corner. The HBT corner moves the tank with its
-* capacitance and its gain with fT in opposite senses at 60 GHz, which more than halves the corner spread.
+* 106 pH tunes c1, with the drawn wiring, above the band. The HBT corner moves the tank with its
+* capacitance and its gain with fT in opposite senses at 60 GHz, which narrows the corner spread.
 Xload1 c1 vdd_lna coil l=106p f=60g q=10
 .ends lna_front
 
@@ -15,6 +15,7 @@ Xload1 c1 vdd_lna coil l=106p f=60g q=10
 
 * LNA and RF balun
 Xfront rf_in lna_out vdd_lna vss vb_q1 vb_q3 twin lna_front
+* 175 pH tunes the LNA output below the band, so stage 2 falls over the band while stage 1 rises
 Xbalun_rf lna_out vdd_lna rf_p rf_n vb_rf balun l=175p f=60g q=10 k=0.8 kh=0.9 cw=10f
 * 1 pF at the centre tap, 2.7 ohm at 60 GHz, a kit MIM beside the balun rather than in the drawn core
 XCtap vb_rf vss cap_cmim w=26u l=26u m=1
@@ -49,8 +50,8 @@ Xtank_coil_n if_tank_n vdd coil l=1.45n f=5g q=10 cp=20f
 * the gain but lets the LO feedthrough rise as 1/C.
 Xtank_cap_p if_tank_p vdd cap_cmim w=20.8u l=20.8u m=1
 Xtank_cap_n if_tank_n vdd cap_cmim w=20.8u l=20.8u m=1
-* 128 ohm in parallel with the coil's 450 ohm and the buffer's 3 kohm gives 96 ohm a side, Q of 2.2.
-* It makes up the 0.4 dB that the drawn core's wiring costs the mixer.
+* 173 ohm in parallel with the coil's 450 ohm and the buffer's 3 kohm gives 120 ohm a side, Q of 2.6.
+* The slow corners take their last decibel from here, because more current no longer raises their LNA gain.
 Xtank_res_p if_tank_p vdd vss rppd w=4u l=2.4u b=0 m=1
 Xtank_res_n if_tank_n vdd vss rppd w=4u l=2.4u b=0 m=1
 

@@ -129,7 +129,7 @@ T {0.9 pF cascode base bypass} 930 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 -600 0 0 {name=Rload1 w=1.5e-6 l=1.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -630 0 0 {name=l65 sig_type=std_logic lab=vdd_lna}
 C {lab_pin.sym} 300 -570 0 0 {name=l66 sig_type=std_logic lab=c1}
-T {1.4 kohm shunt, Q near 5 with the coil loss, so that a slow HBT corner pulls the tank down towards 60 GHz} 330 -620 0 0 0.2 0.2 {}
+T {236 ohm shunt: it holds the stage-1 swing at code 15 so that the main cascode stays under 1.57 V at the fast cold crossing} 330 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 300 0 0 {name=Ccouple model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 270 0 0 {name=l67 sig_type=std_logic lab=c1}
 C {lab_pin.sym} 300 330 0 0 {name=l68 sig_type=std_logic lab=b3}
@@ -227,4 +227,4 @@ T {cascode, eight units like Q3, whose capacitance also loads the stage-1 tank t
 C {sg13g2_pr/rppd.sym} 3020 -300 0 0 {name=Rload2 w=3e-6 l=1.45e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3020 -330 0 0 {name=l81 sig_type=std_logic lab=vdd_lna}
 C {lab_pin.sym} 3020 -270 0 0 {name=l82 sig_type=std_logic lab=out}
-T {110 ohm shunt load, dominates the balun load so the stage gain is a resistor ratio} 3050 -320 0 0 0.2 0.2 {}
+T {150 ohm shunt load, dominates the balun load so the stage gain is a resistor ratio; more takes Q4 over 1.57 V at code 15} 3050 -320 0 0 0.2 0.2 {}
