@@ -355,3 +355,46 @@ def available_gain_db(v_out, v_source_emf):
     if v_out == 0 or v_source == 0:
         raise ValueError("a gain needs non-zero voltages")
     return 20 * math.log10(v_out / (v_source / 2))
+
+
+def shared_period(freqs):
+    """The shortest time that holds a whole number of cycles of every tone in freqs, in seconds.
+
+    Every mixing product of the tones then also completes whole cycles in it, so a
+    window of whole shared periods keeps them all out of each other's DFT bins. The
+    tones must be whole numbers of hertz.
+    """
+    if isinstance(freqs, (str, bytes)) or not hasattr(freqs, "__iter__"):
+        raise ValueError(f"freqs must be a sequence of frequencies, got {freqs!r}")
+    divisor = 0
+    for freq in freqs:
+        freq = _positive("freq", freq)
+        hertz = round(freq)
+        if abs(freq - hertz) > 1e-12 * freq:
+            raise ValueError(f"{freq!r} Hz is not a whole number of hertz")
+        divisor = math.gcd(divisor, hertz)
+    if divisor == 0:
+        raise ValueError("no frequencies given")
+    return 1.0 / divisor
+
+
+def whole_period_window(freqs, ramp, settle, length):
+    """Ramp, window start and window stop of a transient that carries the tones in freqs, in seconds.
+
+    The ramp and the window are each the fewest whole shared periods of the tones that
+    last at least ramp and length, and the window opens settle after the ramp ends.
+    """
+    period = shared_period(freqs)
+    ramp = _positive("ramp", ramp)
+    settle = _finite_number("settle", settle)
+    length = _positive("length", length)
+    if settle < 0:
+        raise ValueError(f"settle must not be negative, got {settle}")
+
+    # The 1e-9 keeps a length of exactly n periods at n after rounding
+    def whole(duration):
+        return period * math.ceil(duration / period - 1e-9)
+
+    ramp_end = whole(ramp)
+    start = ramp_end + settle
+    return ramp_end, start, start + whole(length)

@@ -9,12 +9,14 @@ from rutmix.measure import (
     dsb_noise_figure_db,
     emf_peak,
     power_dbm,
-    time_average,
     mu_min,
     p1db_input_dbm,
     s11_db,
     s11_from_impedance,
+    shared_period,
+    time_average,
     tone,
+    whole_period_window,
     worst,
 )
 from rutmix.spice_data import read_wrdata
@@ -316,3 +318,51 @@ def test_noise_figure_falls_with_gain():
 def test_noise_figure_rejects_bad_input(args):
     with pytest.raises(ValueError):
         dsb_noise_figure_db(*args)
+
+
+# whole shared periods of the band edges' tones
+
+@pytest.mark.parametrize("freqs, period", [([60 * GHZ, 55 * GHZ], 200 * PS), ([55 * GHZ, 60 * GHZ], 200 * PS),
+                                           ([58 * GHZ, 53 * GHZ], 1000 * PS), ([62 * GHZ, 57 * GHZ, 5 * GHZ], 1000 * PS),
+                                           ([60 * GHZ], 1 / (60 * GHZ))])
+def test_shared_period_known_answers(freqs, period):
+    assert shared_period(freqs) == pytest.approx(period, rel=1e-12)
+
+
+@pytest.mark.parametrize("freqs", [[], [60 * GHZ, 0.0], [60 * GHZ, -55 * GHZ], [60.5e9 + 0.25], "60e9",
+                                   [60 * GHZ, float("nan")], 60 * GHZ])
+def test_shared_period_rejects_bad_input(freqs):
+    with pytest.raises(ValueError):
+        shared_period(freqs)
+
+
+def test_window_of_the_centre_is_the_rx_benchs():
+    ramp, start, stop = whole_period_window([60 * GHZ, 55 * GHZ], 200 * PS, 1800 * PS, 400 * PS)
+    assert (ramp, start, stop) == pytest.approx((200 * PS, 2000 * PS, 2400 * PS), rel=1e-12)
+
+
+def test_window_at_the_band_edges_stretches_to_whole_periods():
+    ramp, start, stop = whole_period_window([58 * GHZ, 53 * GHZ], 200 * PS, 1800 * PS, 400 * PS)
+    assert (ramp, start, stop) == pytest.approx((1000 * PS, 2800 * PS, 3800 * PS), rel=1e-12)
+    # a length just over two shared periods takes three
+    _, start, stop = whole_period_window([60 * GHZ, 55 * GHZ], 200 * PS, 0.0, 401 * PS)
+    assert stop - start == pytest.approx(600 * PS, rel=1e-12)
+
+
+@pytest.mark.parametrize("args", [([58 * GHZ, 53 * GHZ], 0.0, 1e-9, 1e-9), ([58 * GHZ, 53 * GHZ], 1e-9, -1e-9, 1e-9),
+                                  ([58 * GHZ, 53 * GHZ], 1e-9, 1e-9, float("nan")), ([], 1e-9, 1e-9, 1e-9)])
+def test_window_rejects_bad_input(args):
+    with pytest.raises(ValueError):
+        whole_period_window(*args)
+
+
+def test_band_edge_window_keeps_the_lo_out_of_the_if_bin():
+    t = jittered_time(4000 * PS, 0.25 * PS)
+    lo = 0.3 * np.sin(2 * np.pi * 53 * GHZ * t)
+    rf = 0.1 * np.sin(2 * np.pi * 58 * GHZ * t)
+    intermediate = 2e-3 * np.cos(2 * np.pi * 5 * GHZ * t)
+    v = lo + rf + intermediate
+    _, start, stop = whole_period_window([58 * GHZ, 53 * GHZ], 200 * PS, 1800 * PS, 400 * PS)
+    assert abs(tone(t, v, 5 * GHZ, start, stop)) == pytest.approx(2e-3, rel=2e-3)
+    # two IF periods hold 21.2 LO periods, and the LO leaks into the IF bin
+    assert abs(abs(tone(t, v, 5 * GHZ, start, start + 400 * PS)) - 2e-3) > 4e-5
