@@ -66,18 +66,18 @@ class Run:
         lines = [f"osdi '{osdi_dir / name}'" for name in OSDI] + ["set num_threads=1"]
         (self.dir / ".spiceinit").write_text("\n".join(lines) + "\n")
 
-    def chip(self, code, gain_hi, rf_dbm=None, lo_on=True, rf_freq=RF_FREQ):
+    def chip(self, code, gain_hi, rf_dbm=None, lo_on=True, rf_freq=RF_FREQ, lo_freq=LO_FREQ, ramp=RECORD):
         """The chip with its sources, pad, control drive and IF load."""
         lines = chip_lines(self.header, self.netlist, code, gain_hi, self.vdd_ctrl)
 
-        # Envelopes ramp over one whole record, so both tones start clean
+        # Envelopes ramp over whole periods of both tones (one record at 60 and 55 GHz), so both start clean
         if rf_dbm is None:
             lines.append("Vrf rf_src 0 dc 0 ac 1")
         else:
             amplitude = emf_peak(rf_dbm)
-            lines.append(f"Brf rf_src 0 v = {amplitude:.6g}*min(time/{RECORD:g},1)*sin(2*pi*{rf_freq:g}*time)")
+            lines.append(f"Brf rf_src 0 v = {amplitude:.6g}*min(time/{ramp:g},1)*sin(2*pi*{rf_freq:g}*time)")
         if lo_on:
-            lines.append(f"Blo lo_src 0 v = {LO_EMF:g}*min(time/{RECORD:g},1)*sin(2*pi*{LO_FREQ:g}*time)")
+            lines.append(f"Blo lo_src 0 v = {LO_EMF:g}*min(time/{ramp:g},1)*sin(2*pi*{lo_freq:g}*time)")
         else:
             lines.append("Vlo lo_src 0 0")
         return lines

@@ -1,23 +1,29 @@
 """rx bench: trim sweep, then the trimmed chain in both gain ranges."""
 import math
 
-from chain import IF_FREQ, LO_FREQ, RECORD, RF_FREQ, Run, trimmed_code
-from rutmix.measure import conversion_gain_db, emf_peak, time_average, tone
+from chain import LO_FREQ, RECORD, RF_FREQ, Run, trimmed_code
+from rutmix.measure import conversion_gain_db, emf_peak, time_average, tone, whole_period_window
 
 RF_DBM = -40
 SETTLE_RECORDS = 10
 MEASURE_RECORDS = 2
 
 
-def chain(run, code, gain_hi):
-    """One trimmed transient; returns the tones and supply power of the record."""
-    name = "high" if gain_hi else "low"
-    start = SETTLE_RECORDS * RECORD
-    stop = start + MEASURE_RECORDS * RECORD
+def chain(run, code, gain_hi, rf_freq=RF_FREQ, lo_freq=LO_FREQ, name=None):
+    """One trimmed transient; returns the tones and supply power of the record.
+
+    Away from 60 and 55 GHz the ramp and the window stretch to whole periods of both
+    tones, so that no mixing product leaks into the IF bin, and the settling after
+    the ramp stays that of the 60 GHz run.
+    """
+    name = name or ("high" if gain_hi else "low")
+    if_freq = abs(rf_freq - lo_freq)
+    ramp, start, stop = whole_period_window([rf_freq, lo_freq], RECORD, (SETTLE_RECORDS - 1) * RECORD,
+                                            MEASURE_RECORDS * RECORD)
     nodes = ["if_p", "if_n", "xchip.rf_p", "xchip.rf_n", "xchip.if_tank_p", "xchip.if_tank_n",
              "xchip.lob_p", "xchip.lob_n"]
     vectors = [f"v({node})" for node in nodes] + ["i(Vdd)", "i(Vlna)"]
-    lines = run.chip(code=code, gain_hi=gain_hi, rf_dbm=RF_DBM)
+    lines = run.chip(code=code, gain_hi=gain_hi, rf_dbm=RF_DBM, rf_freq=rf_freq, lo_freq=lo_freq, ramp=ramp)
     lines += [
         ".control",
         "save " + " ".join(vectors),
@@ -35,10 +41,10 @@ def chain(run, code, gain_hi):
     supply = -(data["i(Vdd)"] + data["i(Vlna)"])
     power = run.vdd * time_average(t, supply)
     return {
-        "rf": diff("xchip.rf_p", "xchip.rf_n", RF_FREQ),
-        "tank": diff("xchip.if_tank_p", "xchip.if_tank_n", IF_FREQ),
-        "out": diff("if_p", "if_n", IF_FREQ),
-        "lo": diff("xchip.lob_p", "xchip.lob_n", LO_FREQ),
+        "rf": diff("xchip.rf_p", "xchip.rf_n", rf_freq),
+        "tank": diff("xchip.if_tank_p", "xchip.if_tank_n", if_freq),
+        "out": diff("if_p", "if_n", if_freq),
+        "lo": diff("xchip.lob_p", "xchip.lob_n", lo_freq),
         "power": power,
     }
 
