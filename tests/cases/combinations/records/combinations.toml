@@ -1,0 +1,4 @@
+include = ["records/crossings.toml", "records/corners.toml"]
+
+[vars]
+training = ["tt", "hot_low"]
