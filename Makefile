@@ -53,11 +53,14 @@ signoff: netlists layout model
 check: netlists layout model test signoff
 	@echo "== signoff/pending"; cat signoff/pending
 
-# Records outside CI: each crossing's benches in their own run folders, three at a time.
-# A bench that misses is recorded; one that cannot run fails the target after the
-# table is written.
+# Records outside CI: each crossing's benches in their own run folders, three at a time,
+# then the worst-combination search's benches at the locked corners and the search's
+# own corners. A bench that misses is recorded; one that cannot run fails the target
+# after the record is written.
 RECORD_JOBS := 3
-CROSSING_BENCHES := rx s11 p1db stress stab startup vb_lo_loop
+CROSSING_BENCHES := rx s11 p1db stress stab startup vb_lo_loop band
+SEARCH_BENCHES := rx stress band
+SEARCH_CONFIG := records/combinations.toml
 CROSSINGS_RUN := build/records/crossings
 
 crossings: netlists layout
@@ -69,8 +72,28 @@ crossings: netlists layout
 	    signoff sim records/crossings.toml lo_ft --corner {} --samples 2 -j 1 \
 	      --out $(CROSSINGS_RUN)/{}.lo_ft > $(CROSSINGS_RUN)/{}.lo_ft.log 2>&1; \
 	    echo "crossing {} done"'
+	signoff sim $(SEARCH_CONFIG) $(SEARCH_BENCHES) --corner $(LOCKED),$(SEARCH_CORNERS) --samples 0 \
+	  -j $(RECORD_JOBS) --out $(CROSSINGS_RUN)/search > $(CROSSINGS_RUN)/search.log 2>&1 || true
 	$(PYTHON) -m rutmix.records crossings records/crossings.toml $(CROSSINGS_RUN) doc/crossings.md \
-	  --benches "$(CROSSING_BENCHES) lo_ft"
+	  --benches "$(CROSSING_BENCHES) lo_ft" --search $(SEARCH_CONFIG) --search-run $(CROSSINGS_RUN)/search
+
+# The search's own corners, generated from the locked corners and the crossings
+.PHONY: combination_corners combinations_gain
+
+combination_corners:
+	$(PYTHON) -m rutmix.combinations corners records/crossings.toml records/combination_corners.toml
+
+# Design loop outside CI: the trim code and the trimmed gain alone at every condition of
+# the crossings record, into build/ and never into doc/
+COMBINATIONS_GAIN_RUN := build/records/combinations_gain
+
+combinations_gain: netlists layout
+	@rm -rf $(COMBINATIONS_GAIN_RUN); mkdir -p $(COMBINATIONS_GAIN_RUN)
+	signoff sim $(SEARCH_CONFIG) gain --corner $(ALL_CONDITIONS) --samples 0 -j $(RECORD_JOBS) \
+	  --out $(COMBINATIONS_GAIN_RUN) > $(COMBINATIONS_GAIN_RUN).log 2>&1 || true
+	$(PYTHON) -m rutmix.combinations gain $(SEARCH_CONFIG) records/crossings.toml $(COMBINATIONS_GAIN_RUN) \
+	  $(COMBINATIONS_GAIN_RUN).md
+	@cat $(COMBINATIONS_GAIN_RUN).md
 
 # Records outside CI: the rx bench's block gains at the locked corners and the
 # crossings, the LNA alone against one factor at a time and over the band at the
@@ -78,6 +101,8 @@ crossings: netlists layout
 GAIN_RUN := build/records/gain_table
 LOCKED = $(shell $(PYTHON) -m rutmix.records corners --included records/crossings.toml)
 CROSSING_CORNERS = $(shell $(PYTHON) -m rutmix.records corners records/crossings.toml)
+SEARCH_CORNERS = $(shell $(PYTHON) -m rutmix.records corners records/combination_corners.toml)
+ALL_CONDITIONS = $(shell $(PYTHON) -m rutmix.records corners --included $(SEARCH_CONFIG))
 LNA_CORNERS = $(shell $(PYTHON) -m rutmix.records corners records/lna.toml)
 SIM_RECORD = signoff sim --samples 0 -j $(RECORD_JOBS)
 

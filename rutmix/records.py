@@ -18,7 +18,7 @@ TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "
 # configurations
 
 def load_config(path, root="."):
-    """Corners, rows and benches of a configuration and its includes, in file order.
+    """Corners, rows, benches, cells and [vars] of a configuration and its includes, in file order.
 
     Each corner carries 'own' = True when the file itself defines it.
     """
@@ -29,12 +29,16 @@ def load_config(path, root="."):
         if not file.is_file():
             raise ValueError(f"configuration {relative} not found")
         data = tomllib.loads(file.read_text())
-        merged = {"corner": [], "spec": [], "bench": [], "cell": []}
+        merged = {"corner": [], "spec": [], "bench": [], "cell": [], "vars": {}}
         includes = data.get("include", [])
         for name in [includes] if isinstance(includes, str) else includes:
             for key, items in walk(name, False).items():
-                merged[key] += items
-        for key in merged:
+                if key == "vars":
+                    merged[key].update(items)
+                else:
+                    merged[key] += items
+        merged["vars"].update(data.get("vars", {}))
+        for key in ("corner", "spec", "bench", "cell"):
             items = [dict(item) for item in data.get(key, [])]
             if key == "corner":
                 for item in items:
@@ -544,6 +548,8 @@ def main(argv=None):
     crossings.add_argument("output")
     crossings.add_argument("--command", default="make crossings")
     crossings.add_argument("--benches", help="the benches that ran, with spaces between them")
+    crossings.add_argument("--search", help="the worst-combination search's configuration, for its section")
+    crossings.add_argument("--search-run", help="the run folder of the search's own conditions")
     table = commands.add_parser("gain-table", help="write the gain table")
     for name in ("crossings", "lna", "stages", "rx", "fixed", "trimmed", "parts"):
         table.add_argument(f"--{name}", required=True)
@@ -568,6 +574,15 @@ def main(argv=None):
         benches = set(arguments.benches.split()) if arguments.benches else None
         text, errors = crossings_markdown(arguments.config, config, arguments.run_dir,
                                           arguments.command, revision(), benches)
+        if (arguments.search is None) != (arguments.search_run is None):
+            raise ValueError("give both --search and --search-run, or neither")
+        if arguments.search:
+            from rutmix.combinations import search_section
+
+            section, search_errors = search_section(load_config(arguments.search), config,
+                                                    {"crossing": arguments.run_dir, "search": arguments.search_run})
+            text += "\n" + section
+            errors += search_errors
     except ValueError as error:
         print(f"records: {error}", file=sys.stderr)
         return 1

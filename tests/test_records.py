@@ -139,3 +139,11 @@ def test_crossings_rejects_a_bench_the_configuration_lacks(tmp_path):
     config = {"bench": [{"name": "rx"}], "spec": [], "corner": [{"name": "x", "own": True}]}
     with pytest.raises(ValueError):
         crossings_markdown("crossings.toml", config, tmp_path, "make crossings", benches={"missing_bench"})
+
+
+def test_vars_of_includes_merge_and_the_including_file_wins(tmp_path):
+    (tmp_path / "base.toml").write_text('[vars]\ntraining = ["tt"]\nvariant = "base"\n')
+    (tmp_path / "record.toml").write_text('include = "base.toml"\n[vars]\ntraining = ["tt", "ss_cold"]\n')
+    loaded = load_config("record.toml", root=tmp_path)
+    assert loaded["vars"] == {"training": ["tt", "ss_cold"], "variant": "base"}
+    assert load_config("base.toml", root=tmp_path)["vars"]["training"] == ["tt"]
