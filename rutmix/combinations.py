@@ -189,7 +189,7 @@ def target_misses(code, gain_db=None, vce_max_v=None):
     """The plan's targets that a condition misses, as (target, value, words of the target)."""
     misses = []
     if not TARGET_CODES[0] <= code <= TARGET_CODES[1]:
-        misses.append(("code", code, f"codes {TARGET_CODES[0]} to {TARGET_CODES[1]}"))
+        misses.append(("code", code, f"{TARGET_CODES[0]} to {TARGET_CODES[1]}"))
     if gain_db is not None and not TARGET_GAIN_DB[0] <= gain_db <= TARGET_GAIN_DB[1]:
         misses.append(("gain", gain_db, f"{TARGET_GAIN_DB[0]:g} to {TARGET_GAIN_DB[1]:g} dB"))
     if vce_max_v is not None and vce_max_v > TARGET_VCE_MAX_V:
@@ -341,6 +341,7 @@ def search_section(config, crossings, run_dirs):
 def gain_markdown(config, crossings, run_dir, command, commit=None):
     """The quick table of trim code and trimmed gain at every condition, and its errors."""
     found = conditions(config, crossings)
+    rows = [spec for spec in crossing_rows(config, {"rx"}) if spec["figure"] == "rx.gain_high_db"]
     table, errors, gains, codes = [], [], {}, {}
     for condition in found:
         name = condition["name"]
@@ -355,17 +356,19 @@ def gain_markdown(config, crossings, run_dir, command, commit=None):
             table.append([name, set_words(condition), law_word(condition), "error", "error", ""])
             continue
         gains[name], codes[name] = figures["gain_high_db"], figures["trim_code"]
-        tags = [f"{target} {words}" for target, _, words in
-                target_misses(figures["trim_code"], figures["gain_high_db"])]
+        tags = [spec["name"] for spec, _ in row_misses(rows, {"rx": figures})]
+        tags += [f"plan {target}" for target, _, _ in target_misses(figures["trim_code"], figures["gain_high_db"])]
         table.append([name, set_words(condition), law_word(condition), code_words(figures),
                       f"{figures['gain_high_db']:.2f}", ", ".join(tags)])
     made = f"`{command}`" + (f" at {commit}" if commit else "")
     text = ["# Trimmed gain at every condition", "",
             f"Written by {made} from the gain bench (trim sweep and one high-range transient at 60 GHz) at the "
             "locked corners, the crossings and the worst combinations. It is a design loop's table, not a record. "
-            f"The plan's targets are a code from {TARGET_CODES[0]} to {TARGET_CODES[1]} and a gain of "
-            f"{TARGET_GAIN_DB[0]:g} to {TARGET_GAIN_DB[1]:g} dB.", "",
-            markdown_table(["Condition", "Set", "Law", "Code", "Gain dB", "Misses of the plan"],
+            "A condition misses the rows on the rx bench's trimmed gain "
+            f"({', '.join(spec['name'] for spec in rows) or 'none'}) or the plan's targets, a code from "
+            f"{TARGET_CODES[0]} to {TARGET_CODES[1]} and a gain of {TARGET_GAIN_DB[0]:g} to {TARGET_GAIN_DB[1]:g} dB.",
+            "",
+            markdown_table(["Condition", "Set", "Law", "Code", "Gain dB", "Misses"],
                            table), "",
             summary_table({"Code": (codes, 0), "Gain at 60 GHz, dB": (gains, 2)}), "", "## Errors", ""]
     text += [f"- {line}" for line in errors] or ["The gain bench ran at every condition."]

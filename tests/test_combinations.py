@@ -148,6 +148,7 @@ def test_row_misses_both_sides_and_inside():
 
 def test_plan_targets():
     assert target_misses(2, 12.5, 1.57) == [] and target_misses(12, 14.5) == []
+    assert target_misses(0, 13.0) == [("code", 0, "2 to 12")]
     assert [miss[0] for miss in target_misses(1, 12.4, 1.58)] == ["code", "gain", "Vce"]
     assert [miss[0] for miss in target_misses(13, 14.6)] == ["code", "gain"]
     assert target_misses(7, 7.25) == [("gain", 7.25, "12.5 to 14.5 dB")]
@@ -196,7 +197,7 @@ def test_search_section_known_misses(tmp_path):
         "- plan's Vce at hot_low: 1.58 against at most 1.57 V",
         "- stress at pad: 1.65 V against at most 1.6 at vdd 1.57",
         "- plan's Vce at pad: 1.65 against at most 1.57 V",
-        "- plan's code at hbt_wcs_rc_bcs_85c_1v57: 13 against codes 2 to 12",
+        "- plan's code at hbt_wcs_rc_bcs_85c_1v57: 13 against 2 to 12",
         "- plan's gain at hbt_wcs_rc_bcs_85c_1v57: 12.3 against 12.5 to 14.5 dB",
     ]
     assert "| Gain at 60 GHz, dB | 12.30 | hbt_wcs_rc_bcs_85c_1v57 | 13.50 | tt |" in text
@@ -239,13 +240,16 @@ def write_gain_runs(tmp_path, config, changes=None, skip=()):
 def test_gain_table_known_rows(tmp_path):
     config, base = project(tmp_path)
     run = write_gain_runs(tmp_path, config, {"hbt_wcs_rc_bcs_0c_1v43": {"trim_code": 15, "trim_clipped": 1,
-                                                                       "gain_high_db": 11.96}})
+                                                                       "gain_high_db": 11.96},
+                                             "hbt_bcs_rc_bcs_0c_1v57": {"trim_code": 3, "gain_high_db": 14.6}})
     text, errors = gain_markdown(config, base, run, "make combinations_gain")
     assert errors == 0
     assert "| ss_cold | locked and search | held out | 8 | 13.50 |  |" in text
     assert ("| hbt_wcs_rc_bcs_0c_1v43 | search | held out | 15 clipped | 11.96 | "
-            "code codes 2 to 12, gain 12.5 to 14.5 dB |") in text
-    assert "| Gain at 60 GHz, dB | 11.96 | hbt_wcs_rc_bcs_0c_1v43 | 13.50 | tt |" in text
+            "gain, plan code, plan gain |") in text
+    assert "| hbt_bcs_rc_bcs_0c_1v57 | search | held out | 3 | 14.60 | plan gain |" in text
+    assert "| Gain at 60 GHz, dB | 11.96 | hbt_wcs_rc_bcs_0c_1v43 | 14.60 | hbt_bcs_rc_bcs_0c_1v57 |" in text
+    assert "| Code | 3 | hbt_bcs_rc_bcs_0c_1v57 | 15 | hbt_wcs_rc_bcs_0c_1v43 |" in text
 
 
 def test_gain_table_missing_run_fails(tmp_path, monkeypatch):
