@@ -30,7 +30,10 @@ TARGET_GAIN_DB = (12.5, 14.5)
 TARGET_CODES = (2, 12)
 TARGET_VCE_MAX_V = 1.57
 
-SEARCH_BENCHES = ("rx", "stress", "band")
+# The figures that the record takes from each bench
+SEARCH_FIGURES = {"rx": ("trim_code", "trim_clipped", "gain_high_db"), "stress": ("vce_max_v",),
+                  "band": ("trim_code", "gain_58_db", "gain_62_db")}
+SEARCH_BENCHES = tuple(SEARCH_FIGURES)
 GENERATOR = "python3 -m rutmix.combinations corners"
 
 
@@ -163,8 +166,9 @@ def condition_figures(config, run_dirs, condition, benches):
         except ValueError as error:
             errors.append(f"{bench} at {condition['name']}: {error}")
             continue
-        if not found:
-            errors.append(f"{bench} at {condition['name']}: no figures in {log}")
+        missing = [name for name in SEARCH_FIGURES.get(bench, ()) if name not in found]
+        if missing:
+            errors.append(f"{bench} at {condition['name']}: no {', '.join(missing)} in {log}")
             continue
         figures[bench] = found
     return figures, errors
@@ -277,9 +281,12 @@ def search_section(config, crossings, run_dirs):
         # misses against the rows and the plan
         tags = []
         for spec in rows:
+            if spec["figure"].split(".")[0] not in figures:
+                continue
             try:
                 missed = row_misses([spec], figures)
-            except ValueError:
+            except ValueError as error:
+                errors.append(f"{name}: {error}")
                 continue
             for missed_spec, figure in missed:
                 tags.append(missed_spec["name"])

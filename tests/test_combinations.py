@@ -216,6 +216,16 @@ def test_search_section_counts_a_missing_or_garbled_run(tmp_path):
     assert "| hbt_typ_rc_typ_0c_1v43 | search | typ | typ | 1.43 V | 0 C | held out | 8 | error | 13.50 | error |" in text
 
 
+def test_search_section_counts_a_bench_that_stopped_short(tmp_path):
+    config, base = project(tmp_path)
+    runs = write_runs(tmp_path, config, base)
+    log = run_folder(runs["search"], "band", "tt") / "command.log"
+    log.write_text("trim_code = 8\ntrim_clipped = 0\ngain_58_db = 12.9\n")
+    text, errors = search_section(config, base, runs)
+    assert errors == 1
+    assert "- band at tt: no gain_62_db in" in text
+
+
 def test_search_section_flags_benches_that_picked_different_codes(tmp_path):
     config, base = project(tmp_path)
     runs = write_runs(tmp_path, config, base, {("band", "tt"): {"trim_code": 9}})
