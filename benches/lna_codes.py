@@ -8,7 +8,7 @@ apart from the code that the trim law picks for it.
 import numpy
 
 from chain import RF_FREQ, Run, trim_sweep
-from rutmix.trim import (TARGET_OHM, WEIGHT, crossing_code, first_crossing, law_readings, q1_current,
+from rutmix.trim import (WEIGHT, crossing_code, first_crossing, law_readings, law_target, q1_current,
                          series_resistance)
 
 FIXED_CODE = 6
@@ -40,10 +40,11 @@ def main():
     run = Run()
     readings = trim_sweep(run)
     law = law_readings(readings, run.temp)
-    picked = first_crossing(law, TARGET_OHM)
+    target = law_target(readings, run.temp)
+    picked = first_crossing(law, target)
     collector = q1_current(readings["current"])
     resistance = series_resistance(readings["vbe"], readings["vce"], collector, run.temp)
-    code = crossing_code(law, TARGET_OHM)
+    code = crossing_code(law, target)
     gain = gains(run)
 
     print(f"trim_code = {picked.code}")

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from rutmix.records import markdown_table
-from rutmix.trim import BOLTZMANN_OVER_CHARGE, TARGET_OHM, WEIGHT, check_sweep, junction_temperature
+from rutmix.trim import BOLTZMANN_OVER_CHARGE, WEIGHT, check_sweep, junction_temperature, law_target
 from rutmix.trim import q1_current, series_resistance, trim
 from rutmix.trim_vectors import read_case
 
@@ -87,12 +87,12 @@ def mixed_threshold(cases, codes):
 
 
 def law_step_mv(sweep, temp_c, code):
-    """The law in volts, I_Q1 (23.9 ohm - 1.55 r_series) - Vt(Tj), moved by one code at the
+    """The law in volts, I_Q1 (target - WEIGHT r_series) - Vt(Tj), moved by one code at the
     routine's code: what a comparator reading the law itself must resolve."""
     collector = q1_current(sweep["current"])
     resistance = series_resistance(sweep["vbe"], sweep["vce"], collector, temp_c)
     thermal = BOLTZMANN_OVER_CHARGE * junction_temperature(temp_c, sweep["vce"], collector)
-    signal = collector * (TARGET_OHM - WEIGHT * resistance) - thermal
+    signal = collector * (law_target(sweep, temp_c) - WEIGHT * resistance) - thermal
     below = max(code - 1, 0)
     return 1e3 * (signal[below + 1] - signal[below]), 1e3 * WEIGHT * resistance * collector[code]
 

@@ -22,10 +22,14 @@ THERMAL_RESISTANCE = 2.84e3
 BOLTZMANN_OVER_CHARGE = 8.617333e-5
 KELVIN_OFFSET = 273.15
 
-# Law fitted on tt, ss_cold and ff_hot of the schematic: the trimmed code is the first whose
-# 1/gm + WEIGHT * r_series falls to TARGET_OHM.
-TARGET_OHM = 23.9
-WEIGHT = 1.55
+# Law fitted on the training set of the crossings record: the trimmed code is the first whose
+# 1/gm + WEIGHT * r_series falls to the target. The target is TARGET_OHM at the typical
+# resistor corner and follows the kit resistor, which the sweep shows as Vt over Q1's
+# code-0 current, to the power RESISTOR_EXPONENT.
+TARGET_OHM = 47.3
+WEIGHT = 3.6
+RESISTOR_EXPONENT = 0.25
+KIT_RESISTOR_TYPICAL = 21.82
 
 
 @dataclass(frozen=True)
@@ -107,6 +111,23 @@ def law_readings(readings, temp_c):
     return inverse_gm + WEIGHT * resistance
 
 
+def kit_resistor(readings, temp_c):
+    """The DAC's kit resistor as the sweep shows it: Vt at the ambient temperature over
+    Q1's code-0 current, in ohm. The DAC's unit is Vt ln 8 over an rppd."""
+    sweep = check_sweep(readings)
+    collector = q1_current(sweep["current"])
+    kelvin = float(temp_c) + KELVIN_OFFSET
+    if not math.isfinite(kelvin) or kelvin <= 0:
+        raise ValueError(f"temperature {temp_c} C is not physical")
+    return BOLTZMANN_OVER_CHARGE * kelvin / collector[0]
+
+
+def law_target(readings, temp_c):
+    """The law's target for this sweep, in ohm."""
+    ratio = kit_resistor(readings, temp_c) / KIT_RESISTOR_TYPICAL
+    return TARGET_OHM * ratio ** RESISTOR_EXPONENT
+
+
 def falling_readings(readings, target):
     """Readings as an array and the target as a number, or ValueError unless there are at
     least 2 finite readings that fall strictly with code and a finite target."""
@@ -155,7 +176,7 @@ def crossing_code(readings, target):
 
 def trim(readings, temp_c):
     """Trim code from a 16-code sweep and the temperature."""
-    return first_crossing(law_readings(readings, temp_c), TARGET_OHM)
+    return first_crossing(law_readings(readings, temp_c), law_target(readings, temp_c))
 
 
 def read_sweep_table(path):

@@ -46,7 +46,8 @@ def test_worst_error_needs_thresholds_and_readings():
 
 def test_law_step_at_tt_is_millivolts():
     readings, temp_c = read_case("tests/cases/trim/tt.txt")
-    step, drop = law_step_mv(readings, temp_c, 9)
-    # Q1 moves by 0.35 mA a code on 23.9 ohm less 1.55 r_series, about 8.6 ohm
+    step, drop = law_step_mv(readings, temp_c, 6)
+    # At code 6 Q1 moves by about 0.29 mA a code on the 47 ohm target less 3.6 r_series,
+    # about 10 ohm, and 3.6 r_series drops about 84 mV at Q1's 2.3 mA
     assert 2.0 < step < 4.0
-    assert 40.0 < drop < 60.0
+    assert 60.0 < drop < 110.0

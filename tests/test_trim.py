@@ -17,7 +17,9 @@ from rutmix.trim import (
     check_sweep,
     crossing_code,
     first_crossing,
+    kit_resistor,
     law_readings,
+    law_target,
     main,
     q1_current,
     read_sweep_table,
@@ -187,6 +189,7 @@ def test_trim_known_code(monkeypatch):
     # Code 8 carries 2.880 mA at a junction 4.91 K above 27 C, so 1/gm is 9.127 ohm, and
     # code 9 carries 3.227 mA at 5.50 K above, 8.162 ohm. Each adds 1.8 x 10 ohm.
     monkeypatch.setattr(trim_module, "WEIGHT", 1.8)
+    monkeypatch.setattr(trim_module, "RESISTOR_EXPONENT", 0.0)
     readings = sweep(10.0, 27)
     values = law_readings(readings, 27)
     assert values[8] == pytest.approx(27.127, abs=0.02)
@@ -248,7 +251,7 @@ def test_command_line(tmp_path):
 
 def test_main_reads_an_ngspice_sweep(capsys):
     assert main([str(CASES / "sweep_tt.txt"), "27"]) == 0
-    assert capsys.readouterr().out.splitlines() == ["trim_code = 9", "trim_clipped = 0"]
+    assert capsys.readouterr().out.splitlines() == ["trim_code = 6", "trim_clipped = 0"]
 
 
 def test_main_fails_on_a_garbled_table(tmp_path, capsys):
@@ -259,13 +262,7 @@ def test_main_fails_on_a_garbled_table(tmp_path, capsys):
 
 # Locked corners from the schematic's sweeps
 
-# A listed miss: the law was fitted on the linear DAC and is not refitted for the DAC of
-# fixed step ratio, and at ss_cold its target sits 0.22 of a step above code 14's reading.
-SS_COLD_MARGIN = pytest.mark.xfail(strict=True, reason="law not refitted for the DAC of fixed step ratio")
-
-
-@pytest.mark.parametrize("corner, temp_c, code", [("tt", 27, 9), pytest.param("ss_cold", 0, 14, marks=SS_COLD_MARGIN),
-                                                  ("ff_hot", 85, 5)])
+@pytest.mark.parametrize("corner, temp_c, code", [("tt", 27, 6), ("ss_cold", 0, 13), ("ff_hot", 85, 2)])
 def test_locked_corner_codes_with_margin(corner, temp_c, code):
     readings = read_sweep_table(CASES / f"sweep_{corner}.txt")
     result = trim(readings, temp_c)
@@ -274,6 +271,35 @@ def test_locked_corner_codes_with_margin(corner, temp_c, code):
     # The target must sit at least a quarter of a step from the readings on either side,
     # so that reltol or DAC steps cannot move the code.
     values = law_readings(readings, temp_c)
+    target = law_target(readings, temp_c)
     step = values[code - 1] - values[code]
-    assert values[code - 1] - trim_module.TARGET_OHM > 0.25 * step
-    assert trim_module.TARGET_OHM - values[code] > 0.25 * step
+    assert values[code - 1] - target > 0.25 * step
+    assert target - values[code] > 0.25 * step
+
+
+# Target in units of the kit resistor
+
+def test_kit_resistor_is_vt_over_the_code_zero_current():
+    # Q1 carries 1.16 mA at code 0; Vt at 27 C is 25.87 mV, so 22.30 ohm.
+    readings = sweep(10.0, 27)
+    assert kit_resistor(readings, 27) == pytest.approx(0.025865 / 1.16e-3, rel=2e-3)
+
+
+def test_law_target_follows_the_kit_resistor_to_its_exponent(monkeypatch):
+    # Half the code-0 current is twice the kit resistor, and 2 to the power 0.25 is 1.189.
+    monkeypatch.setattr(trim_module, "KIT_RESISTOR_TYPICAL", kit_resistor(sweep(10.0, 27), 27))
+    assert law_target(sweep(10.0, 27), 27) == pytest.approx(trim_module.TARGET_OHM, rel=1e-3)
+    high = law_target(sweep(10.0, 27, code_zero=0.58e-3), 27)
+    low = law_target(sweep(10.0, 27, code_zero=2.32e-3), 27)
+    assert high == pytest.approx(trim_module.TARGET_OHM * 2 ** 0.25, rel=2e-3)
+    assert low == pytest.approx(trim_module.TARGET_OHM / 2 ** 0.25, rel=2e-3)
+
+
+def test_law_target_refuses_a_garbled_sweep_or_temperature():
+    readings = sweep(10.0, 27)
+    with pytest.raises(ValueError):
+        law_target(readings, -300)
+    broken = dict(readings)
+    broken["current"] = broken["current"][::-1]
+    with pytest.raises(ValueError):
+        law_target(broken, 27)

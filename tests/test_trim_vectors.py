@@ -62,7 +62,7 @@ def test_read_case_refuses_a_garbled_table(tmp_path):
 
 def test_comparator_levels_at_the_locked_corners():
     # the routine's codes at tt, ss_cold and ff_hot
-    for name, code in [("tt", 9), ("ss_cold", 14), ("ff_hot", 5)]:
+    for name, code in [("tt", 6), ("ss_cold", 13), ("ff_hot", 2)]:
         picked, levels = comparator_levels(*read_case(CASES / f"{name}.txt"))
         assert picked == code
         assert levels == levels_up_to(code)
@@ -70,8 +70,8 @@ def test_comparator_levels_at_the_locked_corners():
 
 def test_comparator_levels_follow_the_temperature():
     readings, temp_c = read_case(CASES / "tt.txt")
-    assert comparator_levels(readings, temp_c)[0] == 9
-    assert comparator_levels(readings, temp_c + 60)[0] != 9
+    assert comparator_levels(readings, temp_c)[0] == 6
+    assert comparator_levels(readings, temp_c + 60)[0] != 6
 
 
 def test_end_cases_are_clipped_at_both_ends():
@@ -206,7 +206,7 @@ def test_bench_passes_the_search_at_every_case(tmp_path):
                             env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
     assert result.returncode == 0, result.stdout + result.stderr
     assert read_bench_output(result.stdout, 13) == {"failures": 0, "reset_unknowns": 0}
-    assert "case ss_cold: routine code 14, search code 14" in result.stdout
+    assert "case ss_cold: routine code 13, search code 13" in result.stdout
 
 
 def test_bench_fails_without_icarus(tmp_path):
