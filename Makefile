@@ -187,5 +187,5 @@ trim_proxies:
 .PHONY: datasheet
 
 datasheet:
-	$(PYTHON) -m rutmix.datasheet --run build/signoff/rutmix --core-run build/signoff/mixer_core \
+	$(PYTHON) -m rutmix.datasheet --run build/signoff/rutmix --lna-run build/signoff/lna --core-run build/signoff/mixer_core \
 	  --datasheet doc/datasheet.md --plots doc/plots

@@ -28,11 +28,12 @@ LNA_SETTLE = RECORD
 
 # Mixer block: the chain's RF-pair level and twice it, then shares of 1.4 times the LNA's
 # output limit, since the chain cannot drive the RF pair much beyond that limit. Each step
-# after the first is held for three records.
+# after the first is held for five records and read in the last, because the IF tank
+# settles with a time constant near 0.17 ns and three records left 0.24 dB unsettled.
 MIXER_DRIVE_SHARES = [0.25, 0.35, 0.5, 0.7, 1.0]
 MIXER_TOP = 1.4
 MIXER_SETTLE_RECORDS = 10
-MIXER_STEP_RECORDS = 3
+MIXER_STEP_RECORDS = 5
 
 # IF tank and buffer: two-port over the IF band
 TANK_SWEEP = "sp lin 41 3g 7g"

@@ -20,18 +20,22 @@ TABLE_END = "<!-- end of results table -->"
 # What each bench simulates. signoff labels every row of a configuration of kind models
 # "schematic", so the netlist is named here from what the bench instantiates.
 SOURCES = {
-    "rx": "extracted core",
-    "p1db": "extracted core",
-    "s11": "extracted core",
-    "lo_ft": "extracted core",
-    "stress": "extracted core",
-    "noise": "extracted core",
-    "vb_lo_loop": "extracted core",
-    "step": "extracted core",
+    "rx": "extracted LNA and core",
+    "p1db": "extracted LNA and core",
+    "s11": "extracted LNA and core",
+    "lo_ft": "extracted LNA and core",
+    "stress": "extracted LNA and core",
+    "noise": "extracted LNA and core",
+    "vb_lo_loop": "extracted LNA and core",
+    "step": "extracted LNA and core",
+    "band": "extracted LNA and core",
+    "gain": "extracted LNA and core",
+    "dac": "extracted LNA and core",
+    "stab": "extracted LNA",
     "core": "extracted core",
-    "stab": "schematic",
+    "match": "extracted LNA",
     "startup": "schematic",
-    "model": "model, its parameters from the extracted core",
+    "model": "model, its parameters from the extracted LNA and core",
     "trim_rtl": "RTL",
     "trim_flow": "routed",
 }
@@ -229,7 +233,7 @@ def read_record(path, columns):
     return rows
 
 
-MODEL_NOTE = "Verilog-A model, parameters from block runs on the extracted core: make model_records"
+MODEL_NOTE = "Verilog-A model, parameters from block runs on the extracted LNA and core: make model_records"
 
 
 def plot_codes(records, output, pyplot):
@@ -283,6 +287,7 @@ def main(argv=None):
     parser.add_argument("--run", default="build/signoff/rutmix", help="folder of signoff run signoff/rutmix.toml")
     parser.add_argument("--core-run", default="build/signoff/mixer_core",
                         help="folder of signoff run signoff/mixer_core.toml")
+    parser.add_argument("--lna-run", default="build/signoff/lna", help="folder of signoff run signoff/lna.toml")
     parser.add_argument("--datasheet", default="doc/datasheet.md")
     parser.add_argument("--plots", default="doc/plots")
     parser.add_argument("--records", default="records/model", help="folder of the model records' CSV files")
@@ -291,7 +296,9 @@ def main(argv=None):
     try:
         chain = read_values(pathlib.Path(arguments.run) / "spec" / "values.csv")
         core = read_values(pathlib.Path(arguments.core_run) / "spec" / "values.csv")
+        lna = read_values(pathlib.Path(arguments.lna_run) / "spec" / "values.csv")
         configs = [(load_config("signoff/rutmix.toml"), chain, "signoff run signoff/rutmix.toml"),
+                   (load_config("signoff/lna.toml"), lna, "signoff run signoff/lna.toml"),
                    (load_config("signoff/mixer_core.toml"), core, "signoff run signoff/mixer_core.toml")]
         write_table(arguments.datasheet, results_rows(configs))
 

@@ -116,7 +116,7 @@ def markdown(case_dir, command):
         "# Comparator readings for the trim search",
         "",
         f"This file is written by `{command}` from the committed trim cases in `{case_dir}`, which are "
-        "the trim sweep at the locked corners and the crossings with the mixer core extracted. For each "
+        "the trim sweep at the locked corners and the crossings with the LNA and mixer core extracted. For each "
         "reading it gives the threshold, chosen over a grid, whose first crossing lies closest to the "
         "routine's code at every case, and how many codes it then misses by at the worst case. The "
         "search needs a reading that picks within one code.",
@@ -124,11 +124,12 @@ def markdown(case_dir, command):
         markdown_table(["Reading", "Worst miss (codes)", "Best threshold"],
                        [[what, error, threshold] for what, error, threshold in attempts]),
         "",
-        "A comparator that reads the law itself compares I_Q1 (23.9 ohm - 1.55 r_series) with Vt at the "
-        "trial code. The table gives how far one code moves that difference at the routine's code, and "
-        "the 1.55 r_series drop that the comparator's side must build from Q1's Vbe.",
+        f"A comparator that reads the law itself compares I_Q1 (target - {WEIGHT:g} r_series) with Vt at the "
+        "trial code, where the target follows the kit resistor. The table gives how far one code moves that "
+        f"difference at the routine's code, and the {WEIGHT:g} r_series drop that the comparator's side must "
+        "build from Q1's Vbe.",
         "",
-        markdown_table(["Case", "Routine's code", "Law moved by one code (mV)", "1.55 r_series drop (mV)"],
+        markdown_table(["Case", "Routine's code", "Law moved by one code (mV)", f"{WEIGHT:g} r_series drop (mV)"],
                        [[name, codes[name], f"{steps[name][0]:.2f}", f"{steps[name][1]:.1f}"] for name in codes]),
         "",
     ]

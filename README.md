@@ -65,12 +65,14 @@ Records too long for CI run outside it, write Markdown into `doc/` and record mi
 
 | Target | What it runs | Written to |
 |---|---|---|
-| `make crossings` | each block's shortest bench once at the crossings of `records/crossings.toml` | `doc/crossings.md` |
+| `make crossings` | each block's shortest bench once at the crossings of `records/crossings.toml`, then the rx, stress and band benches at the locked corners and the worst-combination search of `records/combinations.toml` | `doc/crossings.md` |
 | `make gain_table` | the rx bench at the locked corners and the crossings, the LNA alone against one factor at a time (`records/lna.toml`), the first-order estimate of the degenerated stages (`records/stages.toml`) | `doc/gain_table.md` |
 | `make trim_mismatch` | the trimmed chain over 20 mismatch samples at tt and ss_cold (`records/trim_mismatch.toml`) | `doc/trim_mismatch.md` |
 | `make model_records` | the Verilog-A model over all 16 codes in both ranges, over 58 to 62 GHz with the LO fixed and moved, and its compression, at the locked corners (`records/model.toml`) | `doc/model_records.md`, `records/model/` |
 | `make trim_cases` | the trim sweep alone at the locked corners and the crossings, the trim search bench's inputs | `tests/cases/trim/` |
 | `make trim_proxies` | readings that a one-bit comparator could take in place of the law, on the trim cases | `doc/trim_proxies.md` |
+
+Two targets serve the design loop and the record's corners rather than a record. `make combinations_gain` runs the gain bench alone (the trim sweep and one high-range transient at 60 GHz) at every condition of the crossings record, RECORD_JOBS at a time, and writes a table of code and gain to `build/records/combinations_gain.md`, so that a retune can be judged in one run. `make combination_corners` regenerates `records/combination_corners.toml`, the search's conditions that the locked corners and the crossings do not already hold.
 
 `make check` needs the project's `signoff` command on the PATH, with ngspice 45, xschem, Magic, Netgen, KLayout and its Python module (found through `$PYTHON_EXE`), OpenVAF, Icarus Verilog, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` ends with a verdict line, and only a last line of SIGNOFF PASS is signed off. Both configurations end SIGNOFF PASS, since `signoff/pending` holds no row of the specification, only the project's own open items. `make datasheet` also needs matplotlib (`pip install ".[plot]"`).
 
