@@ -156,11 +156,20 @@ def bench_at(config, bench):
 
 
 def condition_figures(config, run_dirs, condition, benches):
-    """Figures of each bench at one condition, and the reasons for those that gave none."""
+    """Figures of each bench at one condition, and the reasons for those that gave none.
+
+    run_dirs["search"] lists the search's run folders, and where two hold the same bench
+    at the same condition the later one is read, since it was run to replace the other.
+    """
     figures, errors = {}, []
-    folder = run_dirs["crossing"] / condition["name"] if condition["set"] == "crossing" else run_dirs["search"]
+    if condition["set"] == "crossing":
+        folders = [run_dirs["crossing"] / condition["name"]]
+    else:
+        folders = run_dirs["search"]
     for bench in benches:
-        log = run_folder(folder, bench, condition["name"], bench_at(config, bench)) / "command.log"
+        logs = [run_folder(folder, bench, condition["name"], bench_at(config, bench)) / "command.log"
+                for folder in folders]
+        log = next((log for log in reversed(logs) if log.is_file()), logs[-1])
         try:
             found = read_figures(log)
         except ValueError as error:
@@ -248,7 +257,12 @@ def summary_table(columns):
 
 def search_section(config, crossings, run_dirs):
     """The worst-combination section of the crossings record as Markdown, and its errors."""
-    run_dirs = {key: pathlib.Path(value) for key, value in run_dirs.items()}
+    search = run_dirs["search"]
+    run_dirs = {"crossing": pathlib.Path(run_dirs["crossing"]),
+                "search": [pathlib.Path(folder) for folder in ([search] if isinstance(search, (str, pathlib.Path))
+                                                               else search)]}
+    if not run_dirs["search"]:
+        raise ValueError("no run folder of the search")
     found = conditions(config, crossings)
     rows = crossing_rows(config, set(SEARCH_BENCHES))
     table, misses, errors = [], [], []
@@ -302,7 +316,7 @@ def search_section(config, crossings, run_dirs):
 
     try:
         netlists = set()
-        for folder in [run_dirs["search"]] + [run_dirs["crossing"] / item["name"] for item in found
+        for folder in run_dirs["search"] + [run_dirs["crossing"] / item["name"] for item in found
                                               if item["set"] == "crossing"]:
             netlists |= read_netlists(folder / "spec" / "values.csv")
         words = netlist_words(netlists, drawn_cells(config))

@@ -549,7 +549,8 @@ def main(argv=None):
     crossings.add_argument("--command", default="make crossings")
     crossings.add_argument("--benches", help="the benches that ran, with spaces between them")
     crossings.add_argument("--search", help="the worst-combination search's configuration, for its section")
-    crossings.add_argument("--search-run", help="the run folder of the search's own conditions")
+    crossings.add_argument("--search-run", nargs="+",
+                           help="the run folders of the search's own conditions, a later one read before an earlier")
     table = commands.add_parser("gain-table", help="write the gain table")
     for name in ("crossings", "lna", "stages", "rx", "fixed", "trimmed", "parts"):
         table.add_argument(f"--{name}", required=True)

@@ -226,6 +226,23 @@ def test_search_section_counts_a_bench_that_stopped_short(tmp_path):
     assert "- band at tt: no gain_62_db in" in text
 
 
+def test_later_search_run_replaces_an_earlier_one(tmp_path):
+    config, base = project(tmp_path)
+    runs = write_runs(tmp_path, config, base)
+    (run_folder(runs["search"], "band", "tt") / "command.log").write_text("trim_code = 8\n")
+    later = tmp_path / "rest"
+    log = run_folder(later, "band", "tt") / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("trim_code = 8\ntrim_clipped = 0\ngain_58_db = 12.1\ngain_62_db = 13.2\n")
+    (later / "spec" / "values.csv").write_text("row,corner,netlist\nband_62,tt,schematic\n")
+    text, errors = search_section(config, base, {"crossing": runs["crossing"], "search": [runs["search"], later]})
+    assert errors == 0
+    assert "| tt | locked | typ | typ | 1.50 V | 27 C | training | 8 | 12.10 | 13.50 | 13.20 |" in text
+    # the earlier, broken log alone is an error
+    _, errors = search_section(config, base, {"crossing": runs["crossing"], "search": [later, runs["search"]]})
+    assert errors == 1
+
+
 def test_search_section_flags_benches_that_picked_different_codes(tmp_path):
     config, base = project(tmp_path)
     runs = write_runs(tmp_path, config, base, {("band", "tt"): {"trim_code": 9}})
