@@ -314,11 +314,18 @@ def search_section(config, crossings, run_dirs):
         cells.append(", ".join(tags))
         table.append(cells)
 
+    # signoff writes values.csv as a run ends, so a search folder whose run was stopped and
+    # replaced has none; the crossings' folders and one search folder must have it
     try:
         netlists = set()
-        for folder in run_dirs["search"] + [run_dirs["crossing"] / item["name"] for item in found
-                                              if item["set"] == "crossing"]:
+        for folder in [run_dirs["crossing"] / item["name"] for item in found if item["set"] == "crossing"]:
             netlists |= read_netlists(folder / "spec" / "values.csv")
+        written = [folder / "spec" / "values.csv" for folder in run_dirs["search"]
+                   if (folder / "spec" / "values.csv").is_file()]
+        if not written:
+            raise ValueError(f"no search run folder has spec/values.csv: {', '.join(map(str, run_dirs['search']))}")
+        for path in written:
+            netlists |= read_netlists(path)
         words = netlist_words(netlists, drawn_cells(config))
     except ValueError as error:
         errors.append(str(error))

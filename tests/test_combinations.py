@@ -238,6 +238,14 @@ def test_later_search_run_replaces_an_earlier_one(tmp_path):
     text, errors = search_section(config, base, {"crossing": runs["crossing"], "search": [runs["search"], later]})
     assert errors == 0
     assert "| tt | locked | typ | typ | 1.50 V | 27 C | training | 8 | 12.10 | 13.50 | 13.20 |" in text
+    # a stopped run has no values.csv, and the later folder's names the netlist
+    (runs["search"] / "spec" / "values.csv").unlink()
+    text, errors = search_section(config, base, {"crossing": runs["crossing"], "search": [runs["search"], later]})
+    assert errors == 0 and "Its figures are from the schematic." in text
+    (later / "spec" / "values.csv").unlink()
+    text, errors = search_section(config, base, {"crossing": runs["crossing"], "search": [runs["search"], later]})
+    assert errors == 1 and "no search run folder has spec/values.csv" in text
+    (later / "spec" / "values.csv").write_text("row,corner,netlist\nband_62,tt,schematic\n")
     # the earlier, broken log alone is an error
     _, errors = search_section(config, base, {"crossing": runs["crossing"], "search": [later, runs["search"]]})
     assert errors == 1
