@@ -216,9 +216,10 @@ def revision(root="."):
     return result.stdout.strip() or None
 
 
-def crossings_markdown(config_path, config, run_dir, command, commit=None, benches=None):
+def crossings_markdown(config_path, config, run_dir, command, commit=None, benches=None, note=None):
     """The crossings record as Markdown, and the number of rows that could not be measured.
-    Only rows of the benches given are recorded, all the configuration's by default."""
+    Only rows of the benches given are recorded, all the configuration's by default, and a
+    note on how the runs were made closes the first paragraph."""
     known = {bench["name"] for bench in config["bench"]}
     if benches is None:
         benches = known
@@ -258,7 +259,7 @@ def crossings_markdown(config_path, config, run_dir, command, commit=None, bench
         "The locked corners pair the slow devices with the cold, low supply and the fast ones with the hot, "
         "high supply. The crossings below break those pairings, so each block's shortest bench ran once at "
         f"each of them. This file was written by {made}, and its figures are from {netlist_words(netlists, drawn_cells(config))}. "
-        "Misses and errors are listed as they came out.",
+        "Misses and errors are listed as they came out." + (f" {note.strip()}" if note else ""),
         "",
         "## Crossings",
         "",
@@ -548,6 +549,7 @@ def main(argv=None):
     crossings.add_argument("output")
     crossings.add_argument("--command", default="make crossings")
     crossings.add_argument("--benches", help="the benches that ran, with spaces between them")
+    crossings.add_argument("--note", help="a sentence on how the runs were made, for the first paragraph")
     crossings.add_argument("--search", help="the worst-combination search's configuration, for its section")
     crossings.add_argument("--search-run", nargs="+",
                            help="the run folders of the search's own conditions, a later one read before an earlier")
@@ -574,7 +576,7 @@ def main(argv=None):
             return 0
         benches = set(arguments.benches.split()) if arguments.benches else None
         text, errors = crossings_markdown(arguments.config, config, arguments.run_dir,
-                                          arguments.command, revision(), benches)
+                                          arguments.command, revision(), benches, arguments.note)
         if (arguments.search is None) != (arguments.search_run is None):
             raise ValueError("give both --search and --search-run, or neither")
         if arguments.search:

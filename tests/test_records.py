@@ -147,3 +147,9 @@ def test_vars_of_includes_merge_and_the_including_file_wins(tmp_path):
     loaded = load_config("record.toml", root=tmp_path)
     assert loaded["vars"] == {"training": ["tt", "ss_cold"], "variant": "base"}
     assert load_config("base.toml", root=tmp_path)["vars"]["training"] == ["tt"]
+
+
+def test_note_closes_the_first_paragraph():
+    text, _ = crossings_markdown("records/crossings.toml", config(), CASES / "run", "make crossings",
+                                 note="The last runs were made again.")
+    assert "Misses and errors are listed as they came out. The last runs were made again.\n" in text
