@@ -44,9 +44,11 @@ The figures below come from one `signoff run signoff/rutmix.toml` at the corners
 
 The trim routine picks code 6 at tt, 13 at ss_cold and 3 at ff_hot, none clipped. At tt the LNA and RF balun give 21.83 dB from the source's available voltage to the RF-pair bases, the mixer -2.35 dB to the IF tank and the IF buffer -2.51 dB, with 0.47 V peak differential of LO at the quad bases. The `mixer_core` configuration also passes the kit's DRC with no error and matches its schematic in LVS. Six planted faults are caught: four in circuits (one of them, a quarter-size IF tank resistor, through the model's own gain row), one in the layout and one in the logic.
 
-The datasheet (`doc/datasheet.md`) describes the IP as a user meets it, with its plots in `doc/plots/`. The Verilog-A model is described in `doc/model.md` and the trim search's flow in `doc/trim_flow.md`. Records outside CI are kept in `doc/`, each with the command that made it: the crossings of the specification's ranges (`doc/crossings.md`, no row missed), the gain table (`doc/gain_table.md`), the trimmed gain over 20 mismatch samples (`doc/trim_mismatch.md`), the gain step over mismatch (`doc/gain_step_mismatch.md`), the model's records (`doc/model_records.md`) and the comparator readings tried for the trim search (`doc/trim_proxies.md`). The design notes in `doc/notes/` keep each design failure met, and `doc/design_review.rst` the review table.
+Three project rows came after that run and were run alone with `signoff sim` on the circuit of this branch, on the schematic with the mixer core extracted. The band rows band_58 and band_62 hold the trimmed gain with the RF at 58 GHz and the LO at 53 GHz, and with the RF at 62 GHz and the LO at 57 GHz, to 12 to 15 dB. They give 12.85 and 14.92 dB at tt, 12.23 and 13.63 dB at ss_cold and 12.70 and 14.83 dB at ff_hot. The row gain_mismatch_worst holds the trimmed gain at 60 GHz in every one of 20 mismatch samples at tt to 12 to 15 dB, and the samples span 13.56 to 15.10 dB, so it is pending. On this circuit the stress bench gives 1.573 V at tt and 1.561 V at ff_hot, above the table's figures, which an earlier circuit gave.
 
-What is not met or not built is listed in `signoff/pending`, which `make check` prints at its end. No row of the specification is in it. The comparator that the on-chip search reads is not built, since no one-bit reading that we tried picks within one code of the routine, so the host runs the routine. Two figures that no row gates stay open after three recorded attempts each. Over the corners and the crossings the trimmed gain spans 12.26 to 14.66 dB, wider than the plan's 1 dB either side of the centre, and over 20 mismatch samples it spreads with about 0.7 dB sigma, so 1 sample at tt and 2 at ss_cold fall outside 12 to 15 dB.
+The datasheet (`doc/datasheet.md`) describes the IP as a user meets it, with its plots in `doc/plots/`. The Verilog-A model is described in `doc/model.md` and the trim search's flow in `doc/trim_flow.md`. Records outside CI are kept in `doc/`, each with the command that made it: the crossings of the specification's ranges and the search of its worst combinations (`doc/crossings.md`), the gain table (`doc/gain_table.md`), the trimmed gain over 20 mismatch samples (`doc/trim_mismatch.md`), the gain step over mismatch (`doc/gain_step_mismatch.md`), the model's records (`doc/model_records.md`) and the comparator readings tried for the trim search (`doc/trim_proxies.md`). The design notes in `doc/notes/` keep each design failure met, and `doc/design_review.rst` the review table.
+
+What is not met or not built is listed in `signoff/pending`, which `make check` prints at its end. No row of the specification is in it. The comparator that the on-chip search reads is not built, since no one-bit reading that we tried picks within one code of the routine, so the host runs the routine. Two figures that no row gates stay open after three recorded attempts each. Over the corners and the crossings the trimmed gain spans 12.26 to 14.66 dB, wider than the plan's 1 dB either side of the centre, and over 20 mismatch samples it spreads with about 0.7 dB sigma, so 1 sample at tt and 2 at ss_cold fall outside 12 to 15 dB. The search of the worst combinations in the crossings record, on the circuit of this branch, widens the trimmed gain to 10.74 to 14.70 dB at 60 GHz, 10.26 dB at 58 GHz and 15.79 dB at 62 GHz, and takes the largest Vce to 1.733 V with fast HBTs at 0 C. Those are misses of the specification's gain and Vce rows at conditions inside its ranges that the locked corners do not hold, and they stand in `signoff/pending` as the item worst_combinations.
 
 ## Use
 
@@ -59,18 +61,20 @@ make check      # the test command: netlists, layout, model, pytest, signoff run
 make datasheet  # the datasheet's results table and plots, from the last make check and the model records
 ```
 
-Records too long for CI run outside it, write Markdown into `doc/` and record misses as they come out. Each took between 1 and 70 minutes of wall time here, on two to four cores.
+Records too long for CI run outside it, write Markdown into `doc/` and record misses as they come out. Each took between 1 and 70 minutes of wall time here, on two to four cores, except `make crossings`, which took about two hours on three cores of a machine that other runs shared.
 
 | Target | What it runs | Written to |
 |---|---|---|
-| `make crossings` | each block's shortest bench once at the crossings of `records/crossings.toml` | `doc/crossings.md` |
+| `make crossings` | each block's shortest bench once at the crossings of `records/crossings.toml`, then the rx, stress and band benches at the locked corners and the worst-combination search of `records/combinations.toml` | `doc/crossings.md` |
 | `make gain_table` | the rx bench at the locked corners and the crossings, the LNA alone against one factor at a time (`records/lna.toml`), the first-order estimate of the degenerated stages (`records/stages.toml`) | `doc/gain_table.md` |
 | `make trim_mismatch` | the trimmed chain over 20 mismatch samples at tt and ss_cold (`records/trim_mismatch.toml`) | `doc/trim_mismatch.md` |
 | `make model_records` | the Verilog-A model over all 16 codes in both ranges, over 58 to 62 GHz with the LO fixed and moved, and its compression, at the locked corners (`records/model.toml`) | `doc/model_records.md`, `records/model/` |
 | `make trim_cases` | the trim sweep alone at the locked corners and the crossings, the trim search bench's inputs | `tests/cases/trim/` |
 | `make trim_proxies` | readings that a one-bit comparator could take in place of the law, on the trim cases | `doc/trim_proxies.md` |
 
-`make check` needs the project's `signoff` command on the PATH, with ngspice 45, xschem, Magic, Netgen, KLayout and its Python module (found through `$PYTHON_EXE`), OpenVAF, Icarus Verilog, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` ends with a verdict line, and only a last line of SIGNOFF PASS is signed off. Both configurations end SIGNOFF PASS, since `signoff/pending` holds no row of the specification, only the project's own open items. `make datasheet` also needs matplotlib (`pip install ".[plot]"`).
+Two targets serve the design loop and the record's corners rather than a record. `make combinations_gain` runs the gain bench alone (the trim sweep and one high-range transient at 60 GHz) at every condition of the crossings record, RECORD_JOBS at a time, and writes a table of code and gain to `build/records/combinations_gain.md`, so that a retune can be judged in one run. `make combination_corners` regenerates `records/combination_corners.toml`, the search's conditions that the locked corners and the crossings do not already hold.
+
+`make check` needs the project's `signoff` command on the PATH, with ngspice 45, xschem, Magic, Netgen, KLayout and its Python module (found through `$PYTHON_EXE`), OpenVAF, Icarus Verilog, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` ends with a verdict line, and only a last line of SIGNOFF PASS is signed off. Both configurations ended SIGNOFF PASS in the last whole run, since `signoff/pending` held no row of the specification, only the project's own open items. With the project row gain_mismatch_worst pending, `signoff/rutmix.toml` is expected to end SIGNOFF OPEN, and no whole run has been made since it was added. `make datasheet` also needs matplotlib (`pip install ".[plot]"`).
 
 ## Layout of the project
 
