@@ -16,39 +16,43 @@ The chain is a two-stage npn13G2 cascode LNA, a transformer balun, a double-bala
 
 ## Results
 
-The figures below come from one `signoff run signoff/rutmix.toml` at the corners tt (1.50 V, 27 C), ss_cold (1.43 V, 0 C) and ff_hot (1.57 V, 85 C), and one `signoff run signoff/mixer_core.toml`. The LNA, IF buffer and bias cell are simulated from their xschem schematics, and the mixer core from the extraction of its drawn layout (capacitance only), with lumped coils and baluns of Q 10 around it. signoff's own table labels every row of `signoff/rutmix.toml` "on the schematic", but its run folders hold the extracted mixer core, and its notes name only the other three cells as simulated with no layout. The model's parameters come from block runs on the same netlists. The trim search's rows come from its RTL in Icarus and its routed layout from the stock OpenROAD flow.
+The figures below come from one `make check` (`signoff run` of `signoff/rutmix.toml`, `signoff/lna.toml` and `signoff/mixer_core.toml`) at the corners tt (1.50 V, 27 C), ss_cold (1.43 V, 0 C) and ff_hot (1.57 V, 85 C). The LNA and the mixer core are simulated from the extraction of their drawn layouts (capacitance only), and the IF buffer and bias cell from their xschem schematics, with lumped coils and baluns of Q 10 around them. signoff's own table labels the rows of `signoff/rutmix.toml` "on the schematic", but its run folders hold both extracted cells, and its notes name only the IF buffer and the bias cell as simulated with no layout. The model's parameters come from block runs on the same netlists. The trim search's rows come from its RTL in Icarus and its routed layout from the stock OpenROAD flow.
 
 | Row | Limit | Worst | Where | tt | Netlist | State |
 |---|---|---|---|---|---|---|
-| Conversion gain, high range, trimmed | 12 to 15 dB | 13.27 dB | ss_cold | 13.96 dB | extracted core | met |
-| Gain step between ranges | 12 to 18 dB | 14.14 dB | ss_cold | 14.65 dB | extracted core | met |
-| Input P1dB, low range | at least -20 dBm | -13.53 dBm | ss_cold | -12.70 dBm | extracted core | met |
-| S11, 58 to 62 GHz, both ranges | at most -10 dB | -14.71 dB | ss_cold | -16.94 dB | extracted core | met |
-| LO feedthrough, worst of 20 mismatch samples, chain | at most -40 dBm | -53.75 dBm | tt sample 9 | | extracted core | met |
-| LO feedthrough, worst of 20 mismatch samples, `mixer_core` configuration | at most -40 dBm | -53.75 dBm | tt sample 9 | | extracted core | met |
-| Supply power, high range, LO on | at most 70 mW | 41.89 mW | tt only | 41.89 mW | extracted core | met |
-| Largest HBT Vce at 1.57 V | at most 1.6 V | 1.504 V | ff_hot | 1.498 V | extracted core | met |
-| LNA stability, least mu | at least 1 | 1.203 | ff_hot | 1.204 | schematic | met |
+| Conversion gain, high range, trimmed | 12 to 15 dB | 13.35 dB | ss_cold | 13.97 dB | extracted LNA and core | met |
+| Gain step between ranges | 12 to 18 dB | 13.82 dB | ss_cold | 14.52 dB | extracted LNA and core | met |
+| Input P1dB, low range | at least -20 dBm | -13.22 dBm | ss_cold | -8.22 dBm | extracted LNA and core | met |
+| S11, 58 to 62 GHz, both ranges | at most -10 dB | -12.19 dB | ff_hot | -13.40 dB | extracted LNA and core | met |
+| S11 of the drawn LNA's own configuration (`lna_s11`) | at most -10 dB | -12.19 dB | ff_hot | -13.40 dB | extracted LNA | met |
+| LO feedthrough, worst of 20 mismatch samples, chain | at most -40 dBm | -53.54 dBm | tt sample 4 | | extracted LNA and core | met |
+| LO feedthrough, worst of 20 mismatch samples, `mixer_core` configuration | at most -40 dBm | -53.55 dBm | tt sample 4 | | extracted core | met |
+| Supply power, high range, LO on | at most 70 mW | 40.27 mW | tt only | 40.27 mW | extracted LNA and core | met |
+| Largest HBT Vce at 1.57 V | at most 1.6 V | 1.431 V | ff_hot | 1.412 V | extracted LNA and core | met |
+| LNA stability, least mu | at least 1 | 1.206 | ff_hot | 1.207 | extracted LNA | met |
 | Bias start-up error | at most 5 % | 3.80 % | ff_hot | 2.62 % | schematic | met |
-| Model against transistors, trimmed gain | within 1 dB | 0.15 dB | ss_cold | 0.10 dB | model and extracted core | met |
+| Model against transistors, trimmed gain | within 1 dB | 0.12 dB | ss_cold | 0.12 dB | model and extracted LNA and core | met |
 | Trim search bench, failed checks | 0 | 0 | tt only | 0 | RTL | met |
 | Trim search, unknown outputs after reset | 0 | 0 | tt only | 0 | RTL | met |
 | Trim search, route violations | 0 | 0 | tt only | 0 | routed | met |
 | Trim search, worst setup slack, slow and fast, 5 % derate | at least 0 ns | 3.72 ns | tt only | 3.72 ns | routed | met |
 | Trim search, worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.10 ns | tt only | 0.10 ns | routed | met |
-| DSB noise figure, an estimate from .noise | stretch, 10 dB | 6.69 dB | ss_cold | 5.95 dB | extracted core | met (stretch) |
-| Mixer gain, RF-pair bases to IF tank (the project's own row) | -4 to 0 dB | -2.63 dB | ss_cold | -2.35 dB | extracted core | met |
-| vb_lo follower phase margin (the project's own row) | at least 45 deg | 59.28 deg | ff_hot | 60.87 deg | extracted core | met |
-| Gain step at code 8, 20 mismatch samples (the project's own row) | 12 to 18 dB | 13.39 dB | tt sample 18 | | extracted core | met |
-| Model's own trimmed gain (the project's own row) | 12 to 15 dB | 13.42 dB | ss_cold | 14.07 dB | model | met |
+| DSB noise figure, an estimate from .noise | stretch, 10 dB | 7.90 dB | ss_cold | 7.44 dB | extracted LNA and core | met (stretch) |
+| Mixer gain, RF-pair bases to IF tank (the project's own row) | -4 to 0 dB | -0.95 dB | ss_cold | -0.46 dB | extracted LNA and core | met |
+| vb_lo follower phase margin (the project's own row) | at least 45 deg | 59.28 deg | ff_hot | 60.87 deg | extracted LNA and core | met |
+| Gain step at code 8, 20 mismatch samples (the project's own row) | 12 to 18 dB | 13.71 dB | tt sample 10 | | extracted LNA and core | met |
+| Model's own trimmed gain (the project's own row) | 12 to 15 dB | 13.47 dB | ss_cold | 14.08 dB | model | met |
+| Trimmed gain at 58 GHz, LO at 53 GHz (the project's own row) | 12 to 15 dB | 13.09 dB | ff_hot | 13.44 dB | extracted LNA and core | met |
+| Trimmed gain at 62 GHz, LO at 57 GHz (the project's own row) | 12 to 15 dB | 13.16 to 14.22 dB | ss_cold, ff_hot | 14.21 dB | extracted LNA and core | met |
+| Trim DAC, least and largest step of Q1's current (the project's own rows) | 1.06 to 1.20 | 1.1116 to 1.1272 | ss_cold, ff_hot | 1.1143 to 1.1253 | extracted LNA and core | met |
+| Trim DAC steps, 20 mismatch samples (the project's own rows) | 1.06 to 1.20 | 1.1082 to 1.1398 | tt samples 3 and 8 | | extracted LNA and core | met |
+| Trimmed gain, 20 mismatch samples at tt (the project's own row) | 12 to 15 dB | 12.77 to 15.80 dB | tt samples 12 and 4 | | extracted LNA and core | open, 2 of 20 over 15 dB |
 
-The trim routine picked code 6 at tt, 13 at ss_cold and 3 at ff_hot, none clipped, on the linear DAC of that run. At tt the LNA and RF balun give 21.83 dB from the source's available voltage to the RF-pair bases, the mixer -2.35 dB to the IF tank and the IF buffer -2.51 dB, with 0.47 V peak differential of LO at the quad bases. The `mixer_core` configuration also passes the kit's DRC with no error and matches its schematic in LVS. Six planted faults are caught: four in circuits (one of them, a quarter-size IF tank resistor, through the model's own gain row), one in the layout and one in the logic.
+The trim routine picks code 6 at tt, 13 at ss_cold and 2 at ff_hot, none clipped. At tt the LNA and RF balun give 19.95 dB from the source's available voltage to the RF-pair bases, the mixer -0.46 dB to the IF tank and the IF buffer -2.51 dB, with 0.47 V peak differential of LO at the quad bases. The `lna` and `mixer_core` configurations pass the kit's DRC with no error and match their schematics in LVS. Eight planted faults are caught: five in circuits (one of them, a quarter-size IF tank resistor, through the model's own gain row, and one a mis-sized DAC device), two in the layouts and one in the logic.
 
-The trim DAC has since become one whose step is a fixed ratio, 1.12 a code, with its own project rows `dac_step_min` and `dac_step_max` at every corner and over 20 mismatch samples. The whole `signoff run` has not been repeated with it, so the table above still shows the linear DAC. Single-bench runs (`signoff sim`) with the new DAC give its steps and currents in the datasheet's Trim section, and the rx, startup and vb_lo_loop benches meet their rows at the three corners: conversion gain 13.97, 13.13 and 13.65 dB at codes 9, 14 and 5 (tt, ss_cold, ff_hot), power 42.12 mW at tt, start-up error and vb_lo phase margin unchanged. A seventh planted fault, MDB3 sized for r^4 - 1, fails dac_step_min with 0.805 at tt; it was checked with `signoff sim` on a patched copy, not through the faults group. The records below were made with the linear DAC and have not been redone.
+The datasheet (`doc/datasheet.md`) describes the IP as a user meets it, with its plots in `doc/plots/`. The drawn LNA is described in `doc/lna_layout.md` and the mixer core in `doc/mixer_core_layout.md`, the Verilog-A model in `doc/model.md` and the trim search's flow in `doc/trim_flow.md`. Records outside CI are kept in `doc/`, each with the command that made it: the crossings of the specification's ranges with the search of the worst combinations (`doc/crossings.md`), the gain table (`doc/gain_table.md`), the trimmed gain over 20 mismatch samples (`doc/trim_mismatch.md`), the gain step over mismatch (`doc/gain_step_mismatch.md`), the model's records (`doc/model_records.md`) and the comparator readings tried for the trim search (`doc/trim_proxies.md`). The gain table and the model's records were made before the LNA was drawn and retuned and have not been made again. The design notes in `doc/notes/` keep each design failure met, and `doc/design_review.rst` the review table.
 
-The datasheet (`doc/datasheet.md`) describes the IP as a user meets it, with its plots in `doc/plots/`. The Verilog-A model is described in `doc/model.md` and the trim search's flow in `doc/trim_flow.md`. Records outside CI are kept in `doc/`, each with the command that made it: the crossings of the specification's ranges (`doc/crossings.md`, no row missed), the gain table (`doc/gain_table.md`), the trimmed gain over 20 mismatch samples (`doc/trim_mismatch.md`), the gain step over mismatch (`doc/gain_step_mismatch.md`), the model's records (`doc/model_records.md`) and the comparator readings tried for the trim search (`doc/trim_proxies.md`). The design notes in `doc/notes/` keep each design failure met, and `doc/design_review.rst` the review table.
-
-What is not met or not built is listed in `signoff/pending`, which `make check` prints at its end. No row of the specification is in it. The comparator that the on-chip search reads is not built, since no one-bit reading that we tried picks within one code of the routine, so the host runs the routine. Two figures that no row gates stay open after three recorded attempts each. Over the corners and the crossings the trimmed gain spans 12.26 to 14.66 dB, wider than the plan's 1 dB either side of the centre, and over 20 mismatch samples it spreads with about 0.7 dB sigma, so 1 sample at tt and 2 at ss_cold fall outside 12 to 15 dB.
+What is not met or not built is listed in `signoff/pending`, which `make check` prints at its end. `signoff/lna.toml` and `signoff/mixer_core.toml` end SIGNOFF PASS. `signoff/rutmix.toml` ends SIGNOFF OPEN on one project row, the trimmed gain over 20 mismatch samples at tt, which the refitted trim law spreads further than the one before it. No row of the specification is in the list, but S11 at one crossing of the specification's ranges (ff devices with wcs passives, -9.77 dB) misses -10 dB and is listed. The comparator that the on-chip search reads is not built, so the host runs the routine.
 
 ## Use
 
@@ -74,7 +78,7 @@ Records too long for CI run outside it, write Markdown into `doc/` and record mi
 
 Two targets serve the design loop and the record's corners rather than a record. `make combinations_gain` runs the gain bench alone (the trim sweep and one high-range transient at 60 GHz) at every condition of the crossings record, RECORD_JOBS at a time, and writes a table of code and gain to `build/records/combinations_gain.md`, so that a retune can be judged in one run. `make combination_corners` regenerates `records/combination_corners.toml`, the search's conditions that the locked corners and the crossings do not already hold.
 
-`make check` needs the project's `signoff` command on the PATH, with ngspice 45, xschem, Magic, Netgen, KLayout and its Python module (found through `$PYTHON_EXE`), OpenVAF, Icarus Verilog, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` ends with a verdict line, and only a last line of SIGNOFF PASS is signed off. Both configurations end SIGNOFF PASS, since `signoff/pending` holds no row of the specification, only the project's own open items. `make datasheet` also needs matplotlib (`pip install ".[plot]"`).
+`make check` needs the project's `signoff` command on the PATH, with ngspice 45, xschem, Magic, Netgen, KLayout and its Python module (found through `$PYTHON_EXE`), OpenVAF, Icarus Verilog, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` ends with a verdict line, and only a last line of SIGNOFF PASS is signed off. `signoff/lna.toml` and `signoff/mixer_core.toml` end SIGNOFF PASS, and `signoff/rutmix.toml` ends SIGNOFF OPEN while a project row stands in `signoff/pending`. `make datasheet` also needs matplotlib (`pip install ".[plot]"`).
 
 ## Layout of the project
 

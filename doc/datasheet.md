@@ -44,15 +44,15 @@ The control pins take CMOS levels of `vdd_ctrl`, and the benches drive them thro
 
 ## Trim
 
-At a fixed code the kit's HBT corner moves the LNA's gain at 60 GHz by about 2 dB, and the trim code brings it back. The code is found from a DC sweep of the 16 codes with the RF and LO off. At each code we read the current into `vdd_lna`, Q1's base-emitter and collector-emitter voltages and the supply. The trim routine (`python3 -m rutmix.trim SWEEP TEMP_C`) then takes Q1's share of the current from the DAC's law, a fixed current plus one that grows by the DAC's ratio a code, and Q1's series resistance from the Vbe span over the sweep, with its self-heating added back. The code is the first whose 1/gm + 1.55 r_series of Q1 falls to 23.9 ohm or below. A sweep that is not 16 finite readings with a rising current is refused, and a code more than half a step beyond either end is reported as clipped. The routine uses the sweep and the temperature alone, never the corner's name.
+At a fixed code the kit's HBT corner moves the LNA's gain at 60 GHz by about 2 dB, and the trim code brings it back. The code is found from a DC sweep of the 16 codes with the RF and LO off. At each code we read the current into `vdd_lna`, Q1's base-emitter and collector-emitter voltages and the supply. The trim routine (`python3 -m rutmix.trim SWEEP TEMP_C`) then takes Q1's share of the current from the DAC's law, a fixed current plus one that grows by the DAC's ratio a code, and Q1's series resistance from the Vbe span over the sweep, with its self-heating added back. The code is the first whose 1/gm + 3.6 r_series of Q1 falls to the target or below. The target is 47.3 ohm at the typical resistor corner and follows the kit resistor to the power 0.25. The routine reads that resistor from the sweep as Vt over Q1's code-0 current, since the DAC's unit is Vt ln 8 over an rppd. A sweep that is not 16 finite readings with a rising current is refused, and a code more than half a step beyond either end is reported as clipped. The routine uses the sweep and the temperature alone, never the corner's name.
 
-The routine picks code 9 at tt, 14 at ss_cold and 5 at ff_hot, none clipped, on the extracted core (`signoff sim signoff/rutmix.toml rx --corner tt,ss_cold,ff_hot`). The law's weight and target were fitted on the earlier linear DAC of 10 + 3 code units and are not refitted yet, and the results table below comes from the whole run made with that DAC.
+The law was fitted on the three locked corners and the eight crossings of the specification's ranges, and every other condition of the worst-combination record is held out (`doc/crossings.md`). The routine picks code 6 at tt, 13 at ss_cold and 2 at ff_hot, none clipped, on the extracted LNA and core. The slowest conditions run out of code, because their LNA gain stops rising with current near the top of the DAC, and the fastest sit at code 2.
 
 ### Trim DAC
 
 The DAC multiplies Q1's current by r = 1.1204 a code, so that code 15 carries 5.5 times code 0 in the DAC and 5.3 times in Q1, and the rest of the `vdd_lna` current does not move with the code. Two mirror stages each take two bits. A stage with bits of weight a and b multiplies by (1 + (r^a - 1) b1)(1 + (r^b - 1) b2), built as a main device and three switched ones (the third switched by both bits in series), so every code is r times the one below whatever the process. The trim pins pass level shifters onto `vdd`, so that the drain switches stay in triode and every device of a stage keeps one drain voltage. The ratio and the code-0 current are the parameters `dac_ratio` and `dac_zero` of the bias cell.
 
-Q1's current, the emitter current of its four units, from `signoff sim signoff/rutmix.toml dac` on the schematic with the mixer core extracted:
+Q1's current, the emitter current of its four units, from `signoff sim signoff/rutmix.toml dac` on the schematic LNA with the mixer core extracted, before the LNA was drawn:
 
 | Corner | Least step | Largest step | Code 0 | Code 8 | Code 15 |
 |---|---|---|---|---|---|
@@ -87,34 +87,42 @@ Every figure below comes from one whole run of each sign-off configuration at th
 <!-- results table: written by python3 -m rutmix.datasheet -->
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Run and bench |
 |---|---|---|---|---|---|---|
-| Trimmed conversion gain, high range, typical corner (`function_tt`) | at least 12 dB | 13.96 dB |  |  | extracted core | `signoff run signoff/rutmix.toml`, rx |
-| Trimmed conversion gain, high range, every corner (`function`) | at least 12 dB | 13.96 dB | 13.27 dB | 13.74 dB | extracted core | `signoff run signoff/rutmix.toml`, rx |
-| Conversion gain, high range, after trim, 50 ohm RF to 100 ohm IF (`conv_gain_high`) | at least 12 dB and at most 15 dB | 13.96 dB | 13.27 dB | 13.74 dB | extracted core | `signoff run signoff/rutmix.toml`, rx |
-| Gain step between high and low range, after trim (`gain_step`) | at least 12 dB and at most 18 dB | 14.65 dB | 14.14 dB | 14.93 dB | extracted core | `signoff run signoff/rutmix.toml`, rx |
-| Input 1 dB compression point, low range, after trim (`p1db_low`) | at least -20 dBm | -12.7 dBm | -13.53 dBm | -6.464 dBm | extracted core | `signoff run signoff/rutmix.toml`, p1db |
-| Worst RF input S11 from 58 to 62 GHz, both ranges (`s11`) | at most -10 dB | -16.94 dB | -14.71 dB | -15.54 dB | extracted core | `signoff run signoff/rutmix.toml`, s11 |
-| LO power at the IF output, worst of 20 mismatch samples, before trim (`lo_feedthrough`) | at most -40 dBm | -53.75 dBm, 20 samples |  |  | extracted core | `signoff run signoff/rutmix.toml`, lo_ft |
-| Supply power, trimmed, high range, LO on (`power`) | at most 70 mW | 41.89 mW |  |  | extracted core | `signoff run signoff/rutmix.toml`, rx |
-| Largest collector-emitter voltage of any HBT, RF at -10 dBm, LO on (`vce_max`) | at most 1.6 V at vdd 1.57 | 1.498 V | 1.466 V | 1.504 V | extracted core | `signoff run signoff/rutmix.toml`, stress |
-| Least Edwards-Sinsky mu of the LNA, 1 to 120 GHz, both ranges (`lna_stability`) | at least 1 | 1.204 | 1.205 | 1.203 | schematic | `signoff run signoff/rutmix.toml`, stab |
+| Trimmed conversion gain, high range, typical corner (`function_tt`) | at least 12 dB | 13.97 dB |  |  | extracted LNA and core | `signoff run signoff/rutmix.toml`, rx |
+| Trimmed conversion gain, high range, every corner (`function`) | at least 12 dB | 13.97 dB | 13.35 dB | 13.75 dB | extracted LNA and core | `signoff run signoff/rutmix.toml`, rx |
+| Conversion gain, high range, after trim, 50 ohm RF to 100 ohm IF (`conv_gain_high`) | at least 12 dB and at most 15 dB | 13.97 dB | 13.35 dB | 13.75 dB | extracted LNA and core | `signoff run signoff/rutmix.toml`, rx |
+| Gain step between high and low range, after trim (`gain_step`) | at least 12 dB and at most 18 dB | 14.52 dB | 13.82 dB | 14.91 dB | extracted LNA and core | `signoff run signoff/rutmix.toml`, rx |
+| Input 1 dB compression point, low range, after trim (`p1db_low`) | at least -20 dBm | -8.217 dBm | -13.22 dBm | -1.905 dBm | extracted LNA and core | `signoff run signoff/rutmix.toml`, p1db |
+| Worst RF input S11 from 58 to 62 GHz, both ranges (`s11`) | at most -10 dB | -13.4 dB | -12.33 dB | -12.19 dB | extracted LNA and core | `signoff run signoff/rutmix.toml`, s11 |
+| LO power at the IF output, worst of 20 mismatch samples, before trim (`lo_feedthrough`) | at most -40 dBm | -53.54 dBm, 20 samples |  |  | extracted LNA and core | `signoff run signoff/rutmix.toml`, lo_ft |
+| Supply power, trimmed, high range, LO on (`power`) | at most 70 mW | 40.27 mW |  |  | extracted LNA and core | `signoff run signoff/rutmix.toml`, rx |
+| Largest collector-emitter voltage of any HBT, RF at -10 dBm, LO on (`vce_max`) | at most 1.6 V at vdd 1.57 | 1.412 V | 1.344 V | 1.431 V | extracted LNA and core | `signoff run signoff/rutmix.toml`, stress |
+| Least Edwards-Sinsky mu of the LNA, 1 to 120 GHz, both ranges (`lna_stability`) | at least 1 | 1.207 | 1.208 | 1.206 | extracted LNA | `signoff run signoff/rutmix.toml`, stab |
 | Bias reference after a supply ramp from 0 V, against its operating point (`bias_startup`) | at most 5 % | 2.624 % | 2.005 % | 3.799 % | schematic | `signoff run signoff/rutmix.toml`, startup |
-| Model against transistors, trimmed conversion gain, high range (`model_agreement`) | at most 1 dB | 0.1032 dB | 0.1533 dB | 0.04658 dB | model, its parameters from the extracted core | `signoff run signoff/rutmix.toml`, model |
+| Model against transistors, trimmed conversion gain, high range (`model_agreement`) | at most 1 dB | 0.1153 dB | 0.1216 dB | 0.06799 dB | model, its parameters from the extracted LNA and core | `signoff run signoff/rutmix.toml`, model |
 | Failed checks of the trim search's self-checking bench around the model (`trim_bench`) | at most 0 | 0 |  |  | RTL | `signoff run signoff/rutmix.toml`, trim_rtl |
 | Outputs of the trim search that are unknown after reset, in Icarus (`trim_reset`) | at most 0 | 0 |  |  | RTL | `signoff run signoff/rutmix.toml`, trim_rtl |
 | Violations of the routed trim search in the kit's stock OpenROAD flow (`trim_routed`) | at most 0 | 0 |  |  | routed | `signoff run signoff/rutmix.toml`, trim_flow |
 | Worst setup slack of the routed trim search at the slow and fast corners, 5 % derate (`trim_setup`) | at least 0 ns | 3.72 ns |  |  | routed | `signoff run signoff/rutmix.toml`, trim_flow |
 | Worst hold slack of the routed trim search at the slow and fast corners, 5 % derate (`trim_hold`) | at least 0 ns | 0.1013 ns |  |  | routed | `signoff run signoff/rutmix.toml`, trim_flow |
-| DSB noise figure, high range, an estimate from .noise (`nf_dsb`) | stretch, at most 10 dB | 5.953 dB | 6.687 dB | 5.568 dB | extracted core | `signoff run signoff/rutmix.toml`, noise |
-| Mixer gain from the RF-pair bases to the IF tank, high range, as the gain budget carries it (`mixer_gain`) | at least -4 dB and at most 0 dB | -2.349 dB | -2.629 dB | -2.519 dB | extracted core | `signoff run signoff/rutmix.toml`, rx |
-| Phase margin of the vb_lo follower loop in the bias cell, loaded by the LO balun and LO buffer (`vb_lo_phase_margin`) | at least 45 deg | 60.87 deg | 62.51 deg | 59.28 deg | extracted core | `signoff run signoff/rutmix.toml`, vb_lo_loop |
-| Gain step between the ranges at code 8, 60 GHz, LNA and RF balun into the RF pair, every one of 20 mismatch samples (`gain_step_mismatch`) | at least 12 dB and at most 18 dB | 13.39 to 15.06 dB, 20 samples |  |  | extracted core | `signoff run signoff/rutmix.toml`, step |
-| Trimmed conversion gain of the Verilog-A model, high range, with parameters from block runs at the corner (`model_gain`) | at least 12 dB and at most 15 dB | 14.07 dB | 13.42 dB | 13.78 dB | model, its parameters from the extracted core | `signoff run signoff/rutmix.toml`, model |
-| LO power at the IF output, worst of 20 mismatch samples, before trim, with the drawn mixer core extracted (`core_lo_feedthrough`) | at most -40 dBm | -53.75 dBm, 20 samples |  |  | extracted core | `signoff run signoff/mixer_core.toml`, core |
+| DSB noise figure, high range, an estimate from .noise (`nf_dsb`) | stretch, at most 10 dB | 7.441 dB | 7.897 dB | 7.135 dB | extracted LNA and core | `signoff run signoff/rutmix.toml`, noise |
+| Mixer gain from the RF-pair bases to the IF tank, high range, as the gain budget carries it (`mixer_gain`) | at least -4 dB and at most 0 dB | -0.4645 dB | -0.9494 dB | -0.6152 dB | extracted LNA and core | `signoff run signoff/rutmix.toml`, rx |
+| Phase margin of the vb_lo follower loop in the bias cell, loaded by the LO balun and LO buffer (`vb_lo_phase_margin`) | at least 45 deg | 60.87 deg | 62.51 deg | 59.28 deg | extracted LNA and core | `signoff run signoff/rutmix.toml`, vb_lo_loop |
+| Gain step between the ranges at code 8, 60 GHz, LNA and RF balun into the RF pair, every one of 20 mismatch samples (`gain_step_mismatch`) | at least 12 dB and at most 18 dB | 13.71 to 15.24 dB, 20 samples |  |  | extracted LNA and core | `signoff run signoff/rutmix.toml`, step |
+| Trimmed conversion gain of the Verilog-A model, high range, with parameters from block runs at the corner (`model_gain`) | at least 12 dB and at most 15 dB | 14.08 dB | 13.47 dB | 13.82 dB | model, its parameters from the extracted LNA and core | `signoff run signoff/rutmix.toml`, model |
+| Least ratio of Q1's current from one trim code to the next, over the 16 codes; 1.06 is half of the 1.12 step in log terms, so the trim search stays monotonic with margin (`dac_step_min`) | at least 1.06 | 1.114 | 1.112 | 1.114 | extracted LNA and core | `signoff run signoff/rutmix.toml`, dac |
+| Largest ratio of Q1's current from one trim code to the next, over the 16 codes; 1.20 is 1.6 steps of 1.12 in log terms, so no code moves the trim law much further than its neighbours (`dac_step_max`) | at most 1.2 | 1.125 | 1.125 | 1.127 | extracted LNA and core | `signoff run signoff/rutmix.toml`, dac |
+| Least step ratio of Q1's current, every one of 20 mismatch samples; the limit is dac_step_min's (`dac_step_min_mismatch`) | at least 1.06 | 1.108, 20 samples |  |  | extracted LNA and core | `signoff run signoff/rutmix.toml`, dac |
+| Largest step ratio of Q1's current, every one of 20 mismatch samples; the limit is dac_step_max's (`dac_step_max_mismatch`) | at most 1.2 | 1.14, 20 samples |  |  | extracted LNA and core | `signoff run signoff/rutmix.toml`, dac |
+| Trimmed conversion gain, high range, RF at 58 GHz with the LO at 53 GHz (`band_58`) | at least 12 dB and at most 15 dB | 13.44 dB | 13.16 dB | 13.09 dB | extracted LNA and core | `signoff run signoff/rutmix.toml`, band |
+| Trimmed conversion gain, high range, RF at 62 GHz with the LO at 57 GHz (`band_62`) | at least 12 dB and at most 15 dB | 14.21 dB | 13.16 dB | 14.22 dB | extracted LNA and core | `signoff run signoff/rutmix.toml`, band |
+| Trimmed conversion gain, high range, 60 GHz, every one of 20 mismatch samples (`gain_mismatch_worst`) | at least 12 dB and at most 15 dB | 12.77 to 15.8 dB, 20 samples |  |  | extracted LNA and core | `signoff run signoff/rutmix.toml`, gain |
+| Worst RF input S11 from 58 to 62 GHz, both ranges, with the drawn LNA extracted, its pad and coils (`lna_s11`) | at most -10 dB | -13.4 dB | -12.33 dB | -12.19 dB | extracted LNA | `signoff run signoff/lna.toml`, match |
+| LO power at the IF output, worst of 20 mismatch samples, before trim, with the drawn mixer core extracted (`core_lo_feedthrough`) | at most -40 dBm | -53.55 dBm, 20 samples |  |  | extracted core | `signoff run signoff/mixer_core.toml`, core |
 <!-- end of results table -->
 
 ## Curves
 
-The plots are made by `python3 -m rutmix.datasheet` from the same runs and from the model records (`make model_records`). Each says what made it.
+The plots are made by `python3 -m rutmix.datasheet` from the same runs and from the model records (`make model_records`). Each says what made it. The model records, and so the plots of gain over the band, against the code and in compression, were made before the LNA was drawn and retuned.
 
 The conversion gain over the band is shown both ways. With the LO fixed at 55 GHz, the band edges land at 3 and 7 GHz on the IF tank's skirts. With the LO moved to keep a 5 GHz IF, the model's gain follows the LNA's response, since the model takes the LO path and the RF pair as flat over the band.
 
@@ -132,6 +140,8 @@ The model's input P1dB in the low range is -10.8, -13.2 and -7.0 dBm at tt, ss_c
 
 ![Drawn mixer core](mixer_core_layout.png)
 
+![Drawn LNA](lna_layout.png)
+
 ## Limits of this release
 
-The on-chip search's comparator is not built, as described under Trim. The trimmed gain spans 12.26 to 14.66 dB over the crossings of the supply, temperature and process ranges, on the extracted core, recorded outside CI by `make crossings` in `doc/crossings.md`. Under mismatch it spreads with about 0.7 dB sigma on the extracted core, and 1 of 20 samples at tt and 2 of 20 at ss_cold fell outside 12 to 15 dB (`make trim_mismatch`, `doc/trim_mismatch.md`). No row of the specification holds the gain under mismatch. The noise figure is an estimate from .noise, since ngspice has no periodic noise analysis.
+The on-chip search's comparator is not built, as described under Trim. Over the locked corners and the crossings of the supply, temperature and process ranges the trimmed gain spans 12.76 to 14.06 dB on the extracted LNA and core (`make crossings`, `doc/crossings.md`), and the worst-combination section of that record lists the held-out conditions that leave 12.5 to 14.5 dB. The slowest conditions pick codes 13 to 15. S11 at ff devices with wcs passives is -9.77 dB, 0.23 dB short of -10 dB, in the same record. Under mismatch the trimmed gain at tt runs from 12.77 to 15.80 dB over 20 samples (`signoff run signoff/rutmix.toml`, gain bench), and `make trim_mismatch` records tt and ss_cold in `doc/trim_mismatch.md`. No row of the specification holds the gain under mismatch. The curves of the model records above were made before the LNA was drawn and retuned. The noise figure is an estimate from .noise, since ngspice has no periodic noise analysis.

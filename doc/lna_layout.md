@@ -45,40 +45,26 @@ Every port has a labelled pin on TopMetal2 in the top cell, stacked down to the 
 
 ## Results
 
-`signoff run signoff/lna.toml -j 2` ends in SIGNOFF PASS in 63 s (folder build/signoff/lna). The kit's DRC deck finds no error, LVS matches, and the planted fault `tests/faults/lna_twin_base_on_vcas.patch` is caught by LVS ("the ports vcas and twin are shorted"). The match bench runs the s11 bench's code on the chip with the extracted LNA, its pad and coils, and the mixer core, IF buffer and bias cell from their schematics.
+`make check` ran `signoff run signoff/lna.toml`, which ends in SIGNOFF PASS (folder build/signoff/lna). The kit's DRC deck finds no error, LVS matches, and the planted fault `tests/faults/lna_twin_base_on_vcas.patch` is caught by LVS ("the ports vcas and twin are shorted"). The match bench runs the s11 bench's code on the chip with the extracted LNA, its pad and coils, and the mixer core, IF buffer and bias cell from their schematics.
 
 | Corner | Trim code | S11, high range | S11, low range | lna_s11 (limit -10 dB) |
 |---|---|---|---|---|
-| tt | 6 | -14.82 dB | -14.00 dB | -14.00 dB |
-| ss_cold | 13 | -11.85 dB | -13.99 dB | -11.85 dB |
-| ff_hot | 3 | -15.11 dB | -13.51 dB | -13.51 dB |
+| tt | 6 | -14.73 dB | -13.40 dB | -13.40 dB |
+| ss_cold | 13 | -12.33 dB | -14.11 dB | -12.33 dB |
+| ff_hot | 2 | -13.30 dB | -12.19 dB | -12.19 dB |
 
-Magic extracts 189.2 fF of wiring capacitance in the cell (signoff's pex figure). The table gives the total on the nodes that set the gain and the match, read from the same extraction (`build/signoff/lna/netlists/lna.spice`), to every other net and to vss alone.
+Magic extracts 187.6 fF of wiring capacitance in the cell (signoff's pex figure). The table gives the total on the nodes that set the gain and the match, read from the same extraction (`build/signoff/lna/netlists/lna.spice`), to every other net and to vss alone.
 
 | Net | Total | To vss | Schematic estimate before |
 |---|---|---|---|
-| c1 | 6.78 fF | 3.99 fF | 5 fF |
+| c1 | 6.81 fF | 4.01 fF | 5 fF |
 | b1 | 5.28 fF | 4.05 fF | 5 fF |
-| out | 8.42 fF | 5.94 fF | 5 fF |
-| n1 | 28.76 fF | 17.94 fF | none |
-| b3 | 12.27 fF | 7.17 fF | none |
+| out | 8.41 fF | 5.94 fF | 5 fF |
+| n1 | 28.70 fF | 17.73 fF | none |
+| b3 | 12.23 fF | 7.21 fF | none |
 | e1 | 6.04 fF | 4.04 fF | none |
 | rf_c | 4.79 fF | 3.63 fF | none |
 
-The chain's benches ran once each at tt with both drawn cells extracted and the IF buffer and bias cell from their schematics, by `signoff sim signoff/rutmix.toml rx --corner tt` (1 min 58 s, folder build/signoff/lna_rx_tt) and `signoff sim signoff/rutmix.toml s11 stress stab startup --corner tt -j 2` (1 min 45 s, folder build/signoff/lna_chain_tt). The second column is the last whole run before the layout, with the LNA's schematic and its three estimates, as the README gives it.
+Before the retune, the extracted LNA took the trimmed gain at tt from 13.96 to 16.02 dB and the main cascode's Vce to 1.596 V, because the drawn wiring pulls the stage-1 tank towards the band (note 'The drawn LNA took the trimmed gain over 15 dB'). The stage-1 coil, the shunts, the RF balun and the trim law were then retuned on the extracted chain (notes 'Q3 and Q4 as units took the main cascode over 1.6 V', 'The band tilted by 2.2 dB' and 'The trim law left the slow end without margin'), and the chain's figures on both extracted cells are in the README's results.
 
-| Figure at tt | LNA schematic | LNA extracted | Limit |
-|---|---|---|---|
-| Trim code | 6 | 6 | |
-| Trimmed conversion gain, high range (gain_high_db) | 13.96 dB | 16.02 dB | 12 to 15 dB |
-| LNA and RF balun gain, high range (lna_gain_high_db) | 21.83 dB | 23.90 dB | |
-| Gain step between ranges | 14.65 dB | 14.77 dB | 12 to 18 dB |
-| Supply power | 41.89 mW | 41.87 mW | at most 70 mW |
-| S11, worst of both ranges | -16.94 dB | -14.00 dB | at most -10 dB |
-| Largest HBT Vce at 1.57 V (stress) | 1.498 V | 1.596 V | at most 1.6 V |
-| LNA stability, least mu | 1.204 | 1.204 | at least 1 |
-| Bias start-up error | 2.62 % | 2.62 % | at most 5 % |
-
-The trimmed gain rises by 2.06 dB and leaves its 15 dB limit at tt. We have not separated the causes. By the architecture's sensitivities, the 1.78 fF more at c1 and the 3.42 fF more at out than the estimates account for about 0.8 dB, and the rest most likely comes from b3, whose new capacitance loads the stage-1 tank through Ccouple. The stress bench's worst device is a main cascode unit in the high range (x39 in the extraction), 4 mV under its limit at tt. Both figures wait on the retune of the stage-1 coil on the extracted chain, which the architecture plans next, and neither was retuned here.
-
-Not run on the extracted LNA: the chain's other corners, p1db, noise, lo_ft, step, vb_lo_loop, model, and any mismatch. Wire resistance is not extracted (parasitics "c"), and current density in the wires was not checked.
+Wire resistance is not extracted (parasitics "c"), and current density in the wires was not checked.

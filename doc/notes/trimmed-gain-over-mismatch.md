@@ -114,3 +114,8 @@ The trimmed gain still leaves 12 to 15 dB in 2 of 40 samples with the circuit as
 We took the coil of attempt 2 back to 112.8 pH, which gave 13.97, 13.10 and 13.80 dB at tt, ss_cold and ff_hot (`signoff sim signoff/rutmix.toml rx --corner tt,ss_cold,ff_hot -j 3`) and 12.08, 12.21 and 12.91 dB at the three slow crossings. `make crossings` then ran every crossing. Its gains ran from 12.08 to 14.73 dB, but the largest HBT Vce at 1.57 V missed 1.6 V at two crossings, 1.688 V for ff devices with wcs passives and 1.702 V for ff devices at 0 C, both on a unit of the main cascode (`xqmain1`). The first cut's record gave 1.567 and 1.593 V there. We did not trace why. The units add capacitance to the stage-1 tank, which the lower coil gives back at 60 GHz, so the tank's swing at the fast corners is the likely path. The change that halves the spread thus takes the stress row out of the specification.
 
 We therefore kept the circuit as it was before these attempts (Q3 and Q4 one Nx=8 device each, two Nx=2 main cascodes, ten twins, 115 pH), whose records in `doc/trim_mismatch.md` and `doc/crossings.md` stand. Attempt 1 alone (Q3 and Q4 as units, the cascodes as before) was not run through the stress bench at the crossings, so we do not know whether it holds 1.6 V. A design that holds both needs less swing at c1 in the fast corners, which was not tried. The spread stays in `signoff/pending` with the figures of the circuit as built, after the three attempts above.
+
+## Attempt 4, the drawn LNA with units and the refitted law
+
+The LNA is now drawn with Q3 and Q4 as eight units each, the stage-1 shunt at 236 ohm, the DAC steps by a fixed ratio and the law was refitted on the locked corners and the crossings with a weight of 3.6 on Q1's series resistance (note 'The trim law left the slow end without margin'). `make trim_mismatch RECORD_JOBS=3` on the extracted LNA and core (`doc/trim_mismatch.md`) gave 12.77 to 15.80 dB at tt with 0.83 dB sigma, 2 of 20 samples over 15 dB, and 12.01 to 14.82 dB at ss_cold with 0.79 dB sigma, 3 of 20 clipped at code 15. The picked code at tt ran from 4 to 8 and the LNA's own gain carried 0.76 dB of the sigma. The heavier weight makes the law read a larger Q1 as a faster HBT, as attempt 3 found for 2.13, so the corners and the crossings narrowed (12.76 to 14.06 dB) while the mismatch spread grew. A law that holds both needs a reading of Q1 that separates its area from the HBT corner, which the on-chip comparator's sampled far code may give; it was not tried here.
+
