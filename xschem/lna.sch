@@ -223,7 +223,7 @@ C {lab_pin.sym} 4420 -30 0 0 {name=lQ4hc sig_type=std_logic lab=out}
 C {lab_pin.sym} 4380 0 0 0 {name=lQ4hb sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 4420 30 0 0 {name=lQ4he sig_type=std_logic lab=n3}
 C {lab_pin.sym} 4420 0 0 0 {name=lQ4hs sig_type=std_logic lab=vss}
-T {cascode, eight units like Q3, whose capacitance also loads the stage-1 tank through Q3's Cmu} 3040 -70 0 0 0.2 0.2 {}
+T {cascode, eight units like Q3, each with its own area draw} 3040 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3020 -300 0 0 {name=Rload2 w=3e-6 l=1.45e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3020 -330 0 0 {name=l81 sig_type=std_logic lab=vdd_lna}
 C {lab_pin.sym} 3020 -270 0 0 {name=l82 sig_type=std_logic lab=out}

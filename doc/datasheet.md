@@ -14,7 +14,7 @@ Rutmix is a 60 GHz receive front end on IHP SG13G2 for a radar sensor chip. It t
  trim[3:0], gain_hi ->[ bias ]-> currents and bias voltages to every block
 ```
 
-The LNA has two npn13G2 cascode stages. Its first stage is matched to 50 ohm through the pad, and its main cascode shares Q1's current with a twin of five times its size, which `gain_hi` turns off in the high range. A transformer balun turns the LNA's output into a differential drive for the mixer's RF pair, whose bias comes through the balun's centre tap with no tail source. That keeps the mixer's stack inside 1.43 V at 0 C. A second balun drives the LO buffer, which switches a double-balanced quad. The IF tank (a coil, a MIM capacitor and an rppd shunt, Q about 2) sets the IF bandwidth, and two emitter followers drive the 100 ohm load. A PTAT reference biases every block, and its 4-bit DAC scales the current of Q1 alone.
+The LNA has two npn13G2 cascode stages. Its first stage is matched to 50 ohm through the pad, and its main cascode shares Q1's current with a twin of five times its size, which `gain_hi` turns off in the high range. A transformer balun turns the LNA's output into a differential drive for the mixer's RF pair, whose bias comes through the balun's centre tap with no tail source. That keeps the mixer's stack inside 1.43 V at 0 C. A second balun drives the LO buffer, which switches a double-balanced quad. The IF tank (a coil, a MIM capacitor and an rppd shunt, Q about 2.6) sets the IF bandwidth, and two emitter followers drive the 100 ohm load. A PTAT reference biases every block, and its 4-bit DAC scales the current of Q1 alone.
 
 ## Ports
 
