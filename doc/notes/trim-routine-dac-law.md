@@ -9,3 +9,5 @@ Fix: `q1_current` fits a fixed current plus one that grows by `DAC_RATIO` a code
 The law's weight and target, 1.55 and 23.9 ohm, were fitted on the linear DAC and are not refitted here. With them the rx bench picks codes 9, 14 and 5 at tt, ss_cold and ff_hot, where the linear DAC gave 6, 13 and 3 for about the same currents. At ss_cold the target sits 0.22 of a step above code 14's reading, under the quarter step that the routine's test asks for, so that test case is a listed miss until the law is refitted.
 
 The figures come from the sweeps of `signoff sim signoff/rutmix.toml dac --corner tt,ss_cold,ff_hot` with each DAC in the bias cell and from `signoff sim signoff/rutmix.toml rx --corner tt,ss_cold,ff_hot` with the DAC of fixed step ratio, on the schematics with the mixer core extracted.
+
+The law was refitted afterwards on the locked corners and the crossings of the extracted chain (note 'The trim law left the slow end without margin'), and the ss_cold test case passes with a quarter-step margin again.
