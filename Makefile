@@ -87,7 +87,7 @@ crossings: netlists layout
 .PHONY: combination_corners combinations_gain
 
 combination_corners:
-	$(PYTHON) -m rutmix.combinations corners records/crossings.toml records/combination_corners.toml
+	$(PYTHON) -m rutmix.records corner-file records/crossings.toml records/combination_corners.toml
 
 # Design loop outside CI: the trim code and the trimmed gain alone at every condition of
 # the crossings record, into build/ and never into doc/
@@ -97,7 +97,7 @@ combinations_gain: netlists layout
 	@rm -rf $(COMBINATIONS_GAIN_RUN); mkdir -p $(COMBINATIONS_GAIN_RUN)
 	signoff sim $(SEARCH_CONFIG) gain --corner $(ALL_CONDITIONS) --samples 0 -j $(RECORD_JOBS) \
 	  --out $(COMBINATIONS_GAIN_RUN) > $(COMBINATIONS_GAIN_RUN).log 2>&1 || true
-	$(PYTHON) -m rutmix.combinations gain $(SEARCH_CONFIG) records/crossings.toml $(COMBINATIONS_GAIN_RUN) \
+	$(PYTHON) -m rutmix.records combinations-gain $(SEARCH_CONFIG) records/crossings.toml $(COMBINATIONS_GAIN_RUN) \
 	  $(COMBINATIONS_GAIN_RUN).md
 	@cat $(COMBINATIONS_GAIN_RUN).md
 

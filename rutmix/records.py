@@ -1,6 +1,8 @@
-"""Records made outside CI: the crossings table and the gain table, written as Markdown from signoff sim runs."""
+"""Records made outside CI, written as Markdown from signoff sim runs: the crossings with the
+worst-combination search, the search's corner file and quick gain table, and the gain table."""
 import argparse
 import csv
+import itertools
 import math
 import os
 import pathlib
@@ -168,6 +170,25 @@ def crossing_results(run_dir, crossing, rows):
     return results, netlists
 
 
+def run_folder(run_dir, bench, corner, at=None):
+    """signoff sim's folder of one bench at one corner, with the suffix of a row's 'at'."""
+    suffix = ""
+    for key, value in (at or {}).items():
+        if isinstance(value, list):
+            raise ValueError(f"'at' sweeps {key}, so the record cannot tell which run to read")
+        suffix += f"_{key}_{value:g}"
+    return pathlib.Path(run_dir) / "spec" / bench / f"{corner}{suffix}"
+
+
+def bench_at(config, bench):
+    """The 'at' that the rows of a bench share; rows that disagree raise."""
+    ats = {repr(sorted(spec.get("at", {}).items())): spec.get("at") for spec in config["spec"]
+           if spec["figure"].split(".")[0] == bench and "corners" not in spec and not spec.get("stretch")}
+    if len(ats) > 1:
+        raise ValueError(f"the rows of {bench} run at different settings")
+    return next(iter(ats.values()), None)
+
+
 # text
 
 def limit_text(spec):
@@ -180,6 +201,24 @@ def limit_text(spec):
     if "at" in spec:
         text += " at " + ", ".join(f"{key} {value}" for key, value in spec["at"].items())
     return text
+
+
+def outside(spec, value):
+    return not spec.get("min", -math.inf) <= value <= spec.get("max", math.inf)
+
+
+def miss_line(spec, value, where):
+    """One line of a record's misses; value is the figure as written."""
+    return f"{spec['name']} at {where}: {value} {spec.get('unit', '')} against {limit_text(spec)}".replace("  ", " ")
+
+
+def made_by(command, commit=None):
+    return f"`{command}`" + (f" at commit {commit}" if commit else "")
+
+
+def listed(heading, lines, none):
+    """A record's section that lists lines, or says none."""
+    return [heading, ""] + ([f"- {line}" for line in lines] or [none]) + [""]
 
 
 def netlist_words(netlists, drawn=()):
@@ -246,19 +285,17 @@ def crossings_markdown(config_path, config, run_dir, command, commit=None, bench
                 errors.append(f"{spec['name']} at {corner['name']}: {result['reason']}")
             elif result["verdict"] == "miss":
                 cells.append(f"**{result['value']} miss**")
-                misses.append(f"{spec['name']} at {corner['name']}: {result['value']} {spec.get('unit', '')}"
-                              f" against {limit_text(spec)}".replace("  ", " "))
+                misses.append(miss_line(spec, result["value"], corner["name"]))
             else:
                 cells.append(result["value"])
         figures.append(cells)
 
-    made = f"`{command}`" + (f" at commit {commit}" if commit else "")
     text = [
         "# Crossings",
         "",
         "The locked corners pair the slow devices with the cold, low supply and the fast ones with the hot, "
         "high supply. The crossings below break those pairings, so each block's shortest bench ran once at "
-        f"each of them. This file was written by {made}, and its figures are from {netlist_words(netlists, drawn_cells(config))}. "
+        f"each of them. This file was written by {made_by(command, commit)}, and its figures are from {netlist_words(netlists, drawn_cells(config))}. "
         "Misses and errors are listed as they came out." + (f" {note.strip()}" if note else ""),
         "",
         "## Crossings",
@@ -277,16 +314,376 @@ def crossings_markdown(config_path, config, run_dir, command, commit=None, bench
         "",
         markdown_table(["Row", "Limit", "Unit"] + [corner["name"] for corner in corners], figures),
         "",
-        "## Misses",
+    ]
+    text += listed("## Misses", misses, "No figure missed its limit.")
+    text += listed("## Errors", errors, "Every bench ran at every crossing.")
+    return "\n".join(text), len(errors)
+
+
+# worst combinations
+
+# Every HBT corner against every passive corner (res and cap together), with the MOS
+# corner following the HBT's and vdd_ctrl following the supply
+HBT_CORNERS = ("typ", "wcs", "bcs")
+MOS_OF_HBT = {"typ": "tt", "wcs": "ss", "bcs": "ff"}
+PASSIVE_CORNERS = ("typ", "wcs", "bcs")
+TEMPERATURES = (0, 85)
+CONTROL_OF_SUPPLY = {1.43: 1.08, 1.57: 1.32}
+
+# The plan's targets for the gain with margin over the whole range
+TARGET_GAIN_DB = (12.5, 14.5)
+TARGET_CODES = (2, 12)
+TARGET_VCE_MAX_V = 1.57
+
+# The figures that the record takes from each bench
+SEARCH_FIGURES = {"rx": ("trim_code", "trim_clipped", "gain_high_db"), "stress": ("vce_max_v",),
+                  "band": ("trim_code", "gain_58_db", "gain_62_db")}
+SEARCH_BENCHES = tuple(SEARCH_FIGURES)
+GENERATOR = "python3 -m rutmix.records corner-file"
+
+
+# search conditions
+
+def combination_name(hbt, passive, temp, vdd):
+    return f"hbt_{hbt}_rc_{passive}_{temp:g}c_{vdd:.2f}".replace(".", "v")
+
+
+def combinations():
+    """The 36 conditions of the search as corners, HBT corner first, then passives, temperature, supply."""
+    found = []
+    for hbt, passive, temp, vdd in itertools.product(HBT_CORNERS, PASSIVE_CORNERS, TEMPERATURES,
+                                                     sorted(CONTROL_OF_SUPPLY)):
+        corner = {"name": combination_name(hbt, passive, temp, vdd), "process": MOS_OF_HBT[hbt]}
+        if hbt != "typ":
+            corner["hbt"] = hbt
+        if passive != "typ":
+            corner["res"] = corner["cap"] = passive
+        corner.update(vdd=vdd, temp=temp, params={"vdd_ctrl": CONTROL_OF_SUPPLY[vdd]})
+        found.append(corner)
+    return found
+
+
+def settings(corner):
+    """What a simulation takes from a corner, with typical corners spelt out and numbers rounded."""
+    try:
+        params = corner.get("params", {})
+        return (corner.get("process", "tt"), corner.get("hbt", "typ"), corner.get("res", "typ"),
+                corner.get("cap", "typ"), round(float(corner["vdd"]), 6), round(float(corner["temp"]), 6),
+                tuple(sorted((key, round(float(value), 12)) for key, value in params.items())))
+    except (KeyError, TypeError, ValueError, AttributeError):
+        raise ValueError(f"corner {corner.get('name', corner)!r} lacks a setting or has one that is not a number")\
+            from None
+
+
+def equal_corner(corner, corners):
+    """The name of the first of corners with the same settings as corner, or None."""
+    wanted = settings(corner)
+    for other in corners:
+        if settings(other) == wanted:
+            return other["name"]
+    return None
+
+
+def corner_text(corner):
+    lines = ["[[corner]]", f'name = "{corner["name"]}"', f'process = "{corner["process"]}"']
+    lines += [f'{key} = "{corner[key]}"' for key in ("hbt", "res", "cap") if key in corner]
+    params = ", ".join(f"{key} = {value:g}" for key, value in corner["params"].items())
+    lines += [f"vdd = {corner['vdd']:g}", f"temp = {corner['temp']:g}", f"params = {{{params}}}"]
+    return "\n".join(lines)
+
+
+def corner_file(base_path, base, output):
+    """The generated corner file: the conditions of the search that base does not already hold."""
+    text = [f"# Generated by `{GENERATOR} {base_path} {output}` (make combination_corners); not edited by hand.",
+            "# The conditions of the worst-combination search that the locked corners and the crossings",
+            "# do not already hold. The MOS corner follows the HBT's and vdd_ctrl the supply.", ""]
+    kept = []
+    for corner in combinations():
+        same = equal_corner(corner, base["corner"])
+        if same:
+            text.append(f"# {corner['name']} runs as {same}")
+        else:
+            kept.append(corner)
+    for corner in kept:
+        text += ["", corner_text(corner)]
+    return "\n".join(text) + "\n"
+
+
+def conditions(config, crossings):
+    """Every corner of the record's configuration, each with its set, the combination that it is
+    and whether the trim law was fitted on it. crossings is the crossings' configuration."""
+    own = [crossing["name"] for crossing in crossings["corner"] if crossing["own"]]
+    included = [crossing["name"] for crossing in crossings["corner"] if not crossing["own"]]
+    training = config["vars"].get("training", included)
+    if isinstance(training, str) or not all(isinstance(name, str) for name in training):
+        raise ValueError(f"training must be a list of corner names, got {training!r}")
+    names = [corner["name"] for corner in config["corner"]]
+    unknown = sorted(set(training) - set(names))
+    if unknown:
+        raise ValueError(f"training names {', '.join(unknown)}, which the configuration lacks")
+    if len(set(names)) != len(names):
+        raise ValueError("the configuration names a corner twice")
+
+    search = combinations()
+    found = []
+    for corner in config["corner"]:
+        kind = "crossing" if corner["name"] in own else "locked" if corner["name"] in included else "search"
+        combination = equal_corner(corner, search)
+        found.append({"name": corner["name"], "corner": corner, "set": kind, "combination": combination,
+                      "training": corner["name"] in training})
+    missing = [corner["name"] for corner in search if not any(item["combination"] == corner["name"]
+                                                             for item in found)]
+    if missing:
+        raise ValueError(f"no corner of the configuration is {', '.join(missing)}; "
+                         "the corner file is older than the crossings")
+    return found
+
+
+def condition_figures(config, run_dirs, condition, benches):
+    """Figures of each bench at one condition, and the reasons for those that gave none.
+
+    run_dirs["search"] lists the search's run folders, and where two hold the same bench
+    at the same condition the later one is read, since it was run to replace the other.
+    """
+    figures, errors = {}, []
+    if condition["set"] == "crossing":
+        folders = [run_dirs["crossing"] / condition["name"]]
+    else:
+        folders = run_dirs["search"]
+    for bench in benches:
+        logs = [run_folder(folder, bench, condition["name"], bench_at(config, bench)) / "command.log"
+                for folder in folders]
+        log = next((log for log in reversed(logs) if log.is_file()), logs[-1])
+        try:
+            found = read_figures(log)
+        except ValueError as error:
+            errors.append(f"{bench} at {condition['name']}: {error}")
+            continue
+        missing = [name for name in SEARCH_FIGURES.get(bench, ()) if name not in found]
+        if missing:
+            errors.append(f"{bench} at {condition['name']}: no {', '.join(missing)} in {log}")
+            continue
+        figures[bench] = found
+    return figures, errors
+
+
+# search figures and misses
+
+def row_misses(rows, figures):
+    """Each row whose figure lies outside its limits, as (row, value); a figure missing raises."""
+    misses = []
+    for spec in rows:
+        bench, name = spec["figure"].split(".", 1)
+        if name not in figures.get(bench, {}):
+            raise ValueError(f"row {spec['name']} has no figure {spec['figure']}")
+        value = figures[bench][name]
+        if outside(spec, value):
+            misses.append((spec, value))
+    return misses
+
+
+def target_misses(code, gain_db=None, vce_max_v=None):
+    """The plan's targets that a condition misses, as (target, value, words of the target)."""
+    misses = []
+    if not TARGET_CODES[0] <= code <= TARGET_CODES[1]:
+        misses.append(("code", code, f"{TARGET_CODES[0]} to {TARGET_CODES[1]}"))
+    if gain_db is not None and not TARGET_GAIN_DB[0] <= gain_db <= TARGET_GAIN_DB[1]:
+        misses.append(("gain", gain_db, f"{TARGET_GAIN_DB[0]:g} to {TARGET_GAIN_DB[1]:g} dB"))
+    if vce_max_v is not None and vce_max_v > TARGET_VCE_MAX_V:
+        misses.append(("Vce", vce_max_v, f"at most {TARGET_VCE_MAX_V:g} V"))
+    return misses
+
+
+def extremes(values):
+    """(least, its name, greatest, its name) of named values, the first name taken on a tie."""
+    if not values:
+        raise ValueError("no values to pick from")
+    for name, value in values.items():
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"{name} has no finite value: {value!r}")
+    least = min(values, key=values.__getitem__)
+    greatest = max(values, key=values.__getitem__)
+    return values[least], least, values[greatest], greatest
+
+
+# search text
+
+def passive_words(corner):
+    res, cap = corner.get("res", "typ"), corner.get("cap", "typ")
+    return res if res == cap else f"res {res}, cap {cap}"
+
+
+def set_words(condition):
+    """locked, crossing or search, and 'and search' where a locked corner or crossing is one of the search's."""
+    if condition["combination"] and condition["set"] != "search":
+        return f"{condition['set']} and search"
+    return condition["set"]
+
+
+def law_word(condition):
+    return "training" if condition["training"] else "held out"
+
+
+def code_words(figures):
+    code = f"{figures['trim_code']:g}"
+    return code + " clipped" if figures.get("trim_clipped") else code
+
+
+def summary_table(columns):
+    """Least and greatest of each figure over the conditions; columns maps a label to named values."""
+    rows = []
+    for label, (values, digits) in columns.items():
+        if values:
+            least, where_least, greatest, where_greatest = extremes(values)
+            rows.append([label, f"{least:.{digits}f}", where_least, f"{greatest:.{digits}f}", where_greatest])
+    return markdown_table(["Figure", "Least", "Where", "Greatest", "Where"], rows)
+
+
+def search_section(config, crossings, run_dirs):
+    """The worst-combination section of the crossings record as Markdown, and its errors."""
+    search = run_dirs["search"]
+    run_dirs = {"crossing": pathlib.Path(run_dirs["crossing"]),
+                "search": [pathlib.Path(folder) for folder in ([search] if isinstance(search, (str, pathlib.Path))
+                                                               else search)]}
+    if not run_dirs["search"]:
+        raise ValueError("no run folder of the search")
+    found = conditions(config, crossings)
+    rows = crossing_rows(config, set(SEARCH_BENCHES))
+    table, misses, errors = [], [], []
+    columns = {"Code": ({}, 0), "Gain at 58 GHz, dB": ({}, 2), "Gain at 60 GHz, dB": ({}, 2),
+               "Gain at 62 GHz, dB": ({}, 2), "Largest Vce, V": ({}, 3)}
+
+    for condition in found:
+        name = condition["name"]
+        figures, failed = condition_figures(config, run_dirs, condition, SEARCH_BENCHES)
+        errors += failed
+        rx, band, stress = (figures.get(bench, {}) for bench in ("rx", "band", "stress"))
+
+        def value(source, key, digits, label):
+            if key not in source:
+                return "error"
+            columns[label][0][name] = source[key]
+            return f"{source[key]:.{digits}f}"
+
+        cells = [name, set_words(condition), condition["corner"].get("hbt", "typ"), passive_words(condition["corner"]),
+                 f"{condition['corner']['vdd']:.2f} V", f"{condition['corner']['temp']:g} C", law_word(condition)]
+        cells.append(code_words(rx) if "trim_code" in rx else "error")
+        if "trim_code" in rx:
+            columns["Code"][0][name] = rx["trim_code"]
+        cells += [value(band, "gain_58_db", 2, "Gain at 58 GHz, dB"), value(rx, "gain_high_db", 2, "Gain at 60 GHz, dB"),
+                  value(band, "gain_62_db", 2, "Gain at 62 GHz, dB"), value(stress, "vce_max_v", 3, "Largest Vce, V")]
+        if "trim_code" in rx and "trim_code" in band and rx["trim_code"] != band["trim_code"]:
+            errors.append(f"the rx and band benches picked codes {rx['trim_code']:g} and {band['trim_code']:g} "
+                          f"at {name}")
+
+        # misses against the rows and the plan
+        tags = []
+        for spec in rows:
+            if spec["figure"].split(".")[0] not in figures:
+                continue
+            try:
+                missed = row_misses([spec], figures)
+            except ValueError as error:
+                errors.append(f"{name}: {error}")
+                continue
+            for missed_spec, figure in missed:
+                tags.append(missed_spec["name"])
+                misses.append(miss_line(missed_spec, f"{figure:g}", name))
+        if "trim_code" in rx:
+            for target, figure, words in target_misses(rx["trim_code"], rx.get("gain_high_db"),
+                                                       stress.get("vce_max_v")):
+                tags.append(f"plan {target}")
+                misses.append(f"plan's {target} at {name}: {figure:g} against {words}")
+        cells.append(", ".join(tags))
+        table.append(cells)
+
+    # signoff writes values.csv as a run ends, so a search folder whose run was stopped and
+    # replaced has none; the crossings' folders and one search folder must have it
+    try:
+        netlists = set()
+        for folder in [run_dirs["crossing"] / item["name"] for item in found if item["set"] == "crossing"]:
+            netlists |= read_netlists(folder / "spec" / "values.csv")
+        written = [folder / "spec" / "values.csv" for folder in run_dirs["search"]
+                   if (folder / "spec" / "values.csv").is_file()]
+        if not written:
+            raise ValueError(f"no search run folder has spec/values.csv: {', '.join(map(str, run_dirs['search']))}")
+        for path in written:
+            netlists |= read_netlists(path)
+        words = netlist_words(netlists, drawn_cells(config))
+    except ValueError as error:
+        errors.append(str(error))
+        words = "a netlist that the runs did not name"
+
+    counts = {kind: sum(item["set"] == kind for item in found) for kind in ("locked", "crossing", "search")}
+    shared = len(combinations()) - counts["search"]
+    training = [item["name"] for item in found if item["training"]]
+    text = [
+        "## Worst combinations",
+        "",
+        f"The plan's search sets every HBT corner against every passive corner (res and cap together), at "
+        f"{' and '.join(f'{temp:g}' for temp in TEMPERATURES)} C and at "
+        f"{' and '.join(f'{vdd:.2f}' for vdd in sorted(CONTROL_OF_SUPPLY))} V, with the MOS corner following the "
+        f"HBT's and vdd_ctrl the supply. Of those {len(combinations())} conditions, {shared} are a locked corner or "
+        f"a crossing and ran under that name, so the table holds {counts['locked']} locked corners, "
+        f"{counts['crossing']} crossings and {counts['search']} further conditions. Its figures are from {words}.",
+        "",
+        "At each condition the rx bench gives the trim code and the trimmed gain at 60 GHz with the LO at 55 GHz, "
+        "the band bench the trimmed gains at 58 and 62 GHz with the LO 5 GHz below, and the stress bench the "
+        "largest Vce at code 15 and 1.57 V. The trim law was fitted on "
+        f"{', '.join(training) or 'no condition'}, and the other conditions are held out. A condition misses a "
+        "row of the specification or the project that holds at every corner, or one of the plan's targets: "
+        f"a trimmed gain of {TARGET_GAIN_DB[0]:g} to {TARGET_GAIN_DB[1]:g} dB, a code from {TARGET_CODES[0]} to "
+        f"{TARGET_CODES[1]} and a largest Vce of at most {TARGET_VCE_MAX_V:g} V.",
+        "",
+        markdown_table(["Condition", "Set", "HBT", "Passives", "Supply", "Temperature", "Law", "Code",
+                        "58 GHz dB", "60 GHz dB", "62 GHz dB", "Vce V", "Misses"], table),
+        "",
+        summary_table(columns),
         "",
     ]
-    text += [f"- {line}" for line in misses] or ["No figure missed its limit."]
-    text += ["", "## Errors", ""]
-    text += [f"- {line}" for line in errors] or ["Every bench ran at every crossing."]
-    return "\n".join(text) + "\n", len(errors)
+    text += listed("### Misses of the worst combinations", misses, "No condition missed a row or a target.")
+    text += listed("### Errors of the worst combinations", errors, "Every bench ran at every condition.")
+    return "\n".join(text), len(errors)
+
+
+def gain_markdown(config, crossings, run_dir, command, commit=None):
+    """The quick table of trim code and trimmed gain at every condition, and its errors."""
+    found = conditions(config, crossings)
+    rows = [spec for spec in crossing_rows(config, {"rx"}) if spec["figure"] == "rx.gain_high_db"]
+    table, errors, gains, codes = [], [], {}, {}
+    for condition in found:
+        name = condition["name"]
+        log = run_folder(run_dir, "gain", name) / "command.log"
+        try:
+            figures = read_figures(log)
+            missing = [key for key in ("trim_code", "trim_clipped", "gain_high_db") if key not in figures]
+            if missing:
+                raise ValueError(f"{log} has no {', '.join(missing)}")
+        except ValueError as error:
+            errors.append(f"gain at {name}: {error}")
+            table.append([name, set_words(condition), law_word(condition), "error", "error", ""])
+            continue
+        gains[name], codes[name] = figures["gain_high_db"], figures["trim_code"]
+        tags = [spec["name"] for spec, _ in row_misses(rows, {"rx": figures})]
+        tags += [f"plan {target}" for target, _, _ in target_misses(figures["trim_code"], figures["gain_high_db"])]
+        table.append([name, set_words(condition), law_word(condition), code_words(figures),
+                      f"{figures['gain_high_db']:.2f}", ", ".join(tags)])
+    text = ["# Trimmed gain at every condition", "",
+            f"Written by {made_by(command, commit)} from the gain bench (trim sweep and one high-range transient at 60 GHz) at the "
+            "locked corners, the crossings and the worst combinations. It is a design loop's table, not a record. "
+            "A condition misses the rows on the rx bench's trimmed gain "
+            f"({', '.join(spec['name'] for spec in rows) or 'none'}) or the plan's targets, a code from "
+            f"{TARGET_CODES[0]} to {TARGET_CODES[1]} and a gain of {TARGET_GAIN_DB[0]:g} to {TARGET_GAIN_DB[1]:g} dB.",
+            "",
+            markdown_table(["Condition", "Set", "Law", "Code", "Gain dB", "Misses"],
+                           table), "",
+            summary_table({"Code": (codes, 0), "Gain at 60 GHz, dB": (gains, 2)}), ""]
+    text += listed("## Errors", errors, "The gain bench ran at every condition.")
+    return "\n".join(text), len(errors)
 
 
 # gain table
+
 
 BLOCK_FIGURES = [
     ("trim_code", "Code"),
@@ -304,7 +701,7 @@ BAND_GHZ = [58, 59, 60, 61, 62]
 
 def bench_figures(run_dir, bench, corner):
     """Figures that one bench printed at one corner, or None where it gave no log."""
-    folder = pathlib.Path(run_dir) / "spec" / bench / corner
+    folder = run_folder(run_dir, bench, corner)
     for name in ("command.log", "post.log", "run.log"):
         if (folder / name).is_file():
             figures = read_figures(folder / name)
@@ -365,11 +762,8 @@ def gain_table_markdown(configs, runs, stages, factors, command, commit=None):
     misses = []
 
     def judged(name, value, where):
-        missed = [spec for spec in limits.get(name, [])
-                  if not spec.get("min", -math.inf) <= value <= spec.get("max", math.inf)]
-        for spec in missed:
-            misses.append(f"{spec['name']} at {where}: {value:g} {spec.get('unit', '')} against "
-                          f"{limit_text(spec)}".replace("  ", " "))
+        missed = [spec for spec in limits.get(name, []) if outside(spec, value)]
+        misses.extend(miss_line(spec, f"{value:g}", where) for spec in missed)
         return bool(missed)
 
     def cell(found, name, digits=2, where=""):
@@ -432,7 +826,6 @@ def gain_table_markdown(configs, runs, stages, factors, command, commit=None):
     stage_rows = [[stage.name, figure, number(stage.re), number(stage.inverse_gm),
                    number(stage.gain(), 3)] for stage, figure in stages]
 
-    made = f"`{command}`" + (f" at commit {commit}" if commit else "")
     stage_columns = []
     for stage, _ in stages:
         stage_columns += [f"{stage.name} estimate", "simulated"]
@@ -440,7 +833,7 @@ def gain_table_markdown(configs, runs, stages, factors, command, commit=None):
         "# Gain table",
         "",
         "The conversion gain must stay within 12 to 15 dB at every corner, so we track where each block's gain "
-        f"moves. This file was written by {made}. Its figures are from {netlists}, with lumped coils and "
+        f"moves. This file was written by {made_by(command, commit)}. Its figures are from {netlists}, with lumped coils and "
         "baluns. A figure outside its row's limit is marked, and misses and errors are listed as they came out.",
         "",
         "## Block gains at the corners",
@@ -480,13 +873,10 @@ def gain_table_markdown(configs, runs, stages, factors, command, commit=None):
         markdown_table(["Corner", "Code"] + [f"{ghz} GHz dB" for ghz in BAND_GHZ] + ["Peak GHz", "Peak dB"],
                        band_rows),
         "",
-        "## Misses",
-        "",
     ]
-    text += [f"- {line}" for line in misses] or ["No figure missed its row's limit."]
-    text += ["", "## Errors", ""]
-    text += [f"- {line}" for line in errors] or ["Every bench gave its figures."]
-    return "\n".join(text) + "\n", len(errors)
+    text += listed("## Misses", misses, "No figure missed its row's limit.")
+    text += listed("## Errors", errors, "Every bench gave its figures.")
+    return "\n".join(text), len(errors)
 
 
 def gain_table(arguments):
@@ -543,6 +933,9 @@ def main(argv=None):
     corners = commands.add_parser("corners", help="print the corners that a configuration itself defines")
     corners.add_argument("config")
     corners.add_argument("--included", action="store_true", help="the included corners instead")
+    search_corners = commands.add_parser("corner-file", help="write the corner file of the search")
+    search_corners.add_argument("base", help="the configuration whose corners the search does not repeat")
+    search_corners.add_argument("output")
     crossings = commands.add_parser("crossings", help="write the crossings record")
     crossings.add_argument("config")
     crossings.add_argument("run_dir")
@@ -553,6 +946,12 @@ def main(argv=None):
     crossings.add_argument("--search", help="the worst-combination search's configuration, for its section")
     crossings.add_argument("--search-run", nargs="+",
                            help="the run folders of the search's own conditions, a later one read before an earlier")
+    quick = commands.add_parser("combinations-gain", help="write the quick table of code and trimmed gain")
+    quick.add_argument("config")
+    quick.add_argument("crossings")
+    quick.add_argument("run_dir")
+    quick.add_argument("output")
+    quick.add_argument("--command", default="make combinations_gain")
     table = commands.add_parser("gain-table", help="write the gain table")
     for name in ("crossings", "lna", "stages", "rx", "fixed", "trimmed", "parts"):
         table.add_argument(f"--{name}", required=True)
@@ -560,15 +959,17 @@ def main(argv=None):
     table.add_argument("--command", default="make gain_table")
     arguments = parser.parse_args(argv)
 
-    if arguments.action == "gain-table":
-        try:
-            text, errors = gain_table(arguments)
-        except ValueError as error:
-            print(f"records: {error}", file=sys.stderr)
-            return 1
-        return write_record(arguments.output, text, errors, "runs gave no figures")
-
     try:
+        if arguments.action == "gain-table":
+            text, errors = gain_table(arguments)
+            return write_record(arguments.output, text, errors, "runs gave no figures")
+        if arguments.action == "corner-file":
+            text = corner_file(arguments.base, load_config(arguments.base), arguments.output)
+            return write_record(arguments.output, text, 0, "")
+        if arguments.action == "combinations-gain":
+            text, errors = gain_markdown(load_config(arguments.config), load_config(arguments.crossings),
+                                         arguments.run_dir, arguments.command, revision())
+            return write_record(arguments.output, text, errors, "conditions gave no figures")
         config = load_config(arguments.config)
         if arguments.action == "corners":
             names = [corner["name"] for corner in config["corner"] if corner["own"] != arguments.included]
@@ -580,8 +981,6 @@ def main(argv=None):
         if (arguments.search is None) != (arguments.search_run is None):
             raise ValueError("give both --search and --search-run, or neither")
         if arguments.search:
-            from rutmix.combinations import search_section
-
             section, search_errors = search_section(load_config(arguments.search), config,
                                                     {"crossing": arguments.run_dir, "search": arguments.search_run})
             text += "\n" + section

@@ -1,19 +1,37 @@
 import shutil
+import tomllib
 from pathlib import Path
 
 import pytest
 
+from rutmix.gain_estimate import Stage
 from rutmix.records import (
+    combinations,
+    conditions,
+    corner_file,
     crossings_markdown,
+    equal_corner,
+    extremes,
+    gain_markdown,
+    gain_table_markdown,
     load_config,
     main,
     own_corners,
     read_figures,
     read_status_table,
+    row_misses,
+    run_folder,
+    search_section,
+    target_misses,
     verdict,
 )
 
+ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "records"
+SEARCH_CASES = CASES / "search"
+FIGURES = {"rx": {"trim_code": 8, "trim_clipped": 0, "gain_high_db": 13.5},
+           "band": {"trim_code": 8, "trim_clipped": 0, "gain_58_db": 12.9, "gain_62_db": 14.2},
+           "stress": {"vce_max_v": 1.5}}
 
 
 def config():
@@ -90,9 +108,6 @@ def test_figures_of_a_bench_log(tmp_path):
 # gain table
 
 def gain_table(monkeypatch, runs=None):
-    from rutmix.gain_estimate import Stage
-    from rutmix.records import gain_table_markdown
-
     monkeypatch.chdir(CASES)
     configs = {"crossings": config(), "lna": load_config("records/lna.toml", root=CASES)}
     runs = runs or {name: f"gain/{name}" for name in ("rx", "fixed", "trimmed", "parts")}
@@ -153,3 +168,284 @@ def test_note_closes_the_first_paragraph():
     text, _ = crossings_markdown("records/crossings.toml", config(), CASES / "run", "make crossings",
                                  note="The last runs were made again.")
     assert "Misses and errors are listed as they came out. The last runs were made again.\n" in text
+
+
+
+# the worst-combination search's conditions
+
+def test_thirty_six_conditions_with_mos_and_control_following():
+    found = combinations()
+    assert len(found) == 36 and len({corner["name"] for corner in found}) == 36
+    for corner in found:
+        assert corner["process"] == {"typ": "tt", "wcs": "ss", "bcs": "ff"}[corner.get("hbt", "typ")]
+        assert corner["params"] == {"vdd_ctrl": {1.43: 1.08, 1.57: 1.32}[corner["vdd"]]}
+        assert corner.get("res") == corner.get("cap")
+    named = {corner["name"]: corner for corner in found}
+    assert named["hbt_wcs_rc_bcs_85c_1v57"] == {"name": "hbt_wcs_rc_bcs_85c_1v57", "process": "ss", "hbt": "wcs",
+                                                "res": "bcs", "cap": "bcs", "vdd": 1.57, "temp": 85,
+                                                "params": {"vdd_ctrl": 1.32}}
+    assert "hbt" not in named["hbt_typ_rc_wcs_0c_1v43"] and named["hbt_typ_rc_wcs_0c_1v43"]["res"] == "wcs"
+
+
+def test_equal_corner_matches_settings_not_names():
+    locked = {"name": "ss_cold", "process": "ss", "hbt": "wcs", "res": "wcs", "cap": "wcs", "vdd": 1.43, "temp": 0,
+              "params": {"vdd_ctrl": 1.08}}
+    assert equal_corner(locked, combinations()) == "hbt_wcs_rc_wcs_0c_1v43"
+    assert equal_corner(dict(locked, params={"vdd_ctrl": 1.2}), combinations()) is None
+    assert equal_corner(dict(locked, cap="bcs"), combinations()) is None
+    with pytest.raises(ValueError):
+        equal_corner({"name": "broken", "process": "ss", "temp": 0}, combinations())
+
+
+def test_committed_corner_file_is_the_generators():
+    base = load_config("records/crossings.toml", root=ROOT)
+    text = corner_file("records/crossings.toml", base, "records/combination_corners.toml")
+    assert (ROOT / "records/combination_corners.toml").read_text() == text
+
+
+def test_corner_file_leaves_out_conditions_already_held():
+    base = load_config("records/crossings.toml", root=SEARCH_CASES)
+    text = corner_file("records/crossings.toml", base, "records/corners.toml")
+    corners = tomllib.loads(text)["corner"]
+    assert len(corners) == 34
+    assert "# hbt_wcs_rc_wcs_0c_1v43 runs as ss_cold" in text
+    assert "# hbt_bcs_rc_typ_85c_1v43 runs as hot_low" in text
+    generated = {corner["name"]: corner for corner in corners}
+    assert generated["hbt_bcs_rc_wcs_0c_1v57"] == {"name": "hbt_bcs_rc_wcs_0c_1v57", "process": "ff", "hbt": "bcs",
+                                                   "res": "wcs", "cap": "wcs", "vdd": 1.57, "temp": 0,
+                                                   "params": {"vdd_ctrl": 1.32}}
+
+
+# a project with its runs
+
+def project(tmp_path):
+    shutil.copytree(SEARCH_CASES, tmp_path, dirs_exist_ok=True)
+    base = load_config("records/crossings.toml", root=tmp_path)
+    text = corner_file("records/crossings.toml", base, "records/corners.toml")
+    (tmp_path / "records/corners.toml").write_text(text)
+    return load_config("records/combinations.toml", root=tmp_path), base
+
+
+def write_runs(tmp_path, config, base, changes=None, skip=()):
+    """command.log files of every bench at every condition, the crossings in their own folders."""
+    crossings = {corner["name"] for corner in base["corner"] if corner["own"]}
+    changes = changes or {}
+    for corner in config["corner"]:
+        name = corner["name"]
+        folder = tmp_path / "run" / name if name in crossings else tmp_path / "run" / "search"
+        for bench, figures in FIGURES.items():
+            if (bench, name) in skip:
+                continue
+            values = dict(figures, **changes.get((bench, name), {}))
+            log = run_folder(folder, bench, name, {"vdd": 1.57} if bench == "stress" else None) / "command.log"
+            log.parent.mkdir(parents=True, exist_ok=True)
+            log.write_text("".join(f"{key} = {value}\n" for key, value in values.items()))
+        (folder / "spec").mkdir(parents=True, exist_ok=True)
+        (folder / "spec" / "values.csv").write_text("row,corner,netlist\ngain,x,schematic\n")
+    return {"crossing": tmp_path / "run", "search": tmp_path / "run" / "search"}
+
+
+def test_conditions_sets_and_training(tmp_path):
+    config, base = project(tmp_path)
+    found = {item["name"]: item for item in conditions(config, base)}
+    assert len(found) == 38
+    assert (found["tt"]["set"], found["tt"]["combination"], found["tt"]["training"]) == ("locked", None, True)
+    assert (found["ss_cold"]["set"], found["ss_cold"]["combination"], found["ss_cold"]["training"]) == \
+        ("locked", "hbt_wcs_rc_wcs_0c_1v43", False)
+    assert (found["hot_low"]["set"], found["hot_low"]["training"]) == ("crossing", True)
+    assert found["hbt_typ_rc_bcs_0c_1v57"]["set"] == "search"
+
+
+def test_training_defaults_to_the_locked_corners(tmp_path):
+    config, base = project(tmp_path)
+    del config["vars"]["training"]
+    training = [item["name"] for item in conditions(config, base) if item["training"]]
+    assert training == ["tt", "ss_cold"]
+
+
+@pytest.mark.parametrize("training", [["tt", "nokit_corner"], "tt", [1, 2]])
+def test_bad_training_list_fails(tmp_path, training):
+    config, base = project(tmp_path)
+    config["vars"]["training"] = training
+    with pytest.raises(ValueError):
+        conditions(config, base)
+
+
+def test_stale_corner_file_fails(tmp_path):
+    config, base = project(tmp_path)
+    config["corner"] = [corner for corner in config["corner"] if corner["name"] != "hbt_typ_rc_wcs_85c_1v57"]
+    with pytest.raises(ValueError, match="hbt_typ_rc_wcs_85c_1v57"):
+        conditions(config, base)
+
+
+# judging
+
+def test_row_misses_both_sides_and_inside():
+    rows = [{"name": "gain", "figure": "rx.gain_high_db", "min": 12, "max": 15},
+            {"name": "vce", "figure": "stress.vce_max_v", "max": 1.6}]
+    assert row_misses(rows, {"rx": {"gain_high_db": 13.0}, "stress": {"vce_max_v": 1.59}}) == []
+    assert row_misses(rows, {"rx": {"gain_high_db": 11.9}, "stress": {"vce_max_v": 1.61}}) == \
+        [(rows[0], 11.9), (rows[1], 1.61)]
+    assert row_misses(rows, {"rx": {"gain_high_db": 15.1}, "stress": {"vce_max_v": -1.7}}) == [(rows[0], 15.1)]
+    with pytest.raises(ValueError, match="vce"):
+        row_misses(rows, {"rx": {"gain_high_db": 13.0}, "stress": {}})
+
+
+def test_plan_targets():
+    assert target_misses(2, 12.5, 1.57) == [] and target_misses(12, 14.5) == []
+    assert target_misses(0, 13.0) == [("code", 0, "2 to 12")]
+    assert [miss[0] for miss in target_misses(1, 12.4, 1.58)] == ["code", "gain", "Vce"]
+    assert [miss[0] for miss in target_misses(13, 14.6)] == ["code", "gain"]
+    assert target_misses(7, 7.25) == [("gain", 7.25, "12.5 to 14.5 dB")]
+    # a gain with its sign swapped is no pass
+    assert target_misses(7, -13.5)[0][0] == "gain"
+
+
+@pytest.mark.parametrize("values", [{"a": 12.1, "b": 14.9, "c": 13.0}, {"c": 13.0, "b": 14.9, "a": 12.1}])
+def test_extremes_in_both_orders(values):
+    assert extremes(values) == (12.1, "a", 14.9, "b")
+
+
+@pytest.mark.parametrize("values", [{}, {"a": float("nan")}, {"a": 1.0, "b": "13"}])
+def test_extremes_bad_input_fails(values):
+    with pytest.raises(ValueError):
+        extremes(values)
+
+
+def test_run_folder_of_a_row_at_the_high_supply(tmp_path):
+    assert run_folder(tmp_path, "stress", "tt", {"vdd": 1.57}) == tmp_path / "spec/stress/tt_vdd_1.57"
+    assert run_folder(tmp_path, "rx", "tt") == tmp_path / "spec/rx/tt"
+    with pytest.raises(ValueError):
+        run_folder(tmp_path, "stress", "tt", {"vdd": [1.43, 1.57]})
+
+
+# the record's section
+
+def test_search_section_known_misses(tmp_path):
+    config, base = project(tmp_path)
+    changes = {("rx", "hbt_wcs_rc_bcs_85c_1v57"): {"gain_high_db": 12.3, "trim_code": 13},
+               ("band", "hbt_wcs_rc_bcs_85c_1v57"): {"trim_code": 13},
+               ("band", "tt"): {"gain_62_db": 15.03},
+               ("stress", "hot_low"): {"vce_max_v": 1.58},
+               ("stress", "pad"): {"vce_max_v": 1.65}}
+    runs = write_runs(tmp_path, config, base, changes)
+    text, errors = search_section(config, base, runs)
+    assert errors == 0
+    assert "| tt | locked | typ | typ | 1.50 V | 27 C | training | 8 | 12.90 | 13.50 | 15.03 | 1.500 | band_62 |" in text
+    assert ("| hbt_wcs_rc_bcs_85c_1v57 | search | wcs | bcs | 1.57 V | 85 C | held out | 13 | 12.90 | 12.30 | 14.20 "
+            "| 1.500 | plan code, plan gain |") in text
+    assert "| hot_low | crossing and search | bcs | typ | 1.43 V | 85 C | training | 8 |" in text
+    assert "| ss_cold | locked and search |" in text
+    misses = text.split("### Misses of the worst combinations")[1].split("###")[0]
+    assert misses.strip().splitlines() == [
+        "- band_62 at tt: 15.03 dB against at least 12, at most 15",
+        "- plan's Vce at hot_low: 1.58 against at most 1.57 V",
+        "- stress at pad: 1.65 V against at most 1.6 at vdd 1.57",
+        "- plan's Vce at pad: 1.65 against at most 1.57 V",
+        "- plan's code at hbt_wcs_rc_bcs_85c_1v57: 13 against 2 to 12",
+        "- plan's gain at hbt_wcs_rc_bcs_85c_1v57: 12.3 against 12.5 to 14.5 dB",
+    ]
+    assert "| Gain at 60 GHz, dB | 12.30 | hbt_wcs_rc_bcs_85c_1v57 | 13.50 | tt |" in text
+    # a tt-only row is not judged at every condition
+    assert "power" not in text and "gain_samples" not in text
+
+
+def test_search_section_counts_a_missing_or_garbled_run(tmp_path):
+    config, base = project(tmp_path)
+    runs = write_runs(tmp_path, config, base, {("rx", "pad"): {"gain_high_db": "nan"}},
+                      skip={("band", "hbt_typ_rc_typ_0c_1v43")})
+    text, errors = search_section(config, base, runs)
+    assert errors == 2
+    assert "- band at hbt_typ_rc_typ_0c_1v43:" in text
+    assert "- rx at pad:" in text and "is not finite" in text
+    assert "| hbt_typ_rc_typ_0c_1v43 | search | typ | typ | 1.43 V | 0 C | held out | 8 | error | 13.50 | error |" in text
+
+
+def test_search_section_counts_a_bench_that_stopped_short(tmp_path):
+    config, base = project(tmp_path)
+    runs = write_runs(tmp_path, config, base)
+    log = run_folder(runs["search"], "band", "tt") / "command.log"
+    log.write_text("trim_code = 8\ntrim_clipped = 0\ngain_58_db = 12.9\n")
+    text, errors = search_section(config, base, runs)
+    assert errors == 1
+    assert "- band at tt: no gain_62_db in" in text
+
+
+def test_later_search_run_replaces_an_earlier_one(tmp_path):
+    config, base = project(tmp_path)
+    runs = write_runs(tmp_path, config, base)
+    (run_folder(runs["search"], "band", "tt") / "command.log").write_text("trim_code = 8\n")
+    later = tmp_path / "rest"
+    log = run_folder(later, "band", "tt") / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("trim_code = 8\ntrim_clipped = 0\ngain_58_db = 12.1\ngain_62_db = 13.2\n")
+    (later / "spec" / "values.csv").write_text("row,corner,netlist\nband_62,tt,schematic\n")
+    text, errors = search_section(config, base, {"crossing": runs["crossing"], "search": [runs["search"], later]})
+    assert errors == 0
+    assert "| tt | locked | typ | typ | 1.50 V | 27 C | training | 8 | 12.10 | 13.50 | 13.20 |" in text
+    # a stopped run has no values.csv, and the later folder's names the netlist
+    (runs["search"] / "spec" / "values.csv").unlink()
+    text, errors = search_section(config, base, {"crossing": runs["crossing"], "search": [runs["search"], later]})
+    assert errors == 0 and "Its figures are from the schematic." in text
+    (later / "spec" / "values.csv").unlink()
+    text, errors = search_section(config, base, {"crossing": runs["crossing"], "search": [runs["search"], later]})
+    assert errors == 1 and "no search run folder has spec/values.csv" in text
+    (later / "spec" / "values.csv").write_text("row,corner,netlist\nband_62,tt,schematic\n")
+    # the earlier, broken log alone is an error
+    _, errors = search_section(config, base, {"crossing": runs["crossing"], "search": [later, runs["search"]]})
+    assert errors == 1
+
+
+def test_search_section_flags_benches_that_picked_different_codes(tmp_path):
+    config, base = project(tmp_path)
+    runs = write_runs(tmp_path, config, base, {("band", "tt"): {"trim_code": 9}})
+    text, errors = search_section(config, base, runs)
+    assert errors == 1
+    assert "- the rx and band benches picked codes 8 and 9 at tt" in text
+
+
+# the search's quick table of trimmed gain
+
+def write_gain_runs(tmp_path, config, changes=None, skip=()):
+    for corner in config["corner"]:
+        if corner["name"] in skip:
+            continue
+        values = dict(FIGURES["rx"], **(changes or {}).get(corner["name"], {}))
+        log = run_folder(tmp_path / "gain", "gain", corner["name"]) / "command.log"
+        log.parent.mkdir(parents=True, exist_ok=True)
+        log.write_text("".join(f"{key} = {value}\n" for key, value in values.items()))
+    return tmp_path / "gain"
+
+
+def test_quick_gain_table_known_rows(tmp_path):
+    config, base = project(tmp_path)
+    run = write_gain_runs(tmp_path, config, {"hbt_wcs_rc_bcs_0c_1v43": {"trim_code": 15, "trim_clipped": 1,
+                                                                       "gain_high_db": 11.96},
+                                             "hbt_bcs_rc_bcs_0c_1v57": {"trim_code": 3, "gain_high_db": 14.6}})
+    text, errors = gain_markdown(config, base, run, "make combinations_gain")
+    assert errors == 0
+    assert "| ss_cold | locked and search | held out | 8 | 13.50 |  |" in text
+    assert ("| hbt_wcs_rc_bcs_0c_1v43 | search | held out | 15 clipped | 11.96 | "
+            "gain, plan code, plan gain |") in text
+    assert "| hbt_bcs_rc_bcs_0c_1v57 | search | held out | 3 | 14.60 | plan gain |" in text
+    assert "| Gain at 60 GHz, dB | 11.96 | hbt_wcs_rc_bcs_0c_1v43 | 14.60 | hbt_bcs_rc_bcs_0c_1v57 |" in text
+    assert "| Code | 3 | hbt_bcs_rc_bcs_0c_1v57 | 15 | hbt_wcs_rc_bcs_0c_1v43 |" in text
+
+
+def test_quick_gain_table_missing_run_fails(tmp_path, monkeypatch):
+    config, base = project(tmp_path)
+    run = write_gain_runs(tmp_path, config, skip={"pad"})
+    text, errors = gain_markdown(config, base, run, "make combinations_gain")
+    assert errors == 1 and "- gain at pad:" in text
+    monkeypatch.chdir(tmp_path)
+    output = tmp_path / "gain.md"
+    assert main(["combinations-gain", "records/combinations.toml", "records/crossings.toml", str(run), str(output)]) == 1
+    assert output.is_file()
+
+
+def test_quick_gain_table_without_a_figure_fails(tmp_path):
+    config, base = project(tmp_path)
+    run = write_gain_runs(tmp_path, config)
+    (run_folder(run, "gain", "tt") / "command.log").write_text("trim_code = 8\ntrim_clipped = 0\n")
+    text, errors = gain_markdown(config, base, run, "make combinations_gain")
+    assert errors == 1 and "has no gain_high_db" in text
