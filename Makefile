@@ -101,9 +101,10 @@ combinations_gain: netlists layout
 	  $(COMBINATIONS_GAIN_RUN).md
 	@cat $(COMBINATIONS_GAIN_RUN).md
 
-# Records outside CI: the rx bench's block gains at the locked corners and the
-# crossings, the LNA alone against one factor at a time and over the band at the
-# trimmed code, and the typical parts of the first-order estimate.
+# Record outside CI: the chain's block gains at the trimmed and a fixed code, and the LNA's
+# gain at every code, at the locked corners and with ss_hot's factors one at a time; the LNA
+# over the band at the trimmed code, and the typical parts of the first-order estimate.
+# The run folders keep the commit that the runs were made at, for the record to name.
 GAIN_RUN := build/records/gain_table
 LOCKED = $(shell $(PYTHON) -m rutmix.records corners --included records/crossings.toml)
 CROSSING_CORNERS = $(shell $(PYTHON) -m rutmix.records corners records/crossings.toml)
@@ -112,19 +113,26 @@ ALL_CONDITIONS = $(shell $(PYTHON) -m rutmix.records corners --included $(SEARCH
 LNA_CORNERS = $(shell $(PYTHON) -m rutmix.records corners records/lna.toml)
 SIM_RECORD = signoff sim --samples 0 -j $(RECORD_JOBS)
 
+.PHONY: gain_table_record
+
 gain_table: netlists layout
 	@rm -rf $(GAIN_RUN); mkdir -p $(GAIN_RUN) doc
-	$(SIM_RECORD) records/crossings.toml rx --corner $(LOCKED),$(CROSSING_CORNERS) \
-	  --out $(GAIN_RUN)/rx > $(GAIN_RUN)/rx.log 2>&1 || true
-	$(SIM_RECORD) records/lna.toml lna_fixed --corner tt,$(LNA_CORNERS) \
-	  --out $(GAIN_RUN)/fixed > $(GAIN_RUN)/fixed.log 2>&1 || true
+	git describe --always --dirty > $(GAIN_RUN)/commit
+	$(SIM_RECORD) records/lna.toml gain_parts --corner $(LOCKED),$(LNA_CORNERS) \
+	  --out $(GAIN_RUN)/parts > $(GAIN_RUN)/parts.log 2>&1 || true
 	$(SIM_RECORD) records/lna.toml lna_trimmed --corner $(LOCKED) \
 	  --out $(GAIN_RUN)/trimmed > $(GAIN_RUN)/trimmed.log 2>&1 || true
 	$(SIM_RECORD) records/lna.toml stage_parts --corner tt \
-	  --out $(GAIN_RUN)/parts > $(GAIN_RUN)/parts.log 2>&1 || true
-	$(PYTHON) -m rutmix.records gain-table --crossings records/crossings.toml --lna records/lna.toml \
-	  --stages records/stages.toml --rx $(GAIN_RUN)/rx --fixed $(GAIN_RUN)/fixed \
-	  --trimmed $(GAIN_RUN)/trimmed --parts $(GAIN_RUN)/parts doc/gain_table.md
+	  --out $(GAIN_RUN)/stages > $(GAIN_RUN)/stages.log 2>&1 || true
+	$(MAKE) gain_table_record GAIN_COMMAND="make gain_table RECORD_JOBS=$(RECORD_JOBS)"
+
+# The record alone, from the run folders of the last make gain_table
+GAIN_COMMAND ?= make gain_table
+
+gain_table_record:
+	$(PYTHON) -m rutmix.records gain-table --config records/lna.toml --stages records/stages.toml \
+	  --parts $(GAIN_RUN)/parts --trimmed $(GAIN_RUN)/trimmed --stage-parts $(GAIN_RUN)/stages \
+	  --run-commit "$$(cat $(GAIN_RUN)/commit)" --command "$(GAIN_COMMAND)" doc/gain_table.md
 
 # Record outside CI: the trimmed chain over 20 mismatch samples at tt and ss_cold, each
 # sample with its own trim sweep.

@@ -4,10 +4,17 @@ The gain is an AC run of the whole chip at 60 GHz with the LO stopped, from the
 source's available voltage to the RF-pair bases, which is what the rx bench's
 lna_gain_high_db reads from its transient. It shows a part's gain at a fixed code
 apart from the code that the trim law picks for it.
+
+With --chain it also runs the rx bench's high-range transient at the trimmed code and
+at the fixed code, and prints each block's gain at both.
 """
+import argparse
+
 import numpy
 
 from chain import RF_FREQ, Run, trim_sweep
+from rx import RF_DBM, chain, print_blocks
+from rutmix.measure import emf_peak
 from rutmix.trim import (WEIGHT, crossing_code, first_crossing, law_readings, law_target, q1_current,
                          series_resistance)
 
@@ -37,6 +44,10 @@ def gains(run):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--chain", action="store_true", help="the chain's transient at the trimmed and fixed codes")
+    arguments = parser.parse_args()
+
     run = Run()
     readings = trim_sweep(run)
     law = law_readings(readings, run.temp)
@@ -56,6 +67,21 @@ def main():
     print(f"lna_gain_fixed_db = {gain[FIXED_CODE]:.4g}")
     print(f"lna_gain_trimmed_db = {gain[picked.code]:.4g}")
     print(f"lna_gain_crossing_db = {numpy.interp(code, numpy.arange(16), gain):.4g}")
+    for index in range(16):
+        print(f"lna_gain_code_{index}_db = {gain[index]:.4g}")
+        print(f"lna_current_code_{index}_ma = {readings['current'][index] * 1e3:.4g}")
+    if not arguments.chain:
+        return
+
+    # one transient serves both where the law picks the fixed code
+    print(f"fixed_code = {FIXED_CODE}")
+    print(f"lna_current_ma = {readings['current'][picked.code] * 1e3:.4g}")
+    tones = chain(run, picked.code, True)
+    print_blocks(tones, emf_peak(RF_DBM), "high")
+    print(f"power_mw = {tones['power'] * 1e3:.4g}")
+    if picked.code != FIXED_CODE:
+        tones = chain(run, FIXED_CODE, True, name="fixed")
+    print_blocks(tones, emf_peak(RF_DBM), "high", prefix="fixed_")
 
 
 if __name__ == "__main__":

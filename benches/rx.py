@@ -1,8 +1,6 @@
 """rx bench: trim sweep, then the trimmed chain in both gain ranges."""
-import math
-
 from chain import LO_FREQ, RECORD, RF_FREQ, Run, trimmed_code
-from rutmix.measure import conversion_gain_db, emf_peak, time_average, tone, whole_period_window
+from rutmix.measure import block_gains_db, conversion_gain_db, emf_peak, time_average, tone, whole_period_window
 
 RF_DBM = -40
 SETTLE_RECORDS = 10
@@ -49,6 +47,17 @@ def chain(run, code, gain_hi, rf_freq=RF_FREQ, lo_freq=LO_FREQ, name=None):
     }
 
 
+def print_blocks(tones, emf, label, prefix=""):
+    """Print the chain's and each block's gain and the LO swing; returns the chain's gain."""
+    gain = conversion_gain_db(tones["out"], emf)
+    blocks = block_gains_db(emf, tones["rf"], tones["tank"], tones["out"])
+    print(f"{prefix}gain_{label}_db = {gain:.4g}")
+    for block, value in blocks.items():
+        print(f"{prefix}{block}_gain_{label}_db = {value:.4g}")
+    print(f"{prefix}lo_swing_{label}_v = {tones['lo']:.4g}")
+    return gain
+
+
 def main():
     run = Run()
     code = trimmed_code(run)
@@ -58,12 +67,7 @@ def main():
     for gain_hi in (True, False):
         tones = chain(run, code, gain_hi)
         label = "high" if gain_hi else "low"
-        gains[label] = conversion_gain_db(tones["out"], emf)
-        print(f"gain_{label}_db = {gains[label]:.4g}")
-        print(f"lna_gain_{label}_db = {20 * math.log10(tones['rf'] / (emf / 2)):.4g}")
-        print(f"mixer_gain_{label}_db = {20 * math.log10(tones['tank'] / tones['rf']):.4g}")
-        print(f"if_buffer_gain_{label}_db = {20 * math.log10(tones['out'] / tones['tank']):.4g}")
-        print(f"lo_swing_{label}_v = {tones['lo']:.4g}")
+        gains[label] = print_blocks(tones, emf, label)
         if gain_hi:
             print(f"power_mw = {tones['power'] * 1e3:.4g}")
     print(f"gain_step_db = {gains['high'] - gains['low']:.4g}")

@@ -126,6 +126,17 @@ def conversion_gain_db(v_if_peak, v_source_emf_peak):
     return 20 * math.log10(v_if / (v_source / 2)) - 10 * math.log10(LOAD_DIFFERENTIAL_OHM / SOURCE_OHM)
 
 
+def block_gains_db(v_source_emf_peak, v_rf_peak, v_tank_peak, v_if_peak):
+    """Voltage gains in dB of the LNA with the RF balun (source's available voltage to the RF-pair
+    bases), the mixer (to the IF tank) and the IF buffer (to the load), from differential peaks."""
+    source = _positive("v_source_emf_peak", v_source_emf_peak)
+    rf = _positive("v_rf_peak", v_rf_peak)
+    tank = _positive("v_tank_peak", v_tank_peak)
+    out = _positive("v_if_peak", v_if_peak)
+    return {"lna": 20 * math.log10(rf / (source / 2)), "mixer": 20 * math.log10(tank / rf),
+            "if_buffer": 20 * math.log10(out / tank)}
+
+
 def p1db_input_dbm(pin_dbm, gain_db):
     """Input 1 dB compression point of a stepped sweep, in dBm.
 

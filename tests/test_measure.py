@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from rutmix.measure import (
+    block_gains_db,
     conversion_gain_db,
     dsb_noise_figure_db,
     emf_peak,
@@ -366,3 +367,21 @@ def test_band_edge_window_keeps_the_lo_out_of_the_if_bin():
     assert abs(tone(t, v, 5 * GHZ, start, stop)) == pytest.approx(2e-3, rel=2e-3)
     # two IF periods hold 21.2 LO periods, and the LO leaks into the IF bin
     assert abs(abs(tone(t, v, 5 * GHZ, start, start + 400 * PS)) - 2e-3) > 4e-5
+
+
+def test_block_gains_known_answer_and_chain():
+    # 1 V EMF gives 0.5 V available; 5 V at the RF pair is +20 dB, 2.5 V at the tank -6.02 dB
+    gains = block_gains_db(1.0, 5.0, 2.5, 1.25)
+    assert gains["lna"] == pytest.approx(20.0)
+    assert gains["mixer"] == pytest.approx(-6.0206, abs=1e-4)
+    assert gains["if_buffer"] == pytest.approx(-6.0206, abs=1e-4)
+    # the blocks add up to the conversion gain, less the load's 3.01 dB
+    assert sum(gains.values()) - 10 * math.log10(2) == pytest.approx(conversion_gain_db(1.25, 1.0))
+
+
+@pytest.mark.parametrize("peaks", [(1.0, 0.0, 1.0, 1.0), (1.0, 1.0, -1.0, 1.0), (1.0, 1.0, 1.0, float("nan")),
+                                   ("one", 1.0, 1.0, 1.0)])
+def test_block_gains_bad_input_fails(peaks):
+    with pytest.raises(ValueError):
+        block_gains_db(*peaks)
+
