@@ -684,8 +684,7 @@ def gain_markdown(config, crossings, run_dir, command, commit=None):
 
 # gain table
 
-
-BLOCK_FIGURES = [
+LOCKED_FIGURES = [
     ("trim_code", "Code"),
     ("lna_current_ma", "LNA mA"),
     ("lna_gain_high_db", "LNA and balun dB"),
@@ -693,10 +692,18 @@ BLOCK_FIGURES = [
     ("if_buffer_gain_high_db", "IF buffer dB"),
     ("lo_swing_high_v", "LO swing V"),
     ("gain_high_db", "Gain dB"),
-    ("gain_step_db", "Step dB"),
+    ("fixed_gain_high_db", "Gain at the fixed code dB"),
     ("power_mw", "Power mW"),
 ]
+BLOCKS = [("lna_gain_high_db", "LNA and balun"), ("mixer_gain_high_db", "Mixer"),
+          ("if_buffer_gain_high_db", "IF buffer"), ("gain_high_db", "Chain")]
 BAND_GHZ = [58, 59, 60, 61, 62]
+CODES = range(16)
+# The settings that each factor moves together
+FACTORS = {"MOS": ("process",), "HBT": ("hbt",), "passives": ("res", "cap"), "supply": ("vdd", "vdd_ctrl"),
+           "temperature": ("temp",)}
+FACTOR_WORDS = {"MOS": "MOS corner", "HBT": "HBT corner", "passives": "passives' corner", "supply": "supply",
+                "temperature": "temperature"}
 
 
 def bench_figures(run_dir, bench, corner):
@@ -709,45 +716,120 @@ def bench_figures(run_dir, bench, corner):
     return None
 
 
-def corner_description(corner, typical):
-    """The settings in which a corner differs from the typical one, in words."""
+def cell_views(folder):
+    """Each cell of a run folder's cells.spice, with 'extracted' or 'schematic'."""
+    path = pathlib.Path(folder) / "cells.spice"
+    if not path.is_file():
+        raise ValueError(f"{path} not found")
+    views = {}
+    for line in path.read_text().splitlines():
+        match = re.match(r"^\* (\w+)(, extracted by \w+)?$", line.strip())
+        if match:
+            views[match.group(1)] = "extracted" if match.group(2) else "schematic"
+    if not views:
+        raise ValueError(f"{path} names no cell")
+    return views
+
+
+def view_words(views):
+    extracted = sorted(cell for cell, view in views.items() if view == "extracted")
+    schematic = sorted(cell for cell, view in views.items() if view == "schematic")
     words = []
-    if corner.get("process", "tt") != typical.get("process", "tt"):
-        words.append(f"MOS {corner['process']}")
-    for key, label in (("hbt", "HBT"), ("res", "res"), ("cap", "cap")):
-        if corner.get(key, "typ") != typical.get(key, "typ"):
-            words.append(f"{label} {corner[key]}")
-    if corner["vdd"] != typical["vdd"]:
-        words.append(f"{corner['vdd']:.2f} V")
-    if corner["temp"] != typical["temp"]:
-        words.append(f"{corner['temp']:g} C")
-    params = corner.get("params", {})
-    for key, value in params.items():
-        if key != "vdd_ctrl" and typical.get("params", {}).get(key) != value:
-            words.append(f"code {value:g}" if key == "lna_code" else f"{key} {value:g}")
-    return ", ".join(words) or "typical"
+    if extracted:
+        words.append(f"{' and '.join(extracted)} extracted from {'its layout' if len(extracted) == 1 else 'their layouts'}")
+    if schematic:
+        words.append(f"{' and '.join(schematic)} from {'its schematic' if len(schematic) == 1 else 'their schematics'}")
+    return ", and ".join(words)
+
+
+def factor_settings(corner):
+    """A corner's settings by factor; a corner that sets anything else raises."""
+    params = dict(corner.get("params", {}))
+    control = params.pop("vdd_ctrl", None)
+    if params:
+        raise ValueError(f"corner {corner['name']} sets {', '.join(params)}, which no factor moves")
+    values = {"process": corner.get("process", "tt"), "hbt": corner.get("hbt", "typ"), "res": corner.get("res", "typ"),
+              "cap": corner.get("cap", "typ"), "vdd": corner["vdd"], "vdd_ctrl": control, "temp": corner["temp"]}
+    return {factor: tuple(values[key] for key in keys) for factor, keys in FACTORS.items()}
+
+
+def factor_steps(corners, start, end):
+    """For each factor, the corner that moves it alone from start to end's setting, and the one
+    that puts it alone back from end to start's. A factor without exactly one of each raises."""
+    named = {corner["name"]: corner for corner in corners}
+    missing = [name for name in (start, end) if name not in named]
+    if missing:
+        raise ValueError(f"no corner {', '.join(missing)}")
+    first, last = factor_settings(named[start]), factor_settings(named[end])
+    shared = [factor for factor in FACTORS if first[factor] == last[factor]]
+    if shared:
+        raise ValueError(f"{start} and {end} share the {', '.join(shared)} setting")
+    others = {name: factor_settings(corner) for name, corner in named.items() if name not in (start, end)}
+    steps = {}
+    for factor in FACTORS:
+        found = []
+        for wanted in (dict(first, **{factor: last[factor]}), dict(last, **{factor: first[factor]})):
+            matches = [name for name, settings in others.items() if settings == wanted]
+            if len(matches) != 1:
+                raise ValueError(f"{len(matches)} corners move the {factor} alone between {start} and {end}, "
+                                 "where one is wanted")
+            found.append(matches[0])
+        steps[factor] = tuple(found)
+    return steps
+
+
+def factor_split(figures, steps, key, start, end):
+    """Each factor's change of one figure, moved alone from start and moved last into end, and
+    the whole change from start to end. A figure missing raises."""
+    def value(name):
+        if key not in figures.get(name, {}):
+            raise ValueError(f"{name} has no figure {key}")
+        return figures[name][key]
+
+    changes = {factor: (value(forward) - value(start), value(end) - value(backward))
+               for factor, (forward, backward) in steps.items()}
+    return changes, value(end) - value(start)
+
+
+def costliest(changes, order):
+    """The factor whose change of the chain is the most negative in one order (0 alone, 1 last)."""
+    least, factor, _, _ = extremes({factor: values[order] for factor, values in changes.items()})
+    return factor, least
+
+
+def setting_words(corner, factor):
+    settings = factor_settings(corner)[factor]
+    if factor == "supply":
+        return f"{settings[0]:.2f} V"
+    if factor == "temperature":
+        return f"{settings[0]:g} C"
+    if factor == "passives":
+        return settings[0] if settings[0] == settings[1] else f"res {settings[0]}, cap {settings[1]}"
+    return settings[0]
 
 
 def number(value, digits=2):
     return f"{value:.{digits}f}"
 
 
-def gain_table_markdown(configs, runs, stages, factors, command, commit=None):
+def signed(value):
+    return f"{value:+.2f}"
+
+
+def gain_table_markdown(config, runs, stages, factors, command, commit=None, run_commit=None,
+                        start="tt", end="ss_hot"):
     """The gain table as Markdown, and the number of runs that gave no figures.
 
-    configs holds the loaded 'crossings' and 'lna' configurations; runs the
-    folders 'rx', 'fixed', 'trimmed' and 'parts'; stages the estimate's
-    Stage objects with the rx figure that each moves; factors the kit's
-    're' and 'rppd' factors by corner name (wcs, typ, bcs).
+    config is the loaded records/lna.toml, whose included corners are the locked ones and
+    whose own corners move ss_hot's factors one at a time; runs holds the folders 'parts',
+    'trimmed' and 'stages'; stages the estimate's Stage objects with the figure that each
+    moves; factors the kit's 're' and 'rppd' factors by corner name (wcs, typ, bcs).
     """
     errors = []
-    corners = {corner["name"]: corner for corner in configs["crossings"]["corner"]}
-    lna_corners = {corner["name"]: corner for corner in configs["lna"]["corner"]}
+    corners = {corner["name"]: corner for corner in config["corner"]}
     locked = [name for name, corner in corners.items() if not corner["own"]]
-    crossings = own_corners(configs["crossings"])
-    one_factor = ["tt"] + own_corners(configs["lna"])
-    if "tt" not in corners:
-        raise ValueError("the configurations have no tt corner")
+    own = own_corners(config)
+    steps = factor_steps(config["corner"], start, end)
 
     def figures(run, bench, corner):
         found = bench_figures(runs[run], bench, corner)
@@ -755,14 +837,14 @@ def gain_table_markdown(configs, runs, stages, factors, command, commit=None):
             errors.append(f"{bench} at {corner} gave no figures (see {runs[run]})")
         return found or {}
 
-    # rows on rx figures that hold at every corner
+    # rows on rx figures that hold at every corner, judged at the locked corners
     limits = {}
-    for spec in crossing_rows(configs["crossings"], {"rx"}):
+    for spec in crossing_rows(config, {"rx"}):
         limits.setdefault(spec["figure"].split(".", 1)[1], []).append(spec)
     misses = []
 
     def judged(name, value, where):
-        missed = [spec for spec in limits.get(name, []) if outside(spec, value)]
+        missed = [spec for spec in limits.get(name, []) if outside(spec, value)] if where in locked else []
         misses.extend(miss_line(spec, f"{value:g}", where) for spec in missed)
         return bool(missed)
 
@@ -771,51 +853,121 @@ def gain_table_markdown(configs, runs, stages, factors, command, commit=None):
             return "error"
         if name == "trim_code":
             return f"{found[name]:g}" + (" clipped" if found.get("trim_clipped") else "")
-        if name == "lna_code":
-            return f"{found[name]:g}"
         if judged(name, found[name], where):
             return f"**{number(found[name], digits)} miss**"
         return number(found[name], digits)
 
-    # block gains
-    rx = {name: figures("rx", "rx", name) for name in locked + crossings}
-    block_rows = [[name] + [cell(rx[name], figure, where=name) for figure, _ in BLOCK_FIGURES]
-                  for name in locked + crossings]
+    parts = {name: figures("parts", "gain_parts", name) for name in locked + own}
+    views = {}
+    for name in locked + own:
+        try:
+            views[name] = cell_views(run_folder(runs["parts"], "gain_parts", name))
+        except ValueError as error:
+            errors.append(str(error))
+    kinds = {repr(sorted(found.items())) for found in views.values()}
+    if len(kinds) > 1:
+        errors.append("the corners' runs simulated different views of the cells")
+    netlists = view_words(next(iter(views.values()))) if views else "cells that the runs did not name"
+
+    # block gains at the locked corners
+    locked_rows = [[name] + [cell(parts[name], figure, where=name) for figure, _ in LOCKED_FIGURES]
+                   for name in locked]
+    fixed = {name: found["fixed_code"] for name, found in parts.items() if "fixed_code" in found}
+    if len(set(fixed.values())) > 1:
+        errors.append("the corners' runs used different fixed codes")
+    fixed_code = f"{next(iter(fixed.values())):g}" if fixed else "unknown"
+
+    # transient against AC at the trimmed code
+    agreement = [abs(found["lna_gain_high_db"] - found["lna_gain_trimmed_db"]) for found in parts.values()
+                 if "lna_gain_high_db" in found and "lna_gain_trimmed_db" in found]
+    agreement_words = (f"The AC gain at the trimmed code lies within {max(agreement):.2f} dB of the transient's at "
+                       "every corner." if agreement else "No corner gave both the AC and the transient gain.")
+
+    # ss_hot against tt, block by block
+    loss_rows, summary = [], []
     try:
-        netlists = netlist_words(read_netlists(pathlib.Path(runs["rx"]) / "spec" / "values.csv"),
-                                 drawn_cells(configs["crossings"]))
-    except ValueError as error:
-        errors.append(str(error))
-        netlists = "a netlist that the rx run did not name"
+        def blocks(name, prefix=""):
+            return [parts[name][prefix + key] for key, _ in BLOCKS]
 
-    # estimate beside the simulated shift
-    typical = rx["tt"]
-    estimate_rows = []
-    for name in locked + crossings:
-        corner = corners[name]
-        re_factor = factors["re"][corner.get("hbt", "typ")]
-        rppd_factor = factors["rppd"][corner.get("res", "typ")]
-        row = [name, number(re_factor), number(rppd_factor)]
-        for stage, figure in stages:
-            row.append(f"{stage.shift_db(re_factor, rppd_factor):+.2f}")
-            if figure in rx[name] and figure in typical:
-                row.append(f"{rx[name][figure] - typical[figure]:+.2f}")
-            else:
-                row.append("error")
-        estimate_rows.append(row)
+        start_trimmed, end_trimmed = blocks(start), blocks(end)
+        start_fixed, end_fixed = blocks(start, "fixed_"), blocks(end, "fixed_")
+        codes = {name: f"{parts[name]['trim_code']:g}" for name in (start, end)}
+        loss_rows = [
+            [f"{start}, code {codes[start]}"] + [number(value) for value in start_trimmed],
+            [f"{end}, code {codes[end]}"] + [number(value) for value in end_trimmed],
+            ["Change at the trimmed codes"] + [signed(b - a) for a, b in zip(start_trimmed, end_trimmed)],
+            [f"{start}, code {fixed_code}"] + [number(value) for value in start_fixed],
+            [f"{end}, code {fixed_code}"] + [number(value) for value in end_fixed],
+            [f"Change at code {fixed_code}"] + [signed(b - a) for a, b in zip(start_fixed, end_fixed)],
+            [f"The trim at {end}, code {codes[end]} against {fixed_code}"]
+            + [signed(b - a) for a, b in zip(end_fixed, end_trimmed)],
+        ]
+        changes = {label: b - a for (_, label), a, b in zip(BLOCKS, start_trimmed, end_trimmed)}
+        summary.append(f"At its trimmed code {end} gains {end_trimmed[-1]:.2f} dB against {start_trimmed[-1]:.2f} dB "
+                       f"at {start}, {signed(changes['Chain'])} dB, of which the LNA and balun carry "
+                       f"{signed(changes['LNA and balun'])} dB, the mixer {signed(changes['Mixer'])} dB and the IF "
+                       f"buffer {signed(changes['IF buffer'])} dB. At code {fixed_code} the chain changes by "
+                       f"{signed(end_fixed[-1] - start_fixed[-1])} dB, and the trim gives "
+                       f"{signed(end_trimmed[-1] - end_fixed[-1])} dB of it back.")
+    except KeyError as error:
+        errors.append(f"{start} or {end} has no figure {error}")
 
-    # LNA against one factor
-    base = figures("fixed", "lna_fixed", "tt")
-    factor_rows = []
-    for name in one_factor:
-        found = figures("fixed", "lna_fixed", name)
-        shift = (f"{found['lna_s21_60g_db'] - base['lna_s21_60g_db']:+.2f}"
-                 if "lna_s21_60g_db" in found and "lna_s21_60g_db" in base else "error")
-        factor_rows.append([corner_description(lna_corners[name], lna_corners["tt"]), cell(found, "lna_code"),
-                            cell(found, "lna_s21_60g_db"), shift, cell(found, "lna_peak_ghz", 1),
-                            cell(found, "lna_peak_db"), cell(found, "lna_supply_ma")])
+    # one factor at a time
+    factor_tables, factor_errors, costliest_factors = {}, [], ([], [])
+    for prefix, label in (("", "trimmed"), ("fixed_", "fixed")):
+        rows, sums = [], {key: [0.0, 0.0] for key, _ in BLOCKS}
+        totals = {}
+        try:
+            split = {key: factor_split(parts, steps, prefix + key, start, end) for key, _ in BLOCKS}
+        except ValueError as error:
+            factor_errors.append(str(error))
+            continue
+        for factor, (forward, backward) in steps.items():
+            row = [factor, f"{setting_words(corners[start], factor)} to {setting_words(corners[end], factor)}"]
+            if not prefix:
+                row.append(cell(parts[forward], "trim_code"))
+            row += [signed(split[key][0][factor][0]) for key, _ in BLOCKS]
+            if not prefix:
+                row.append(cell(parts[backward], "trim_code"))
+            row += [signed(split[key][0][factor][1]) for key, _ in BLOCKS]
+            rows.append(row)
+            for key, _ in BLOCKS:
+                sums[key][0] += split[key][0][factor][0]
+                sums[key][1] += split[key][0][factor][1]
+        for key, _ in BLOCKS:
+            totals[key] = split[key][1]
+        gap = [""] if not prefix else []
+        rows.append(["Sum of the five", ""] + gap + [signed(sums[key][0]) for key, _ in BLOCKS]
+                    + gap + [signed(sums[key][1]) for key, _ in BLOCKS])
+        rows.append([f"All five, {start} to {end}", ""] + gap + [signed(totals[key]) for key, _ in BLOCKS]
+                    + gap + [signed(totals[key]) for key, _ in BLOCKS])
+        rows.append(["Left to interaction", ""] + gap + [signed(totals[key] - sums[key][0]) for key, _ in BLOCKS]
+                    + gap + [signed(totals[key] - sums[key][1]) for key, _ in BLOCKS])
+        factor_tables[label] = rows
 
-    # LNA over the band at the trimmed code
+        for order in (0, 1):
+            costliest_factors[order].append((label, *costliest(split["gain_high_db"][0], order)))
+    errors += factor_errors
+    for order, words in ((0, f"Moved alone from {start}"), (1, f"Moved last into {end}")):
+        if costliest_factors[order]:
+            picks = [f"the {FACTOR_WORDS[factor]} "
+                     f"{'at the trimmed codes' if label == 'trimmed' else f'at code {fixed_code}'} ({signed(least)} dB)"
+                     for label, factor, least in costliest_factors[order]]
+            summary.append(f"{words}, the factor that costs the chain most is {' and '.join(picks)}.")
+
+    # the LNA's gain at every code
+    code_rows = []
+    for name in locked + own:
+        found = parts[name]
+        picked = found.get("trim_code")
+        row = [name]
+        for code in CODES:
+            key = f"lna_gain_code_{code}_db"
+            text = number(found[key]) if key in found else "error"
+            row.append(f"**{text}**" if picked == code else text)
+        code_rows.append(row)
+
+    # the LNA over the band at the trimmed code
     band_rows = []
     for name in locked:
         found = figures("trimmed", "lna_trimmed", name)
@@ -823,26 +975,93 @@ def gain_table_markdown(configs, runs, stages, factors, command, commit=None):
                          + [cell(found, f"lna_s21_{ghz}g_db") for ghz in BAND_GHZ]
                          + [cell(found, "lna_peak_ghz", 1), cell(found, "lna_peak_db")])
 
+    # estimate beside the simulated shift
+    typical = parts.get(start, {})
+    estimate_rows = []
+    for name in locked + own:
+        corner = corners[name]
+        re_factor = factors["re"][corner.get("hbt", "typ")]
+        rppd_factor = factors["rppd"][corner.get("res", "typ")]
+        row = [name, number(re_factor), number(rppd_factor)]
+        for stage, figure in stages:
+            row.append(signed(stage.shift_db(re_factor, rppd_factor)))
+            if figure in parts[name] and figure in typical:
+                row.append(signed(parts[name][figure] - typical[figure]))
+            else:
+                row.append("error")
+        estimate_rows.append(row)
     stage_rows = [[stage.name, figure, number(stage.re), number(stage.inverse_gm),
                    number(stage.gain(), 3)] for stage, figure in stages]
-
     stage_columns = []
     for stage, _ in stages:
         stage_columns += [f"{stage.name} estimate", "simulated"]
+
+    made = made_by(command, run_commit)
+    if commit and commit != run_commit:
+        made += f", and the record written at commit {commit}"
+    block_columns = [f"{label} dB" for _, label in BLOCKS]
+    factor_corners = ", ".join(f"{forward} and {backward}" for forward, backward in steps.values())
     text = [
         "# Gain table",
         "",
-        "The conversion gain must stay within 12 to 15 dB at every corner, so we track where each block's gain "
-        f"moves. This file was written by {made_by(command, commit)}. Its figures are from {netlists}, with lumped coils and "
-        "baluns. A figure outside its row's limit is marked, and misses and errors are listed as they came out.",
+        f"The conversion gain must stay within 12 to 15 dB at every corner, and {end} holds the least. This record "
+        f"splits what {end} loses against {start} into the blocks and the corner's factors. It was made by {made}. "
+        f"Its figures are from {netlists}, with lumped coils and baluns. A figure outside its row's limit is "
+        "marked, and misses and errors are listed as they came out.",
         "",
-        "## Block gains at the corners",
+        "## Summary",
         "",
-        "The rx bench picks its trim code at each corner and prints the gain of each block in the high range. "
-        "The LNA and balun gain runs from the source's available voltage to the RF-pair bases, the mixer's from "
-        "there to the IF tank and the IF buffer's from the tank to the 100 ohm load.",
+        " ".join(summary) or "The runs gave too few figures for a summary.",
         "",
-        markdown_table(["Corner"] + [label for _, label in BLOCK_FIGURES], block_rows),
+        "## Block gains at the locked corners",
+        "",
+        "At each corner the bench runs the trim sweep and picks the code as the rx bench does, then runs the rx "
+        "bench's high-range transient at 60 GHz at that code and again at the fixed code "
+        f"{fixed_code}. The LNA and balun gain runs from the source's available voltage to the RF-pair bases, the "
+        "mixer's from there to the IF tank and the IF buffer's from the tank to the 100 ohm load, and the chain's "
+        "conversion gain is their sum less 3.01 dB.",
+        "",
+        markdown_table(["Corner"] + [label for _, label in LOCKED_FIGURES], locked_rows),
+        "",
+        f"## What {end} loses against {start}",
+        "",
+        f"Each block's gain at both corners, at the code that each picks and at code {fixed_code}. The last row is "
+        f"what the trim buys at {end} by moving from code {fixed_code} to its own.",
+        "",
+        markdown_table([""] + block_columns, loss_rows),
+        "",
+        "## One factor at a time",
+        "",
+        f"Five factors separate {end} from {start}. Each is moved alone from {start} to {end}'s setting, and "
+        f"each is put back alone from {end} to {start}'s (corners {factor_corners}). The first change is the "
+        f"factor's cost on the typical chain, and the second its cost when the other four are already at "
+        f"{end}. The supply factor moves vdd_ctrl with vdd. What the sum of the five leaves of the whole change "
+        "is the factors' interaction.",
+        "",
+        "At the codes that each corner picks:",
+        "",
+        markdown_table(["Factor", "Setting", "Code"] + [f"{label}, alone" for _, label in BLOCKS]
+                       + ["Code"] + [f"{label}, last" for _, label in BLOCKS], factor_tables.get("trimmed", [])),
+        "",
+        f"At code {fixed_code} at every corner:",
+        "",
+        markdown_table(["Factor", "Setting"] + [f"{label}, alone" for _, label in BLOCKS]
+                       + [f"{label}, last" for _, label in BLOCKS], factor_tables.get("fixed", [])),
+        "",
+        "## The LNA's gain at every code",
+        "",
+        "An AC run of the whole chip at 60 GHz with the LO stopped, from the source's available voltage to the "
+        f"RF-pair bases, in dB, at each of the 16 codes. The trimmed code is in bold. {agreement_words}",
+        "",
+        markdown_table(["Corner"] + [str(code) for code in CODES], code_rows),
+        "",
+        "## The LNA over the band at the trimmed code",
+        "",
+        "The LNA alone is the stab bench's two-port, from the 50 ohm source and the pad to the stage-2 output "
+        "behind its bias tee, in the high range, at each locked corner's trimmed code.",
+        "",
+        markdown_table(["Corner", "Code"] + [f"{ghz} GHz dB" for ghz in BAND_GHZ] + ["Peak GHz", "Peak dB"],
+                       band_rows),
         "",
         "## First-order estimate of the degenerated stages",
         "",
@@ -850,28 +1069,12 @@ def gain_table_markdown(configs, runs, stages, factors, command, commit=None):
         "degeneration, and a follower's is its load over the load plus that. Only re and the rppd parts move with "
         "the corner. The kit scales re by vbic_re of its HBT corner and rppd by the sheet resistance of its res "
         "corner, and 1/gm follows rppd because every bias current is a Delta-Vbe over rppd. The estimate is the "
-        "shift from the typical corner at code 8. Beside it is the simulated shift of the block that holds the "
-        "stage, which also carries the other stages of that block and the trim code that the corner picked.",
+        f"shift from {start} at code 8. Beside it is the simulated shift of the block that holds the stage, at the "
+        "trimmed code, which also carries the other stages of that block.",
         "",
         markdown_table(["Stage", "Block figure", "re ohm", "1/gm ohm", "Typical gain"], stage_rows),
         "",
         markdown_table(["Corner", "re factor", "rppd factor"] + stage_columns, estimate_rows),
-        "",
-        "## The LNA against one factor",
-        "",
-        "The LNA alone is the stab bench's two-port, from the 50 ohm source and the pad to the stage-2 output "
-        "behind its bias tee, in the high range. Each row moves one setting from the typical corner (tt, 1.50 V, "
-        "27 C, code 8). The supply current is the LNA's own at that code.",
-        "",
-        markdown_table(["Setting", "Code", "S21 at 60 GHz dB", "Change dB", "Peak GHz", "Peak dB", "Supply mA"],
-                       factor_rows),
-        "",
-        "## The LNA over the band at the trimmed code",
-        "",
-        "The same two-port at each locked corner, at the code that the trim routine picks there.",
-        "",
-        markdown_table(["Corner", "Code"] + [f"{ghz} GHz dB" for ghz in BAND_GHZ] + ["Peak GHz", "Peak dB"],
-                       band_rows),
         "",
     ]
     text += listed("## Misses", misses, "No figure missed its row's limit.")
@@ -888,9 +1091,9 @@ def gain_table(arguments):
     factors = {"re": gain_estimate.re_factors((models / "cornerHBT.lib").read_text(encoding="latin-1")),
                "rppd": gain_estimate.rppd_factors((models / "cornerRES.lib").read_text(encoding="latin-1"))}
 
-    parts = bench_figures(arguments.parts, "stage_parts", "tt")
+    parts = bench_figures(arguments.stage_parts, "stage_parts", "tt")
     if not parts:
-        raise ValueError(f"the stage parts gave no values in {arguments.parts}")
+        raise ValueError(f"the stage parts gave no values in {arguments.stage_parts}")
 
     def read(path):
         file = models / "sg13g2_hbt_mod.lib" if path == "$HBT_MODEL" else pathlib.Path(path)
@@ -912,9 +1115,9 @@ def gain_table(arguments):
         raise ValueError(f"{stages_file} lists no stage")
     stages = [(gain_estimate.build_stage(entry, read, rppd_ohm), entry["figure"]) for entry in entries]
 
-    configs = {"crossings": load_config(arguments.crossings), "lna": load_config(arguments.lna)}
-    runs = {name: getattr(arguments, name) for name in ("rx", "fixed", "trimmed", "parts")}
-    return gain_table_markdown(configs, runs, stages, factors, arguments.command, revision())
+    runs = {"parts": arguments.parts, "trimmed": arguments.trimmed, "stages": arguments.stage_parts}
+    return gain_table_markdown(load_config(arguments.config), runs, stages, factors, arguments.command, revision(),
+                               arguments.run_commit)
 
 
 def write_record(output, text, errors, what):
@@ -953,8 +1156,9 @@ def main(argv=None):
     quick.add_argument("output")
     quick.add_argument("--command", default="make combinations_gain")
     table = commands.add_parser("gain-table", help="write the gain table")
-    for name in ("crossings", "lna", "stages", "rx", "fixed", "trimmed", "parts"):
+    for name in ("config", "stages", "parts", "trimmed", "stage-parts"):
         table.add_argument(f"--{name}", required=True)
+    table.add_argument("--run-commit", help="the commit that the runs were made at")
     table.add_argument("output")
     table.add_argument("--command", default="make gain_table")
     arguments = parser.parse_args(argv)

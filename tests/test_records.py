@@ -1,3 +1,4 @@
+import re
 import shutil
 import tomllib
 from pathlib import Path
@@ -6,12 +7,17 @@ import pytest
 
 from rutmix.gain_estimate import Stage
 from rutmix.records import (
+    cell_views,
     combinations,
     conditions,
     corner_file,
+    costliest,
     crossings_markdown,
     equal_corner,
     extremes,
+    factor_settings,
+    factor_split,
+    factor_steps,
     gain_markdown,
     gain_table_markdown,
     load_config,
@@ -107,45 +113,155 @@ def test_figures_of_a_bench_log(tmp_path):
 
 # gain table
 
-def gain_table(monkeypatch, runs=None):
-    monkeypatch.chdir(CASES)
-    configs = {"crossings": config(), "lna": load_config("records/lna.toml", root=CASES)}
-    runs = runs or {name: f"gain/{name}" for name in ("rx", "fixed", "trimmed", "parts")}
+# Each factor's cost when it alone is at hot's setting, and one more where the HBT and the
+# temperature are both there
+COSTS = {"MOS": -0.1, "HBT": -1.5, "passives": -0.6, "supply": -0.2, "temperature": -0.4}
+INTERACTION = -0.3
+CELLS = "* The cells of bench gain_parts\n* lna, extracted by Magic\n.subckt lna a b\n.ends\n* bias\n"
+
+
+def chain_gain(corner):
+    """The cases' chain gain at one corner, from which of hot's settings it holds."""
+    tt, hot = (factor_settings({"name": name, **settings}) for name, settings in (
+        ("tt", {"process": "tt", "vdd": 1.5, "temp": 27}),
+        ("hot", {"process": "ss", "hbt": "wcs", "res": "bcs", "cap": "bcs", "vdd": 1.43, "temp": 85,
+                 "params": {"vdd_ctrl": 1.08}})))
+    settings = factor_settings(corner)
+    at_hot = {factor for factor in COSTS if settings[factor] == hot[factor]}
+    assert all(settings[factor] == tt[factor] for factor in set(COSTS) - at_hot)
+    gain = 14.0 + sum(COSTS[factor] for factor in at_hot)
+    return gain + (INTERACTION if {"HBT", "temperature"} <= at_hot else 0.0)
+
+
+def gain_runs(tmp_path, skip=(), garble=()):
+    """Run folders of the gain table's benches at every corner of the cases' configuration."""
+    loaded = load_config("records/lna.toml", root=CASES)
+    for corner in loaded["corner"]:
+        name = corner["name"]
+        gain = chain_gain(corner)
+        slow = corner.get("hbt") == "wcs"
+        trimmed = {"trim_code": 12 if slow else 6, "trim_clipped": 0, "lna_current_ma": 9.0,
+                   "gain_high_db": gain, "lna_gain_high_db": gain + 5.0, "mixer_gain_high_db": -1.0,
+                   "if_buffer_gain_high_db": -2.0, "lo_swing_high_v": 0.47, "power_mw": 45.0, "fixed_code": 6,
+                   "lna_gain_trimmed_db": gain + 5.02}
+        fixed = -1.5 if slow else 0.0
+        trimmed.update({"fixed_gain_high_db": gain + fixed, "fixed_lna_gain_high_db": gain + 5.0 + fixed,
+                        "fixed_mixer_gain_high_db": -1.0, "fixed_if_buffer_gain_high_db": -2.0})
+        trimmed.update({f"lna_gain_code_{code}_db": gain + 5.0 + 0.1 * (code - trimmed["trim_code"])
+                        for code in range(16)})
+        if name in skip:
+            continue
+        folder = run_folder(tmp_path / "parts", "gain_parts", name)
+        folder.mkdir(parents=True)
+        values = "".join(f"{key} = {value:.4g}\n" for key, value in trimmed.items())
+        if name in garble:
+            values = re.sub(r"(?m)^gain_high_db = .*$", "gain_high_db = twelve", values)
+        (folder / "command.log").write_text(values)
+        (folder / "cells.spice").write_text(CELLS)
+        if not corner["own"]:
+            folder = run_folder(tmp_path / "trimmed", "lna_trimmed", name)
+            folder.mkdir(parents=True)
+            band = {f"lna_s21_{ghz}g_db": 16.0 - 0.2 * (ghz - 60) for ghz in (58, 59, 60, 61, 62)}
+            band.update(trim_code=trimmed["trim_code"], lna_peak_ghz=57.5, lna_peak_db=16.5)
+            (folder / "command.log").write_text("".join(f"{key} = {value:g}\n" for key, value in band.items()))
+    return {"parts": tmp_path / "parts", "trimmed": tmp_path / "trimmed", "stages": tmp_path / "stages"}
+
+
+def gain_table(runs):
     stages = [(Stage(name="Stage 2", re=3.57, inverse_gm=6.46, load_rppd=(200,), emitter_rppd=(30,)),
                "lna_gain_high_db")]
     factors = {"re": {"wcs": 1.27, "typ": 1.0, "bcs": 0.73}, "rppd": {"wcs": 1.1, "typ": 1.0, "bcs": 0.9}}
-    return gain_table_markdown(configs, runs, stages, factors, "make gain_table")
+    return gain_table_markdown(load_config("records/lna.toml", root=CASES), runs, stages, factors,
+                               "make gain_table", run_commit="abc1234", start="tt", end="hot")
 
 
-def test_known_gain_table(monkeypatch):
-    text, errors = gain_table(monkeypatch)
+def test_known_gain_table(tmp_path):
+    text, errors = gain_table(gain_runs(tmp_path))
+    assert errors == 0
     assert text == (CASES / "expected_gain_table.md").read_text()
-    # cold has no rx run
-    assert errors == 1
 
 
-def test_gain_table_rows(monkeypatch):
-    text, _ = gain_table(monkeypatch)
-    # 200 / (30 + 3.57 x 0.73 + 6.46) against 200 / 40.03 is +0.21 dB
-    assert "| hot | 0.73 | 1.00 | +0.21 | +0.92 |" in text
-    assert "| HBT wcs | 8 | 11.90 | -3.30 | 52.5 | 16.00 | 10.00 |" in text
-    assert "| hot | 0 clipped | 9.50 | 22.00 | -1.90 | -2.40 | 0.48 | **15.50 miss** |" in text
-    assert "- gain at hot: 15.5 dB against at least 12, at most 15" in text
+def test_gain_table_split(tmp_path):
+    text, _ = gain_table(gain_runs(tmp_path))
+    # all five cost -3.1 dB; alone they sum to -2.8, taken last to -3.4
+    assert "| HBT | typ to wcs | 12 | -1.50 | +0.00 | +0.00 | -1.50 | 6 | -1.80 | +0.00 | +0.00 | -1.80 |" in text
+    assert "| temperature | 27 C to 85 C | 6 | -0.40 | +0.00 | +0.00 | -0.40 | 12 | -0.70 | +0.00 | +0.00 | -0.70 |" in text
+    # at the fixed code the HBT costs its 1.5 dB more, which the trim gives back
+    assert "| HBT | typ to wcs | -3.00 | +0.00 | +0.00 | -3.00 | -3.30 | +0.00 | +0.00 | -3.30 |" in text
+    assert "| Sum of the five |  |  | -2.80 | +0.00 | +0.00 | -2.80 |  | -3.40 | +0.00 | +0.00 | -3.40 |" in text
+    assert "| Left to interaction |  |  | -0.30 | +0.00 | +0.00 | -0.30 |  | +0.30 | +0.00 | +0.00 | +0.30 |" in text
+    assert "| Change at the trimmed codes | -3.10 | +0.00 | +0.00 | -3.10 |" in text
+    assert "| The trim at hot, code 12 against 6 | +1.50 | +0.00 | +0.00 | +1.50 |" in text
+    assert ("Moved alone from tt, the factor that costs the chain most is the HBT corner at the trimmed codes "
+            "(-1.50 dB) and the HBT corner at code 6 (-3.00 dB).") in text
+    # a figure outside its row's limits at a locked corner is marked, and only there
+    assert "- gain at hot: 10.9 dB against at least 12, at most 15" in text
+    assert "at from_tt_hbt" not in text.split("## Misses")[1]
+    assert "lna extracted from its layout, and bias from its schematic" in text
 
 
-def test_gain_table_without_runs_fails(monkeypatch, tmp_path):
-    runs = {name: str(tmp_path / name) for name in ("rx", "fixed", "trimmed", "parts")}
-    text, errors = gain_table(monkeypatch, runs)
-    assert errors >= 5
+def test_factor_split_known_answer():
+    steps = {"HBT": ("up_hbt", "down_hbt"), "temperature": ("up_temp", "down_temp")}
+    figures = {"start": {"g": 14.0}, "end": {"g": 11.2}, "up_hbt": {"g": 12.5}, "down_hbt": {"g": 13.0},
+               "up_temp": {"g": 13.6}, "down_temp": {"g": 11.9}}
+    changes, total = factor_split(figures, steps, "g", "start", "end")
+    assert total == pytest.approx(-2.8)
+    assert changes["HBT"] == pytest.approx((-1.5, -1.8))
+    assert changes["temperature"] == pytest.approx((-0.4, -0.7))
+    del figures["down_temp"]["g"]
+    with pytest.raises(ValueError, match="down_temp"):
+        factor_split(figures, steps, "g", "start", "end")
+
+
+@pytest.mark.parametrize("order", [["HBT", "temperature", "supply"], ["supply", "temperature", "HBT"]])
+def test_costliest_factor_in_both_orders(order):
+    values = {"HBT": (-1.5, -0.2), "temperature": (-0.4, -0.9), "supply": (0.1, -0.1)}
+    changes = {factor: values[factor] for factor in order}
+    assert costliest(changes, 0) == ("HBT", -1.5)
+    assert costliest(changes, 1) == ("temperature", -0.9)
+
+
+def test_factor_steps_need_one_corner_each_way():
+    loaded = load_config("records/lna.toml", root=CASES)
+    corners = loaded["corner"]
+    with pytest.raises(ValueError, match="temperature"):
+        factor_steps([corner for corner in corners if corner["name"] != "back_temp"], "tt", "hot")
+    with pytest.raises(ValueError, match="HBT"):
+        twin = dict(next(corner for corner in corners if corner["name"] == "from_tt_hbt"), name="again")
+        factor_steps(corners + [twin], "tt", "hot")
+    with pytest.raises(ValueError, match="share"):
+        factor_steps(corners, "tt", "from_tt_hbt")
+    with pytest.raises(ValueError, match="pad_side"):
+        factor_settings({"name": "pad", "vdd": 1.5, "temp": 27, "params": {"pad_side": 3.6e-6}})
+
+
+def test_gain_table_missing_run_is_an_error(tmp_path):
+    text, errors = gain_table(gain_runs(tmp_path, skip={"back_mos"}))
+    assert errors >= 2
+    assert "- gain_parts at back_mos gave no figures" in text
     assert "Every bench gave its figures." not in text
+
+
+def test_gain_table_garbled_run_fails(tmp_path):
+    with pytest.raises(ValueError, match="not a number|not finite"):
+        gain_table(gain_runs(tmp_path, garble={"from_tt_supply"}))
+
+
+def test_cell_views(tmp_path):
+    (tmp_path / "cells.spice").write_text(CELLS)
+    assert cell_views(tmp_path) == {"lna": "extracted", "bias": "schematic"}
+    (tmp_path / "cells.spice").write_text(".subckt lna a b\n.ends\n")
+    with pytest.raises(ValueError, match="names no cell"):
+        cell_views(tmp_path)
+    with pytest.raises(ValueError, match="not found"):
+        cell_views(tmp_path / "none")
 
 
 def test_gain_table_without_the_kit_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     monkeypatch.chdir(CASES)
-    runs = [f"--{name}=gain/{name}" for name in ("rx", "fixed", "trimmed", "parts")]
-    arguments = ["gain-table", "--crossings=records/crossings.toml", "--lna=records/lna.toml",
-                 "--stages=none.toml"] + runs + [str(tmp_path / "gain_table.md")]
+    arguments = ["gain-table", "--config=records/lna.toml", "--stages=none.toml", "--parts=parts",
+                 "--trimmed=trimmed", "--stage-parts=stages", str(tmp_path / "gain_table.md")]
     assert main(arguments) == 1
     assert not (tmp_path / "gain_table.md").exists()
 
