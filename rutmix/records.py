@@ -947,6 +947,10 @@ def gain_table_markdown(config, runs, stages, factors, command, commit=None, run
 
         for order in (0, 1):
             costliest_factors[order].append((label, *costliest(split["gain_high_db"][0], order)))
+        if not prefix:
+            summary.append(f"Moved alone from {start}, the five factors add up to {signed(sums['gain_high_db'][0])} "
+                           f"dB of the chain's gain at the trimmed codes, and moved last into {end} to "
+                           f"{signed(sums['gain_high_db'][1])} dB.")
     errors += factor_errors
     for order, words in ((0, f"Moved alone from {start}"), (1, f"Moved last into {end}")):
         if costliest_factors[order]:

@@ -192,6 +192,8 @@ def test_gain_table_split(tmp_path):
     assert "| Left to interaction |  |  | -0.30 | +0.00 | +0.00 | -0.30 |  | +0.30 | +0.00 | +0.00 | +0.30 |" in text
     assert "| Change at the trimmed codes | -3.10 | +0.00 | +0.00 | -3.10 |" in text
     assert "| The trim at hot, code 12 against 6 | +1.50 | +0.00 | +0.00 | +1.50 |" in text
+    assert ("Moved alone from tt, the five factors add up to -2.80 dB of the chain's gain at the trimmed codes, "
+            "and moved last into hot to -3.40 dB.") in text
     assert ("Moved alone from tt, the factor that costs the chain most is the HBT corner at the trimmed codes "
             "(-1.50 dB) and the HBT corner at code 6 (-3.00 dB).") in text
     # a figure outside its row's limits at a locked corner is marked, and only there

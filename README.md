@@ -50,7 +50,7 @@ The figures below come from one `make check` (`signoff run` of `signoff/rutmix.t
 
 The trim routine picks code 6 at tt, 13 at ss_cold and 2 at ff_hot, none clipped. At tt the LNA and RF balun give 19.95 dB from the source's available voltage to the RF-pair bases, the mixer -0.46 dB to the IF tank and the IF buffer -2.51 dB, with 0.47 V peak differential of LO at the quad bases. The `lna` and `mixer_core` configurations pass the kit's DRC with no error and match their schematics in LVS. Eight planted faults are caught: five in circuits (one of them, a quarter-size IF tank resistor, through the model's own gain row, and one a mis-sized DAC device), two in the layouts and one in the logic.
 
-The datasheet (`doc/datasheet.md`) describes the IP as a user meets it, with its plots in `doc/plots/`. The drawn LNA is described in `doc/lna_layout.md` and the mixer core in `doc/mixer_core_layout.md`, the Verilog-A model in `doc/model.md` and the trim search's flow in `doc/trim_flow.md`. Records outside CI are kept in `doc/`, each with the command that made it: the crossings of the specification's ranges with the search of the worst combinations (`doc/crossings.md`), the gain table (`doc/gain_table.md`), the trimmed gain over 20 mismatch samples (`doc/trim_mismatch.md`), the gain step over mismatch (`doc/gain_step_mismatch.md`), the model's records (`doc/model_records.md`) and the comparator readings tried for the trim search (`doc/trim_proxies.md`). The gain table and the model's records were made before the LNA was drawn and retuned and have not been made again. The design notes in `doc/notes/` keep each design failure met, and `doc/design_review.rst` the review table.
+The datasheet (`doc/datasheet.md`) describes the IP as a user meets it, with its plots in `doc/plots/`. The drawn LNA is described in `doc/lna_layout.md` and the mixer core in `doc/mixer_core_layout.md`, the Verilog-A model in `doc/model.md` and the trim search's flow in `doc/trim_flow.md`. Records outside CI are kept in `doc/`, each with the command that made it: the crossings of the specification's ranges with the search of the worst combinations (`doc/crossings.md`), the gain table (`doc/gain_table.md`), the trimmed gain over 20 mismatch samples (`doc/trim_mismatch.md`), the gain step over mismatch (`doc/gain_step_mismatch.md`), the model's records (`doc/model_records.md`) and the comparator readings tried for the trim search (`doc/trim_proxies.md`). The model's records were made before the LNA was drawn and retuned and have not been made again. The design notes in `doc/notes/` keep each design failure met, and `doc/design_review.rst` the review table.
 
 What is not met or not built is listed in `signoff/pending`, which `make check` prints at its end. `signoff/lna.toml` and `signoff/mixer_core.toml` end SIGNOFF PASS. `signoff/rutmix.toml` ends SIGNOFF OPEN on one project row, the trimmed gain over 20 mismatch samples at tt, which the refitted trim law spreads further than the one before it. No row of the specification is in the list, but S11 at one crossing of the specification's ranges (ff devices with wcs passives, -9.77 dB) misses -10 dB and is listed. The comparator that the on-chip search reads is not built, so the host runs the routine.
 
@@ -70,13 +70,13 @@ Records too long for CI run outside it, write Markdown into `doc/` and record mi
 | Target | What it runs | Written to |
 |---|---|---|
 | `make crossings` | each block's shortest bench once at the crossings of `records/crossings.toml`, then the rx, stress and band benches at the locked corners and the worst-combination search of `records/combinations.toml` | `doc/crossings.md` |
-| `make gain_table` | the rx bench at the locked corners and the crossings, the LNA alone against one factor at a time (`records/lna.toml`), the first-order estimate of the degenerated stages (`records/stages.toml`) | `doc/gain_table.md` |
+| `make gain_table` | at the locked corners and with ss_hot's five factors moved one at a time from tt and back from ss_hot (`records/lna.toml`): the trim sweep, the LNA's AC gain at every code, and the rx bench's high-range transient at the trimmed code and at code 6; the LNA alone over the band at the trimmed code; the first-order estimate of the degenerated stages (`records/stages.toml`) | `doc/gain_table.md` |
 | `make trim_mismatch` | the trimmed chain over 20 mismatch samples at tt and ss_cold (`records/trim_mismatch.toml`) | `doc/trim_mismatch.md` |
 | `make model_records` | the Verilog-A model over all 16 codes in both ranges, over 58 to 62 GHz with the LO fixed and moved, and its compression, at the locked corners (`records/model.toml`) | `doc/model_records.md`, `records/model/` |
 | `make trim_cases` | the trim sweep alone at the locked corners and the crossings, the trim search bench's inputs | `tests/cases/trim/` |
 | `make trim_proxies` | readings that a one-bit comparator could take in place of the law, on the trim cases | `doc/trim_proxies.md` |
 
-Two targets serve the design loop and the record's corners rather than a record. `make combinations_gain` runs the gain bench alone (the trim sweep and one high-range transient at 60 GHz) at every condition of the crossings record, RECORD_JOBS at a time, and writes a table of code and gain to `build/records/combinations_gain.md`, so that a retune can be judged in one run. `make combination_corners` regenerates `records/combination_corners.toml`, the search's conditions that the locked corners and the crossings do not already hold.
+Two targets serve the design loop and the record's corners rather than a record. `make combinations_gain` runs the gain bench alone (the trim sweep and one high-range transient at 60 GHz) at every condition of the crossings record, RECORD_JOBS at a time, and writes a table of code and gain to `build/records/combinations_gain.md`, so that a retune can be judged in one run. `make combination_corners` regenerates `records/combination_corners.toml`, the search's conditions that the locked corners and the crossings do not already hold. `make gain_table_record` writes the gain table again from the run folders of the last `make gain_table`.
 
 `make check` needs the project's `signoff` command on the PATH, with ngspice 45, xschem, Magic, Netgen, KLayout and its Python module (found through `$PYTHON_EXE`), OpenVAF, Icarus Verilog, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` ends with a verdict line, and only a last line of SIGNOFF PASS is signed off. `signoff/lna.toml` and `signoff/mixer_core.toml` end SIGNOFF PASS, and `signoff/rutmix.toml` ends SIGNOFF OPEN while a project row stands in `signoff/pending`. `make datasheet` also needs matplotlib (`pip install ".[plot]"`).
 

@@ -4,7 +4,7 @@ The conversion gain must stay within 12 to 15 dB at every corner, and hot holds 
 
 ## Summary
 
-At its trimmed code hot gains 10.90 dB against 14.00 dB at tt, -3.10 dB, of which the LNA and balun carry -3.10 dB, the mixer +0.00 dB and the IF buffer +0.00 dB. At code 6 the chain changes by -4.60 dB, and the trim gives +1.50 dB of it back. Moved alone from tt, the factor that costs the chain most is the HBT corner at the trimmed codes (-1.50 dB) and the HBT corner at code 6 (-3.00 dB). Moved last into hot, the factor that costs the chain most is the HBT corner at the trimmed codes (-1.80 dB) and the HBT corner at code 6 (-3.30 dB).
+At its trimmed code hot gains 10.90 dB against 14.00 dB at tt, -3.10 dB, of which the LNA and balun carry -3.10 dB, the mixer +0.00 dB and the IF buffer +0.00 dB. At code 6 the chain changes by -4.60 dB, and the trim gives +1.50 dB of it back. Moved alone from tt, the five factors add up to -2.80 dB of the chain's gain at the trimmed codes, and moved last into hot to -3.40 dB. Moved alone from tt, the factor that costs the chain most is the HBT corner at the trimmed codes (-1.50 dB) and the HBT corner at code 6 (-3.00 dB). Moved last into hot, the factor that costs the chain most is the HBT corner at the trimmed codes (-1.80 dB) and the HBT corner at code 6 (-3.30 dB).
 
 ## Block gains at the locked corners
 
