@@ -1,6 +1,6 @@
 # Gain table
 
-The conversion gain must stay within 12 to 15 dB at every corner, and ss_hot holds the least. This record splits what ss_hot loses against tt into the blocks and the corner's factors. It was made by `make gain_table RECORD_JOBS=2` at commit ebc71be, and the record written at commit 9cfaa97-dirty. Its figures are from lna and mixer_core extracted from their layouts, and bias and if_buffer from their schematics, with lumped coils and baluns. A figure outside its row's limit is marked, and misses and errors are listed as they came out.
+The conversion gain must stay within 12 to 15 dB at every corner, and ss_hot holds the least. This record splits what ss_hot loses against tt into the blocks and the corner's factors. It was made by `make gain_table RECORD_JOBS=2` at commit ebc71be, and the record written at commit f02b2b6. Its figures are from lna and mixer_core extracted from their layouts, and bias and if_buffer from their schematics, with lumped coils and baluns. A figure outside its row's limit is marked, and misses and errors are listed as they came out.
 
 ## Summary
 
