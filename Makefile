@@ -134,17 +134,18 @@ gain_table_record:
 	  --parts $(GAIN_RUN)/parts --trimmed $(GAIN_RUN)/trimmed --stage-parts $(GAIN_RUN)/stages \
 	  --run-commit "$$(cat $(GAIN_RUN)/commit)" --command "$(GAIN_COMMAND)" doc/gain_table.md
 
-# Record outside CI: the trimmed chain over 20 mismatch samples at tt and ss_cold, each
+# Record outside CI: the trimmed chain over 20 mismatch samples at tt, ss_cold and ss_hot, each
 # sample with its own trim sweep.
 MISMATCH_RUN := build/records/trim_mismatch
 
 trim_mismatch: netlists layout
 	@rm -rf $(MISMATCH_RUN); mkdir -p $(MISMATCH_RUN) doc
-	for corner in tt ss_cold; do \
+	for corner in tt ss_cold ss_hot; do \
 	  signoff sim records/trim_mismatch.toml rx --corner $$corner --samples 20 -j $(RECORD_JOBS) \
 	    --out $(MISMATCH_RUN)/$$corner > $(MISMATCH_RUN)/$$corner.log 2>&1 || true; \
 	done
 	$(PYTHON) -m rutmix.mismatch doc/trim_mismatch.md tt=$(MISMATCH_RUN)/tt ss_cold=$(MISMATCH_RUN)/ss_cold \
+	  ss_hot=$(MISMATCH_RUN)/ss_hot \
 	  --command "make trim_mismatch" --config records/trim_mismatch.toml
 
 # Records outside CI from the Verilog-A model: gain over the codes and the band, and

@@ -71,7 +71,7 @@ Records too long for CI run outside it, write Markdown into `doc/` and record mi
 |---|---|---|
 | `make crossings` | each block's shortest bench once at the crossings of `records/crossings.toml`, then the rx, stress and band benches at the locked corners and the worst-combination search of `records/combinations.toml` | `doc/crossings.md` |
 | `make gain_table` | at the locked corners and with ss_hot's five factors moved one at a time from tt and back from ss_hot (`records/lna.toml`): the trim sweep, the LNA's AC gain at every code, and the rx bench's high-range transient at the trimmed code and at code 6; the LNA alone over the band at the trimmed code; the first-order estimate of the degenerated stages (`records/stages.toml`) | `doc/gain_table.md` |
-| `make trim_mismatch` | the trimmed chain over 20 mismatch samples at tt and ss_cold (`records/trim_mismatch.toml`) | `doc/trim_mismatch.md` |
+| `make trim_mismatch` | the trimmed chain over 20 mismatch samples at tt, ss_cold and ss_hot (`records/trim_mismatch.toml`) | `doc/trim_mismatch.md` |
 | `make model_records` | the Verilog-A model over all 16 codes in both ranges, over 58 to 62 GHz with the LO fixed and moved, and its compression, at the locked corners (`records/model.toml`) | `doc/model_records.md`, `records/model/` |
 | `make trim_cases` | the trim sweep alone at the locked corners and the crossings, the trim search bench's inputs | `tests/cases/trim/` |
 | `make trim_proxies` | readings that a one-bit comparator could take in place of the law, on the trim cases | `doc/trim_proxies.md` |
