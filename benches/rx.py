@@ -5,7 +5,8 @@ from chain import LO_FREQ, RECORD, RF_FREQ, Run, trimmed_code
 from rutmix.measure import conversion_gain_db, emf_peak, time_average, tone, whole_period_window
 
 RF_DBM = -40
-SETTLE_RECORDS = 10
+# The IF reads within 0.001 dB of its value after ten records from the seventh on, at tt and ss_hot
+SETTLE_RECORDS = 7
 MEASURE_RECORDS = 2
 
 

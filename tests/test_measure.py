@@ -337,8 +337,8 @@ def test_shared_period_rejects_bad_input(freqs):
 
 
 def test_window_of_the_centre_is_the_rx_benchs():
-    ramp, start, stop = whole_period_window([60 * GHZ, 55 * GHZ], 200 * PS, 1800 * PS, 400 * PS)
-    assert (ramp, start, stop) == pytest.approx((200 * PS, 2000 * PS, 2400 * PS), rel=1e-12)
+    ramp, start, stop = whole_period_window([60 * GHZ, 55 * GHZ], 200 * PS, 1200 * PS, 400 * PS)
+    assert (ramp, start, stop) == pytest.approx((200 * PS, 1400 * PS, 1800 * PS), rel=1e-12)
 
 
 def test_window_at_the_band_edges_stretches_to_whole_periods():
