@@ -10,6 +10,10 @@ WHOLE_CYCLE_TOLERANCE = 1e-6
 # The first two steps of a compression sweep set the small-signal gain.
 SMALL_SIGNAL_STEPS = 2
 SMALL_SIGNAL_SPREAD_DB = 0.5
+# Readings that change by less than this share are settled, and a settling that keeps
+# more than this share of its error from one reading to the next is too slow to extrapolate.
+SETTLED_CHANGE = 1e-4
+MAX_SETTLING_RATIO = 0.8
 
 
 def _finite_number(name, value):
@@ -126,27 +130,79 @@ def conversion_gain_db(v_if_peak, v_source_emf_peak):
     return 20 * math.log10(v_if / (v_source / 2)) - 10 * math.log10(LOAD_DIFFERENTIAL_OHM / SOURCE_OHM)
 
 
-def p1db_input_dbm(pin_dbm, gain_db):
+def settling_ratio(readings):
+    """Ratio by which a tone's error falls from one reading to the next, from three complex readings.
+
+    The readings are taken over windows of one length, at one spacing, after a step
+    of the drive. A single-pole settling leaves each reading's error a fixed complex
+    ratio of the one before.
+    """
+    values = _finite_array("readings", readings, dtype=complex)
+    if len(values) != 3:
+        raise ValueError(f"a settling ratio needs 3 readings, got {len(values)}")
+    first, second, last = values
+    if second == first:
+        raise ValueError("the first two readings are equal, so the step left nothing to settle")
+    ratio = (last - second) / (second - first)
+    if abs(ratio) >= MAX_SETTLING_RATIO:
+        raise ValueError(f"the readings keep {abs(ratio):.2f} of their change from one to the next, "
+                         f"so they settle too slowly to extrapolate")
+    return complex(ratio)
+
+
+def settled_tone(readings, ratio=None):
+    """End value of a tone that settles geometrically after a step, from complex readings.
+
+    Three readings give their own ratio and Aitken's extrapolation. Two readings
+    need the ratio of another step of the same settling, read three times.
+    Readings that no longer change are returned as they are.
+    """
+    values = _finite_array("readings", readings, dtype=complex)
+    if len(values) != (3 if ratio is None else 2):
+        raise ValueError(f"{len(values)} readings, where 3 are needed, or 2 with a ratio")
+    if values[-1] == 0:
+        raise ValueError("the last reading is zero")
+    if abs(values[-1] - values[-2]) <= SETTLED_CHANGE * abs(values[-1]):
+        return complex(values[-1])
+
+    if ratio is None:
+        ratio = settling_ratio(values)
+    else:
+        ratio = complex(_finite_array("ratio", [ratio], dtype=complex)[0])
+        if abs(ratio) >= MAX_SETTLING_RATIO:
+            raise ValueError(f"a ratio of {abs(ratio):.2f} settles too slowly to extrapolate")
+    last, before = values[-1], values[-2]
+    return complex(last + (last - before) * ratio / (1 - ratio))
+
+
+def p1db_input_dbm(pin_dbm, gain_db, reference_db=None):
     """Input 1 dB compression point of a stepped sweep, in dBm.
 
-    The mean gain of the first two steps is the small-signal reference, and the
-    result is interpolated linearly between the two steps that straddle 1 dB
-    below it.
+    The small-signal reference is reference_db where it is given, read at a level
+    below the sweep, and otherwise the mean gain of the first two steps. The result
+    is interpolated linearly between the two steps that straddle 1 dB below it.
     """
     pin = _finite_array("pin_dbm", pin_dbm)
     gain = _finite_array("gain_db", gain_db)
     _same_length(pin_dbm=pin, gain_db=gain)
-    if len(pin) < 4:
-        raise ValueError(f"a compression sweep needs at least 4 steps, got {len(pin)}")
+    least = 4 if reference_db is None else 2
+    if len(pin) < least:
+        raise ValueError(f"a compression sweep needs at least {least} steps, got {len(pin)}")
     if not np.all(np.diff(pin) > 0):
         raise ValueError("input levels must be strictly ascending")
 
-    small_signal = gain[:SMALL_SIGNAL_STEPS]
-    if np.ptp(small_signal) > SMALL_SIGNAL_SPREAD_DB:
-        raise ValueError(
-            f"first steps differ by {np.ptp(small_signal):.2f} dB, so they are not small-signal"
-        )
-    target = np.mean(small_signal) - 1.0
+    if reference_db is None:
+        small_signal = gain[:SMALL_SIGNAL_STEPS]
+        if np.ptp(small_signal) > SMALL_SIGNAL_SPREAD_DB:
+            raise ValueError(
+                f"first steps differ by {np.ptp(small_signal):.2f} dB, so they are not small-signal"
+            )
+        target = np.mean(small_signal) - 1.0
+    else:
+        target = _finite_number("reference_db", reference_db) - 1.0
+        if gain[0] <= target:
+            raise ValueError(f"the first step is already 1 dB below {target + 1.0:.2f} dB, "
+                             "so the 1 dB point lies below the sweep")
 
     compressed = np.nonzero(gain <= target)[0]
     if compressed.size == 0:

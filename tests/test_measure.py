@@ -13,6 +13,8 @@ from rutmix.measure import (
     p1db_input_dbm,
     s11_db,
     s11_from_impedance,
+    settled_tone,
+    settling_ratio,
     shared_period,
     time_average,
     tone,
@@ -153,6 +155,120 @@ def test_p1db_interpolates_between_straddling_steps():
 def test_p1db_bad_sweep_raises(pin, gain):
     with pytest.raises(ValueError):
         p1db_input_dbm(pin, gain)
+
+
+def test_p1db_from_a_given_reference():
+    # The reference comes from a settled level below the sweep, so the first steps may compress
+    assert p1db_input_dbm([-16, -14, -12, -10], [9.7, 9.4, 8.6, 8.3], reference_db=10.0) == pytest.approx(-13.0)
+    assert p1db_input_dbm([-4, -2], [9.5, 8.5], reference_db=10.0) == pytest.approx(-3.0)
+
+
+def test_p1db_of_tanh_compression_from_a_given_reference():
+    low, high = 0.1, 2.0
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if math.tanh(middle) / middle > 10 ** -0.05 else (low, middle)
+    v0 = 0.06
+    expected_dbm = 10 * math.log10((low * v0) ** 2 / (2 * 50) / 1e-3)
+    pin = np.arange(-24.0, -8.0, 2.0)
+    amplitude = np.sqrt(2 * 50 * 1e-3 * 10 ** (pin / 10))
+    gain = -0.5 + 20 * np.log10(v0 * np.tanh(amplitude / v0) / amplitude)
+    assert p1db_input_dbm(pin, gain, reference_db=-0.5) == pytest.approx(expected_dbm, abs=0.1)
+
+
+@pytest.mark.parametrize(
+    "pin, gain, reference",
+    [
+        ([-16, -14, -12, -10], [9.7, 9.5, 9.2, 9.1], 10.0),
+        ([-16, -14, -12, -10], [8.9, 8.5, 8.0, 7.1], 10.0),
+        ([-16], [8.5], 10.0),
+        ([-16, -14, -12], [9.7, 9.5, 8.5], np.nan),
+        ([-16, -14, -12], [9.7, 9.5, 8.5], "10 dB"),
+    ],
+    ids=["never compresses", "starts compressed", "one step", "nan reference", "garbled reference"],
+)
+def test_p1db_from_a_given_reference_bad_input_raises(pin, gain, reference):
+    with pytest.raises(ValueError):
+        p1db_input_dbm(pin, gain, reference_db=reference)
+
+
+# settled tone
+
+def _settling(end, start, ratio, count=3):
+    return [end + (start - end) * ratio ** k for k in range(count)]
+
+
+@pytest.mark.parametrize("ratio", [0.3, 0.62 * np.exp(-0.13j), 0.05])
+def test_settled_tone_of_a_geometric_settling(ratio):
+    end = 0.02 * np.exp(1.2j)
+    readings = _settling(end, 0.014 * np.exp(0.9j), ratio)
+    assert abs(settled_tone(readings) - end) < 1e-12
+    # the last reading alone is off by more than a factor that the extrapolation removes
+    assert abs(readings[-1] - end) > 1e-5
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_settled_tone_from_below_and_above(rising):
+    end = 0.5
+    start = 0.4 if rising else 0.6
+    assert settled_tone(_settling(end, start, 0.3)) == pytest.approx(end, rel=1e-12)
+
+
+def test_settled_tone_of_settled_readings_is_the_last():
+    readings = [0.1 + 1e-7, 0.1 - 2e-7, 0.1]
+    assert settled_tone(readings) == 0.1
+
+
+def test_settling_ratio_of_a_geometric_settling():
+    ratio = 0.3 * np.exp(-0.12j)
+    assert settling_ratio(_settling(0.02, 0.05, ratio)) == pytest.approx(ratio, rel=1e-9)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_settled_tone_from_two_readings_and_a_ratio(rising):
+    ratio = 0.3 * np.exp(-0.12j)
+    end = 0.5 * np.exp(0.4j)
+    start = 0.4 if rising else 0.6
+    readings = _settling(end, start, ratio)
+    assert abs(settled_tone(readings[1:], ratio=ratio) - end) < 1e-12
+    # a ratio off by half leaves an error
+    assert abs(settled_tone(readings[1:], ratio=ratio / 2) - end) > 1e-3
+
+
+@pytest.mark.parametrize(
+    "readings, ratio",
+    [
+        ([0.1, 0.12, 0.13], 0.3),
+        ([0.12], 0.3),
+        ([0.1, 0.12], 0.85),
+        ([0.1, 0.12], np.nan),
+        ([0.1, 0.12], "three tenths"),
+    ],
+    ids=["three readings", "one reading", "too slow", "nan ratio", "garbled ratio"],
+)
+def test_settled_tone_with_a_ratio_bad_input_raises(readings, ratio):
+    with pytest.raises(ValueError):
+        settled_tone(readings, ratio=ratio)
+
+
+@pytest.mark.parametrize(
+    "readings",
+    [
+        [0.1, 0.12],
+        [0.1, 0.12, 0.13, 0.135],
+        [0.1, 0.12, np.nan],
+        [0.1, 0.1, 0.12],
+        [0.1, 0.12, 0.138],
+        [0.1, 0.12, 0.09],
+        [0.1, 0.05, 0.0],
+        "0.1 0.12 0.13",
+    ],
+    ids=["two readings", "four readings", "nan", "still then moving", "too slow", "growing swing",
+         "zero", "garbled"],
+)
+def test_settled_tone_bad_input_raises(readings):
+    with pytest.raises(ValueError):
+        settled_tone(readings)
 
 
 # S11
