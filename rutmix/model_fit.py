@@ -55,20 +55,23 @@ def switching_fundamental(lo_peak, temp_c):
     return float(u * tanh_compression(u)[0])
 
 
-def tanh_knee(amplitudes, gains):
+def tanh_knee(amplitudes, gains, small_signal=None):
     """Input knee x and small-signal gain g0 of a stage out = g0 x tanh(in / x).
 
     amplitudes are the input peaks of a stepped sweep, ascending, and gains the
-    output over input peak at each. The first step sets g0, and the second must
-    agree with it within 0.2 dB. The knee is a least-squares fit in dB of the
+    output over input peak at each. Where small_signal is given (from an AC run
+    or a settled step below the sweep), it is g0 and no step may exceed it by
+    more than 0.2 dB. Otherwise the first step sets g0, and the second must agree
+    with it within 0.2 dB. The knee is a least-squares fit in dB of the
     describing function to the points compressed by at most 6 dB, and one of
     them must be compressed by at least 0.5 dB.
     """
     amplitudes = _finite_array("amplitudes", amplitudes)
     gains = _finite_array("gains", gains)
     _same_length(amplitudes=amplitudes, gains=gains)
-    if len(amplitudes) < 4:
-        raise ValueError(f"a compression sweep needs at least 4 steps, got {len(amplitudes)}")
+    least = 4 if small_signal is None else 3
+    if len(amplitudes) < least:
+        raise ValueError(f"a compression sweep needs at least {least} steps, got {len(amplitudes)}")
     if np.any(amplitudes <= 0) or np.any(gains <= 0):
         raise ValueError("amplitudes and gains must be positive")
     if not np.all(np.diff(amplitudes) > 0):
@@ -76,9 +79,14 @@ def tanh_knee(amplitudes, gains):
 
     # Small-signal reference
     levels_db = 20 * np.log10(gains)
-    if abs(levels_db[1] - levels_db[0]) > SMALL_SIGNAL_SPREAD_DB:
-        raise ValueError(f"first steps differ by {abs(levels_db[1] - levels_db[0]):.2f} dB, so they are not small-signal")
-    g0_db = levels_db[0]
+    if small_signal is None:
+        if abs(levels_db[1] - levels_db[0]) > SMALL_SIGNAL_SPREAD_DB:
+            raise ValueError(f"first steps differ by {abs(levels_db[1] - levels_db[0]):.2f} dB, so they are not small-signal")
+        g0_db = levels_db[0]
+    else:
+        g0_db = 20 * math.log10(_positive("small_signal", small_signal))
+        if np.max(levels_db) - g0_db > SMALL_SIGNAL_SPREAD_DB:
+            raise ValueError(f"a step's gain exceeds the small-signal gain by {np.max(levels_db) - g0_db:.2f} dB")
     compression = g0_db - levels_db
     used = compression <= MAX_FIT_COMPRESSION_DB
     if not np.any(compression[used] >= MIN_SEEN_COMPRESSION_DB):

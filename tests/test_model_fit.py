@@ -128,6 +128,38 @@ def test_tanh_knee_failures():
         tanh_knee(amplitudes, -gains)
 
 
+def test_tanh_knee_from_a_given_small_signal_gain():
+    # Only the compressed steps, with the small-signal gain from an AC run
+    amplitudes, gains = stepped_sweep(0.037, 11.9, range(-27, 10, 3))
+    knee, gain = tanh_knee(amplitudes[6:], gains[6:], small_signal=11.9)
+    assert knee == pytest.approx(0.037, rel=2e-3)
+    assert gain == pytest.approx(11.9, rel=1e-12)
+
+
+def test_tanh_knee_from_a_given_small_signal_tells_knees_a_factor_of_two_apart():
+    amplitudes = 0.1 * 10 ** (np.arange(-9, 13, 3) / 20)
+    knees = []
+    for true_knee in (0.1, 0.2):
+        gains = 2.0 * np.array([fundamental_by_integral(a / true_knee) for a in amplitudes])
+        knees.append(tanh_knee(amplitudes, gains, small_signal=2.0)[0])
+    assert knees[0] == pytest.approx(0.1, rel=2e-3)
+    assert knees[1] == pytest.approx(0.2, rel=2e-3)
+
+
+def test_tanh_knee_from_a_given_small_signal_failures():
+    amplitudes, gains = stepped_sweep(0.1, 2.0, range(-27, 10, 3))
+    # a small-signal gain 1 dB under the steps, or none at all
+    with pytest.raises(ValueError, match="exceeds"):
+        tanh_knee(amplitudes[6:], gains[6:], small_signal=2.0 * 10 ** (-1 / 20))
+    for bad in (0.0, -2.0, np.nan, np.inf):
+        with pytest.raises(ValueError):
+            tanh_knee(amplitudes[6:], gains[6:], small_signal=bad)
+    with pytest.raises(ValueError, match="compressed"):
+        tanh_knee(amplitudes[:4], gains[:4], small_signal=2.0)
+    with pytest.raises(ValueError):
+        tanh_knee(amplitudes[6:8], gains[6:8], small_signal=2.0)
+
+
 # IF tank
 
 def test_parallel_rlc_recovers_the_tank():
