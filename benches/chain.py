@@ -22,6 +22,11 @@ PAD_SIDE = os.environ.get("SIGNOFF_PAD_SIDE", "4.4e-6")
 SWEEP_RAMP = 20e-9
 SWEEP_SETTLE = 400e-9
 SWEEP_HOLD = 40e-9
+# A drive step is held for three records and its tones are read in each. The IF tank
+# settles by a fixed ratio a record, so the three readings give where it settles. Windows
+# a fraction of an IF period apart would not, since each holds a different share of the
+# step's image at twice the IF.
+STEP_RECORDS = 3
 
 
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]

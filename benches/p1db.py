@@ -1,48 +1,78 @@
-"""p1db bench: trim, then one low-range transient with the RF stepped in 2 dB steps."""
-from chain import IF_FREQ, LO_EMF, LO_FREQ, RECORD, RF_FREQ, Run, trimmed_code
-from rutmix.measure import conversion_gain_db, emf_peak, p1db_input_dbm, tone
+"""p1db bench: trim, then a low-range transient with the RF stepped in 2 dB steps across the 1 dB point."""
+from chain import IF_FREQ, LO_EMF, LO_FREQ, RECORD, RF_FREQ, STEP_RECORDS, Run, trimmed_code
+from rutmix.measure import conversion_gain_db, emf_peak, p1db_input_dbm, settled_tone, tone
 
-LEVELS = list(range(-36, 6, 2))
-SETTLE = 10
-STEP = 3
+# The small-signal gain is read once the chain has settled from its start, at a level
+# where the low range's slow early compression is still under 0.01 dB
+REFERENCE_DBM = -36
+SETTLE_RECORDS = 6
+
+# A ladder of 2 dB steps that holds the 1 dB point at every locked corner and crossing
+# (-13 to -2.5 dBm). One that misses it is moved by its span less one step, at most twice.
+LADDER_DBM = list(range(-14, 0, 2))
+LADDER_STEP_DB = 2
+LADDERS = 3
+
+
+def ladder(run, code, levels, name):
+    """One transient: the reference level, then the ladder. Returns the reference gain and each step's settled gain."""
+    lines = run.chip(code=code, gain_hi=False, lo_on=False)
+    lines = [line for line in lines if not line.startswith(("Vrf ", "Vlo "))]
+
+    # Envelope steps at hold edges, after the reference's settling record and its read
+    reference = (SETTLE_RECORDS * RECORD, (SETTLE_RECORDS + 1) * RECORD)
+    points = ["0 0", f"{RECORD:g} {emf_peak(REFERENCE_DBM):.6g}"]
+    reads = []
+    previous = REFERENCE_DBM
+    for k, level in enumerate(levels):
+        begin = reference[1] + k * STEP_RECORDS * RECORD
+        points += [f"{begin:g} {emf_peak(previous):.6g}", f"{begin + 2e-12:g} {emf_peak(level):.6g}"]
+        reads.append([(begin + j * RECORD, begin + (j + 1) * RECORD) for j in range(STEP_RECORDS)])
+        previous = level
+    stop = reads[-1][-1][1]
+    lines += [
+        f"Venvelope envelope 0 pwl({' '.join(points)} {stop:g} {emf_peak(levels[-1]):.6g})",
+        f"Brf rf_src 0 v = v(envelope)*sin(2*pi*{RF_FREQ:g}*time)",
+        f"Blo lo_src 0 v = {LO_EMF:g}*min(time/{RECORD:g},1)*sin(2*pi*{LO_FREQ:g}*time)",
+        ".control",
+        "save v(if_p) v(if_n)",
+        f"tran 0.5p {stop:g} {reference[0] - 2e-12:g} 0.5p",
+        f"wrdata {name}.txt v(if_p) v(if_n)",
+        ".endc",
+    ]
+    run.simulate(name, lines)
+    data = run.data(name, ["v(if_p)", "v(if_n)"])
+    t = data["x"]
+    out = data["v(if_p)"] - data["v(if_n)"]
+    small_signal = conversion_gain_db(abs(tone(t, out, IF_FREQ, *reference)), emf_peak(REFERENCE_DBM))
+    gains = []
+    for level, windows in zip(levels, reads):
+        amplitude = abs(settled_tone([tone(t, out, IF_FREQ, start, end) for start, end in windows]))
+        gains.append(conversion_gain_db(amplitude, emf_peak(level)))
+    return small_signal, gains
 
 
 def main():
     run = Run()
     code = trimmed_code(run)
-    lines = run.chip(code=code, gain_hi=False, lo_on=False)
-    lines = [line for line in lines if not line.startswith(("Vrf ", "Vlo "))]
 
-    # Envelope steps at record edges, and each level is read in its last record
-    points = ["0 0", f"{RECORD:g} {emf_peak(LEVELS[0]):.6g}"]
-    windows = []
-    for k, level in enumerate(LEVELS):
-        begin = (SETTLE + k * STEP) * RECORD
-        if k:
-            points.append(f"{begin:g} {emf_peak(LEVELS[k - 1]):.6g}")
-            points.append(f"{begin + 2e-12:g} {emf_peak(level):.6g}")
-        windows.append((begin + (STEP - 1) * RECORD, begin + STEP * RECORD))
-    stop = windows[-1][1]
-    lines += [
-        f"Venvelope envelope 0 pwl({' '.join(points)} {stop:g} {emf_peak(LEVELS[-1]):.6g})",
-        f"Brf rf_src 0 v = v(envelope)*sin(2*pi*{RF_FREQ:g}*time)",
-        f"Blo lo_src 0 v = {LO_EMF:g}*min(time/{RECORD:g},1)*sin(2*pi*{LO_FREQ:g}*time)",
-        ".control",
-        "save v(if_p) v(if_n)",
-        f"tran 0.5p {stop:g} {windows[0][0] - 2e-12:g} 0.5p",
-        "wrdata p1db.txt v(if_p) v(if_n)",
-        ".endc",
-    ]
-    run.simulate("p1db", lines)
-    data = run.data("p1db", ["v(if_p)", "v(if_n)"])
-    out = data["v(if_p)"] - data["v(if_n)"]
-    gains = []
-    for level, (start, end) in zip(LEVELS, windows):
-        amplitude = abs(tone(data["x"], out, IF_FREQ, start, end))
-        gains.append(conversion_gain_db(amplitude, emf_peak(level)))
-    print("levels_dbm " + " ".join(f"{x:g}" for x in LEVELS))
-    print("gains_db " + " ".join(f"{x:.3f}" for x in gains))
-    print(f"p1db_low_dbm = {p1db_input_dbm(LEVELS, gains):.4g}")
+    # Search: move the ladder until its steps straddle the 1 dB point
+    levels = LADDER_DBM
+    shift = (len(LADDER_DBM) - 1) * LADDER_STEP_DB
+    for attempt in range(LADDERS):
+        small_signal, gains = ladder(run, code, levels, "p1db" if attempt == 0 else f"p1db_{attempt}")
+        print("levels_dbm " + " ".join(f"{x:g}" for x in levels))
+        print("gains_db " + " ".join(f"{x:.3f}" for x in gains))
+        if gains[0] <= small_signal - 1:
+            levels = [level - shift for level in levels]
+        elif gains[-1] > small_signal - 1:
+            levels = [level + shift for level in levels]
+        else:
+            break
+    else:
+        raise SystemExit(f"no ladder of {LADDERS} straddles the 1 dB point")
+    print(f"p1db_small_signal_gain_db = {small_signal:.4g}")
+    print(f"p1db_low_dbm = {p1db_input_dbm(levels, gains, reference_db=small_signal):.4g}")
 
 
 if __name__ == "__main__":
