@@ -3,8 +3,8 @@ import re
 
 import numpy as np
 
-from chain import IF_FREQ, LO_EMF, LO_FREQ, RECORD, RF_FREQ, ROOT, Run, chip_lines, trimmed_code
-from rutmix.measure import conversion_gain_db, emf_peak, tone
+from chain import IF_FREQ, LO_EMF, LO_FREQ, RECORD, RF_FREQ, ROOT, STEP_RECORDS, Run, chip_lines, trimmed_code
+from rutmix.measure import conversion_gain_db, emf_peak, settled_tone, settling_ratio, tone
 from rutmix.model_fit import (
     MODEL_PARAMETERS,
     equivalent_resistance,
@@ -17,29 +17,34 @@ from rutmix.model_fit import (
     tanh_knee,
     z_from_s,
 )
-from rx import RF_DBM, chain
+from rx import RF_DBM, SETTLE_RECORDS, chain
 
 OSDI = ROOT / "build/rutmix_rx.osdi"
 LOAD_OHM = 100.0
 
-# LNA block: RF levels, each held for one record and read over its second half
-LNA_LEVELS_DBM = {True: list(range(-44, -7, 3)), False: list(range(-32, 5, 3))}
-LNA_SETTLE = RECORD
+# LNA block: input resistance and small-signal gain from an AC run at 60 GHz, and the knee
+# from RF levels through compression, each held for 150 ps and read over its last 50 ps,
+# since the LNA settles within 100 ps of a 3 dB step
+LNA_LEVELS_DBM = {True: list(range(-20, -7, 3)), False: list(range(-11, 2, 3))}
+LNA_RAMP = 100e-12
+LNA_HOLD = 150e-12
+LNA_READ = 50e-12
 
-# Mixer block: the chain's RF-pair level and twice it, then shares of 1.4 times the LNA's
-# output limit, since the chain cannot drive the RF pair much beyond that limit. Each step
-# after the first is held for five records and read in the last, because the IF tank
-# settles with a time constant near 0.17 ns and three records left 0.24 dB unsettled.
-MIXER_DRIVE_SHARES = [0.25, 0.35, 0.5, 0.7, 1.0]
+# Mixer block: the chain's RF-pair level sets the small-signal conversion once the IF tank
+# has settled from the start, then shares of 1.4 times the LNA's output limit set the knee,
+# since the chain cannot drive the RF pair much beyond that limit. The first of those steps
+# is read in three records, which give the tank's settling ratio, and each later one in two,
+# extrapolated with that ratio, since only the tank settles here and it does so alike at each step.
+MIXER_DRIVE_SHARES = [0.35, 0.7, 1.0]
 MIXER_TOP = 1.4
-MIXER_SETTLE_RECORDS = 10
-MIXER_STEP_RECORDS = 5
+MIXER_SETTLE_RECORDS = 6
+MIXER_STEP_RECORDS = 2
 
 # IF tank and buffer: two-port over the IF band
 TANK_SWEEP = "sp lin 41 3g 7g"
 
 # Model chain, read as the rx bench reads the transistors
-MODEL_SETTLE_RECORDS = 10
+MODEL_SETTLE_RECORDS = SETTLE_RECORDS
 MODEL_MEASURE_RECORDS = 2
 
 
@@ -70,23 +75,46 @@ def records_window(settle, count):
 
 # LNA
 
+def lna_lines(run, code, gain_hi):
+    return [line for line in run.chip(code=code, gain_hi=gain_hi, lo_on=False) if not line.startswith("Vrf ")]
+
+
+def lna_small_signal(run, code, gain_hi, label):
+    """Pad voltage and RF-pair bases at 60 GHz from a 1 V source EMF behind 50 ohm."""
+    vectors = ["v(rf_in)", "v(xchip.rf_p)", "v(xchip.rf_n)"]
+    lines = lna_lines(run, code, gain_hi) + [
+        "Vrf rf_src 0 dc 0 ac 1",
+        ".control",
+        f"ac lin 1 {RF_FREQ:g} {RF_FREQ:g}",
+        f"wrdata {label}_ac.txt " + " ".join(vectors),
+        ".endc",
+    ]
+    run.simulate(f"{label}_ac", lines)
+    data = run.data(f"{label}_ac", vectors, complex_names=vectors)
+    pad = abs(data["v(rf_in)"][0])
+    out = abs(data["v(xchip.rf_p)"][0] - data["v(xchip.rf_n)"][0])
+    return equivalent_resistance(pad, 1.0), out / pad
+
+
 def lna_block(run, code, gain_hi):
-    """LNA, pad and RF balun into the mixer's RF pair, LO port terminated, RF stepped at 60 GHz."""
+    """LNA, pad and RF balun into the mixer's RF pair, LO port terminated, RF at 60 GHz."""
     levels = LNA_LEVELS_DBM[gain_hi]
     label = "lna_high" if gain_hi else "lna_low"
-    lines = [line for line in run.chip(code=code, gain_hi=gain_hi, lo_on=False) if not line.startswith("Vrf ")]
+    r_in, small_signal = lna_small_signal(run, code, gain_hi, label)
 
-    # Envelope steps at record edges, each level read over the second half of its record
-    points = ["0 0", f"{LNA_SETTLE:g} {emf_peak(levels[0]):.6g}"]
+    # Envelope steps at hold edges after a ramp of six periods, each level read at the end of its hold
+    points = ["0 0"]
     windows = []
     for k, level in enumerate(levels):
-        begin = LNA_SETTLE + k * RECORD
+        begin = LNA_RAMP + k * LNA_HOLD
         if k:
             points += [f"{begin:g} {emf_peak(levels[k - 1]):.6g}", f"{begin + 2e-12:g} {emf_peak(level):.6g}"]
-        windows.append((begin + RECORD / 2, begin + RECORD))
+        else:
+            points.append(f"{begin:g} {emf_peak(level):.6g}")
+        windows.append((begin + LNA_HOLD - LNA_READ, begin + LNA_HOLD))
     stop = windows[-1][1]
-    vectors = ["v(rf_in)", "v(xchip.rf_p)", "v(xchip.rf_n)"]
-    lines += [
+    vectors = ["v(xchip.rf_p)", "v(xchip.rf_n)"]
+    lines = lna_lines(run, code, gain_hi) + [
         f"Venvelope envelope 0 pwl({' '.join(points)} {stop:g} {emf_peak(levels[-1]):.6g})",
         f"Brf rf_src 0 v = v(envelope)*sin(2*pi*{RF_FREQ:g}*time)",
         ".control",
@@ -97,18 +125,13 @@ def lna_block(run, code, gain_hi):
     ]
     run.simulate(label, lines)
     data = run.data(label, vectors)
-    t = data["x"]
     rf = data["v(xchip.rf_p)"] - data["v(xchip.rf_n)"]
-    pad, out = [], []
-    for start, end in windows:
-        pad.append(abs(tone(t, data["v(rf_in)"], RF_FREQ, start, end)))
-        out.append(abs(tone(t, rf, RF_FREQ, start, end)))
+    out = [abs(tone(data["x"], rf, RF_FREQ, start, end)) for start, end in windows]
 
     # The model's pad voltage is linear in the EMF, so gains are taken from that
-    r_in = equivalent_resistance(pad[0], emf_peak(levels[0]))
     share = r_in / (r_in + 50)
     drive = np.array([share * emf_peak(level) for level in levels])
-    knee, gain = tanh_knee(drive, np.array(out) / drive)
+    knee, gain = tanh_knee(drive, np.array(out) / drive, small_signal=small_signal)
     return {"r_in": r_in, "gain": gain, "limit": gain * knee, "levels": levels, "out": out, "drive": drive}
 
 
@@ -153,17 +176,20 @@ def mixer_block(run, code, rf_peak, lna_limit):
     run.simulate("mixer_ac", lines)
     bases = run.data("mixer_ac", ["v(xchip.rf_p)", "v(xchip.rf_n)"], complex_names=["v(xchip.rf_p)", "v(xchip.rf_n)"])
     transfer = abs(bases["v(xchip.rf_p)"][0] - bases["v(xchip.rf_n)"][0])
-    drives = [rf_peak, 2 * rf_peak] + [share * MIXER_TOP * lna_limit for share in MIXER_DRIVE_SHARES]
+    drives = [rf_peak] + [share * MIXER_TOP * lna_limit for share in MIXER_DRIVE_SHARES]
     emfs = [drive / transfer for drive in drives]
 
-    # Stepped drive with the real LO
+    # Stepped drive with the real LO, each step read in each of its records
+    small_signal = records_window(MIXER_SETTLE_RECORDS, 1)
     points = ["0 0", f"{RECORD:g} {emfs[0]:.6g}"]
-    windows = [records_window(MIXER_SETTLE_RECORDS, 2)]
+    reads = [[small_signal]]
+    begin = small_signal[1]
     for k in range(1, len(emfs)):
-        begin = windows[-1][1]
         points += [f"{begin:g} {emfs[k - 1]:.6g}", f"{begin + 2e-12:g} {emfs[k]:.6g}"]
-        windows.append((begin + (MIXER_STEP_RECORDS - 1) * RECORD, begin + MIXER_STEP_RECORDS * RECORD))
-    stop = windows[-1][1]
+        count = STEP_RECORDS if k == 1 else MIXER_STEP_RECORDS
+        reads.append([(begin + j * RECORD, begin + (j + 1) * RECORD) for j in range(count)])
+        begin += count * RECORD
+    stop = reads[-1][-1][1]
     nodes = ["xchip.rf_p", "xchip.rf_n", "xchip.if_tank_p", "xchip.if_tank_n", "xchip.lob_p", "xchip.lob_n", "lo_in"]
     vectors = [f"v({node})" for node in nodes]
     lines = mixer_lines(run, code) + [
@@ -172,7 +198,7 @@ def mixer_block(run, code, rf_peak, lna_limit):
         f"Blo lo_src 0 v = {LO_EMF:g}*min(time/{RECORD:g},1)*sin(2*pi*{LO_FREQ:g}*time)",
         ".control",
         "save " + " ".join(vectors),
-        f"tran 0.5p {stop:g} {windows[0][0] - 2e-12:g} 0.5p",
+        f"tran 0.5p {stop:g} {small_signal[0] - 2e-12:g} 0.5p",
         "wrdata mixer.txt " + " ".join(vectors),
         ".endc",
     ]
@@ -180,14 +206,20 @@ def mixer_block(run, code, rf_peak, lna_limit):
     data = run.data("mixer", vectors)
     t = data["x"]
 
-    def amplitude(a, b, freq, window):
-        return abs(tone(t, data[f"v({a})"] - data[f"v({b})"], freq, *window))
+    def phasor(a, b, freq, window):
+        return tone(t, data[f"v({a})"] - data[f"v({b})"], freq, *window)
 
-    rf = [amplitude("xchip.rf_p", "xchip.rf_n", RF_FREQ, window) for window in windows]
-    tank = [amplitude("xchip.if_tank_p", "xchip.if_tank_n", IF_FREQ, window) for window in windows]
-    lo_quad = amplitude("xchip.lob_p", "xchip.lob_n", LO_FREQ, windows[0])
-    lo_port = abs(tone(t, data["v(lo_in)"], LO_FREQ, *windows[0]))
-    knee, conversion = tanh_knee(np.array(rf), np.array(tank) / np.array(rf))
+    # The RF pair's bases follow a step at once, and the tank is extrapolated to where it settles
+    rf = [abs(phasor("xchip.rf_p", "xchip.rf_n", RF_FREQ, windows[-1])) for windows in reads]
+    tank_reads = [[phasor("xchip.if_tank_p", "xchip.if_tank_n", IF_FREQ, window) for window in windows]
+                  for windows in reads]
+    ratio = settling_ratio(tank_reads[1])
+    tank = [abs(tank_reads[0][0]), abs(settled_tone(tank_reads[1]))]
+    tank += [abs(settled_tone(readings, ratio=ratio)) for readings in tank_reads[2:]]
+    lo_quad = abs(phasor("xchip.lob_p", "xchip.lob_n", LO_FREQ, small_signal))
+    lo_port = abs(tone(t, data["v(lo_in)"], LO_FREQ, *small_signal))
+    conversion = tank[0] / rf[0]
+    knee, _ = tanh_knee(np.array(rf[1:]), np.array(tank[1:]) / np.array(rf[1:]), small_signal=conversion)
     return {"rf": rf, "tank": tank, "lo_quad": lo_quad, "lo_port": lo_port, "knee": knee, "conversion": conversion}
 
 

@@ -24,12 +24,12 @@ Every parameter comes from a block run at the corner and trim code of the bench.
 
 | Parameter | Block run | How it is read |
 |---|---|---|
-| r_in_high, r_in_low | LNA block: the chip with its LO port on 50 ohm, RF stepped from 50 ohm at 60 GHz, one transient a range | The resistance that gives the pad's 60 GHz voltage at the first step |
-| lna_gain_high, lna_gain_low | same | RF-pair bases over the pad at the first step |
-| lna_limit_high, lna_limit_low | same | Least-squares fit of the tanh's describing function to the steps compressed by up to 6 dB |
+| r_in_high, r_in_low | LNA block: the chip with its LO port on 50 ohm, driven from 50 ohm at 60 GHz, one AC run a range | The resistance that gives the pad's 60 GHz voltage |
+| lna_gain_high, lna_gain_low | same | RF-pair bases over the pad |
+| lna_limit_high, lna_limit_low | LNA block: the same chip with the RF stepped through compression, one transient a range | Least-squares fit of the tanh's describing function to the steps compressed by up to 6 dB against the AC gain |
 | r_lo, lo_gain | Mixer block: the RF balun's primary driven through 50 ohm, the LNA idle on a coil of the primary's size, the real LO | Port voltage and quad-base swing at 55 GHz |
 | mixer_gm | same | Tank over bases at the chain's RF-pair level, divided by the tank's impedance at 5 GHz and by half the switching's fundamental |
-| mixer_limit | same | Fit of the stepped conversion, drive raised to 1.4 times the LNA's fitted limit |
+| mixer_limit | same | Fit of the stepped conversion against the first step's, drive raised to 1.4 times the LNA's fitted limit, each step's tank extrapolated to where it settles |
 | tank_r, tank_l, tank_c | Tank block: S-parameters from the IF tank to the 100 ohm load, chip biased, sources at rest | Parallel RLC fit to the tank's impedance with the buffer loaded, 3 to 7 GHz |
 | buffer_gain, buffer_r_out | same | Loaded gain at 5 GHz and the output resistance with the tank's side open |
 
