@@ -50,11 +50,40 @@ sim: netlists layout
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The three configurations run side by side, each into its own log, which is printed whole
+# once its run ends; the target fails if any run fails. signoff/rutmix.toml holds the long
+# path (its spec group, then its faults, the model fault running the model bench at five
+# corners on one core), so it takes every core. The other two are short and run at a lower
+# priority, so that they mostly fill the cores that the long path leaves idle.
+SIGNOFF_CONFIGS := $(filter-out %.limits,$(basename $(notdir $(wildcard signoff/*.toml))))
+# Cores and niceness of each run; a configuration not named takes one core at niceness 10
+SIGNOFF_CORES := rutmix=8
+SIGNOFF_NICE := rutmix=0
+SIGNOFF_LOGS := build/signoff_logs
+
 signoff: netlists layout model
-	@set -e; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$config"; signoff run $$config; \
-	done
+	@rm -rf $(SIGNOFF_LOGS); mkdir -p $(SIGNOFF_LOGS)
+	@for config in $(SIGNOFF_CONFIGS); do \
+	  [ -f signoff/$$config.toml ] || { echo "no configuration signoff/$$config.toml"; exit 1; }; \
+	  cores=$$(echo "$(SIGNOFF_CORES)" | tr ' ' '\n' | sed -n "s/^$$config=//p"); \
+	  priority=$$(echo "$(SIGNOFF_NICE)" | tr ' ' '\n' | sed -n "s/^$$config=//p"); \
+	  cores=$${cores:-1}; priority=$${priority:-10}; \
+	  ( nice -n $$priority signoff run signoff/$$config.toml -j $$cores > $(SIGNOFF_LOGS)/$$config.log 2>&1; \
+	    echo $$? > $(SIGNOFF_LOGS)/$$config.exit ) & \
+	done; \
+	left="$(SIGNOFF_CONFIGS)"; failed=""; \
+	while [ -n "$$left" ]; do \
+	  sleep 5; waiting=""; \
+	  for config in $$left; do \
+	    if [ -f $(SIGNOFF_LOGS)/$$config.exit ]; then \
+	      echo "== signoff run signoff/$$config.toml"; cat $(SIGNOFF_LOGS)/$$config.log; \
+	      [ "$$(cat $(SIGNOFF_LOGS)/$$config.exit)" = 0 ] || failed="$$failed $$config"; \
+	    else waiting="$$waiting $$config"; fi; \
+	  done; \
+	  left="$$waiting"; \
+	done; \
+	wait; \
+	if [ -n "$$failed" ]; then echo "signoff failed:$$failed"; exit 1; fi
 
 check: netlists layout model test signoff
 	@echo "== signoff/pending"; cat signoff/pending
