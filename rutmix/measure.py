@@ -135,12 +135,16 @@ def settling_ratio(readings):
 
     The readings are taken over windows of one length, at one spacing, after a step
     of the drive. A single-pole settling leaves each reading's error a fixed complex
-    ratio of the one before.
+    ratio of the one before. Readings that no longer change give a ratio of 0.
     """
     values = _finite_array("readings", readings, dtype=complex)
     if len(values) != 3:
         raise ValueError(f"a settling ratio needs 3 readings, got {len(values)}")
     first, second, last = values
+    if last == 0:
+        raise ValueError("the last reading is zero")
+    if abs(last - second) <= SETTLED_CHANGE * abs(last):
+        return 0j
     if second == first:
         raise ValueError("the first two readings are equal, so the step left nothing to settle")
     ratio = (last - second) / (second - first)

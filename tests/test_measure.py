@@ -224,6 +224,20 @@ def test_settling_ratio_of_a_geometric_settling():
     assert settling_ratio(_settling(0.02, 0.05, ratio)) == pytest.approx(ratio, rel=1e-9)
 
 
+def test_settling_ratio_of_settled_readings_is_zero():
+    # A fast tank has settled by the second reading, and the rest of its change is noise
+    readings = [0.09, 0.1 + 3e-7, 0.1 - 2e-7]
+    assert settling_ratio(readings) == 0
+    assert settled_tone(readings[1:], ratio=settling_ratio(readings)) == pytest.approx(0.1 - 2e-7, rel=1e-12)
+
+
+@pytest.mark.parametrize("readings", [[0.1, 0.12], [0.1, 0.12, 0.138], [0.1, 0.1, 0.12], [0.1, 0.12, 0.0], [0.1, np.inf, 0.12]],
+                         ids=["two readings", "too slow", "still then moving", "zero", "infinite"])
+def test_settling_ratio_bad_input_raises(readings):
+    with pytest.raises(ValueError):
+        settling_ratio(readings)
+
+
 @pytest.mark.parametrize("rising", [True, False])
 def test_settled_tone_from_two_readings_and_a_ratio(rising):
     ratio = 0.3 * np.exp(-0.12j)
