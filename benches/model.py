@@ -23,12 +23,12 @@ OSDI = ROOT / "build/rutmix_rx.osdi"
 LOAD_OHM = 100.0
 
 # LNA block: input resistance and small-signal gain from an AC run at 60 GHz, and the knee
-# from RF levels through compression, each held for 150 ps and read over its last 50 ps,
+# from RF levels through compression, each held for eight periods and read over the last two,
 # since the LNA settles within 100 ps of a 3 dB step
-LNA_LEVELS_DBM = {True: list(range(-20, -7, 3)), False: list(range(-11, 2, 3))}
-LNA_RAMP = 100e-12
-LNA_HOLD = 150e-12
-LNA_READ = 50e-12
+LNA_LEVELS_DBM = {True: list(range(-17, -7, 3)), False: list(range(-8, 2, 3))}
+LNA_RAMP = 6 / RF_FREQ
+LNA_HOLD = 8 / RF_FREQ
+LNA_READ = 2 / RF_FREQ
 
 # Mixer block: the chain's RF-pair level sets the small-signal conversion once the IF tank
 # has settled from the start, then shares of 1.4 times the LNA's output limit set the knee,
@@ -79,28 +79,35 @@ def lna_lines(run, code, gain_hi):
     return [line for line in run.chip(code=code, gain_hi=gain_hi, lo_on=False) if not line.startswith("Vrf ")]
 
 
-def lna_small_signal(run, code, gain_hi, label):
-    """Pad voltage and RF-pair bases at 60 GHz from a 1 V source EMF behind 50 ohm."""
+def lna_small_signal(run, code):
+    """Input resistance and gain to the RF-pair bases at 60 GHz in both ranges, high range first.
+
+    One deck runs the AC analysis twice, with the range pin moved between them.
+    """
     vectors = ["v(rf_in)", "v(xchip.rf_p)", "v(xchip.rf_n)"]
-    lines = lna_lines(run, code, gain_hi) + [
-        "Vrf rf_src 0 dc 0 ac 1",
-        ".control",
-        f"ac lin 1 {RF_FREQ:g} {RF_FREQ:g}",
-        f"wrdata {label}_ac.txt " + " ".join(vectors),
-        ".endc",
-    ]
-    run.simulate(f"{label}_ac", lines)
-    data = run.data(f"{label}_ac", vectors, complex_names=vectors)
-    pad = abs(data["v(rf_in)"][0])
-    out = abs(data["v(xchip.rf_p)"][0] - data["v(xchip.rf_n)"][0])
-    return equivalent_resistance(pad, 1.0), out / pad
+    lines = lna_lines(run, code, True) + ["Vrf rf_src 0 dc 0 ac 1", ".control"]
+    for gain_hi in (True, False):
+        if not gain_hi:
+            lines.append("alter Vgain dc = 0")
+        lines += [f"ac lin 1 {RF_FREQ:g} {RF_FREQ:g}", f"wrdata lna_ac_{int(gain_hi)}.txt " + " ".join(vectors)]
+    run.simulate("lna_ac", lines + [".endc"])
+    results = {}
+    for gain_hi in (True, False):
+        data = run.data(f"lna_ac_{int(gain_hi)}", vectors, complex_names=vectors)
+        pad = abs(data["v(rf_in)"][0])
+        out = abs(data["v(xchip.rf_p)"][0] - data["v(xchip.rf_n)"][0])
+        results[gain_hi] = (equivalent_resistance(pad, 1.0), out / pad)
+    return results
 
 
-def lna_block(run, code, gain_hi):
-    """LNA, pad and RF balun into the mixer's RF pair, LO port terminated, RF at 60 GHz."""
+def lna_block(run, code, gain_hi, small_signal):
+    """LNA, pad and RF balun into the mixer's RF pair, LO port terminated, RF at 60 GHz.
+
+    small_signal holds the range's input resistance and gain from the AC run.
+    """
     levels = LNA_LEVELS_DBM[gain_hi]
     label = "lna_high" if gain_hi else "lna_low"
-    r_in, small_signal = lna_small_signal(run, code, gain_hi, label)
+    r_in, gain = small_signal
 
     # Envelope steps at hold edges after a ramp of six periods, each level read at the end of its hold
     points = ["0 0"]
@@ -131,7 +138,7 @@ def lna_block(run, code, gain_hi):
     # The model's pad voltage is linear in the EMF, so gains are taken from that
     share = r_in / (r_in + 50)
     drive = np.array([share * emf_peak(level) for level in levels])
-    knee, gain = tanh_knee(drive, np.array(out) / drive, small_signal=small_signal)
+    knee, _ = tanh_knee(drive, np.array(out) / drive, small_signal=gain)
     return {"r_in": r_in, "gain": gain, "limit": gain * knee, "levels": levels, "out": out, "drive": drive}
 
 
@@ -267,8 +274,9 @@ def tank_block(run, code):
 
 def parameters(run, code):
     """Every model parameter from block runs at this code and corner."""
-    high = lna_block(run, code, True)
-    low = lna_block(run, code, False)
+    small_signal = lna_small_signal(run, code)
+    high = lna_block(run, code, True, small_signal[True])
+    low = lna_block(run, code, False, small_signal[False])
     tank = tank_block(run, code)
 
     # The mixer is driven at the level that the LNA gives at the chain's RF level
