@@ -24,7 +24,7 @@ Every parameter comes from a block run at the corner and trim code of the bench.
 
 | Parameter | Block run | How it is read |
 |---|---|---|
-| r_in_high, r_in_low | LNA block: the chip with its LO port on 50 ohm, driven from 50 ohm at 60 GHz, one AC run a range | The resistance that gives the pad's 60 GHz voltage |
+| r_in_high, r_in_low | LNA block: the chip with its LO port on 50 ohm, driven from 50 ohm at 60 GHz, one AC analysis a range | The resistance that gives the pad's 60 GHz voltage |
 | lna_gain_high, lna_gain_low | same | RF-pair bases over the pad |
 | lna_limit_high, lna_limit_low | LNA block: the same chip with the RF stepped through compression, one transient a range | Least-squares fit of the tanh's describing function to the steps compressed by up to 6 dB against the AC gain |
 | r_lo, lo_gain | Mixer block: the RF balun's primary driven through 50 ohm, the LNA idle on a coil of the primary's size, the real LO | Port voltage and quad-base swing at 55 GHz |
