@@ -119,7 +119,8 @@ def lna_block(run, code, gain_hi, small_signal):
         else:
             points.append(f"{begin:g} {emf_peak(level):.6g}")
         windows.append((begin + LNA_HOLD - LNA_READ, begin + LNA_HOLD))
-    stop = windows[-1][1]
+    # wrdata prints nine digits, so the run goes on past the last window's end
+    stop = windows[-1][1] + 2e-12
     vectors = ["v(xchip.rf_p)", "v(xchip.rf_n)"]
     lines = lna_lines(run, code, gain_hi) + [
         f"Venvelope envelope 0 pwl({' '.join(points)} {stop:g} {emf_peak(levels[-1]):.6g})",
