@@ -1,17 +1,23 @@
 """p1db bench: trim, then a low-range transient with the RF stepped in 2 dB steps across the 1 dB point."""
 from chain import IF_FREQ, LO_EMF, LO_FREQ, RECORD, RF_FREQ, STEP_RECORDS, Run, trimmed_code
-from rutmix.measure import conversion_gain_db, emf_peak, p1db_input_dbm, settled_tone, tone
+from rutmix.measure import conversion_gain_db, emf_peak, p1db_input_dbm, settled_tone, settling_ratio, tone
 
-# The small-signal gain is read once the chain has settled from its start, at a level
-# where the low range's slow early compression is still under 0.01 dB
+# The small-signal gain is extrapolated from records 3 to 5 after the start, by when the chain
+# settles by a nearly fixed ratio a record, at a level where the low range's slow early
+# compression is still under 0.01 dB
 REFERENCE_DBM = -36
-SETTLE_RECORDS = 6
+REFERENCE_RECORDS = (3, 4, 5)
 
 # A ladder of 2 dB steps that holds the 1 dB point at every locked corner and crossing
-# (-13 to -2.5 dBm). One that misses it is moved by its span less one step, at most twice.
-LADDER_DBM = list(range(-14, 0, 2))
+# (-13.2 to -1.9 dBm). One that misses it is moved by its span less one step, at most twice.
+LADDER_DBM = list(range(-14, 2, 2))
 LADDER_STEP_DB = 2
 LADDERS = 3
+
+# Every other step is read in three records, which give its own settling ratio, and the
+# steps between in two, extrapolated with the ratio of the step before. The ratio drifts
+# slowly through compression, so it is renewed every second step.
+SHORT_STEP_RECORDS = 2
 
 
 def ladder(run, code, levels, name):
@@ -19,15 +25,17 @@ def ladder(run, code, levels, name):
     lines = run.chip(code=code, gain_hi=False, lo_on=False)
     lines = [line for line in lines if not line.startswith(("Vrf ", "Vlo "))]
 
-    # Envelope steps at hold edges, after the reference's settling record and its read
-    reference = (SETTLE_RECORDS * RECORD, (SETTLE_RECORDS + 1) * RECORD)
+    # Envelope steps at hold edges, after the reference's reads
+    reference = [(k * RECORD, (k + 1) * RECORD) for k in REFERENCE_RECORDS]
     points = ["0 0", f"{RECORD:g} {emf_peak(REFERENCE_DBM):.6g}"]
     reads = []
     previous = REFERENCE_DBM
+    begin = reference[-1][1]
     for k, level in enumerate(levels):
-        begin = reference[1] + k * STEP_RECORDS * RECORD
         points += [f"{begin:g} {emf_peak(previous):.6g}", f"{begin + 2e-12:g} {emf_peak(level):.6g}"]
-        reads.append([(begin + j * RECORD, begin + (j + 1) * RECORD) for j in range(STEP_RECORDS)])
+        count = STEP_RECORDS if k % 2 == 0 else SHORT_STEP_RECORDS
+        reads.append([(begin + j * RECORD, begin + (j + 1) * RECORD) for j in range(count)])
+        begin += count * RECORD
         previous = level
     stop = reads[-1][-1][1]
     lines += [
@@ -36,7 +44,7 @@ def ladder(run, code, levels, name):
         f"Blo lo_src 0 v = {LO_EMF:g}*min(time/{RECORD:g},1)*sin(2*pi*{LO_FREQ:g}*time)",
         ".control",
         "save v(if_p) v(if_n)",
-        f"tran 0.5p {stop:g} {reference[0] - 2e-12:g} 0.5p",
+        f"tran 0.5p {stop:g} {reference[0][0] - 2e-12:g} 0.5p",
         f"wrdata {name}.txt v(if_p) v(if_n)",
         ".endc",
     ]
@@ -44,10 +52,16 @@ def ladder(run, code, levels, name):
     data = run.data(name, ["v(if_p)", "v(if_n)"])
     t = data["x"]
     out = data["v(if_p)"] - data["v(if_n)"]
-    small_signal = conversion_gain_db(abs(tone(t, out, IF_FREQ, *reference)), emf_peak(REFERENCE_DBM))
+    small_signal = conversion_gain_db(abs(settled_tone([tone(t, out, IF_FREQ, *window) for window in reference])),
+                                      emf_peak(REFERENCE_DBM))
     gains = []
     for level, windows in zip(levels, reads):
-        amplitude = abs(settled_tone([tone(t, out, IF_FREQ, start, end) for start, end in windows]))
+        readings = [tone(t, out, IF_FREQ, start, end) for start, end in windows]
+        if len(readings) == STEP_RECORDS:
+            ratio = settling_ratio(readings)
+            amplitude = abs(settled_tone(readings))
+        else:
+            amplitude = abs(settled_tone(readings, ratio=ratio))
         gains.append(conversion_gain_db(amplitude, emf_peak(level)))
     return small_signal, gains
 
