@@ -61,7 +61,7 @@ make sim        # netlists and layout, then the rx bench at typical: trimmed cod
 make layout     # build/mixer_core.gds and build/lna.gds from their scripts in layout/
 make model      # build/rutmix_rx.osdi from model/rutmix_rx.va with OpenVAF
 make flow       # the trim search through the stock OpenROAD flow into build/flow
-make check      # the test command: netlists, layout, model, pytest, signoff run on every configuration, pending list
+make check      # the test command: netlists, layout, model, pytest, signoff run on every configuration side by side, pending list
 make datasheet  # the datasheet's results table and plots, from the last make check and the model records
 ```
 
@@ -79,6 +79,63 @@ Records too long for CI run outside it, write Markdown into `doc/` and record mi
 Two targets serve the design loop and the record's corners rather than a record. `make combinations_gain` runs the gain bench alone (the trim sweep and one high-range transient at 60 GHz) at every condition of the crossings record, RECORD_JOBS at a time, and writes a table of code and gain to `build/records/combinations_gain.md`, so that a retune can be judged in one run. `make combination_corners` regenerates `records/combination_corners.toml`, the search's conditions that the locked corners and the crossings do not already hold.
 
 `make check` needs the project's `signoff` command on the PATH, with ngspice 45, xschem, Magic, Netgen, KLayout and its Python module (found through `$PYTHON_EXE`), OpenVAF, Icarus Verilog, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` ends with a verdict line, and only a last line of SIGNOFF PASS is signed off. `signoff/lna.toml` and `signoff/mixer_core.toml` end SIGNOFF PASS, and `signoff/rutmix.toml` ends SIGNOFF OPEN while a project row stands in `signoff/pending`. `make datasheet` also needs matplotlib (`pip install ".[plot]"`).
+
+## CI budget
+
+`.ci/run` runs `make check` on 8 cores, and it must end within 30 minutes. After the build and pytest, `make check` runs the three configurations side by side, each into its own log, which it prints whole when that run ends: `signoff/rutmix.toml` with `-j 8`, and `signoff/lna.toml` and `signoff/mixer_core.toml` with `-j 1` each at niceness 10, so that they mostly take the cores that the first leaves idle. The long path is in `signoff/rutmix.toml`. Its faults group starts once its other checks have ended, each of its six planted faults gets one of the 8 cores, and the quarter_tank_resistor fault then runs the model bench at the five corners one after another.
+
+We budget the CPU-minutes of each bench and corner, faults included, and hold their sum under 200, which is 25 minutes on 8 cores when packed. Each measured figure below is the user and system time of one `signoff sim CONFIG BENCH --corner CORNER --samples 0 -j 1` on this tree, or of `--samples 2` for a bench whose rows are all mismatch rows, halved for one sample. In these runs the LNA and the mixer core are extracted from their layouts (capacitance only) and the IF buffer and the bias cell are simulated from their schematics. The machine was shared with other work during the runs, at a load of 5 to 7 on its 8 cores, and the same model bench took 322 s of CPU at a load of 3 and 361 to 386 s at a load of 5 to 7, so the measured figures may be up to a fifth above those of an idle machine. A figure marked (e) is an estimate: a bench not run at ss_hot takes its tt figure, a dac sample takes the nominal tt run's figure, each of ss_cold, ff_cold and ff_hot takes the larger of tt and ss_hot, a fault costs the runs of its row and about half a minute for its build, copy and extraction, and the drawn checks, the build and trim_flow are rough figures that were not measured here.
+
+Benches of `signoff/rutmix.toml` at each corner, in CPU-minutes:
+
+| Bench | Rows | tt | ss_hot | ss_cold, ff_cold, ff_hot, each | Five corners |
+|---|---|---|---|---|---|
+| rx | function, function_tt, conv_gain_high, gain_step, power, mixer_gain | 1.98 | 1.98 (e) | 1.98 (e) | 9.9 |
+| p1db | p1db_low | 3.24 | 2.86 | 3.24 (e) | 15.8 |
+| s11 | s11 | 0.92 | 0.92 (e) | 0.92 (e) | 4.6 |
+| stress | vce_max | 2.15 | 2.15 (e) | 2.15 (e) | 10.8 |
+| stab | lna_stability | 0.09 | 0.09 (e) | 0.09 (e) | 0.5 |
+| startup | bias_startup | 0.41 | 0.41 (e) | 0.41 (e) | 2.0 |
+| noise | nf_dsb (stretch) | 1.47 | 1.47 (e) | 1.47 (e) | 7.3 |
+| vb_lo_loop | vb_lo_phase_margin | 0.16 | 0.16 (e) | 0.16 (e) | 0.8 |
+| model | model_agreement, model_gain | 3.03 | 2.86 | 3.03 (e) | 15.0 |
+| dac | dac_step_min, dac_step_max | 0.76 | 0.76 (e) | 0.76 (e) | 3.8 |
+| band | band_58, band_62 | 2.93 | 2.93 (e) | 2.93 (e) | 14.7 |
+| | | | | | 85.2 |
+
+Mismatch samples, all at tt:
+
+| Bench | Rows | One sample | 20 samples |
+|---|---|---|---|
+| gain | gain_mismatch_worst | 1.23 | 24.6 |
+| dac | dac_step_min_mismatch, dac_step_max_mismatch | 0.76 (e) | 15.2 |
+| lo_ft | lo_feedthrough | 0.77 | 15.4 |
+| step | gain_step_mismatch | 0.09 | 1.8 |
+| | | | 57.0 |
+
+Planted faults of `signoff/rutmix.toml`, each rerunning its row at every corner of that row:
+
+| Fault | Fails | Reruns | CPU-minutes |
+|---|---|---|---|
+| swap_lo_quad | spec:function_tt | rx at tt | 2.5 (e) |
+| open_startup | spec:bias_startup | startup at five corners | 2.3 (e) |
+| short_lo_zero_resistor | spec:vb_lo_phase_margin | vb_lo_loop at five corners | 1.1 (e) |
+| trim_keep_bit_on_low | spec:trim_bench | trim_rtl | 0.2 (e) |
+| quarter_tank_resistor | spec:model_gain | model at five corners | 15.5 (e) |
+| dac_bit3_weight | spec:dac_step_min | dac at five corners | 4.1 (e) |
+| | | | 25.7 |
+
+The rest:
+
+| Part | What runs | CPU-minutes |
+|---|---|---|
+| trim_rtl | Icarus, once | 0.09 |
+| trim_flow | the stock OpenROAD flow, once (about 2 minutes on 2 cores) | 4.0 (e) |
+| `signoff/lna.toml` | DRC, LVS and extraction, match at five corners (0.64 at tt), the lna_twin_base_on_vcas fault through LVS | 5.2 (e) |
+| `signoff/mixer_core.toml` | DRC, LVS and extraction, core over 20 samples at tt (0.76 each), the swap_quad_slots fault through LVS | 17.2 (e) |
+| Build and pytest | `make netlists layout model`, `python3 -m pytest -q tests` | 1.5 (e) |
+
+The sum is 195.8 CPU-minutes. The time is set by a path rather than by the sum, though. The spec group of `signoff/rutmix.toml` needs 146 CPU-minutes, at least 18 minutes on 8 cores, and its faults group then waits about 16 minutes for the model fault on its one core, so with these figures `make check` takes about 35 minutes and does not yet fit 30.
 
 ## Layout of the project
 
