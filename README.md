@@ -84,7 +84,7 @@ Two targets serve the design loop and the record's corners rather than a record.
 
 `.ci/run` runs `make check` on 8 cores, and it must end within 30 minutes. After the build and pytest, `make check` runs the three configurations side by side, each into its own log, which it prints whole when that run ends: `signoff/rutmix.toml` with `-j 8`, and `signoff/lna.toml` and `signoff/mixer_core.toml` with `-j 1` each at niceness 10, so that they mostly take the cores that the first leaves idle. The long path is in `signoff/rutmix.toml`. Its faults group starts once its other checks have ended, each of its six planted faults gets one of the 8 cores, and the quarter_tank_resistor fault then runs the model bench at the five corners one after another.
 
-We budget the CPU-minutes of each bench and corner, faults included, and hold their sum under 200, which is 25 minutes on 8 cores when packed. Each measured figure below is the user and system time of one `signoff sim CONFIG BENCH --corner CORNER --samples 0 -j 1` on this tree, or of `--samples 2` for a bench whose rows are all mismatch rows, halved for one sample. In these runs the LNA and the mixer core are extracted from their layouts (capacitance only) and the IF buffer and the bias cell are simulated from their schematics. The machine was shared with other work during the runs, at a load of 5 to 7 on its 8 cores, and the same model bench took 322 s of CPU at a load of 3 and 361 to 386 s at a load of 5 to 7, so the measured figures may be up to a fifth above those of an idle machine. A figure marked (e) is an estimate: a bench not run at ss_hot takes its tt figure, a dac sample takes the nominal tt run's figure, each of ss_cold, ff_cold and ff_hot takes the larger of tt and ss_hot, a fault costs the runs of its row and about half a minute for its build, copy and extraction, and the drawn checks, the build and trim_flow are rough figures that were not measured here.
+We budget the CPU-minutes of each bench and corner, faults included, and hold their sum under 200, which is 25 minutes on 8 cores when packed. Each measured figure below is the user and system time of one `signoff sim CONFIG BENCH --corner CORNER --samples 0 -j 1` on this tree, or of `--samples 2` for a bench whose rows are all mismatch rows, halved for one sample. In these runs the LNA and the mixer core are extracted from their layouts (capacitance only) and the IF buffer and the bias cell are simulated from their schematics. The machine was shared with other work during the runs, at a load of 5 to 7 on its 8 cores, and the same model bench took 322 s of CPU at a load of 3 and 361 to 386 s at a load of 5 to 7, so the measured figures may be up to a fifth above those of an idle machine. A figure marked (e) is an estimate: a bench not run at ss_hot takes its tt figure, a dac sample takes the nominal tt run's figure, each of ss_cold, ff_cold and ff_hot takes the larger of tt and ss_hot, a fault costs the runs of its row and about half a minute for its build, copy and extraction, and the build, trim_flow and the layout faults are rough figures that were not measured here. The drawn checks are one `signoff run CONFIG --only drc,lvs,pex,lef -j 1`.
 
 Benches of `signoff/rutmix.toml` at each corner, in CPU-minutes:
 
@@ -131,11 +131,11 @@ The rest:
 |---|---|---|
 | trim_rtl | Icarus, once | 0.09 |
 | trim_flow | the stock OpenROAD flow, once (about 2 minutes on 2 cores) | 4.0 (e) |
-| `signoff/lna.toml` | DRC, LVS and extraction, match at five corners (0.64 at tt), the lna_twin_base_on_vcas fault through LVS | 5.2 (e) |
-| `signoff/mixer_core.toml` | DRC, LVS and extraction, core over 20 samples at tt (0.76 each), the swap_quad_slots fault through LVS | 17.2 (e) |
+| `signoff/lna.toml` | DRC, LVS and extraction (0.63), match at five corners (0.64 at tt), the lna_twin_base_on_vcas fault through LVS (0.7 (e)) | 4.5 (e) |
+| `signoff/mixer_core.toml` | DRC, LVS and extraction (0.60), core over 20 samples at tt (0.76 each), the swap_quad_slots fault through LVS (0.7 (e)) | 16.5 (e) |
 | Build and pytest | `make netlists layout model`, `python3 -m pytest -q tests` | 1.5 (e) |
 
-The sum is 195.8 CPU-minutes. The time is set by a path rather than by the sum, though. The spec group of `signoff/rutmix.toml` needs 146 CPU-minutes, at least 18 minutes on 8 cores, and its faults group then waits about 16 minutes for the model fault on its one core, so with these figures `make check` takes about 35 minutes and does not yet fit 30.
+The sum is 194.5 CPU-minutes. The time is set by a path rather than by the sum, though. The spec group of `signoff/rutmix.toml` needs 146 CPU-minutes, at least 18 minutes on 8 cores, and its faults group then waits about 16 minutes for the model fault on its one core, so with these figures `make check` takes about 35 minutes and does not yet fit 30.
 
 ## Layout of the project
 
