@@ -12,7 +12,9 @@ from rutmix.records import load_config, markdown_table
 from rutmix.measure import s11_from_impedance
 from rutmix.spice_data import read_wrdata
 
-CORNERS = ("tt", "ss_cold", "ff_hot")
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+# The model records hold the three first corners
+RECORD_CORNERS = ("tt", "ss_cold", "ff_hot")
 BAND = (58e9, 62e9)
 TABLE_BEGIN = "<!-- results table: written by python3 -m rutmix.datasheet -->"
 TABLE_END = "<!-- end of results table -->"
@@ -239,7 +241,7 @@ MODEL_NOTE = "Verilog-A model, parameters from block runs on the extracted LNA a
 def plot_codes(records, output, pyplot):
     rows = read_record(pathlib.Path(records) / "codes.csv", ["code", "gain_high_db", "gain_low_db"])
     figure, axes = pyplot.subplots(figsize=(5, 3.2), dpi=110)
-    for number, corner in enumerate(CORNERS):
+    for number, corner in enumerate(RECORD_CORNERS):
         mine = sorted((row for row in rows if row["corner"] == corner), key=lambda row: row["code"])
         codes = [row["code"] for row in mine]
         colour = f"C{number}"
@@ -254,7 +256,7 @@ def plot_codes(records, output, pyplot):
 def plot_band(records, output, pyplot):
     rows = read_record(pathlib.Path(records) / "band.csv", ["rf_ghz", "gain_db"])
     figure, axes = pyplot.subplots(figsize=(5, 3.2), dpi=110)
-    for number, corner in enumerate(CORNERS):
+    for number, corner in enumerate(RECORD_CORNERS):
         for lo, style in (("lo_fixed", "-"), ("lo_moved", "--")):
             mine = sorted((row for row in rows if row["corner"] == corner and row["range"] == "high"
                            and row["lo"] == lo), key=lambda row: row["rf_ghz"])
@@ -270,7 +272,7 @@ def plot_band(records, output, pyplot):
 def plot_compression(records, output, pyplot):
     rows = read_record(pathlib.Path(records) / "compression.csv", ["input_dbm", "output_dbm"])
     figure, axes = pyplot.subplots(figsize=(5, 3.2), dpi=110)
-    for number, corner in enumerate(CORNERS):
+    for number, corner in enumerate(RECORD_CORNERS):
         for gain_range, style in (("high", "-"), ("low", "--")):
             mine = sorted((row for row in rows if row["corner"] == corner and row["range"] == gain_range),
                           key=lambda row: row["input_dbm"])

@@ -82,7 +82,7 @@ Two targets serve the design loop and the record's corners rather than a record.
 
 ## CI budget
 
-`.ci/run` runs `make check` on 8 cores, and it must end within 30 minutes. After the build and pytest, `make check` runs the three configurations side by side, each into its own log, which it prints whole when that run ends: `signoff/rutmix.toml` with `-j 8`, and `signoff/lna.toml` and `signoff/mixer_core.toml` with `-j 1` each at niceness 10, so that they mostly take the cores that the first leaves idle. The long path is in `signoff/rutmix.toml`. Its faults group starts once its other checks have ended, each of its six planted faults gets one of the 8 cores, and the quarter_tank_resistor fault then runs the model bench at the five corners one after another.
+`.ci/run` runs `make check` on 8 cores, and it must end within 30 minutes. After the build and pytest, `make check` runs the three configurations side by side, each into its own log, which it prints whole when that run ends: `signoff/rutmix.toml` with `-j 8`, and `signoff/lna.toml` and `signoff/mixer_core.toml` with `-j 1` each at niceness 10, so that they mostly take the cores that the first leaves idle. The long path is in `signoff/rutmix.toml`. Its faults group starts once its other checks have ended, and each of its six planted faults gets one of the 8 cores. The quarter_tank_resistor fault aims at the project row model_gain_tt, so it reruns the model bench at tt alone.
 
 We budget the CPU-minutes of each bench and corner, faults included, and hold their sum under 200, which is 25 minutes on 8 cores when packed. Each measured figure below is the user and system time of one `signoff sim CONFIG BENCH --corner CORNER --samples 0 -j 1` on this tree, or of `--samples 2` for a bench whose rows are all mismatch rows, halved for one sample. In these runs the LNA and the mixer core are extracted from their layouts (capacitance only) and the IF buffer and the bias cell are simulated from their schematics. The machine was shared with other work during the runs, at a load of 5 to 7 on its 8 cores, and the same model bench took 322 s of CPU at a load of 3 and 361 to 386 s at a load of 5 to 7, so the measured figures may be up to a fifth above those of an idle machine. A figure marked (e) is an estimate: a bench not run at ss_hot takes its tt figure, a dac sample takes the nominal tt run's figure, each of ss_cold, ff_cold and ff_hot takes the larger of tt and ss_hot, a fault costs the runs of its row and about half a minute for its build, copy and extraction, and the build, trim_flow and the layout faults are rough figures that were not measured here. The drawn checks are one `signoff run CONFIG --only drc,lvs,pex,lef -j 1`.
 
@@ -98,10 +98,11 @@ Benches of `signoff/rutmix.toml` at each corner, in CPU-minutes:
 | startup | bias_startup | 0.41 | 0.41 (e) | 0.41 (e) | 2.0 |
 | noise | nf_dsb (stretch) | 1.47 | 1.47 (e) | 1.47 (e) | 7.3 |
 | vb_lo_loop | vb_lo_phase_margin | 0.16 | 0.16 (e) | 0.16 (e) | 0.8 |
-| model | model_agreement, model_gain | 3.03 | 2.86 | 3.03 (e) | 15.0 |
+| model | model_agreement, model_gain, model_gain_tt (tt alone) | 3.03 | 2.86 | 3.03 (e) | 15.0 |
 | dac | dac_step_min, dac_step_max | 0.76 | 0.76 (e) | 0.76 (e) | 3.8 |
 | band | band_58, band_62 | 2.93 | 2.93 (e) | 2.93 (e) | 14.7 |
-| | | | | | 85.2 |
+| gain | gain_typical_cold, gain_typical_hot (tt alone, two conditions) | 2.46 (e) | | | 2.5 |
+| | | | | | 87.7 |
 
 Mismatch samples, all at tt:
 
@@ -121,9 +122,9 @@ Planted faults of `signoff/rutmix.toml`, each rerunning its row at every corner 
 | open_startup | spec:bias_startup | startup at five corners | 2.3 (e) |
 | short_lo_zero_resistor | spec:vb_lo_phase_margin | vb_lo_loop at five corners | 1.1 (e) |
 | trim_keep_bit_on_low | spec:trim_bench | trim_rtl | 0.2 (e) |
-| quarter_tank_resistor | spec:model_gain | model at five corners | 15.5 (e) |
+| quarter_tank_resistor | spec:model_gain_tt | model at tt | 3.5 (e) |
 | dac_bit3_weight | spec:dac_step_min | dac at five corners | 4.1 (e) |
-| | | | 25.7 |
+| | | | 13.7 |
 
 The rest:
 
@@ -135,7 +136,7 @@ The rest:
 | `signoff/mixer_core.toml` | DRC, LVS and extraction (0.60), core over 20 samples at tt (0.76 each), the swap_quad_slots fault through LVS (0.7 (e)) | 16.5 (e) |
 | Build and pytest | `make netlists layout model`, `python3 -m pytest -q tests` | 1.5 (e) |
 
-The sum is 194.5 CPU-minutes. The time is set by a path rather than by the sum, though. The spec group of `signoff/rutmix.toml` needs 146 CPU-minutes, at least 18 minutes on 8 cores, and its faults group then waits about 16 minutes for the model fault on its one core, so with these figures `make check` takes about 35 minutes and does not yet fit 30.
+The sum is 185.0 CPU-minutes. The time is set by a path rather than by the sum. The spec group of `signoff/rutmix.toml` needs about 148 CPU-minutes, at least 19 minutes on 8 cores, and its faults group then waits about 4 minutes for the dac fault at five corners on its one core.
 
 ## Layout of the project
 

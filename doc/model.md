@@ -45,7 +45,7 @@ The `model` bench runs the trim sweep, the block runs at the picked code, the mo
 | ss_cold | 13 | 13.42 | 13.27 | 0.15 |
 | ff_hot | 3 | 13.78 | 13.74 | 0.05 |
 
-The bench takes about 3 minutes of one core at each corner (3.03 CPU-minutes at tt and 2.86 at ss_hot from `signoff sim signoff/rutmix.toml model --corner tt --samples 0 -j 1` and the same at ss_hot, on a shared machine). The row model_agreement holds the error to 1 dB, and the project row model_gain holds the model's own gain to 12 to 15 dB. The planted fault `tests/faults/quarter_tank_resistor.patch` moves the model and the transistors together and fails model_gain.
+The bench takes about 3 minutes of one core at each corner (3.03 CPU-minutes at tt and 2.86 at ss_hot from `signoff sim signoff/rutmix.toml model --corner tt --samples 0 -j 1` and the same at ss_hot, on a shared machine). The row model_agreement holds the error to 1 dB, and the project row model_gain holds the model's own gain to 12 to 15 dB. The planted fault `tests/faults/quarter_tank_resistor.patch` moves the model and the transistors together and fails model_gain_tt, the same row at tt alone.
 
 ## Limits of the model
 

@@ -21,9 +21,11 @@ Each attempt changed the circuit in a copy of the project. An exploration bench 
 | 4 | A 12 ohm rppd in series with the base coil, emitter coil 14 pH | 10.09 dB, code 13 | 11.14 dB, code 0 | 1.05 dB |
 | 5 | As 4 with 10 ohm and 15 pH, Rdegen3 22 ohm, Rload2 170 ohm | 12.40 dB, code 13 | 14.33 dB, code 0 | 1.92 dB |
 | 6 | As 4 with 10 ohm and 15 pH, Rload2 210 ohm | 12.21 dB, code 13 | 13.39 dB, code 0 | 1.17 dB |
+| 7 | As 6, with the cascode bases on a 1 kohm rppd from `vdd_lna` that an 80 uA PTAT sink pulls about 0.1 V down | | | |
+| 8 | As 6, with the RF balun's primary fed through a 23 ohm rppd and bypassed by a 1.35 pF MIM, about 90 mV under `vdd_lna` | 12.23 dB, code 13 | 13.33 dB, code 0 | 1.10 dB |
 
-Moving the trim into stage 2 (attempts 1 to 3) buys plenty of gain at ss_hot, but a stage whose gain follows its current follows fT as well, so the fast corners gain more than the slow ones and the gap grows. The lower-Q input of attempt 4 holds the match while Q1 runs at code 0 at ff_cold, and the gap falls to about 1 dB, but every condition loses about 1 dB. Attempts 5 and 6 put that decibel back in stage 2. Attempt 5 widens the gap again, because less degeneration favours the fast corners. Attempt 6 keeps the gap near 1 dB, and the stress bench then gives 1.621 V on a Q4 unit at ff_cold, code 15 and -10 dBm (`signoff sim signoff/rutmix.toml stress --corner ff_cold --at vdd=1.57` in the copy), over the specification's 1.6 V. Its fast corners also sit at code 0 with S11 at -10.0 dB and the gain at 62 GHz near 15 dB, so it holds no margin anywhere.
+Moving the trim into stage 2 (attempts 1 to 3) buys plenty of gain at ss_hot, but a stage whose gain follows its current follows fT as well, so the fast corners gain more than the slow ones and the gap grows. The lower-Q input of attempt 4 holds the match while Q1 runs at code 0 at ff_cold, and the gap falls to about 1 dB, but every condition loses about 1 dB. Attempts 5 and 6 put that decibel back in stage 2. Attempt 5 widens the gap again, because less degeneration favours the fast corners. Attempt 6 keeps the gap near 1 dB, and the stress bench then gives 1.621 V on a Q4 unit at ff_cold, code 15 and -10 dBm (`signoff sim signoff/rutmix.toml stress --corner ff_cold --at vdd=1.57` in the copy), over the specification's 1.6 V. Its fast corners also sit at code 0 with S11 at -10.0 dB and the gain at 62 GHz near 15 dB, so it holds no margin anywhere. Attempt 7 tried to lower that stress and raised it to 1.733 V in the same stress run, because Q4's emitter follows its base down while its collector stays at `vdd_lna`, so we stopped its exploration run before the gains came out. Attempt 8 lowers Q4's collector instead, and the stress run gives 1.542 V at ff_cold with the gains of attempt 6 (ss_hot and ff_cold alone were run). It still has no margin. At ss_hot the gain is 12.12 dB at code 12 but only 11.66 dB at 62 GHz, under band_62's 12 dB, and at ff_cold code 0 holds S11 at -10.02 dB while code 1 gives 15.19 dB at 62 GHz.
 
 ## Where this leaves the design
 
-The circuit stays as built, and conv_gain_high and function at ss_hot and s11 at ff_cold stay listed in `signoff/pending` with the figures above. The lower-Q input is the only change that closed the gap. It needs about 2 dB of gain that raises no swing at Q4 or at the main cascode at code 15. Only what follows the LNA qualifies. There the mixer_gain row leaves 0.36 dB (ff_cold gives -0.36 dB against its 0 dB ceiling), and the IF buffer's followers would give some for more current, which was not tried. A cascode base below `vdd_lna` would lower Q4's and the main cascode's Vce and let stage 2's load rise. That is the next attempt, and the trim law is refitted on whatever circuit it leaves, since on the chain as built no weight, target or resistor scaling meets both ends.
+The circuit stays as built, and conv_gain_high, function, model_gain, band_58 and band_62 at ss_hot and s11 at ff_cold stay listed in `signoff/pending` with the figures above. Attempt 8 is the direction to take further. Its lower-Q input keeps the gap between the ends near 1 dB, and its stage-2 feed keeps Q4 under 1.6 V, but it meets 12 to 15 dB at ss_hot and ff_cold with a tenth of a decibel to spare and misses band_62 at ss_hot. It needs a flatter band at the slow corners and some margin at both ends before the trim law is refitted on it, since on the chain as built no weight, target or resistor scaling meets both ends.
