@@ -8,27 +8,37 @@ import sys
 from rutmix.records import drawn_cells, load_config, markdown_table, read_figures, revision
 
 SAMPLE = re.compile(r"^(?P<corner>.+)_sample_(?P<sample>\d+)$")
+# The line that benches/chain.py leaves when ngspice fails in one of a bench's decks
+FAILED_RUN = re.compile(r"^ngspice failed in \S+, see ")
 COLUMNS = ["trim_code", "trim_clipped", "gain_high_db", "lna_gain_high_db", "mixer_gain_high_db",
            "if_buffer_gain_high_db", "gain_step_db"]
 LIMITS = (12.0, 15.0)
 
 
 def samples(run_dir, corner):
-    """Each sample's figures at one corner, in sample order; a missing figure raises."""
+    """Each sample's figures at one corner, in sample order, and the samples whose ngspice run failed,
+    as (sample, reason). A log that is garbled or lacks a figure with no failed run in it raises."""
     folder = pathlib.Path(run_dir) / "spec" / "rx"
     found = {}
+    failed = []
     for path in sorted(folder.glob(f"{corner}_sample_*")):
         match = SAMPLE.match(path.name)
         if not match or match.group("corner") != corner:
             continue
-        figures = read_figures(path / "command.log")
+        number = int(match.group("sample"))
+        log = path / "command.log"
+        reasons = [line for line in log.read_text().splitlines() if FAILED_RUN.match(line)] if log.is_file() else []
+        if reasons:
+            failed.append((number, reasons[0]))
+            continue
+        figures = read_figures(log)
         missing = [name for name in COLUMNS if name not in figures]
         if missing:
             raise ValueError(f"{path}: the rx bench printed no {', '.join(missing)}")
-        found[int(match.group("sample"))] = figures
+        found[number] = figures
     if len(found) < 2:
         raise ValueError(f"fewer than 2 samples of rx at {corner} under {folder}")
-    return [found[key] for key in sorted(found)]
+    return [found[key] for key in sorted(found)], sorted(failed)
 
 
 def summary(rows):
@@ -54,19 +64,24 @@ def markdown(run_dirs, command, commit=None, drawn=()):
              f"Made by `{command}`" + (f" at {commit}" if commit else "") + f", {views(drawn)}. "
              "Each sample draws the kit's mismatch with a fixed seed, runs the trim sweep and picks its own code, "
              "then runs the chain in both ranges, as the rx bench does at the locked corners.", ""]
-    header = ["Corner", "Samples", "Least (dB)", "Greatest (dB)", "Mean (dB)", "Sigma (dB)", "Clipped", "Outside 12 to 15 dB"]
+    header = ["Corner", "Samples run", "Least (dB)", "Greatest (dB)", "Mean (dB)", "Sigma (dB)", "Clipped", "Outside 12 to 15 dB"]
     table = []
     details = []
+    errors = []
     for corner, run_dir in run_dirs:
-        rows = samples(run_dir, corner)
+        rows, failed = samples(run_dir, corner)
+        errors += [f"- {corner} sample {number}: {reason}" for number, reason in failed]
         figures = summary(rows)
-        table.append([corner, len(rows), f"{figures['least']:.2f}", f"{figures['greatest']:.2f}",
+        runs = f"{len(rows)} of {len(rows) + len(failed)}" if failed else len(rows)
+        table.append([corner, runs, f"{figures['least']:.2f}", f"{figures['greatest']:.2f}",
                       f"{figures['mean']:.2f}", f"{figures['sigma']:.2f}", figures["clipped"], figures["misses"]])
         details += ["", f"## {corner}", "",
                     markdown_table(["Sample", "Code", "Clipped", "Gain (dB)", "LNA (dB)", "Mixer (dB)", "IF buffer (dB)", "Step (dB)"],
                                    [[k + 1, int(row["trim_code"]), int(row["trim_clipped"]),
                                      *(f"{row[name]:.2f}" for name in COLUMNS[2:])] for k, row in enumerate(rows)])]
-    return "\n".join(lines + [markdown_table(header, table)] + details) + "\n"
+    if errors:
+        details += ["", "## Errors", "", "These samples gave no figures and are left out of the table above.", ""] + errors
+    return "\n".join(lines + [markdown_table(header, table)] + details) + "\n", len(errors)
 
 
 def main(argv=None):
@@ -81,11 +96,14 @@ def main(argv=None):
         if any(len(item) != 2 for item in run_dirs):
             raise ValueError("runs must be CORNER=RUN_DIR")
         drawn = drawn_cells(load_config(arguments.config))
-        text = markdown(run_dirs, arguments.command, revision(), drawn)
+        text, errors = markdown(run_dirs, arguments.command, revision(), drawn)
     except ValueError as error:
         print(f"mismatch: {error}", file=sys.stderr)
         return 1
     pathlib.Path(arguments.output).write_text(text)
+    if errors:
+        print(f"mismatch: {errors} samples failed to run, listed in {arguments.output}", file=sys.stderr)
+        return 1
     return 0
 
 
