@@ -52,12 +52,12 @@ test:
 
 # The three configurations run side by side, each into its own log, which is printed whole
 # once its run ends; the target fails if any run fails. signoff/rutmix.toml holds the long
-# path (its spec group, then its faults, the model fault running the model bench at five
-# corners on one core), so it takes every core. The other two are short and run at a lower
-# priority, so that they mostly fill the cores that the long path leaves idle.
+# path (its spec group, then its faults), so it takes every core. The other two run at a
+# lower priority on a few cores each, so that they mostly fill the cores that the long path
+# leaves idle and the mixer core's 20 samples do not trail behind it on one core.
 SIGNOFF_CONFIGS := $(filter-out %.limits,$(basename $(notdir $(wildcard signoff/*.toml))))
 # Cores and niceness of each run; a configuration not named takes one core at niceness 10
-SIGNOFF_CORES := rutmix=8
+SIGNOFF_CORES := rutmix=8 mixer_core=3 lna=2
 SIGNOFF_NICE := rutmix=0
 SIGNOFF_LOGS := build/signoff_logs
 

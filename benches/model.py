@@ -22,13 +22,11 @@ from rx import RF_DBM, SETTLE_RECORDS, chain
 OSDI = ROOT / "build/rutmix_rx.osdi"
 LOAD_OHM = 100.0
 
-# LNA block: input resistance and small-signal gain from an AC run at 60 GHz, and the knee
-# from RF levels through compression, each held for eight periods and read over the last two,
-# since the LNA settles within 100 ps of a 3 dB step
-LNA_LEVELS_DBM = {True: list(range(-17, -7, 3)), False: list(range(-8, 2, 3))}
-LNA_RAMP = 6 / RF_FREQ
-LNA_HOLD = 8 / RF_FREQ
-LNA_READ = 2 / RF_FREQ
+# LNA block: RF levels, each held for one record and read over its second half. The
+# small-signal gain comes from the first level of the same run, since in the low range at
+# the fast corners an AC run at the operating point reads up to 2 dB under the settled steps.
+LNA_LEVELS_DBM = {True: list(range(-44, -7, 3)), False: list(range(-32, 5, 3))}
+LNA_SETTLE = RECORD
 
 # Mixer block: the chain's RF-pair level sets the small-signal conversion once the IF tank
 # has settled from the start, then shares of 1.4 times the LNA's output limit set the knee,
@@ -75,54 +73,23 @@ def records_window(settle, count):
 
 # LNA
 
-def lna_lines(run, code, gain_hi):
-    return [line for line in run.chip(code=code, gain_hi=gain_hi, lo_on=False) if not line.startswith("Vrf ")]
-
-
-def lna_small_signal(run, code):
-    """Input resistance and gain to the RF-pair bases at 60 GHz in both ranges, high range first.
-
-    One deck runs the AC analysis twice, with the range pin moved between them.
-    """
-    vectors = ["v(rf_in)", "v(xchip.rf_p)", "v(xchip.rf_n)"]
-    lines = lna_lines(run, code, True) + ["Vrf rf_src 0 dc 0 ac 1", ".control"]
-    for gain_hi in (True, False):
-        if not gain_hi:
-            lines.append("alter Vgain dc = 0")
-        lines += [f"ac lin 1 {RF_FREQ:g} {RF_FREQ:g}", f"wrdata lna_ac_{int(gain_hi)}.txt " + " ".join(vectors)]
-    run.simulate("lna_ac", lines + [".endc"])
-    results = {}
-    for gain_hi in (True, False):
-        data = run.data(f"lna_ac_{int(gain_hi)}", vectors, complex_names=vectors)
-        pad = abs(data["v(rf_in)"][0])
-        out = abs(data["v(xchip.rf_p)"][0] - data["v(xchip.rf_n)"][0])
-        results[gain_hi] = (equivalent_resistance(pad, 1.0), out / pad)
-    return results
-
-
-def lna_block(run, code, gain_hi, small_signal):
-    """LNA, pad and RF balun into the mixer's RF pair, LO port terminated, RF at 60 GHz.
-
-    small_signal holds the range's input resistance and gain from the AC run.
-    """
+def lna_block(run, code, gain_hi):
+    """LNA, pad and RF balun into the mixer's RF pair, LO port terminated, RF stepped at 60 GHz."""
     levels = LNA_LEVELS_DBM[gain_hi]
     label = "lna_high" if gain_hi else "lna_low"
-    r_in, gain = small_signal
+    lines = [line for line in run.chip(code=code, gain_hi=gain_hi, lo_on=False) if not line.startswith("Vrf ")]
 
-    # Envelope steps at hold edges after a ramp of six periods, each level read at the end of its hold
-    points = ["0 0"]
+    # Envelope steps at record edges, each level read over the second half of its record
+    points = ["0 0", f"{LNA_SETTLE:g} {emf_peak(levels[0]):.6g}"]
     windows = []
     for k, level in enumerate(levels):
-        begin = LNA_RAMP + k * LNA_HOLD
+        begin = LNA_SETTLE + k * RECORD
         if k:
             points += [f"{begin:g} {emf_peak(levels[k - 1]):.6g}", f"{begin + 2e-12:g} {emf_peak(level):.6g}"]
-        else:
-            points.append(f"{begin:g} {emf_peak(level):.6g}")
-        windows.append((begin + LNA_HOLD - LNA_READ, begin + LNA_HOLD))
-    # wrdata prints nine digits, so the run goes on past the last window's end
-    stop = windows[-1][1] + 2e-12
-    vectors = ["v(xchip.rf_p)", "v(xchip.rf_n)"]
-    lines = lna_lines(run, code, gain_hi) + [
+        windows.append((begin + RECORD / 2, begin + RECORD))
+    stop = windows[-1][1]
+    vectors = ["v(rf_in)", "v(xchip.rf_p)", "v(xchip.rf_n)"]
+    lines += [
         f"Venvelope envelope 0 pwl({' '.join(points)} {stop:g} {emf_peak(levels[-1]):.6g})",
         f"Brf rf_src 0 v = v(envelope)*sin(2*pi*{RF_FREQ:g}*time)",
         ".control",
@@ -133,13 +100,18 @@ def lna_block(run, code, gain_hi, small_signal):
     ]
     run.simulate(label, lines)
     data = run.data(label, vectors)
+    t = data["x"]
     rf = data["v(xchip.rf_p)"] - data["v(xchip.rf_n)"]
-    out = [abs(tone(data["x"], rf, RF_FREQ, start, end)) for start, end in windows]
+    pad, out = [], []
+    for start, end in windows:
+        pad.append(abs(tone(t, data["v(rf_in)"], RF_FREQ, start, end)))
+        out.append(abs(tone(t, rf, RF_FREQ, start, end)))
 
     # The model's pad voltage is linear in the EMF, so gains are taken from that
+    r_in = equivalent_resistance(pad[0], emf_peak(levels[0]))
     share = r_in / (r_in + 50)
     drive = np.array([share * emf_peak(level) for level in levels])
-    knee, _ = tanh_knee(drive, np.array(out) / drive, small_signal=gain)
+    knee, gain = tanh_knee(drive, np.array(out) / drive)
     return {"r_in": r_in, "gain": gain, "limit": gain * knee, "levels": levels, "out": out, "drive": drive}
 
 
@@ -275,9 +247,8 @@ def tank_block(run, code):
 
 def parameters(run, code):
     """Every model parameter from block runs at this code and corner."""
-    small_signal = lna_small_signal(run, code)
-    high = lna_block(run, code, True, small_signal[True])
-    low = lna_block(run, code, False, small_signal[False])
+    high = lna_block(run, code, True)
+    low = lna_block(run, code, False)
     tank = tank_block(run, code)
 
     # The mixer is driven at the level that the LNA gives at the chain's RF level

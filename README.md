@@ -16,7 +16,7 @@ The chain is a two-stage npn13G2 cascode LNA, a transformer balun, a double-bala
 
 ## Results
 
-The figures below come from one `make check` (`signoff run` of `signoff/rutmix.toml`, `signoff/lna.toml` and `signoff/mixer_core.toml`) at the corners tt (1.50 V, 27 C), ss_cold (1.43 V, 0 C) and ff_hot (1.57 V, 85 C). The LNA and the mixer core are simulated from the extraction of their drawn layouts (capacitance only), and the IF buffer and bias cell from their xschem schematics, with lumped coils and baluns of Q 10 around them. signoff's own table labels the rows of `signoff/rutmix.toml` "on the schematic", but its run folders hold both extracted cells, and its notes name only the IF buffer and the bias cell as simulated with no layout. The model's parameters come from block runs on the same netlists. The trim search's rows come from its RTL in Icarus and its routed layout from the stock OpenROAD flow.
+The figures below come from one `make check` (`signoff run` of `signoff/rutmix.toml`, `signoff/lna.toml` and `signoff/mixer_core.toml`), run by `.ci/run` on a fresh clone of COMMIT, at the five corners tt (1.50 V, 27 C), ss_cold (ss devices, wcs HBT and passives, 1.43 V, 0 C), ss_hot (ss devices, wcs HBT, bcs passives, 1.43 V, 85 C), ff_cold (ff devices, bcs HBT, wcs passives, 1.57 V, 0 C) and ff_hot (ff devices, bcs HBT and passives, 1.57 V, 85 C). The LNA and the mixer core are simulated from the extraction of their drawn layouts (capacitance only), and the IF buffer and bias cell from their xschem schematics, with lumped coils and baluns of Q 10 around them. signoff's own table labels the rows of `signoff/rutmix.toml` "on the schematic", but its run folders hold both extracted cells, and its notes name only the IF buffer and the bias cell as simulated with no layout. The model's parameters come from block runs on the same netlists. The trim search's rows come from its RTL in Icarus and its routed layout from the stock OpenROAD flow.
 
 | Row | Limit | Worst | Where | tt | Netlist | State |
 |---|---|---|---|---|---|---|
@@ -82,7 +82,7 @@ Two targets serve the design loop and the record's corners rather than a record.
 
 ## CI budget
 
-`.ci/run` runs `make check` on 8 cores, and it must end within 30 minutes. After the build and pytest, `make check` runs the three configurations side by side, each into its own log, which it prints whole when that run ends: `signoff/rutmix.toml` with `-j 8`, and `signoff/lna.toml` and `signoff/mixer_core.toml` with `-j 1` each at niceness 10, so that they mostly take the cores that the first leaves idle. The long path is in `signoff/rutmix.toml`. Its faults group starts once its other checks have ended, and each of its six planted faults gets one of the 8 cores. The quarter_tank_resistor fault aims at the project row model_gain_tt, so it reruns the model bench at tt alone.
+`.ci/run` runs `make check` on 8 cores, and it must end within 30 minutes. After the build and pytest, `make check` runs the three configurations side by side, each into its own log, which it prints whole when that run ends: `signoff/rutmix.toml` with `-j 8`, and `signoff/mixer_core.toml` with `-j 3` and `signoff/lna.toml` with `-j 2` at niceness 10, so that they mostly take the cores that the first leaves idle. The long path is in `signoff/rutmix.toml`. Its faults group starts once its other checks have ended, and each of its six planted faults gets one of the 8 cores. The quarter_tank_resistor fault aims at the project row model_gain_tt, so it reruns the model bench at tt alone.
 
 We budget the CPU-minutes of each bench and corner, faults included, and hold their sum under 200, which is 25 minutes on 8 cores when packed. Each measured figure below is the user and system time of one `signoff sim CONFIG BENCH --corner CORNER --samples 0 -j 1` on this tree, or of `--samples 2` for a bench whose rows are all mismatch rows, halved for one sample. In these runs the LNA and the mixer core are extracted from their layouts (capacitance only) and the IF buffer and the bias cell are simulated from their schematics. The machine was shared with other work during the runs, at a load of 5 to 7 on its 8 cores, and the same model bench took 322 s of CPU at a load of 3 and 361 to 386 s at a load of 5 to 7, so the measured figures may be up to a fifth above those of an idle machine. A figure marked (e) is an estimate: a bench not run at ss_hot takes its tt figure, a dac sample takes the nominal tt run's figure, each of ss_cold, ff_cold and ff_hot takes the larger of tt and ss_hot, a fault costs the runs of its row and about half a minute for its build, copy and extraction, and the build, trim_flow and the layout faults are rough figures that were not measured here. The drawn checks are one `signoff run CONFIG --only drc,lvs,pex,lef -j 1`.
 
@@ -98,11 +98,11 @@ Benches of `signoff/rutmix.toml` at each corner, in CPU-minutes:
 | startup | bias_startup | 0.41 | 0.41 (e) | 0.41 (e) | 2.0 |
 | noise | nf_dsb (stretch) | 1.47 | 1.47 (e) | 1.47 (e) | 7.3 |
 | vb_lo_loop | vb_lo_phase_margin | 0.16 | 0.16 (e) | 0.16 (e) | 0.8 |
-| model | model_agreement, model_gain, model_gain_tt (tt alone) | 3.03 | 2.86 | 3.03 (e) | 15.0 |
+| model | model_agreement, model_gain, model_gain_tt (tt alone) | 5.25 | 5.25 (e) | 5.25 (e) | 26.3 |
 | dac | dac_step_min, dac_step_max | 0.76 | 0.76 (e) | 0.76 (e) | 3.8 |
 | band | band_58, band_62 | 2.93 | 2.93 (e) | 2.93 (e) | 14.7 |
 | gain | gain_typical_cold, gain_typical_hot (tt alone, two conditions) | 2.46 (e) | | | 2.5 |
-| | | | | | 87.7 |
+| | | | | | 99.0 |
 
 Mismatch samples, all at tt:
 
@@ -122,9 +122,9 @@ Planted faults of `signoff/rutmix.toml`, each rerunning its row at every corner 
 | open_startup | spec:bias_startup | startup at five corners | 2.3 (e) |
 | short_lo_zero_resistor | spec:vb_lo_phase_margin | vb_lo_loop at five corners | 1.1 (e) |
 | trim_keep_bit_on_low | spec:trim_bench | trim_rtl | 0.2 (e) |
-| quarter_tank_resistor | spec:model_gain_tt | model at tt | 3.5 (e) |
+| quarter_tank_resistor | spec:model_gain_tt | model at tt | 5.8 (e) |
 | dac_bit3_weight | spec:dac_step_min | dac at five corners | 4.1 (e) |
-| | | | 13.7 |
+| | | | 16.0 |
 
 The rest:
 
@@ -136,7 +136,7 @@ The rest:
 | `signoff/mixer_core.toml` | DRC, LVS and extraction (0.60), core over 20 samples at tt (0.76 each), the swap_quad_slots fault through LVS (0.7 (e)) | 16.5 (e) |
 | Build and pytest | `make netlists layout model`, `python3 -m pytest -q tests` | 1.5 (e) |
 
-The sum is 185.0 CPU-minutes. The time is set by a path rather than by the sum. The spec group of `signoff/rutmix.toml` needs about 148 CPU-minutes, at least 19 minutes on 8 cores, and its faults group then waits about 4 minutes for the dac fault at five corners on its one core.
+The model bench's figures come from one `signoff sim signoff/rutmix.toml model --corner ff_cold,ff_hot,tt --samples 0 -j 3`, a third of its user and system time each. Its LNA block reads the small-signal gain from the first of its stepped levels again, which costs about 2 CPU-minutes a corner over the AC reference that was tried first, because that reference read up to 2 dB under the settled steps in the low range at ff_cold and ff_hot. The sum is 198.6 CPU-minutes. The time is set by a path rather than by the sum. The spec group of `signoff/rutmix.toml` took 19.5 minutes of wall time in the first whole run, and its faults group 3.6 minutes. The first whole run of `.ci/run` on a fresh clone (of 6bf0527) took 31 min 33 s, with the mixer core's 20 samples trailing on one core after the rest had ended, and its model bench failed at ff_cold and ff_hot, which the LNA block above mends.
 
 ## Layout of the project
 

@@ -46,7 +46,7 @@ The control pins take CMOS levels of `vdd_ctrl`, and the benches drive them thro
 
 At a fixed code the kit's HBT corner moves the LNA's gain at 60 GHz by about 2 dB, and the trim code brings it back. The code is found from a DC sweep of the 16 codes with the RF and LO off. At each code we read the current into `vdd_lna`, Q1's base-emitter and collector-emitter voltages and the supply. The trim routine (`python3 -m rutmix.trim SWEEP TEMP_C`) then takes Q1's share of the current from the DAC's law, a fixed current plus one that grows by the DAC's ratio a code, and Q1's series resistance from the Vbe span over the sweep, with its self-heating added back. The code is the first whose 1/gm + 3.6 r_series of Q1 falls to the target or below. The target is 47.3 ohm at the typical resistor corner and follows the kit resistor to the power 0.25. The routine reads that resistor from the sweep as Vt over Q1's code-0 current, since the DAC's unit is Vt ln 8 over an rppd. A sweep that is not 16 finite readings with a rising current is refused, and a code more than half a step beyond either end is reported as clipped. The routine uses the sweep and the temperature alone, never the corner's name.
 
-The law was fitted on the three locked corners and the eight crossings of the specification's ranges, and every other condition of the worst-combination record is held out (`doc/crossings.md`). The routine picks code 6 at tt, 13 at ss_cold and 2 at ff_hot, none clipped, on the extracted LNA and core. The slowest conditions run out of code, because their LNA gain stops rising with current near the top of the DAC, and the fastest sit at code 2.
+The law was fitted on tt, ss_cold and ff_hot, the corners that the sign-off held then, and the eight crossings of the specification's ranges, and every other condition of the worst-combination record is held out (`doc/crossings.md`). The routine picks code 6 at tt, 13 at ss_cold, 12 at ss_hot, 2 at ff_cold and 2 at ff_hot, none clipped, on the extracted LNA and core. The slowest conditions run out of code, because their LNA gain stops rising with current near the top of the DAC, and the fastest sit at code 2, where Q1 runs below the current that the match was set for. Both ends miss a row, as the limits below say.
 
 ### Trim DAC
 
@@ -82,7 +82,7 @@ The comparator that the search reads is not built. The routine's law needs Q1's 
 
 ## Results
 
-Every figure below comes from one whole run of each sign-off configuration at the corners tt (1.50 V, 27 C), ss_cold (ss devices, wcs HBT and passives, 1.43 V, 0 C) and ff_hot (ff devices, bcs HBT and passives, 1.57 V, 85 C). The Netlist column gives what was simulated. "Extracted core" means the LNA, IF buffer and bias cell from their schematics and the mixer core from the extraction of its drawn layout (capacitance only), with lumped coils and baluns of Q 10. "Schematic" means the schematics alone, "model" the Verilog-A model of the chain, "RTL" the trim search in Icarus and "routed" its layout from the stock OpenROAD flow. The table is written from the runs' `spec/values.csv` by `python3 -m rutmix.datasheet`.
+Every figure below comes from one whole run of each sign-off configuration at the corners tt (1.50 V, 27 C), ss_cold (ss devices, wcs HBT and passives, 1.43 V, 0 C), ss_hot (ss devices, wcs HBT, bcs passives, 1.43 V, 85 C), ff_cold (ff devices, bcs HBT, wcs passives, 1.57 V, 0 C) and ff_hot (ff devices, bcs HBT and passives, 1.57 V, 85 C). The Netlist column gives what was simulated. "Extracted core" means the LNA, IF buffer and bias cell from their schematics and the mixer core from the extraction of its drawn layout (capacitance only), with lumped coils and baluns of Q 10. "Schematic" means the schematics alone, "model" the Verilog-A model of the chain, "RTL" the trim search in Icarus and "routed" its layout from the stock OpenROAD flow. The table is written from the runs' `spec/values.csv` by `python3 -m rutmix.datasheet`.
 
 <!-- results table: written by python3 -m rutmix.datasheet -->
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Run and bench |
@@ -144,4 +144,4 @@ The model's input P1dB in the low range is -10.8, -13.2 and -7.0 dBm at tt, ss_c
 
 ## Limits of this release
 
-The on-chip search's comparator is not built, as described under Trim. Over the locked corners and the crossings of the supply, temperature and process ranges the trimmed gain spans 12.76 to 14.06 dB on the extracted LNA and core (`make crossings`, `doc/crossings.md`), and the worst-combination section of that record lists the held-out conditions that leave 12.5 to 14.5 dB. The slowest conditions pick codes 13 to 15. S11 at ff devices with wcs passives is -9.77 dB, 0.23 dB short of -10 dB, in the same record. Under mismatch the trimmed gain at tt runs from 12.77 to 15.80 dB over 20 samples (`signoff run signoff/rutmix.toml`, gain bench), and `make trim_mismatch` records tt and ss_cold in `doc/trim_mismatch.md`. No row of the specification holds the gain under mismatch. The curves of the model records above were made before the LNA was drawn and retuned. The noise figure is an estimate from .noise, since ngspice has no periodic noise analysis.
+The on-chip search's comparator is not built, as described under Trim. At ss_hot the trimmed gain is 10.83 dB, under the specification's 12 dB, and so are the gains at 58 and 62 GHz and the model's own gain there. At ff_cold S11 reaches -9.36 dB in the low range, over the specification's -10 dB. Both are in the results table, and the design note 'The trim has no reach at slow and hot' records eight attempts at them. Over tt, ss_cold, ff_hot and the crossings of the supply, temperature and process ranges the trimmed gain spans 12.76 to 14.06 dB on the extracted LNA and core (`make crossings`, `doc/crossings.md`), and the worst-combination section of that record lists the held-out conditions that leave 12.5 to 14.5 dB. The slowest conditions pick codes 13 to 15. S11 at ff devices with wcs passives is -9.77 dB, 0.23 dB short of -10 dB, in the same record. Under mismatch the trimmed gain at tt runs from 12.77 to 15.80 dB over 20 samples (`signoff run signoff/rutmix.toml`, gain bench), and `make trim_mismatch` records tt, ss_cold and ss_hot in `doc/trim_mismatch.md`. No row of the specification holds the gain under mismatch. The curves of the model records above were made before the LNA was drawn and retuned. The noise figure is an estimate from .noise, since ngspice has no periodic noise analysis.

@@ -24,9 +24,9 @@ Every parameter comes from a block run at the corner and trim code of the bench.
 
 | Parameter | Block run | How it is read |
 |---|---|---|
-| r_in_high, r_in_low | LNA block: the chip with its LO port on 50 ohm, driven from 50 ohm at 60 GHz, one AC analysis a range | The resistance that gives the pad's 60 GHz voltage |
-| lna_gain_high, lna_gain_low | same | RF-pair bases over the pad |
-| lna_limit_high, lna_limit_low | LNA block: the same chip with the RF stepped through compression, one transient a range | Least-squares fit of the tanh's describing function to the steps compressed by up to 6 dB against the AC gain |
+| r_in_high, r_in_low | LNA block: the chip with its LO port on 50 ohm, RF stepped from 50 ohm at 60 GHz, one transient a range | The resistance that gives the pad's 60 GHz voltage at the first step |
+| lna_gain_high, lna_gain_low | same | RF-pair bases over the pad at the first step |
+| lna_limit_high, lna_limit_low | same | Least-squares fit of the tanh's describing function to the steps compressed by up to 6 dB |
 | r_lo, lo_gain | Mixer block: the RF balun's primary driven through 50 ohm, the LNA idle on a coil of the primary's size, the real LO | Port voltage and quad-base swing at 55 GHz |
 | mixer_gm | same | Tank over bases at the chain's RF-pair level, divided by the tank's impedance at 5 GHz and by half the switching's fundamental |
 | mixer_limit | same | Fit of the stepped conversion against the first step's, drive raised to 1.4 times the LNA's fitted limit, each step's tank extrapolated to where it settles |
@@ -45,7 +45,7 @@ The `model` bench runs the trim sweep, the block runs at the picked code, the mo
 | ss_cold | 13 | 13.42 | 13.27 | 0.15 |
 | ff_hot | 3 | 13.78 | 13.74 | 0.05 |
 
-The bench takes about 3 minutes of one core at each corner (3.03 CPU-minutes at tt and 2.86 at ss_hot from `signoff sim signoff/rutmix.toml model --corner tt --samples 0 -j 1` and the same at ss_hot, on a shared machine). The row model_agreement holds the error to 1 dB, and the project row model_gain holds the model's own gain to 12 to 15 dB. The planted fault `tests/faults/quarter_tank_resistor.patch` moves the model and the transistors together and fails model_gain_tt, the same row at tt alone.
+The bench takes about 5 minutes of one core at each corner (5.25 CPU-minutes a corner from `signoff sim signoff/rutmix.toml model --corner ff_cold,ff_hot,tt --samples 0 -j 3` on a shared machine). The row model_agreement holds the error to 1 dB, and the project row model_gain holds the model's own gain to 12 to 15 dB. The planted fault `tests/faults/quarter_tank_resistor.patch` moves the model and the transistors together and fails model_gain_tt, the same row at tt alone.
 
 ## Limits of the model
 
