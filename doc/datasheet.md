@@ -82,42 +82,45 @@ The comparator that the search reads is not built. The routine's law needs Q1's 
 
 ## Results
 
-Every figure below comes from one whole run of each sign-off configuration at the corners tt (1.50 V, 27 C), ss_cold (ss devices, wcs HBT and passives, 1.43 V, 0 C), ss_hot (ss devices, wcs HBT, bcs passives, 1.43 V, 85 C), ff_cold (ff devices, bcs HBT, wcs passives, 1.57 V, 0 C) and ff_hot (ff devices, bcs HBT and passives, 1.57 V, 85 C). The Netlist column gives what was simulated. "Extracted core" means the LNA, IF buffer and bias cell from their schematics and the mixer core from the extraction of its drawn layout (capacitance only), with lumped coils and baluns of Q 10. "Schematic" means the schematics alone, "model" the Verilog-A model of the chain, "RTL" the trim search in Icarus and "routed" its layout from the stock OpenROAD flow. The table is written from the runs' `spec/values.csv` by `python3 -m rutmix.datasheet`.
+Every figure below comes from one whole run of each sign-off configuration at the corners tt (1.50 V, 27 C), ss_cold (ss devices, wcs HBT and passives, 1.43 V, 0 C), ss_hot (ss devices, wcs HBT, bcs passives, 1.43 V, 85 C), ff_cold (ff devices, bcs HBT, wcs passives, 1.57 V, 0 C) and ff_hot (ff devices, bcs HBT and passives, 1.57 V, 85 C), made by `.ci/run` on a fresh clone of 088cf16. The Netlist column gives what was simulated. "Extracted LNA and core" means the IF buffer and bias cell from their schematics and the LNA and mixer core from the extraction of their drawn layouts (capacitance only), with lumped coils and baluns of Q 10. "Schematic" means the schematics alone, "model" the Verilog-A model of the chain, "RTL" the trim search in Icarus and "routed" its layout from the stock OpenROAD flow. The table is written from the runs' `spec/values.csv` by `python3 -m rutmix.datasheet`.
 
 <!-- results table: written by python3 -m rutmix.datasheet -->
-| Row | Limit | tt | ss_cold | ff_hot | Netlist | Run and bench |
-|---|---|---|---|---|---|---|
-| Trimmed conversion gain, high range, typical corner (`function_tt`) | at least 12 dB | 13.97 dB |  |  | extracted LNA and core | `signoff run signoff/rutmix.toml`, rx |
-| Trimmed conversion gain, high range, every corner (`function`) | at least 12 dB | 13.97 dB | 13.35 dB | 13.75 dB | extracted LNA and core | `signoff run signoff/rutmix.toml`, rx |
-| Conversion gain, high range, after trim, 50 ohm RF to 100 ohm IF (`conv_gain_high`) | at least 12 dB and at most 15 dB | 13.97 dB | 13.35 dB | 13.75 dB | extracted LNA and core | `signoff run signoff/rutmix.toml`, rx |
-| Gain step between high and low range, after trim (`gain_step`) | at least 12 dB and at most 18 dB | 14.52 dB | 13.82 dB | 14.91 dB | extracted LNA and core | `signoff run signoff/rutmix.toml`, rx |
-| Input 1 dB compression point, low range, after trim (`p1db_low`) | at least -20 dBm | -8.217 dBm | -13.22 dBm | -1.905 dBm | extracted LNA and core | `signoff run signoff/rutmix.toml`, p1db |
-| Worst RF input S11 from 58 to 62 GHz, both ranges (`s11`) | at most -10 dB | -13.4 dB | -12.33 dB | -12.19 dB | extracted LNA and core | `signoff run signoff/rutmix.toml`, s11 |
-| LO power at the IF output, worst of 20 mismatch samples, before trim (`lo_feedthrough`) | at most -40 dBm | -53.54 dBm, 20 samples |  |  | extracted LNA and core | `signoff run signoff/rutmix.toml`, lo_ft |
-| Supply power, trimmed, high range, LO on (`power`) | at most 70 mW | 40.27 mW |  |  | extracted LNA and core | `signoff run signoff/rutmix.toml`, rx |
-| Largest collector-emitter voltage of any HBT, RF at -10 dBm, LO on (`vce_max`) | at most 1.6 V at vdd 1.57 | 1.412 V | 1.344 V | 1.431 V | extracted LNA and core | `signoff run signoff/rutmix.toml`, stress |
-| Least Edwards-Sinsky mu of the LNA, 1 to 120 GHz, both ranges (`lna_stability`) | at least 1 | 1.207 | 1.208 | 1.206 | extracted LNA | `signoff run signoff/rutmix.toml`, stab |
-| Bias reference after a supply ramp from 0 V, against its operating point (`bias_startup`) | at most 5 % | 2.624 % | 2.005 % | 3.799 % | schematic | `signoff run signoff/rutmix.toml`, startup |
-| Model against transistors, trimmed conversion gain, high range (`model_agreement`) | at most 1 dB | 0.1153 dB | 0.1216 dB | 0.06799 dB | model, its parameters from the extracted LNA and core | `signoff run signoff/rutmix.toml`, model |
-| Failed checks of the trim search's self-checking bench around the model (`trim_bench`) | at most 0 | 0 |  |  | RTL | `signoff run signoff/rutmix.toml`, trim_rtl |
-| Outputs of the trim search that are unknown after reset, in Icarus (`trim_reset`) | at most 0 | 0 |  |  | RTL | `signoff run signoff/rutmix.toml`, trim_rtl |
-| Violations of the routed trim search in the kit's stock OpenROAD flow (`trim_routed`) | at most 0 | 0 |  |  | routed | `signoff run signoff/rutmix.toml`, trim_flow |
-| Worst setup slack of the routed trim search at the slow and fast corners, 5 % derate (`trim_setup`) | at least 0 ns | 3.72 ns |  |  | routed | `signoff run signoff/rutmix.toml`, trim_flow |
-| Worst hold slack of the routed trim search at the slow and fast corners, 5 % derate (`trim_hold`) | at least 0 ns | 0.1013 ns |  |  | routed | `signoff run signoff/rutmix.toml`, trim_flow |
-| DSB noise figure, high range, an estimate from .noise (`nf_dsb`) | stretch, at most 10 dB | 7.441 dB | 7.897 dB | 7.135 dB | extracted LNA and core | `signoff run signoff/rutmix.toml`, noise |
-| Mixer gain from the RF-pair bases to the IF tank, high range, as the gain budget carries it (`mixer_gain`) | at least -4 dB and at most 0 dB | -0.4645 dB | -0.9494 dB | -0.6152 dB | extracted LNA and core | `signoff run signoff/rutmix.toml`, rx |
-| Phase margin of the vb_lo follower loop in the bias cell, loaded by the LO balun and LO buffer (`vb_lo_phase_margin`) | at least 45 deg | 60.87 deg | 62.51 deg | 59.28 deg | extracted LNA and core | `signoff run signoff/rutmix.toml`, vb_lo_loop |
-| Gain step between the ranges at code 8, 60 GHz, LNA and RF balun into the RF pair, every one of 20 mismatch samples (`gain_step_mismatch`) | at least 12 dB and at most 18 dB | 13.71 to 15.24 dB, 20 samples |  |  | extracted LNA and core | `signoff run signoff/rutmix.toml`, step |
-| Trimmed conversion gain of the Verilog-A model, high range, with parameters from block runs at the corner (`model_gain`) | at least 12 dB and at most 15 dB | 14.08 dB | 13.47 dB | 13.82 dB | model, its parameters from the extracted LNA and core | `signoff run signoff/rutmix.toml`, model |
-| Least ratio of Q1's current from one trim code to the next, over the 16 codes; 1.06 is half of the 1.12 step in log terms, so the trim search stays monotonic with margin (`dac_step_min`) | at least 1.06 | 1.114 | 1.112 | 1.114 | extracted LNA and core | `signoff run signoff/rutmix.toml`, dac |
-| Largest ratio of Q1's current from one trim code to the next, over the 16 codes; 1.20 is 1.6 steps of 1.12 in log terms, so no code moves the trim law much further than its neighbours (`dac_step_max`) | at most 1.2 | 1.125 | 1.125 | 1.127 | extracted LNA and core | `signoff run signoff/rutmix.toml`, dac |
-| Least step ratio of Q1's current, every one of 20 mismatch samples; the limit is dac_step_min's (`dac_step_min_mismatch`) | at least 1.06 | 1.108, 20 samples |  |  | extracted LNA and core | `signoff run signoff/rutmix.toml`, dac |
-| Largest step ratio of Q1's current, every one of 20 mismatch samples; the limit is dac_step_max's (`dac_step_max_mismatch`) | at most 1.2 | 1.14, 20 samples |  |  | extracted LNA and core | `signoff run signoff/rutmix.toml`, dac |
-| Trimmed conversion gain, high range, RF at 58 GHz with the LO at 53 GHz (`band_58`) | at least 12 dB and at most 15 dB | 13.44 dB | 13.16 dB | 13.09 dB | extracted LNA and core | `signoff run signoff/rutmix.toml`, band |
-| Trimmed conversion gain, high range, RF at 62 GHz with the LO at 57 GHz (`band_62`) | at least 12 dB and at most 15 dB | 14.21 dB | 13.16 dB | 14.22 dB | extracted LNA and core | `signoff run signoff/rutmix.toml`, band |
-| Trimmed conversion gain, high range, 60 GHz, every one of 20 mismatch samples (`gain_mismatch_worst`) | at least 12 dB and at most 15 dB | 12.77 to 15.8 dB, 20 samples |  |  | extracted LNA and core | `signoff run signoff/rutmix.toml`, gain |
-| Worst RF input S11 from 58 to 62 GHz, both ranges, with the drawn LNA extracted, its pad and coils (`lna_s11`) | at most -10 dB | -13.4 dB | -12.33 dB | -12.19 dB | extracted LNA | `signoff run signoff/lna.toml`, match |
-| LO power at the IF output, worst of 20 mismatch samples, before trim, with the drawn mixer core extracted (`core_lo_feedthrough`) | at most -40 dBm | -53.55 dBm, 20 samples |  |  | extracted core | `signoff run signoff/mixer_core.toml`, core |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Netlist | Run and bench |
+|---|---|---|---|---|---|---|---|---|
+| Trimmed conversion gain, high range, typical corner (`function_tt`) | at least 12 dB | 13.97 dB |  |  |  |  | extracted LNA and core | `signoff run signoff/rutmix.toml`, rx |
+| Trimmed conversion gain, high range, every corner (`function`) | at least 12 dB | 13.97 dB | 13.36 dB | 10.83 dB | 13.7 dB | 13.75 dB | extracted LNA and core | `signoff run signoff/rutmix.toml`, rx |
+| Conversion gain, high range, after trim, 50 ohm RF to 100 ohm IF (`conv_gain_high`) | at least 12 dB and at most 15 dB | 13.97 dB | 13.36 dB | 10.83 dB | 13.7 dB | 13.75 dB | extracted LNA and core | `signoff run signoff/rutmix.toml`, rx |
+| Gain step between high and low range, after trim (`gain_step`) | at least 12 dB and at most 18 dB | 14.52 dB | 13.82 dB | 13.53 dB | 14.97 dB | 14.91 dB | extracted LNA and core | `signoff run signoff/rutmix.toml`, rx |
+| Input 1 dB compression point, low range, after trim (`p1db_low`) | at least -20 dBm | -7.904 dBm | -13.03 dBm | -9.657 dBm | -3.2 dBm | -1.9 dBm | extracted LNA and core | `signoff run signoff/rutmix.toml`, p1db |
+| Worst RF input S11 from 58 to 62 GHz, both ranges (`s11`) | at most -10 dB | -13.4 dB | -12.33 dB | -11.1 dB | -9.357 dB | -12.19 dB | extracted LNA and core | `signoff run signoff/rutmix.toml`, s11 |
+| LO power at the IF output, worst of 20 mismatch samples, before trim (`lo_feedthrough`) | at most -40 dBm | -53.54 dBm, 20 samples |  |  |  |  | extracted LNA and core | `signoff run signoff/rutmix.toml`, lo_ft |
+| Supply power, trimmed, high range, LO on (`power`) | at most 70 mW | 40.35 mW |  |  |  |  | extracted LNA and core | `signoff run signoff/rutmix.toml`, rx |
+| Largest collector-emitter voltage of any HBT, RF at -10 dBm, LO on (`vce_max`) | at most 1.6 V at vdd 1.57 | 1.412 V | 1.344 V | 1.25 V | 1.569 V | 1.431 V | extracted LNA and core | `signoff run signoff/rutmix.toml`, stress |
+| Least Edwards-Sinsky mu of the LNA, 1 to 120 GHz, both ranges (`lna_stability`) | at least 1 | 1.207 | 1.208 | 1.206 | 1.208 | 1.206 | extracted LNA | `signoff run signoff/rutmix.toml`, stab |
+| Bias reference after a supply ramp from 0 V, against its operating point (`bias_startup`) | at most 5 % | 2.624 % | 2.005 % | 3.573 % | 2.17 % | 3.799 % | schematic | `signoff run signoff/rutmix.toml`, startup |
+| Model against transistors, trimmed conversion gain, high range (`model_agreement`) | at most 1 dB | 0.1169 dB | 0.1379 dB | 0.07668 dB | 0.1355 dB | 0.06783 dB | model, its parameters from the extracted LNA and core | `signoff run signoff/rutmix.toml`, model |
+| Failed checks of the trim search's self-checking bench around the model (`trim_bench`) | at most 0 | 0 |  |  |  |  | RTL | `signoff run signoff/rutmix.toml`, trim_rtl |
+| Outputs of the trim search that are unknown after reset, in Icarus (`trim_reset`) | at most 0 | 0 |  |  |  |  | RTL | `signoff run signoff/rutmix.toml`, trim_rtl |
+| Violations of the routed trim search in the kit's stock OpenROAD flow (`trim_routed`) | at most 0 | 0 |  |  |  |  | routed | `signoff run signoff/rutmix.toml`, trim_flow |
+| Worst setup slack of the routed trim search at the slow and fast corners, 5 % derate (`trim_setup`) | at least 0 ns | 3.72 ns |  |  |  |  | routed | `signoff run signoff/rutmix.toml`, trim_flow |
+| Worst hold slack of the routed trim search at the slow and fast corners, 5 % derate (`trim_hold`) | at least 0 ns | 0.1013 ns |  |  |  |  | routed | `signoff run signoff/rutmix.toml`, trim_flow |
+| DSB noise figure, high range, an estimate from .noise (`nf_dsb`) | stretch, at most 10 dB | 7.44 dB | 7.896 dB | 8.914 dB | 7.317 dB | 7.135 dB | extracted LNA and core | `signoff run signoff/rutmix.toml`, noise |
+| Mixer gain from the RF-pair bases to the IF tank, high range, as the gain budget carries it (`mixer_gain`) | at least -4 dB and at most 0 dB | -0.4625 dB | -0.9444 dB | -1.162 dB | -0.3496 dB | -0.6144 dB | extracted LNA and core | `signoff run signoff/rutmix.toml`, rx |
+| Phase margin of the vb_lo follower loop in the bias cell, loaded by the LO balun and LO buffer (`vb_lo_phase_margin`) | at least 45 deg | 60.87 deg | 62.51 deg | 61.44 deg | 61.2 deg | 59.28 deg | extracted LNA and core | `signoff run signoff/rutmix.toml`, vb_lo_loop |
+| Gain step between the ranges at code 8, 60 GHz, LNA and RF balun into the RF pair, every one of 20 mismatch samples (`gain_step_mismatch`) | at least 12 dB and at most 18 dB | 13.71 to 15.24 dB, 20 samples |  |  |  |  | extracted LNA and core | `signoff run signoff/rutmix.toml`, step |
+| Trimmed conversion gain of the Verilog-A model, high range, with parameters from block runs at the corner (`model_gain`) | at least 12 dB and at most 15 dB | 14.09 dB | 13.49 dB | 10.9 dB | 13.83 dB | 13.82 dB | model, its parameters from the extracted LNA and core | `signoff run signoff/rutmix.toml`, model |
+| Trimmed conversion gain of the Verilog-A model, high range, typical corner (`model_gain_tt`) | at least 12 dB and at most 15 dB | 14.09 dB |  |  |  |  | model, its parameters from the extracted LNA and core | `signoff run signoff/rutmix.toml`, model |
+| Least ratio of Q1's current from one trim code to the next, over the 16 codes; 1.06 is half of the 1.12 step in log terms, so the trim search stays monotonic with margin (`dac_step_min`) | at least 1.06 | 1.114 | 1.112 | 1.105 | 1.112 | 1.114 | extracted LNA and core | `signoff run signoff/rutmix.toml`, dac |
+| Largest ratio of Q1's current from one trim code to the next, over the 16 codes; 1.20 is 1.6 steps of 1.12 in log terms, so no code moves the trim law much further than its neighbours (`dac_step_max`) | at most 1.2 | 1.125 | 1.125 | 1.135 | 1.125 | 1.127 | extracted LNA and core | `signoff run signoff/rutmix.toml`, dac |
+| Least step ratio of Q1's current, every one of 20 mismatch samples; the limit is dac_step_min's (`dac_step_min_mismatch`) | at least 1.06 | 1.108, 20 samples |  |  |  |  | extracted LNA and core | `signoff run signoff/rutmix.toml`, dac |
+| Largest step ratio of Q1's current, every one of 20 mismatch samples; the limit is dac_step_max's (`dac_step_max_mismatch`) | at most 1.2 | 1.14, 20 samples |  |  |  |  | extracted LNA and core | `signoff run signoff/rutmix.toml`, dac |
+| Trimmed conversion gain, high range, RF at 58 GHz with the LO at 53 GHz (`band_58`) | at least 12 dB and at most 15 dB | 13.44 dB | 13.16 dB | 11.01 dB | 12.8 dB | 13.08 dB | extracted LNA and core | `signoff run signoff/rutmix.toml`, band |
+| Trimmed conversion gain, high range, RF at 62 GHz with the LO at 57 GHz (`band_62`) | at least 12 dB and at most 15 dB | 14.21 dB | 13.16 dB | 10.27 dB | 14.4 dB | 14.22 dB | extracted LNA and core | `signoff run signoff/rutmix.toml`, band |
+| Trimmed conversion gain, high range, 60 GHz, every one of 20 mismatch samples (`gain_mismatch_worst`) | at least 12 dB and at most 15 dB | 12.77 to 15.8 dB, 20 samples |  |  |  |  | extracted LNA and core | `signoff run signoff/rutmix.toml`, gain |
+| Trimmed conversion gain, high range, 60 GHz, typical corner at 0 C and 1.57 V (`gain_typical_cold`) | at least 12 dB and at most 15 dB at temp 0, vdd 1.57 | 14.67 dB |  |  |  |  | extracted LNA and core | `signoff run signoff/rutmix.toml`, gain |
+| Trimmed conversion gain, high range, 60 GHz, typical corner at 85 C and 1.43 V (`gain_typical_hot`) | at least 12 dB and at most 15 dB at temp 85, vdd 1.43 | 13.45 dB |  |  |  |  | extracted LNA and core | `signoff run signoff/rutmix.toml`, gain |
+| Worst RF input S11 from 58 to 62 GHz, both ranges, with the drawn LNA extracted, its pad and coils (`lna_s11`) | at most -10 dB | -13.4 dB | -12.33 dB | -11.1 dB | -9.357 dB | -12.19 dB | extracted LNA | `signoff run signoff/lna.toml`, match |
+| LO power at the IF output, worst of 20 mismatch samples, before trim, with the drawn mixer core extracted (`core_lo_feedthrough`) | at most -40 dBm | -53.55 dBm, 20 samples |  |  |  |  | extracted core | `signoff run signoff/mixer_core.toml`, core |
 <!-- end of results table -->
 
 ## Curves
