@@ -119,15 +119,18 @@ def test_conversion_gain_bad_input_raises(v_if, v_source):
 
 # P1dB
 
-def test_p1db_of_tanh_compression():
-    # Output amplitude v0 tanh(a / v0) compresses 1 dB where tanh(x) / x = 10^(-1/20).
+def tanh_p1db_dbm(v0):
+    """Input P1dB of an output amplitude v0 tanh(a / v0) from 50 ohm, where tanh(x) / x = 10^(-1/20)."""
     low, high = 0.1, 2.0
     for _ in range(60):
         middle = (low + high) / 2
         low, high = (middle, high) if math.tanh(middle) / middle > 10 ** -0.05 else (low, middle)
-    v0 = 0.06
-    expected_dbm = 10 * math.log10((low * v0) ** 2 / (2 * 50) / 1e-3)
+    return 10 * math.log10((low * v0) ** 2 / (2 * 50) / 1e-3)
 
+
+def test_p1db_of_tanh_compression():
+    v0 = 0.06
+    expected_dbm = tanh_p1db_dbm(v0)
     pin = np.arange(-40.0, -8.0, 2.0)
     amplitude = np.sqrt(2 * 50 * 1e-3 * 10 ** (pin / 10))
     gain = 12 + 20 * np.log10(v0 * np.tanh(amplitude / v0) / amplitude)
@@ -165,12 +168,8 @@ def test_p1db_from_a_given_reference():
 
 
 def test_p1db_of_tanh_compression_from_a_given_reference():
-    low, high = 0.1, 2.0
-    for _ in range(60):
-        middle = (low + high) / 2
-        low, high = (middle, high) if math.tanh(middle) / middle > 10 ** -0.05 else (low, middle)
     v0 = 0.06
-    expected_dbm = 10 * math.log10((low * v0) ** 2 / (2 * 50) / 1e-3)
+    expected_dbm = tanh_p1db_dbm(v0)
     pin = np.arange(-24.0, -8.0, 2.0)
     amplitude = np.sqrt(2 * 50 * 1e-3 * 10 ** (pin / 10))
     gain = -0.5 + 20 * np.log10(v0 * np.tanh(amplitude / v0) / amplitude)

@@ -83,7 +83,7 @@ Records too long for CI run outside it, write Markdown into `doc/` and record mi
 
 Two targets serve the design loop and the record's corners rather than a record. `make combinations_gain` runs the gain bench alone (the trim sweep and one high-range transient at 60 GHz) at every condition of the crossings record, RECORD_JOBS at a time, and writes a table of code and gain to `build/records/combinations_gain.md`, so that a retune can be judged in one run. `make combination_corners` regenerates `records/combination_corners.toml`, the search's conditions that the locked corners and the crossings do not already hold. `make gain_table_record` writes the gain table again from the run folders of the last `make gain_table`.
 
-`make check` needs the project's `signoff` command on the PATH, with ngspice 45, xschem, Magic, Netgen, KLayout and its Python module (found through `$PYTHON_EXE`), OpenVAF, Icarus Verilog, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` ends with a verdict line, and only a last line of SIGNOFF PASS is signed off. `signoff/lna.toml` and `signoff/mixer_core.toml` end SIGNOFF PASS, and `signoff/rutmix.toml` ends SIGNOFF OPEN while a project row stands in `signoff/pending`. `make datasheet` also needs matplotlib (`pip install ".[plot]"`).
+`make check` needs the project's `signoff` command on the PATH, with ngspice 45, xschem, Magic, Netgen, KLayout and its Python module (found through `$PYTHON_EXE`), OpenVAF, Icarus Verilog, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` ends with a verdict line, and only a last line of SIGNOFF PASS is signed off. A configuration ends SIGNOFF OPEN while a row of it stands in `signoff/pending`. `make datasheet` also needs matplotlib (`pip install ".[plot]"`).
 
 ## CI budget
 
