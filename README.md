@@ -57,7 +57,7 @@ The DSB noise figure estimate runs from 7.14 dB at ff_hot to 8.91 dB at ss_hot. 
 
 The datasheet (`doc/datasheet.md`) describes the IP as a user meets it, with its plots in `doc/plots/`. The drawn LNA is described in `doc/lna_layout.md` and the mixer core in `doc/mixer_core_layout.md`, the Verilog-A model in `doc/model.md` and the trim search's flow in `doc/trim_flow.md`. Records outside CI are kept in `doc/`, each with the command that made it: the crossings of the specification's ranges with the search of the worst combinations (`doc/crossings.md`), the gain table (`doc/gain_table.md`), the trimmed gain over 20 mismatch samples (`doc/trim_mismatch.md`), the gain step over mismatch (`doc/gain_step_mismatch.md`), the model's records (`doc/model_records.md`) and the comparator readings tried for the trim search (`doc/trim_proxies.md`). The model's records were made before the LNA was drawn and retuned and have not been made again. The design notes in `doc/notes/` keep each design failure met, and `doc/design_review.rst` the review table.
 
-What is not met or not built is listed in `signoff/pending`, which `make check` prints at its end. `signoff/mixer_core.toml` ends SIGNOFF PASS. `signoff/lna.toml` ends SIGNOFF OPEN on lna_s11 at ff_cold. `signoff/rutmix.toml` ends SIGNOFF OPEN on the specification's rows conv_gain_high and function at ss_hot (10.83 dB against at least 12 dB) and s11 at ff_cold (-9.36 dB against at most -10 dB), and on the project rows model_gain, band_58 and band_62 at ss_hot and gain_mismatch_worst at tt. The trim has no reach at the slow and hot corner, and the match at the fast and cold corner needs more of Q1's current than the law leaves it there. Eight recorded attempts at the circuit narrowed the gap between the two ends but held no margin at either, so the circuit stays as built, conv_gain_high at ss_hot stays unmet and printed with its best figure of 10.83 dB, and the design note 'The trim has no reach at slow and hot' gives the attempts and the analysis that bounds them. S11 at one further crossing of the specification's ranges (ff devices with wcs passives, -9.77 dB) misses -10 dB and is listed. The trim law was not refitted for the five corners, and the comparator that the on-chip search reads is not built, so the host runs the routine.
+What is not met or not built is listed in `signoff/pending`, which `make check` prints at its end. `signoff/mixer_core.toml` ends SIGNOFF PASS. `signoff/lna.toml` ends SIGNOFF OPEN on lna_s11 at ff_cold. `signoff/rutmix.toml` ends SIGNOFF OPEN on the specification's rows conv_gain_high and function at ss_hot (10.83 dB against at least 12 dB) and s11 at ff_cold (-9.36 dB against at most -10 dB), and on the project rows model_gain, band_58 and band_62 at ss_hot and gain_mismatch_worst at tt. The trim has no reach at the slow and hot corner, and the match at the fast and cold corner needs more of Q1's current than the law leaves it there. Twenty-three recorded attempts at the circuit followed. The last of them reach every gain, band and S11 limit at a best code, but no law of the plan's form picks those codes with margin, so the circuit stays as built, conv_gain_high at ss_hot stays unmet and printed with its best figure of 10.83 dB, and the design note 'The trim has no reach at slow and hot' gives the attempts and the analysis that bounds them. S11 at one further crossing of the specification's ranges (ff devices with wcs passives, -9.77 dB) misses -10 dB and is listed. The trim law was not refitted for the five corners, and the comparator that the on-chip search reads is not built, so the host runs the routine.
 
 ## Use
 

@@ -147,4 +147,4 @@ The model's input P1dB in the low range is -10.8, -13.2 and -7.0 dBm at tt, ss_c
 
 ## Limits of this release
 
-The on-chip search's comparator is not built, as described under Trim. At ss_hot the trimmed gain is 10.83 dB, under the specification's 12 dB, and so are the gains at 58 and 62 GHz and the model's own gain there. At ff_cold S11 reaches -9.36 dB in the low range, over the specification's -10 dB. Both are in the results table, and the design note 'The trim has no reach at slow and hot' records eight attempts at them. Over tt, ss_cold, ff_hot and the crossings of the supply, temperature and process ranges the trimmed gain spans 12.76 to 14.06 dB on the extracted LNA and core (`make crossings`, `doc/crossings.md`), and the worst-combination section of that record lists the held-out conditions that leave 12.5 to 14.5 dB. The slowest conditions pick codes 13 to 15. S11 at ff devices with wcs passives is -9.77 dB, 0.23 dB short of -10 dB, in the same record. Under mismatch the trimmed gain at tt runs from 12.77 to 15.80 dB over 20 samples (`signoff run signoff/rutmix.toml`, gain bench), and `make trim_mismatch` records tt, ss_cold and ss_hot in `doc/trim_mismatch.md`. No row of the specification holds the gain under mismatch. The curves of the model records above were made before the LNA was drawn and retuned. The noise figure is an estimate from .noise, since ngspice has no periodic noise analysis.
+The on-chip search's comparator is not built, as described under Trim. At ss_hot the trimmed gain is 10.83 dB, under the specification's 12 dB, and so are the gains at 58 and 62 GHz and the model's own gain there. At ff_cold S11 reaches -9.36 dB in the low range, over the specification's -10 dB. Both are in the results table, and the design note 'The trim has no reach at slow and hot' records 23 attempts at them. Over tt, ss_cold, ff_hot and the crossings of the supply, temperature and process ranges the trimmed gain spans 12.76 to 14.06 dB on the extracted LNA and core (`make crossings`, `doc/crossings.md`), and the worst-combination section of that record lists the held-out conditions that leave 12.5 to 14.5 dB. The slowest conditions pick codes 13 to 15. S11 at ff devices with wcs passives is -9.77 dB, 0.23 dB short of -10 dB, in the same record. Under mismatch the trimmed gain at tt runs from 12.77 to 15.80 dB over 20 samples (`signoff run signoff/rutmix.toml`, gain bench), and `make trim_mismatch` records tt, ss_cold and ss_hot in `doc/trim_mismatch.md`. No row of the specification holds the gain under mismatch. The curves of the model records above were made before the LNA was drawn and retuned. The noise figure is an estimate from .noise, since ngspice has no periodic noise analysis.
