@@ -141,7 +141,7 @@ The rest:
 | `signoff/mixer_core.toml` | DRC, LVS and extraction (0.60), core over 20 samples at tt (0.76 each), the swap_quad_slots fault through LVS (0.7 (e)) | 16.5 (e) |
 | Build and pytest | `make netlists layout model`, `python3 -m pytest -q tests` | 1.5 (e) |
 
-The model bench's figures come from one `signoff sim signoff/rutmix.toml model --corner ff_cold,ff_hot,tt --samples 0 -j 3`, a third of its user and system time each. Its LNA block reads the small-signal gain from the first of its stepped levels again, which costs about 2 CPU-minutes a corner over the AC reference that was tried first, because that reference read up to 2 dB under the settled steps in the low range at ff_cold and ff_hot. The sum is 198.6 CPU-minutes. The time is set by a path rather than by the sum. `.ci/run` on a fresh clone of 088cf16 with an empty HOME took 28 min 25 s. In it the spec group of `signoff/rutmix.toml` took 24.0 minutes and its faults group 4.1 minutes, and the mixer core's configuration, at the lower priority, ended with them. The same run on 9d2397e, which changed only the README and a test, took 31 min 43 s (spec group 26.2 minutes, faults 5.2 minutes), so the run sits at the 30-minute aim and not under it. Its faults group ends with the model fault, whose model bench at tt takes about 5 minutes on one core. The whole run before it, on 6bf0527, took 31 min 33 s, with the mixer core's 20 samples trailing on one core after the rest had ended, and its model bench failed at ff_cold and ff_hot, which the LNA block above mends.
+The model bench's figures come from one `signoff sim signoff/rutmix.toml model --corner ff_cold,ff_hot,tt --samples 0 -j 3`, a third of its user and system time each. Its LNA block reads the small-signal gain from the first of its stepped levels again, which costs about 2 CPU-minutes a corner over the AC reference that was tried first, because that reference read up to 2 dB under the settled steps in the low range at ff_cold and ff_hot. The sum is 198.6 CPU-minutes. The time is set by a path rather than by the sum. `.ci/run` on a fresh clone of 088cf16 with an empty HOME took 28 min 25 s. In it the spec group of `signoff/rutmix.toml` took 24.0 minutes and its faults group 4.1 minutes, and the mixer core's configuration, at the lower priority, ended with them. The same run on 9d2397e, which changed only the README and a test, took 31 min 43 s (spec group 26.2 minutes, faults 5.2 minutes), Two later runs with only documents and records changed took 29 min 46 s (06eba82) and 25 min 37 s (054b513, spec group 20.6 minutes, faults 4.7 minutes), so the run sits at the 30-minute aim and not safely under it. Its faults group ends with the model fault, whose model bench at tt takes about 5 minutes on one core. The whole run before it, on 6bf0527, took 31 min 33 s, with the mixer core's 20 samples trailing on one core after the rest had ended, and its model bench failed at ff_cold and ff_hot, which the LNA block above mends.
 
 ## Layout of the project
 
