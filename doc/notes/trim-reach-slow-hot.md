@@ -51,4 +51,4 @@ In attempts 20 to 23 each of the eight conditions has a code with its band and S
 
 ## Where this leaves the design
 
-The circuit stays as built, and conv_gain_high, function, model_gain, band_58 and band_62 at ss_hot and s11 at ff_cold stay listed in `signoff/pending` with the figures of the first section. Attempts 20 to 23 are the direction to take further. Their input holds the match at every code and their gain has a window of 2 to 2.6 dB at eight conditions, so the circuit would reach at its best codes. What they lack is a law that picks those codes with margin and that the chip can evaluate. That needs a reading that tells the conditions apart better than Q1's 1/gm and series resistance do, or a finer trim step at the fast corners, where one code now spans a third of the room that their band leaves. Both belong with the on-chip trim, and the law's refit waits on them.
+The circuit stays as built, and conv_gain_high, function, model_gain, band_58 and band_62 at ss_hot and s11 at ff_cold stay listed in `signoff/pending` with the figures of the first section. Attempts 20 to 23 are the direction to take further. Their input holds the match at every code and their gain has a window 2.5 to 2.9 dB wide at eight conditions, so the circuit would reach at its best codes. What they lack is a law that picks those codes with margin and that the chip can evaluate. That needs a reading that tells the conditions apart better than Q1's 1/gm and series resistance do, or a finer trim step at the fast corners, where one code now spans a third of the room that their band leaves. Both belong with the on-chip trim, and the law's refit waits on them.
