@@ -23,14 +23,16 @@ build/%.spice: xschem/%.sch
 # The GDS is built, never committed
 layout: build/mixer_core.gds build/lna.gds
 
+# Each script gets its own TMPDIR, because the kit's PyCell library writes and deletes a fixed
+# file name in the temporary folder, and two layouts built at once remove each other's copy.
 build/mixer_core.gds: layout/mixer_core.py layout/drawing.py
-	@mkdir -p build
-	$(KLAYOUT_PYTHON) layout/mixer_core.py $@
+	@mkdir -p build/tmp_mixer_core
+	TMPDIR=$(CURDIR)/build/tmp_mixer_core $(KLAYOUT_PYTHON) layout/mixer_core.py $@
 
 # The LNA's sizes come from its netlist, so a retune in the schematic moves the layout too
 build/lna.gds: layout/lna.py layout/drawing.py build/lna.spice
-	@mkdir -p build
-	$(KLAYOUT_PYTHON) layout/lna.py $@ --netlist build/lna.spice
+	@mkdir -p build/tmp_lna
+	TMPDIR=$(CURDIR)/build/tmp_lna $(KLAYOUT_PYTHON) layout/lna.py $@ --netlist build/lna.spice
 
 # Verilog-A model of the chain, compiled by OpenVAF
 model: build/rutmix_rx.osdi
