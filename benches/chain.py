@@ -42,7 +42,7 @@ def chip_lines(header, netlist, code, gain_hi, vdd_ctrl):
         f".include {ROOT}/spice/rutmix.spice",
         "Vdd vdd 0 {vdd}",
         "Vlna vdd_lna 0 {vdd}",
-        "Xchip rf_in lo_in if_p if_n trim0 trim1 trim2 trim3 gain_hi vdd_lna vdd 0 rutmix",
+        "Xchip rf_in lo_in if_p if_n trim0 trim1 trim2 trim3 gain_hi auto_zero far_top higher vdd_lna vdd vdd_ctrl 0 rutmix",
         "Rif if_p if_n 100",
         f"XCpad rf_in 0 cap_cmim w={PAD_SIDE} l={PAD_SIDE} m=1",
         "Rrf rf_src rf_in 50",
@@ -51,6 +51,9 @@ def chip_lines(header, netlist, code, gain_hi, vdd_ctrl):
     for k, bit in enumerate(bits):
         lines += [f"Vtrim{k} trim{k}_drive 0 {bit * vdd_ctrl:g}", f"Rtrim{k} trim{k}_drive trim{k} 1k"]
     lines += [f"Vgain gain_drive 0 {int(gain_hi) * vdd_ctrl:g}", "Rgain gain_drive gain_hi 1k"]
+
+    # search pins idle
+    lines += [f"Vctrl vdd_ctrl 0 {vdd_ctrl:g}", "Rzero auto_zero 0 1k", "Rfar far_top 0 1k"]
     return lines
 
 
@@ -129,6 +132,9 @@ SWEEP_READINGS = {
     "vbe": "v(xchip.xfront.b1) - v(xchip.xfront.e1)",
     "vce": "v(xchip.xfront.xlna.n1) - v(xchip.xfront.e1)",
     "supply": "v(vdd_lna)",
+    "base": "v(xchip.xfront.b1)",
+    "target": "v(xchip.target)",
+    "target_tap": "v(xchip.target_tap)",
 }
 assert tuple(SWEEP_READINGS) == READINGS
 
@@ -177,7 +183,7 @@ def trim_sweep(run, extra=None):
 def trimmed_code(run):
     """Sweep, pick and report the trim code, as every trimmed bench does for itself."""
     readings = trim_sweep(run)
-    picked = trim(readings, run.temp)
+    picked = trim(readings)
     print(f"trim_code = {picked.code}")
     print(f"trim_clipped = {int(picked.clipped)}")
     print(f"lna_current_ma = {readings['current'][picked.code] * 1e3:.4g}")

@@ -4,7 +4,7 @@
 .param record=200p
 Vdd vdd 0 {vdd}
 Vlna vdd_lna 0 {vdd}
-Xchip rf_in lo_in if_p if_n trim0 trim1 trim2 trim3 gain_hi vdd_lna vdd 0 rutmix
+Xchip rf_in lo_in if_p if_n trim0 trim1 trim2 trim3 gain_hi auto_zero far_top higher vdd_lna vdd vdd_ctrl 0 rutmix
 Rif if_p if_n 100
 * antenna pad, 30 fF unless a corner sets pad_side
 .param pad_side=4.4e-6
@@ -22,6 +22,10 @@ Vtrim1 trim1_drive 0 0
 Vtrim2 trim2_drive 0 0
 Vtrim3 trim3_drive 0 {vdd_ctrl}
 Vgain gain_drive 0 {vdd_ctrl}
+* search pins idle
+Vctrl vdd_ctrl 0 {vdd_ctrl}
+Rzero auto_zero 0 1k
+Rfar far_top 0 1k
 Rtrim0 trim0_drive trim0 1k
 Rtrim1 trim1_drive trim1 1k
 Rtrim2 trim2_drive trim2 1k

@@ -3,8 +3,8 @@
 .include $ROOT/spice/rutmix.spice
 Vdd vdd 0 {vdd}
 Vlna vdd_lna 0 {vdd}
-Xfront rf_in lna_out vdd_lna 0 vb_q1 vb_q3 twin lna_front
-Xbias vdd 0 trim0 trim1 trim2 trim3 gain_hi vb_q1 vb_q3 vdd_lna twin i_rf i_lo i_if vb_lo bias
+Xfront rf_in lna_out vdd_lna 0 vb_q1 vb_q3 twin sense lna_front
+Xbias vdd 0 trim0 trim1 trim2 trim3 gain_hi vb_q1 vb_q3 vdd_lna twin i_rf i_lo i_if vb_lo target target_tap bias
 * antenna pad, 30 fF unless a corner sets pad_side
 .param pad_side=4.4e-6
 XCpad rf_in 0 cap_cmim w={pad_side} l={pad_side} m=1

@@ -18,7 +18,7 @@ XRtrim3 trim3_src t3 0 rppd w=1u l=3.62u m=1 b=0
 XRgain gain_src gh 0 rppd w=1u l=3.62u m=1 b=0
 
 * the cell; vcas sits on the LNA supply, which is vdd here
-Xbias vdd 0 t0 t1 t2 t3 gh vb_q1 vb_q3 vdd twin i_rf i_lo i_if vb_lo bias
+Xbias vdd 0 t0 t1 t2 t3 gh vb_q1 vb_q3 vdd twin i_rf i_lo i_if vb_lo target target_tap bias
 
 * LNA stage 1: Q1 with its 1 kohm feed and 0.75 ohm emitter coil, main cascode and twin
 XRfeed1 vb_q1 q1_base 0 rppd w=1u l=3.62u m=1 b=0

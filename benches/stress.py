@@ -11,7 +11,7 @@ MEASURE = 2
 def main():
     run = Run()
     text = open(run.netlist).read() + (ROOT / "spice/rutmix.spice").read_text()
-    found = hbt_terminals(text, ["Xchip rf_in lo_in if_p if_n trim0 trim1 trim2 trim3 gain_hi vdd_lna vdd 0 rutmix"])
+    found = hbt_terminals(text, ["Xchip rf_in lo_in if_p if_n trim0 trim1 trim2 trim3 gain_hi auto_zero far_top higher vdd_lna vdd vdd_ctrl 0 rutmix"])
     # the drawn core's end dummies have every terminal on vss
     hbts = [(path, c, e, vce_expression(c, e)) for path, c, e in found if vce_expression(c, e)]
     if not hbts:

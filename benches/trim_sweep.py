@@ -10,6 +10,6 @@ rows = [f"# temp_c = {run.temp:g}", "code " + " ".join(READINGS)]
 rows += [f"{code} " + " ".join(f"{readings[name][code]:.9g}" for name in READINGS) for code in range(16)]
 (run.dir / "trim_case.txt").write_text("\n".join(rows) + "\n")
 
-picked = trim(readings, run.temp)
+picked = trim(readings)
 print(f"trim_code = {picked.code}")
 print(f"trim_clipped = {int(picked.clipped)}")

@@ -7,7 +7,12 @@ from pathlib import Path
 import numpy as np
 
 CODES = 16
-READINGS = ("current", "vbe", "vce", "supply")
+READINGS = ("current", "vbe", "vce", "supply", "base", "target", "target_tap")
+
+# The far code of each trial, and the trials that read the target's tap against it
+TOP_TRIALS = range(0, 9)
+FAR_BOTTOM = 0
+FAR_TOP = 15
 
 # DAC law: Q1's current grows by DAC_RATIO a code, and the rest of the vdd_lna current
 # does not move with the code. DAC_RATIO is the bias cell's dac_ratio.
@@ -174,9 +179,59 @@ def crossing_code(readings, target):
     return upper - 1 + (readings[upper - 1] - target) / (readings[upper - 1] - readings[upper])
 
 
-def trim(readings, temp_c):
-    """Trim code from a 16-code sweep and the temperature."""
-    return first_crossing(law_readings(readings, temp_c), law_target(readings, temp_c))
+def far_code(trial):
+    """The code that the comparator is auto-zeroed at before it reads this trial."""
+    if not 0 <= trial < CODES:
+        raise ValueError(f"trial code {trial} lies outside 0..{CODES - 1}")
+    return FAR_TOP if trial in TOP_TRIALS else FAR_BOTTOM
+
+
+def comparator_inputs(readings):
+    """Q1's base less the target and less its tap, at each code, in volts."""
+    sweep = check_sweep(readings)
+    return sweep["base"] - sweep["target"], sweep["base"] - sweep["target_tap"]
+
+
+def trial_decisions(readings):
+    """At each trial code, whether Q1's chord resistance to the far code still lies above the
+    target, as the comparator and the search decide it.
+
+    The comparator stores X = base - target at the far code and flags the trial code when X
+    has risen from there. Against code 0 a rise means that Q1's chord is above the target.
+    Against code 15 the current falls, so a rise means the chord is below it.
+    """
+    on_target, on_tap = comparator_inputs(readings)
+    decisions = []
+    for trial in range(CODES):
+        far = far_code(trial)
+        top = trial in TOP_TRIALS
+        inputs = on_tap if top else on_target
+        higher = bool(inputs[trial] > inputs[far])
+        decisions.append(higher != top)
+    return tuple(decisions)
+
+
+def search_code(above):
+    """The code that the successive-approximation search finds from its trial decisions."""
+    if len(above) != CODES:
+        raise ValueError(f"need {CODES} trial decisions, got {len(above)}")
+    code = 0
+    for bit in (8, 4, 2, 1):
+        if above[code | (bit - 1)]:
+            code |= bit
+    return code
+
+
+def trim(readings):
+    """Trim code from a 16-code sweep, by the law that the chip's comparator decides.
+
+    The code is clipped at 15 when code 15 still reads above the target, and at 0 when
+    code 0 already reads below it.
+    """
+    above = trial_decisions(readings)
+    code = search_code(above)
+    clipped = (code == CODES - 1 and above[-1]) or (code == 0 and not above[0])
+    return TrimResult(code=code, clipped=bool(clipped), target=float("nan"), readings=above)
 
 
 def read_sweep_table(path):
@@ -210,11 +265,10 @@ def main(argv=None):
         description="Pick the LNA trim code from the sweep table that the benches write.",
     )
     parser.add_argument("sweep", help="sweep table: code and the readings, one row a code")
-    parser.add_argument("temp_c", type=float, help="temperature in degrees Celsius")
     arguments = parser.parse_args(argv)
 
     try:
-        result = trim(read_sweep_table(arguments.sweep), arguments.temp_c)
+        result = trim(read_sweep_table(arguments.sweep))
     except ValueError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rutmix.trim import CODES, TARGET_OHM, first_crossing, law_readings, read_sweep_table, trim
+from rutmix.trim import CODES, TARGET_OHM, first_crossing, law_readings, read_sweep_table, trial_decisions, trim
 
 TEMPERATURE = re.compile(r"^#\s*temp_c\s*=\s*(\S+)\s*$")
 NAME = re.compile(r"^[A-Za-z0-9_]{1,32}$")
@@ -49,9 +49,8 @@ def read_case(path):
 
 def comparator_levels(readings, temp_c):
     """The routine's code and, at each code, whether its law reading lies above the target."""
-    picked = trim(readings, temp_c)
-    law = law_readings(readings, temp_c)
-    return picked.code, tuple(bool(value > picked.target) for value in law)
+    picked = trim(readings)
+    return picked.code, trial_decisions(readings)
 
 
 def end_cases():

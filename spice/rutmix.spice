@@ -1,8 +1,10 @@
 * Rutmix receive front end, top level
 
 * LNA with its match and stage-1 load
-.subckt lna_front rf_in out vdd_lna vss vb_q1 vb_q3 twin
+.subckt lna_front rf_in out vdd_lna vss vb_q1 vb_q3 twin sense
 Xlna vdd_lna vss rf_in rf_c b1 e1 c1 out vb_q1 vb_q3 vdd_lna twin lna
+* 5.3 kohm isolates the trim comparator's sense capacitors from Q1's base and leaves under 1 fF there
+Xsense_iso b1 sense vss rppd w=1u l=20u b=0 m=1
 * Lb and Le resonate Q1's input with the pad at 60 GHz; Le sets the 50 ohm real part
 Xbase rf_c b1 coil l=220p f=60g q=10
 Xemitter e1 vss coil l=20p f=60g q=10
@@ -11,10 +13,10 @@ Xemitter e1 vss coil l=20p f=60g q=10
 Xload1 c1 vdd_lna coil l=106p f=60g q=10
 .ends lna_front
 
-.subckt rutmix rf_in lo_in if_p if_n trim0 trim1 trim2 trim3 gain_hi vdd_lna vdd vss
+.subckt rutmix rf_in lo_in if_p if_n trim0 trim1 trim2 trim3 gain_hi auto_zero far_top higher vdd_lna vdd vdd_ctrl vss
 
 * LNA and RF balun
-Xfront rf_in lna_out vdd_lna vss vb_q1 vb_q3 twin lna_front
+Xfront rf_in lna_out vdd_lna vss vb_q1 vb_q3 twin sense lna_front
 * 175 pH tunes the LNA output below the band, so stage 2 falls over the band while stage 1 rises
 Xbalun_rf lna_out vdd_lna rf_p rf_n vb_rf balun l=175p f=60g q=10 k=0.8 kh=0.9 cw=10f
 * 1 pF at the centre tap, 2.7 ohm at 60 GHz, a kit MIM beside the balun rather than in the drawn core
@@ -65,5 +67,5 @@ Xbalun_lo lo_primary vss lo_p lo_n vb_lo balun l=100p f=55g q=10 k=0.8 kh=0.9 cw
 Xif vdd vss if_tank_p if_tank_n if_p if_n i_if if_buffer
 
 * Bias
-Xbias vdd vss trim0 trim1 trim2 trim3 gain_hi vb_q1 vb_q3 vdd_lna twin i_rf i_lo i_if vb_lo bias
+Xbias vdd vss trim0 trim1 trim2 trim3 gain_hi vb_q1 vb_q3 vdd_lna twin i_rf i_lo i_if vb_lo target target_tap bias
 .ends rutmix

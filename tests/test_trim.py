@@ -20,10 +20,14 @@ from rutmix.trim import (
     kit_resistor,
     law_readings,
     law_target,
+    comparator_inputs,
+    far_code,
     main,
     q1_current,
     read_sweep_table,
+    search_code,
     series_resistance,
+    trial_decisions,
     trim,
 )
 
@@ -31,17 +35,22 @@ ROOT = Path(__file__).parents[1]
 CASES = Path(__file__).parent / "cases"
 CODES = np.arange(16)
 FIXED_CURRENT = 4.3e-3
+EMITTER_COIL = 0.75
+TAP = 0.678
 
 
-def sweep(series, temp_c, code_zero=1.16e-3, vce=0.6, supply=1.5):
+def sweep(series, temp_c, code_zero=1.16e-3, vce=0.6, supply=1.5, target=21.0):
     """An ideal Q1 with series resistance `series`, its own heating, and a DAC that grows
-    by DAC_RATIO a code on top of a fixed current."""
+    by DAC_RATIO a code on top of a fixed current. The target string carries a copy of Q1's
+    current and reads `target` ohms of it, its tap TAP of that."""
     collector = code_zero * DAC_RATIO ** CODES
     vce = np.full(16, vce)
     heating = THERMAL_RESISTANCE * vce * collector
     vbe = (BOLTZMANN_OVER_CHARGE * (temp_c + 273.15) * np.log(collector / 1e-16) + series * collector
            - KAPPA * heating)
-    return {"current": FIXED_CURRENT + collector, "vbe": vbe, "vce": vce, "supply": np.full(16, supply)}
+    return {"current": FIXED_CURRENT + collector, "vbe": vbe, "vce": vce, "supply": np.full(16, supply),
+            "base": vbe + EMITTER_COIL * collector, "target": target * collector,
+            "target_tap": TAP * target * collector}
 
 
 def write_table(path, readings):
@@ -179,37 +188,92 @@ def test_crossing_code_bad_readings_raise(readings, target):
 # Whole routine
 
 def test_trim_gives_more_current_to_a_larger_series_resistance():
-    slow = trim(sweep(12.0, 27), 27).code
-    typical = trim(sweep(10.0, 27), 27).code
-    fast = trim(sweep(8.0, 27), 27).code
+    slow = trim(sweep(12.0, 27)).code
+    typical = trim(sweep(10.0, 27)).code
+    fast = trim(sweep(8.0, 27)).code
     assert slow > typical > fast
 
 
-def test_trim_known_code(monkeypatch):
-    # Code 8 carries 2.880 mA at a junction 4.91 K above 27 C, so 1/gm is 9.127 ohm, and
-    # code 9 carries 3.227 mA at 5.50 K above, 8.162 ohm. Each adds 1.8 x 10 ohm.
-    monkeypatch.setattr(trim_module, "WEIGHT", 1.8)
-    monkeypatch.setattr(trim_module, "RESISTOR_EXPONENT", 0.0)
+def test_far_codes():
+    assert [far_code(trial) for trial in range(16)] == [15] * 9 + [0] * 7
+    for trial in (-1, 16):
+        with pytest.raises(ValueError):
+            far_code(trial)
+
+
+def test_comparator_inputs_are_base_less_target():
     readings = sweep(10.0, 27)
-    values = law_readings(readings, 27)
-    assert values[8] == pytest.approx(27.127, abs=0.02)
-    assert values[9] == pytest.approx(26.162, abs=0.02)
-    for target, code in ((27.3, 8), (27.0, 9)):
-        monkeypatch.setattr(trim_module, "TARGET_OHM", target)
-        result = trim(readings, 27)
-        assert result == TrimResult(code=code, clipped=False, target=target, readings=result.readings)
+    on_target, on_tap = comparator_inputs(readings)
+    np.testing.assert_allclose(on_target, readings["base"] - readings["target"])
+    np.testing.assert_allclose(on_tap, readings["base"] - readings["target_tap"])
 
 
-def test_trim_clips_where_no_code_reaches_the_target():
-    result = trim(sweep(25.0, 27), 27)
-    assert (result.code, result.clipped) == (15, True)
+def test_bottom_trial_known_answer():
+    # Code 12 carries 1.16 mA x 1.1204^12 = 4.5445 mA, so against code 0 the chord of the
+    # diode is 25.865 mV x ln(1.1204^12) / 3.3845 mA = 10.427 ohm, and with 10 ohm of series
+    # resistance and the coil's 0.75 ohm Q1 reads 21.18 ohm, less a little heating.
+    no_heat = 1e-9
+    above = trial_decisions(sweep(10.0, 27, vce=no_heat, target=21.10))
+    below = trial_decisions(sweep(10.0, 27, vce=no_heat, target=21.25))
+    assert above[12] and not below[12]
+
+
+def test_top_trial_known_answer():
+    # Against code 15 (6.3760 mA) code 3 (1.6314 mA) gives a chord of 25.865 mV x ln(1.1204^12)
+    # / 4.7446 mA = 7.438 ohm, so Q1 reads 18.19 ohm against the tap's 0.678 of the target.
+    no_heat = 1e-9
+    above = trial_decisions(sweep(10.0, 27, vce=no_heat, target=18.10 / TAP))
+    below = trial_decisions(sweep(10.0, 27, vce=no_heat, target=18.28 / TAP))
+    assert above[3] and not below[3]
+
+
+def test_top_and_bottom_trials_read_opposite_senses():
+    # Reading the top trials with the bottom sense would flip every one of them
+    readings = sweep(10.0, 27)
+    on_target, on_tap = comparator_inputs(readings)
+    above = trial_decisions(readings)
+    for trial in range(9):
+        assert above[trial] == (on_tap[trial] < on_tap[15])
+    for trial in range(9, 16):
+        assert above[trial] == (on_target[trial] > on_target[0])
+
+
+@pytest.mark.parametrize("crossing", range(16))
+def test_search_code_finds_every_first_crossing(crossing):
+    assert search_code([code < crossing for code in range(16)]) == crossing
+
+
+def test_search_code_follows_the_trials_it_makes():
+    # Trial 7 above and trial 11 below, then 9 above and 10 below: the search ends at 10
+    # whatever the decisions at codes it never tries.
+    above = [False] * 16
+    above[7] = above[9] = True
+    assert search_code(above) == 10
+    above[2] = above[12] = True
+    assert search_code(above) == 10
+
+
+def test_search_code_needs_sixteen_decisions():
+    with pytest.raises(ValueError):
+        search_code([True] * 15)
+
+
+def test_trim_clips_at_both_ends():
+    assert trim(sweep(25.0, 27)) == TrimResult(code=15, clipped=True, target=pytest.approx(math.nan, nan_ok=True),
+                                               readings=trial_decisions(sweep(25.0, 27)))
+    low = trim(sweep(2.0, 27, target=40.0))
+    assert (low.code, low.clipped) == (0, True)
 
 
 def test_trim_rejects_bad_sweep():
     readings = sweep(10.0, 27)
     readings["current"] = readings["current"][::-1]
     with pytest.raises(ValueError):
-        trim(readings, 27)
+        trim(readings)
+    readings = sweep(10.0, 27)
+    del readings["target_tap"]
+    with pytest.raises(ValueError):
+        trim(readings)
 
 
 # Sweep table and command line
@@ -243,38 +307,41 @@ def test_read_sweep_table_missing_file_raises(tmp_path):
 def test_command_line(tmp_path):
     table = write_table(tmp_path / "sweep.txt", sweep(25.0, 85))
     environment = dict(os.environ, PYTHONPATH=str(ROOT))
-    run = subprocess.run([sys.executable, "-m", "rutmix.trim", str(table), "85"], cwd=ROOT,
+    run = subprocess.run([sys.executable, "-m", "rutmix.trim", str(table)], cwd=ROOT,
                          env=environment, capture_output=True, text=True, timeout=60)
     assert run.returncode == 0, run.stderr
     assert run.stdout.splitlines() == ["trim_code = 15", "trim_clipped = 1"]
 
 
 def test_main_reads_an_ngspice_sweep(capsys):
-    assert main([str(CASES / "sweep_tt.txt"), "27"]) == 0
-    assert capsys.readouterr().out.splitlines() == ["trim_code = 6", "trim_clipped = 0"]
+    assert main([str(CASES / "trim" / "tt.txt")]) == 0
+    assert capsys.readouterr().out.splitlines() == ["trim_code = 7", "trim_clipped = 0"]
 
 
 def test_main_fails_on_a_garbled_table(tmp_path, capsys):
     path = tmp_path / "sweep.txt"
     path.write_text("code current\n0 x\n")
-    assert main([str(path), "27"]) == 1
+    assert main([str(path)]) == 1
 
 
-# Locked corners from the schematic's sweeps
+# Locked corners from the committed trim cases
 
-@pytest.mark.parametrize("corner, temp_c, code", [("tt", 27, 6), ("ss_cold", 0, 13), ("ff_hot", 85, 2)])
-def test_locked_corner_codes_with_margin(corner, temp_c, code):
-    readings = read_sweep_table(CASES / f"sweep_{corner}.txt")
-    result = trim(readings, temp_c)
+@pytest.mark.parametrize("corner, code", [("tt", 7), ("ss_cold", 11), ("ff_hot", 1)])
+def test_locked_corner_codes_with_margin(corner, code):
+    readings = read_sweep_table(CASES / "trim" / f"{corner}.txt")
+    result = trim(readings)
     assert (result.code, result.clipped) == (code, False)
 
-    # The target must sit at least a quarter of a step from the readings on either side,
-    # so that reltol or DAC steps cannot move the code.
-    values = law_readings(readings, temp_c)
-    target = law_target(readings, temp_c)
-    step = values[code - 1] - values[code]
-    assert values[code - 1] - target > 0.25 * step
-    assert target - values[code] > 0.25 * step
+    # Every trial on the search's path must clear the comparator's threshold by 0.2 mV, so
+    # that a comparator within its error budget takes the same path
+    on_target, on_tap = comparator_inputs(readings)
+    found = 0
+    for bit in (8, 4, 2, 1):
+        trial = found | (bit - 1)
+        inputs = on_tap if trial < 9 else on_target
+        assert abs(inputs[trial] - inputs[far_code(trial)]) > 0.2e-3
+        if result.readings[trial]:
+            found |= bit
 
 
 # Target in units of the kit resistor

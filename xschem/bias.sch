@@ -19,6 +19,8 @@ C {opin.sym} -400 440 0 0 {name=p12 lab=i_rf}
 C {opin.sym} -400 480 0 0 {name=p13 lab=i_lo}
 C {opin.sym} -400 520 0 0 {name=p14 lab=i_if}
 C {opin.sym} -400 560 0 0 {name=p15 lab=vb_lo}
+C {opin.sym} -400 600 0 0 {name=p16 lab=target}
+C {opin.sym} -400 640 0 0 {name=p17 lab=target_tap}
 T {PTAT core: Delta-Vbe of 1 and 8 units over RCORE} -20 -60 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 0 60 0 0 {name=QA model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=core_base}
@@ -542,3 +544,22 @@ C {lab_pin.sym} 400 6640 0 0 {name=l208 lab=gain_vdd}
 C {lab_pin.sym} 440 6670 0 1 {name=l209 lab=vss}
 C {lab_pin.sym} 440 6640 0 1 {name=l210 lab=vss}
 T {holds twin at vss in the high range} 400 6565 0 0 0.2 0.2 {}
+T {Trim target: a copy of the DAC current in a kit-resistor string, read by the trim comparator} -20 4900 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 5000 0 0 {name=MPTGT w=40u l=0.5u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 4970 0 1 {name=l501 lab=vdd}
+C {lab_pin.sym} -20 5000 0 0 {name=l502 lab=dac_sum}
+C {lab_pin.sym} 20 5030 0 1 {name=l503 lab=target}
+C {lab_pin.sym} 20 5000 0 1 {name=l504 lab=vdd}
+T {equal to MPDAC, 20 to 110 uA over the codes} -20 5045 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 420 5000 0 0 {name=RTT w=2u l=3.0u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 420 4970 0 0 {name=l505 lab=target}
+C {lab_pin.sym} 420 5030 0 0 {name=l506 lab=target_tap}
+T {upper share of the string, so the tap reads 0.678 of the target} 380 5045 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 840 5000 0 0 {name=RTM w=2u l=5.66u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 840 4970 0 0 {name=l507 lab=target_tap}
+C {lab_pin.sym} 840 5030 0 0 {name=l508 lab=target_foot}
+T {rppd share of the target, which 1/gm at a code follows through the PTAT core} 800 5045 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1260 5000 0 0 {name=RTS w=1u l=17u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1260 4970 0 0 {name=l509 lab=target_foot}
+C {lab_pin.sym} 1260 5030 0 0 {name=l510 lab=vss}
+T {rsil foot, a tenth of the string, gives the target a little of rsil's corner and heat} 1220 5045 0 0 0.2 0.2 {}
