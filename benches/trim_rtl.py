@@ -1,4 +1,5 @@
 """trim_rtl bench: the trim search in Icarus, its comparator modelled from the committed trim cases."""
+import argparse
 import os
 import pathlib
 import shutil
@@ -28,7 +29,11 @@ def run(step, command, folder):
     return result.stdout
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="benches/trim_rtl.py")
+    parser.add_argument("--cases", type=pathlib.Path, default=CASES, help="folder of trim sweeps")
+    parser.add_argument("--misses", type=pathlib.Path, default=LISTED_MISSES, help="listed misses")
+    arguments = parser.parse_args(argv)
     if not os.environ.get("SIGNOFF_DIR"):
         raise SystemExit("bench needs SIGNOFF_DIR from signoff")
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
@@ -36,9 +41,9 @@ def main():
     if missing:
         raise SystemExit(f"missing tool: {', '.join(missing)}")
 
-    # comparator levels and the routine's codes
+    # comparator inputs and the routine's codes
     try:
-        cases = build_cases(CASES, LISTED_MISSES)
+        cases = build_cases(arguments.cases, arguments.misses)
     except ValueError as error:
         raise SystemExit(f"trim_rtl: {error}")
     (folder / VECTORS).write_text(vectors_text(cases))

@@ -19,17 +19,20 @@ set_load 0.01 [all_outputs]
 set outside [at_mean_arrival clk]
 set io_budget [expr {0.2 * $clk_period}]
 
-# start comes from the host's clk domain. rst_n asserts asynchronously, and the
-# host releases it from its clk domain, so its release is timed as recovery and removal.
-set synchronous_inputs [get_ports {start rst_n}]
+# start, self_trim and host_trim come from the host's clk domain. rst_n asserts
+# asynchronously, and the host releases it from its clk domain, so its release is
+# timed as recovery and removal.
+set synchronous_inputs [get_ports {start self_trim host_trim* rst_n}]
 set_input_delay {*}$outside -max $io_budget $synchronous_inputs
 set_input_delay {*}$outside -min 0.0 $synchronous_inputs
 
-# above is the comparator's asynchronous output into a two-flop synchroniser.
+# higher is the comparator's asynchronous output into a two-flop synchroniser.
 # It gets a bound on its wire and no hold check.
-set_max_delay $io_budget -ignore_clock_latency -from [get_ports above]
-set_false_path -hold -from [get_ports above]
+set_max_delay $io_budget -ignore_clock_latency -from [get_ports higher]
+set_false_path -hold -from [get_ports higher]
 
-# trim drives the bias DAC and done goes to the host, both sampled on clk
+# trim drives the bias DAC, auto_zero and far_top the comparator, and done goes to
+# the host, all sampled on clk. host_trim reaches trim through the owner's multiplexer
+# within the same period.
 set_output_delay {*}$outside -max $io_budget [all_outputs]
 set_output_delay {*}$outside -min 0.0 [all_outputs]

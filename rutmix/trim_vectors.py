@@ -1,16 +1,15 @@
-"""Trim cases for the trim search's bench: the committed sweeps, the comparator levels
-and the routine's code that they give, and the figures that the bench prints."""
+"""Trim cases for the trim search's bench: the sweeps, the comparator's inputs at each
+code and the routine's code that they give, and the figures that the bench prints."""
 import argparse
 import math
 import re
-import shutil
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from rutmix.trim import CODES, TARGET_OHM, first_crossing, law_readings, read_sweep_table, trial_decisions, trim
+from rutmix.trim import CODES, comparator_inputs, read_sweep_table, trim
 
 TEMPERATURE = re.compile(r"^#\s*temp_c\s*=\s*(\S+)\s*$")
 NAME = re.compile(r"^[A-Za-z0-9_]{1,32}$")
@@ -18,13 +17,15 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$")
 CASES_READ = re.compile(r"^cases read (\d+)$")
 BENCH_FIGURES = ("failures", "reset_unknowns")
 CASE_FILE = "trim_case.txt"
+MICROVOLT = 1e-6
 
 
 @dataclass(frozen=True)
 class TrimCase:
     name: str
     code: int
-    levels: tuple
+    x_target: tuple
+    x_tap: tuple
     listed: bool
 
 
@@ -47,19 +48,58 @@ def read_case(path):
     return read_sweep_table(path), temp_c
 
 
-def comparator_levels(readings, temp_c):
-    """The routine's code and, at each code, whether its law reading lies above the target."""
-    picked = trim(readings)
-    return picked.code, trial_decisions(readings)
+def table_decisions(x_target, x_tap):
+    """The search's decision at each trial code from the comparator's two inputs. Below
+    code 8 the tap is read against code 15, and a reading that is not higher is above.
+    From 8 up the target is read against code 0, and a higher reading is above."""
+    decisions = []
+    for code in range(CODES):
+        top = code < CODES // 2
+        selected = x_tap if top else x_target
+        far = CODES - 1 if top else 0
+        decisions.append((selected[code] > selected[far]) != top)
+    return tuple(decisions)
+
+
+def microvolts(values):
+    return tuple(int(round(float(value) / MICROVOLT)) for value in values)
+
+
+def comparator_tables(readings):
+    """The comparator's two inputs at each code in whole microvolts, which must give the
+    same decisions as the inputs in volts."""
+    inputs = comparator_inputs(readings)
+    x_target, x_tap = (microvolts(values) for values in inputs)
+    if len(x_target) != CODES or len(x_tap) != CODES:
+        raise ValueError(f"comparator inputs must hold {CODES} values each")
+    if table_decisions(x_target, x_tap) != table_decisions(*inputs):
+        raise ValueError("comparator inputs rounded to microvolts change a decision")
+    return x_target, x_tap
+
+
+def case_vectors(readings):
+    """The routine's code and the comparator's two inputs in microvolts."""
+    x_target, x_tap = comparator_tables(readings)
+    return trim(readings).code, x_target, x_tap
+
+
+def made_up_sweep(rise):
+    """A made-up sweep whose two comparator inputs both rise with code when rise is
+    positive, and both fall when it is negative."""
+    codes = np.arange(CODES, dtype=float)
+    target = 28e-3 * 1.12 ** codes
+    base = 0.8 + (1.0 if rise > 0 else 0.5) * target + rise * codes
+    return {"current": 1e-3 * 1.12 ** codes, "vbe": 0.8 + 4e-3 * codes, "vce": np.full(CODES, 0.7),
+            "supply": np.full(CODES, 1.5), "base": base, "target": target, "target_tap": 0.7 * target}
 
 
 def end_cases():
-    """Two made-up laws that the routine clips: every code above the target, and none."""
-    falling = -np.arange(CODES, dtype=float)
+    """Two made-up sweeps that the routine clips: every trial above, and none."""
     cases = []
-    for name, law in (("every_code_above", TARGET_OHM + 20 + falling), ("no_code_above", TARGET_OHM + falling)):
-        picked = first_crossing(law, TARGET_OHM)
-        cases.append(TrimCase(name, picked.code, tuple(bool(value > picked.target) for value in law), False))
+    for name, rise in (("every_code_above", 2e-3), ("no_code_above", -2e-3)):
+        readings = made_up_sweep(rise)
+        x_target, x_tap = comparator_tables(readings)
+        cases.append(TrimCase(name, trim(readings).code, x_target, x_tap, False))
     return cases
 
 
@@ -84,7 +124,7 @@ def read_listed_misses(path):
 
 
 def build_cases(case_dir, misses_path):
-    """Every case in case_dir, with the routine's code and the comparator levels, then the
+    """Every case in case_dir, with the routine's code and the comparator's inputs, then the
     two end cases."""
     case_dir = Path(case_dir)
     paths = sorted(case_dir.glob("*.txt"))
@@ -95,8 +135,8 @@ def build_cases(case_dir, misses_path):
     for path in paths:
         if not NAME.match(path.stem):
             raise ValueError(f"trim case name {path.stem!r} must be 1 to 32 letters, digits or _")
-        code, levels = comparator_levels(*read_case(path))
-        cases.append(TrimCase(path.stem, code, levels, path.stem in listed))
+        code, x_target, x_tap = case_vectors(read_case(path)[0])
+        cases.append(TrimCase(path.stem, code, x_target, x_tap, path.stem in listed))
     cases += end_cases()
     unknown = set(listed) - {case.name for case in cases}
     if unknown:
@@ -105,13 +145,16 @@ def build_cases(case_dir, misses_path):
 
 
 def vectors_text(cases):
-    """The bench's vectors: a count, then name, code, levels with code 15 leftmost, listed flag."""
+    """The bench's vectors: a count, then a line a case of name, code, listed flag, and the
+    comparator's inputs in microvolts from code 0 up, the target's 16 and then the tap's 16."""
     lines = [str(len(cases))]
     for case in cases:
-        if len(case.levels) != CODES or not 0 <= case.code < CODES:
-            raise ValueError(f"case {case.name} needs {CODES} levels and a code from 0 to {CODES - 1}")
-        levels = "".join("1" if level else "0" for level in reversed(case.levels))
-        lines.append(f"{case.name} {case.code} {levels} {int(case.listed)}")
+        if len(case.x_target) != CODES or len(case.x_tap) != CODES or not 0 <= case.code < CODES:
+            raise ValueError(f"case {case.name} needs {CODES} inputs of each kind and a code from 0 to {CODES - 1}")
+        if not all(isinstance(value, int) and abs(value) < 2 ** 31 for value in case.x_target + case.x_tap):
+            raise ValueError(f"case {case.name} needs whole microvolts within the bench's 32-bit integers")
+        inputs = " ".join(str(value) for value in case.x_target + case.x_tap)
+        lines.append(f"{case.name} {case.code} {int(case.listed)} {inputs}")
     return "\n".join(lines) + "\n"
 
 
@@ -150,7 +193,7 @@ def collect(run_dir, out_dir, corners, command, views=None):
     texts = {}
     for corner in corners:
         source = run_dir / corner / CASE_FILE
-        comparator_levels(*read_case(source))
+        case_vectors(read_case(source)[0])
         origin = f"the trim sweep of benches/chain.py at {corner}"
         if views:
             origin += f", {views}, the other cells extracted"
@@ -173,7 +216,7 @@ def main(argv=None):
     gather.add_argument("--corners", required=True, help="corner names with commas between them")
     gather.add_argument("--command", required=True, help="the command that made the cases")
     gather.add_argument("--views", help="which netlists the sweep simulated")
-    show = actions.add_parser("show", help="print each case's code and comparator levels")
+    show = actions.add_parser("show", help="print the bench's vectors")
     show.add_argument("case_dir")
     show.add_argument("misses")
     arguments = parser.parse_args(argv)

@@ -65,20 +65,26 @@ The steps come out a little under r in Q1, because Q1's current falls slightly b
 
 ### On-chip search
 
-`rtl/trim_search.sv` does the same search on chip, from one comparator bit that is high while the reading at the trial code lies above its target. It is a 4-bit successive-approximation search that puts out code 8 from reset. A start pulse begins a search. Each trial drives the bits found so far, a 0 at the bit under test and 1s below it, waits a fixed settle count, and sets the bit when the comparator is still high. After the fourth trial the code is held and `done` rises.
+`rtl/trim_search.sv` runs the routine's successive approximation on chip, from one comparator bit. It puts out code 8 from reset, and a start pulse begins a search. Each trial first drives the far code, 15 for trial codes 0 to 7 and 0 for trial codes 8 to 15, with `auto_zero` high, so that the comparator stores its input there. `auto_zero` then falls while the far code stays on the pins for two more cycles, and the trial code follows: the bits found so far, a 0 at the bit under test and 1s below it. `far_top` is high over both phases of a trial read against code 15, where the comparator takes the target's tap. At the end of the trial the search keeps the bit when `higher` differs from `far_top`, which is when the reading lies above its target. After the fourth trial the code is held and `done` rises.
 
 | Port | Direction | Description |
 |---|---|---|
 | `clk` | in | Host clock, 50 MHz |
-| `rst_n` | in | Reset, active low: code 8, `done` low. It asserts at once and must be released in step with `clk` |
+| `rst_n` | in | Reset, active low: code 8, `done`, `auto_zero` and `far_top` low. It asserts at once and must be released in step with `clk` |
 | `start` | in | One-cycle pulse, synchronous to `clk` |
-| `above` | in | Comparator, high while the reading lies above its target, asynchronous |
-| `trim[3:0]` | out | Trial code during a search, then the result |
+| `self_trim` | in | High: the search drives the trim pins. Low: the host does. Synchronous to `clk` |
+| `host_trim[3:0]` | in | The host's code, on the trim pins while `self_trim` is low |
+| `higher` | in | Comparator, high while its input lies above the one stored at the far code, asynchronous |
+| `trim[3:0]` | out | The host's code, or the far and trial codes during a search and then the result |
+| `auto_zero` | out | High while the comparator stores its input at the far code |
+| `far_top` | out | High through a trial read against code 15 |
 | `done` | out | High from the end of a search until the next start |
 
-Each trial lasts `SETTLE_CYCLES` cycles (200, 4 us at 50 MHz), so `done` rises 800 cycles (16 us) after the start. The routed block has 26 flip-flops and meets timing at the slow and fast corners with a 5 % derate, as described in `doc/trim_flow.md`. The trim sweep reads each code 40 ns after its step, so the count leaves wide margin for the bias and the comparator to settle. The comparator passes a two-flop synchroniser and is read on the last settle cycle alone, so it must hold its level over the last three cycles of each trial, and any change before them is ignored. A start while a search runs is ignored. A start after `done` begins a new search and drops `done`.
+The far phase and the trial phase each last `SETTLE_CYCLES` cycles (20, 400 ns at 50 MHz), with two release cycles between them, so a trial takes 42 cycles and `done` rises 168 cycles (3.36 us) after the start. The count is to be sized from the settling of the loop on transistors. The comparator passes a two-flop synchroniser and is read on the last trial cycle alone, so it must hold its level over the last three cycles of each trial, and any change before them is ignored. A start while a search runs is ignored. A start after `done` begins a new search and drops `done`. The routed block meets timing at the slow and fast corners with a 5 % derate, as described in `doc/trim_flow.md`.
 
-The comparator that the search reads is not built. The routine's law needs Q1's series resistance, and we have found no one-bit reading that gives it to within one code at every corner (see the limits below). Until a comparator exists, the host runs the routine from the DC sweep and writes the code to `trim[3:0]`.
+The host and the search share the trim pins. With `self_trim` low the pins follow `host_trim[3:0]`, and a start is ignored. With it high they carry the search's code, which is 8 from reset until a search ends and then its result. One flop samples `self_trim` and selects the pins' source, so they change owner on a clock edge and not between edges. A search whose `self_trim` falls stops, and its code returns to 8 with `done` low. A held result and `done` stay while the host has the pins, and come back with them. In reset the pins carry code 8 whatever `self_trim` is, and the host takes them on the first clock edge after reset.
+
+The comparator that the search reads is not built. The routine's law needs Q1's series resistance, and we have found no one-bit reading that gives it to within one code at every corner (see the limits below). Until a comparator exists, the host runs the routine from the DC sweep and writes the code to `host_trim[3:0]` with `self_trim` low.
 
 ## Results
 

@@ -10,9 +10,12 @@ The block runs on the host's 50 MHz clock `clk` (20 ns). Every delay and load be
 |---|---|---|---|
 | `clk` | in | clock | 20 ns period, uncertainty 0.2 ns for setup and 0.05 ns for hold |
 | `start` | in | synchronous to `clk` | input delay 0 to 4 ns |
+| `self_trim` | in | synchronous to `clk` | input delay 0 to 4 ns |
+| `host_trim[3:0]` | in | synchronous to `clk`, through the owner's multiplexer to `trim[3:0]` | input delay 0 to 4 ns |
 | `rst_n` | in | asserts asynchronously, released from the host's `clk` domain | input delay 0 to 4 ns, timed as recovery and removal |
-| `above` | in | asynchronous, into a two-flop synchroniser | at most 4 ns from the port to the first flop, no hold check |
-| `trim[3:0]` | out | static levels into the bias cell's DAC between searches | output delay 0 to 4 ns |
+| `higher` | in | asynchronous, into a two-flop synchroniser | at most 4 ns from the port to the first flop, no hold check |
+| `trim[3:0]` | out | levels into the bias cell's DAC | output delay 0 to 4 ns |
+| `auto_zero`, `far_top` | out | levels into the comparator | output delay 0 to 4 ns |
 | `done` | out | sampled on `clk` by the host | output delay 0 to 4 ns |
 
 The external share of each port path is 20 % of the period. Inputs are driven by an sg13g2_buf_4 and outputs load 10 fF. A 5 % derate applies to cells and nets on clock and data paths, 0.95 early and 1.05 late. The release of `rst_n` must come from the host's clock domain, since the block has no reset synchroniser of its own.
@@ -21,7 +24,7 @@ The external share of each port path is 20 % of the period. Inputs are driven by
 
 | Setting | Value | Reason |
 |---|---|---|
-| Synthesis | Yosys with its built-in slang front end | the RTL is SystemVerilog; SETTLE_CYCLES keeps its default of 200 |
+| Synthesis | Yosys with its built-in slang front end | the RTL is SystemVerilog; SETTLE_CYCLES and RELEASE_CYCLES keep their defaults of 20 and 2 |
 | CORNERS | slow fast | the platform's Liberty at 1.08 V and 125 C, and at 1.32 V and -40 C |
 | HOLD_SLACK_MARGIN | 0.1 ns | the flow repairs hold with some room at the fast corner |
 | DIE_AREA, CORE_AREA | 140 by 140 um, core from 20 to 120 um | the power ring needs a core of 100 um or more, 20 um inside the die |
@@ -34,12 +37,12 @@ The external share of each port path is 20 % of the period. Inputs are driven by
 
 ## Figures
 
-These are from the routed layout, timed by the flow's finish step with OpenRCX parasitics, in `NUM_CORES=2 signoff sim signoff/rutmix.toml trim_flow` at commit 20ed175, and the whole `signoff run signoff/rutmix.toml` gave the same three figures. The flow took about 100 s of wall time on 2 cores.
+These are from the routed layout, timed by the flow's finish step with OpenRCX parasitics, in `NUM_CORES=2 signoff sim signoff/rutmix.toml trim_flow --corner tt` on the search with its far, release and trial phases and the host's path to the pins. The flow took 147 s of wall time on 2 cores. The whole `signoff run signoff/rutmix.toml` has not been run on this version of the block.
 
 | Figure | Slow | Fast | Row limit |
 |---|---|---|---|
 | Route violations | 0 over the block | | at most 0 |
-| Worst setup slack | 3.720 ns | 3.887 ns | at least 0 |
-| Worst hold slack | 0.350 ns | 0.101 ns | at least 0 |
+| Worst setup slack | 3.721 ns | 3.888 ns | at least 0 |
+| Worst hold slack | 0.307 ns | 0.096 ns | at least 0 |
 
-The worst setup path is the 4 ns bound from `above` to its first synchroniser flop. The worst path on `clk` itself, from `start` to `trim[3]` at the slow corner, has 13.66 ns of slack. The block has 26 flip-flops and 159 cells before fill.
+The worst setup path is the 4 ns bound from `higher` to its first synchroniser flop. The worst path on `clk` itself, from `host_trim[3]` through the owner's multiplexer to `trim[3]` at the slow corner, has 10.75 ns of slack. The worst hold path is the same multiplexer from `host_trim[1]` to `trim[1]` at the fast corner. The block has 26 flip-flops and 177 cells before fill.
