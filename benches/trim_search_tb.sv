@@ -84,12 +84,12 @@ module trim_search_tb;
         x_selected = top ? x_tap[index * CODES + code] : x_target[index * CODES + code];
     endfunction
 
-    // Trial code k is read against code 15 with the tap below 8, and against code 0
-    // with the target from 8 up
+    // Trial code k is read against code 15 with the tap up to 8, and against code 0
+    // with the target from 9 up
     function automatic reg above_at(input integer index, input reg [3:0] code);
         reg top;
         begin
-            top = code < 8;
+            top = code <= 8;
             above_at = (x_selected(index, top, code) > x_selected(index, top, top ? 4'd15 : 4'd0)) ^ top;
         end
     endfunction

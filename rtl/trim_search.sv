@@ -1,6 +1,6 @@
 // Successive-approximation search for the LNA bias trim code, shared with the host.
 //
-// Each trial first drives the far code (15 for trials 0 to 7, 0 for trials 8 to 15)
+// Each trial first drives the far code (15 for trials 0 to 8, 0 for trials 9 to 15)
 // with auto_zero high, so that the comparator stores its input there. auto_zero
 // then falls while the far code stays on the pins for RELEASE_CYCLES, and only then
 // does the trial code go out. higher passes a two-flop synchroniser and is read on
@@ -33,6 +33,7 @@ module trim_search #(
     localparam int COUNT_WIDTH = $clog2(LONGEST + 1);
     localparam logic [3:0] RESET_CODE = 4'd8;
     localparam logic [3:0] FIRST_TRIAL = 4'b0111;
+    localparam logic [3:0] LAST_TOP_TRIAL = 4'd8;
 
     typedef enum logic [2:0] {IDLE, FAR, RELEASE, TRIAL, HOLD} state_t;
 
@@ -47,8 +48,13 @@ module trim_search #(
     logic [3:0]             kept;
     logic [3:0]             next_trial;
 
+    // Trials 0 to 8 read the tap against code 15, trials 9 to 15 the target against code 0
+    function automatic logic reads_top(input logic [3:0] trial);
+        reads_top = trial <= LAST_TOP_TRIAL;
+    endfunction
+
     function automatic logic [3:0] far_code(input logic [3:0] trial);
-        return trial[3] ? 4'd0 : 4'd15;
+        far_code = reads_top(trial) ? 4'd15 : 4'd0;
     endfunction
 
     // pin owner
@@ -105,7 +111,7 @@ module trim_search #(
                         bit_under_test <= 4'b1000;
                         code           <= far_code(FIRST_TRIAL);
                         auto_zero      <= 1'b1;
-                        far_top        <= ~FIRST_TRIAL[3];
+                        far_top        <= reads_top(FIRST_TRIAL);
                         done           <= 1'b0;
                     end
                 end
@@ -146,7 +152,7 @@ module trim_search #(
                         bit_under_test <= bit_under_test >> 1;
                         code           <= far_code(next_trial);
                         auto_zero      <= 1'b1;
-                        far_top        <= ~next_trial[3];
+                        far_top        <= reads_top(next_trial);
                     end
                 end
 

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rutmix.trim import CODES, comparator_inputs, read_sweep_table, trim
+from rutmix.trim import CODES, TOP_TRIALS, comparator_inputs, far_code, read_sweep_table, trim
 
 TEMPERATURE = re.compile(r"^#\s*temp_c\s*=\s*(\S+)\s*$")
 NAME = re.compile(r"^[A-Za-z0-9_]{1,32}$")
@@ -49,14 +49,14 @@ def read_case(path):
 
 
 def table_decisions(x_target, x_tap):
-    """The search's decision at each trial code from the comparator's two inputs. Below
+    """The search's decision at each trial code from the comparator's two inputs. Up to
     code 8 the tap is read against code 15, and a reading that is not higher is above.
-    From 8 up the target is read against code 0, and a higher reading is above."""
+    From 9 up the target is read against code 0, and a higher reading is above."""
     decisions = []
     for code in range(CODES):
-        top = code < CODES // 2
+        top = code in TOP_TRIALS
         selected = x_tap if top else x_target
-        far = CODES - 1 if top else 0
+        far = far_code(code)
         decisions.append((selected[code] > selected[far]) != top)
     return tuple(decisions)
 

@@ -38,9 +38,9 @@ def stepped_inputs(code):
     x_target = np.full(CODES, 0.80)
     x_tap = np.full(CODES, 0.83)
     for position in range(CODES):
-        if position >= CODES // 2 and position > 0:
+        if position > 8:
             x_target[position] += 1e-3 if position < code else -1e-3
-        if position < CODES // 2:
+        if position <= 8:
             x_tap[position] += -1e-3 if position < code else 1e-3
     return x_target, x_tap
 
@@ -106,8 +106,8 @@ def test_table_decisions_known_answer():
 
 
 def test_table_decisions_in_both_orders():
-    # a reading on the target from 8 up that is higher than code 0 is above, and lower is not;
-    # below 8 a tap reading higher than code 15 is not above, and lower is
+    # a reading on the target from 9 up that is higher than code 0 is above, and lower is not;
+    # up to 8 a tap reading higher than code 15 is not above, and lower is
     x_target, x_tap = [0] * CODES, [0] * CODES
     x_target[9], x_tap[5] = 5, 5
     decisions = table_decisions(x_target, x_tap)
@@ -115,11 +115,11 @@ def test_table_decisions_in_both_orders():
     x_target[9], x_tap[5] = -5, -5
     decisions = table_decisions(x_target, x_tap)
     assert not decisions[9] and decisions[5]
-    # code 8 is read on the target against code 0
+    # code 8 is read on the tap against code 15
     x_target[8], x_tap[8] = 5, 5
-    assert table_decisions(x_target, x_tap)[8]
-    x_target[8], x_tap[8] = -5, -5
     assert not table_decisions(x_target, x_tap)[8]
+    x_target[8], x_tap[8] = -5, -5
+    assert table_decisions(x_target, x_tap)[8]
 
 
 @pytest.mark.parametrize("code", [0, 1, 6, 8, 13, 15])
