@@ -52,8 +52,8 @@ def chip_lines(header, netlist, code, gain_hi, vdd_ctrl):
         lines += [f"Vtrim{k} trim{k}_drive 0 {bit * vdd_ctrl:g}", f"Rtrim{k} trim{k}_drive trim{k} 1k"]
     lines += [f"Vgain gain_drive 0 {int(gain_hi) * vdd_ctrl:g}", "Rgain gain_drive gain_hi 1k"]
 
-    # search pins idle
-    lines += [f"Vctrl vdd_ctrl 0 {vdd_ctrl:g}", "Rzero auto_zero 0 1k", "Rfar far_top 0 1k"]
+    # search pins idle, the comparator resting in auto-zero
+    lines += [f"Vctrl vdd_ctrl 0 {vdd_ctrl:g}", "Rzero auto_zero vdd_ctrl 1k", "Rfar far_top 0 1k"]
     return lines
 
 

@@ -21,7 +21,7 @@ def chain(run, code, gain_hi, rf_freq=RF_FREQ, lo_freq=LO_FREQ, name=None):
                                             MEASURE_RECORDS * RECORD)
     nodes = ["if_p", "if_n", "xchip.rf_p", "xchip.rf_n", "xchip.if_tank_p", "xchip.if_tank_n",
              "xchip.lob_p", "xchip.lob_n"]
-    vectors = [f"v({node})" for node in nodes] + ["i(Vdd)", "i(Vlna)"]
+    vectors = [f"v({node})" for node in nodes] + ["i(Vdd)", "i(Vlna)", "i(Vctrl)"]
     lines = run.chip(code=code, gain_hi=gain_hi, rf_dbm=RF_DBM, rf_freq=rf_freq, lo_freq=lo_freq, ramp=ramp)
     lines += [
         ".control",
@@ -37,8 +37,9 @@ def chain(run, code, gain_hi, rf_freq=RF_FREQ, lo_freq=LO_FREQ, name=None):
     def diff(a, b, freq):
         return abs(tone(t, data[f"v({a})"] - data[f"v({b})"], freq, start, stop))
 
+    # the trim comparator's output stage draws from vdd_ctrl
     supply = -(data["i(Vdd)"] + data["i(Vlna)"])
-    power = run.vdd * time_average(t, supply)
+    power = run.vdd * time_average(t, supply) - run.vdd_ctrl * time_average(t, data["i(Vctrl)"])
     return {
         "rf": diff("xchip.rf_p", "xchip.rf_n", rf_freq),
         "tank": diff("xchip.if_tank_p", "xchip.if_tank_n", if_freq),

@@ -21,9 +21,9 @@ Vtrim1 trim1_drive 0 0
 Vtrim2 trim2_drive 0 0
 Vtrim3 trim3_drive 0 {vdd_ctrl}
 Vgain gain_drive 0 {vdd_ctrl}
-* search pins idle
+* search pins idle, the comparator resting in auto-zero
 Vctrl vdd_ctrl 0 {vdd_ctrl}
-Rzero auto_zero 0 1k
+Rzero auto_zero vdd_ctrl 1k
 Rfar far_top 0 1k
 Rtrim0 trim0_drive trim0 1k
 Rtrim1 trim1_drive trim1 1k

@@ -254,8 +254,8 @@ module trim_search_tb;
             // done rises after four trials with the result
             result = trim;
             last_result = result;
-            if (done !== 1'b1 || auto_zero !== 1'b0 || far_top !== 1'b0)
-                fail(index, $sformatf("done, auto_zero and far_top were %b, %b and %b after %0d cycles, not 1, 0 and 0",
+            if (done !== 1'b1 || auto_zero !== 1'b1 || far_top !== 1'b0)
+                fail(index, $sformatf("done, auto_zero and far_top were %b, %b and %b after %0d cycles, not 1, 1 and 0",
                                       done, auto_zero, far_top, SEARCH_CYCLES));
             if (result !== expected)
                 fail(index, $sformatf("search held code %0d, its comparator inputs give %0d", result, expected));
@@ -271,7 +271,7 @@ module trim_search_tb;
             held = 1'b1;
             repeat (HOLD_CYCLES) begin
                 @(negedge clk);
-                if (done !== 1'b1 || trim !== result || auto_zero !== 1'b0 || far_top !== 1'b0)
+                if (done !== 1'b1 || trim !== result || auto_zero !== 1'b1 || far_top !== 1'b0)
                     held = 1'b0;
             end
             if (!held)
@@ -281,7 +281,7 @@ module trim_search_tb;
         end
     endtask
 
-    // Reset at a cycle of a search: code 8, done, auto_zero and far_top low at once,
+    // Reset at a cycle of a search: code 8, done and far_top low and auto_zero high at once,
     // through the reset and the idle cycles after it
     task automatic reset_during_search(input integer index, input integer at_cycle);
         reg ok;
@@ -298,18 +298,18 @@ module trim_search_tb;
             rst_n = 1'b0;
             #1;
             count_unknowns("just after reset");
-            if ({trim, done, auto_zero, far_top} !== {4'd8, 3'b000})
+            if ({trim, done, auto_zero, far_top} !== {4'd8, 3'b010})
                 ok = 1'b0;
             repeat (3) begin
                 @(negedge clk);
-                if ({trim, done, auto_zero, far_top} !== {4'd8, 3'b000})
+                if ({trim, done, auto_zero, far_top} !== {4'd8, 3'b010})
                     ok = 1'b0;
             end
             rst_n = 1'b1;
             search_edge = -1;
             repeat (IDLE_CYCLES) begin
                 @(negedge clk);
-                if ({trim, done, auto_zero, far_top} !== {4'd8, 3'b000})
+                if ({trim, done, auto_zero, far_top} !== {4'd8, 3'b010})
                     ok = 1'b0;
             end
             if (!ok)
@@ -350,7 +350,7 @@ module trim_search_tb;
                 if (trim !== host_trim)
                     ok = 1'b0;
                 @(negedge clk);
-                if (trim !== host_trim || auto_zero !== 1'b0 || far_top !== 1'b0 || done !== 1'b1)
+                if (trim !== host_trim || auto_zero !== 1'b1 || far_top !== 1'b0 || done !== 1'b1)
                     ok = 1'b0;
             end
             if (!ok)
@@ -367,7 +367,7 @@ module trim_search_tb;
             quiet = 1'b1;
             repeat (SEARCH_CYCLES + IDLE_CYCLES) begin
                 @(negedge clk);
-                if (trim !== host_trim || auto_zero !== 1'b0 || far_top !== 1'b0 || done !== 1'b1)
+                if (trim !== host_trim || auto_zero !== 1'b1 || far_top !== 1'b0 || done !== 1'b1)
                     quiet = 1'b0;
             end
             if (!quiet)
@@ -397,17 +397,17 @@ module trim_search_tb;
             #1;
             @(posedge clk);
             #1;
-            if (trim !== host_trim || auto_zero !== 1'b0 || far_top !== 1'b0 || done !== 1'b0)
+            if (trim !== host_trim || auto_zero !== 1'b1 || far_top !== 1'b0 || done !== 1'b0)
                 fail(index, $sformatf("losing the pins in cycle %0d of a search left code %0d, auto_zero %b, far_top %b, done %b",
                                       lose_at, trim, auto_zero, far_top, done));
             repeat (SEARCH_CYCLES) @(negedge clk);
             self_trim = 1'b1;
             @(posedge clk);
             #1;
-            ok = trim === 4'd8 && done === 1'b0 && auto_zero === 1'b0 && far_top === 1'b0;
+            ok = trim === 4'd8 && done === 1'b0 && auto_zero === 1'b1 && far_top === 1'b0;
             repeat (IDLE_CYCLES) begin
                 @(negedge clk);
-                if (trim !== 4'd8 || done !== 1'b0 || auto_zero !== 1'b0 || far_top !== 1'b0)
+                if (trim !== 4'd8 || done !== 1'b0 || auto_zero !== 1'b1 || far_top !== 1'b0)
                     ok = 1'b0;
             end
             if (!ok)
@@ -427,10 +427,10 @@ module trim_search_tb;
             rst_n = 1'b0;
             #1;
             count_unknowns("just after reset");
-            ok = {trim, done, auto_zero, far_top} === {4'd8, 3'b000};
+            ok = {trim, done, auto_zero, far_top} === {4'd8, 3'b010};
             repeat (3) begin
                 @(negedge clk);
-                if ({trim, done, auto_zero, far_top} !== {4'd8, 3'b000})
+                if ({trim, done, auto_zero, far_top} !== {4'd8, 3'b010})
                     ok = 1'b0;
             end
             if (!ok)
@@ -502,14 +502,14 @@ module trim_search_tb;
         reset_seen = 1'b1;
         #1 count_unknowns("just after reset");
         repeat (4) @(negedge clk);
-        if ({trim, done, auto_zero, far_top} !== {4'd8, 3'b000}) begin
+        if ({trim, done, auto_zero, far_top} !== {4'd8, 3'b010}) begin
             failures = failures + 1;
             $display("FAIL reset: code %0d, done %b, auto_zero %b, far_top %b in reset, not 8 and 0s",
                      trim, done, auto_zero, far_top);
         end
         rst_n = 1'b1;
         repeat (IDLE_CYCLES) @(negedge clk);
-        if ({trim, done, auto_zero, far_top} !== {4'd8, 3'b000}) begin
+        if ({trim, done, auto_zero, far_top} !== {4'd8, 3'b010}) begin
             failures = failures + 1;
             $display("FAIL reset: code %0d, done %b, auto_zero %b, far_top %b before the first start, not 8 and 0s",
                      trim, done, auto_zero, far_top);

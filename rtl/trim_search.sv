@@ -9,6 +9,9 @@
 // higher low, so the search keeps the bit under test when higher differs from
 // far_top.
 //
+// Outside a search auto_zero stays high, so that the comparator rests in auto-zero and
+// none of its storage nodes is left floating.
+//
 // The trim pins carry host_trim while self_trim is low and the search's own code
 // while it is high. One flop holds that choice, so the pins change owner on a clock
 // edge. The search acts on self_trim as sampled by the same edge: with self_trim
@@ -91,14 +94,14 @@ module trim_search #(
             found          <= '0;
             bit_under_test <= '0;
             code           <= RESET_CODE;
-            auto_zero      <= 1'b0;
+            auto_zero      <= 1'b1;
             far_top        <= 1'b0;
             done           <= 1'b0;
         end else if (!self_trim) begin
             if (state != IDLE && state != HOLD) begin
                 state     <= IDLE;
                 code      <= RESET_CODE;
-                auto_zero <= 1'b0;
+                auto_zero <= 1'b1;
                 far_top   <= 1'b0;
             end
         end else begin
@@ -140,11 +143,12 @@ module trim_search #(
                     if (count != 0) begin
                         count <= count - 1'b1;
                     end else if (bit_under_test == 4'b0001) begin
-                        state   <= HOLD;
-                        found   <= kept;
-                        code    <= kept;
-                        far_top <= 1'b0;
-                        done    <= 1'b1;
+                        state     <= HOLD;
+                        found     <= kept;
+                        code      <= kept;
+                        auto_zero <= 1'b1;
+                        far_top   <= 1'b0;
+                        done      <= 1'b1;
                     end else begin
                         state          <= FAR;
                         count          <= COUNT_WIDTH'(SETTLE_CYCLES - 1);

@@ -1,0 +1,123 @@
+"""trim_loop bench: the trim search in Icarus closes its loop on the bias cell, the LNA and the
+trim comparator, then the chain runs at the code that it found."""
+import shutil
+import subprocess
+
+from chain import ROOT, Run, trim_sweep
+from rx import RF_DBM, chain
+from rutmix.measure import conversion_gain_db, emf_peak
+from rutmix.trim import trim
+
+CLOCK_PERIOD = 20e-9
+EDGE = 0.5e-9
+SETTLE_CYCLES = 20
+RELEASE_CYCLES = 2
+TRIALS = 4
+SUPPLY_RAMP = 20e-9
+RESET_RELEASE = 200e-9
+START = 600e-9
+SEARCH_SOURCES = [ROOT / "rtl/trim_search.sv", ROOT / "benches/trim_loop_top.sv"]
+IMAGE = "trim_loop.vvp"
+SEARCH_PINS = ["trim3", "trim2", "trim1", "trim0", "done", "auto_zero", "far_top"]
+
+
+def compile_search(run):
+    """The search and its wrapper compiled for d_cosim in the run folder."""
+    if shutil.which("iverilog") is None:
+        raise SystemExit("missing tool: iverilog")
+    command = ["iverilog", "-g2012", "-Wall", "-s", "trim_loop_top",
+               f"-Ptrim_loop_top.SETTLE_CYCLES={SETTLE_CYCLES}", "-o", IMAGE, *map(str, SEARCH_SOURCES)]
+    result = subprocess.run(command, cwd=run.dir, capture_output=True, text=True)
+    (run.dir / "iverilog.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SystemExit(f"iverilog failed:\n{result.stdout}{result.stderr}")
+
+
+def loop_lines(run, stop):
+    """The cells that the trim drives and reads, RF and LO off, and the search with its bridges."""
+    ctrl = run.vdd_ctrl
+    lines = [
+        f".include {run.header}",
+        f".include {run.netlist}",
+        f".include {ROOT}/spice/passives.spice",
+        f".include {ROOT}/spice/rutmix.spice",
+        f"Vdd vdd 0 pwl(0 0 {SUPPLY_RAMP:g} {run.vdd:g})",
+        f"Vlna vdd_lna 0 pwl(0 0 {SUPPLY_RAMP:g} {run.vdd:g})",
+        f"Vctrl vdd_ctrl 0 pwl(0 0 {SUPPLY_RAMP:g} {ctrl:g})",
+
+        # LNA with its pad and a quiet 50 ohm source, and the balun primary as its load
+        "Xfront rf_in lna_out vdd_lna 0 vb_q1 vb_q3 twin sense lna_front",
+        "XCpad rf_in 0 cap_cmim w=4.4u l=4.4u m=1",
+        "Rrf rf_in 0 50",
+        "Xfeed lna_out vdd_lna coil l=175p f=60g",
+
+        # bias cell in the high range, its mixer and IF references loaded as in the chain
+        "Xbias vdd 0 trim0 trim1 trim2 trim3 gain_hi vb_q1 vb_q3 vdd_lna twin i_rf i_lo i_if vb_lo "
+        "target target_tap bias",
+        f"Vgain gain_hi 0 {ctrl:g}",
+        "XQrf i_rf i_rf 0 0 npn13G2 Nx=1",
+        "XMlo i_lo i_lo 0 0 sg13_lv_nmos w=10u l=0.5u ng=2 m=1",
+        "XMif i_if i_if 0 0 sg13_lv_nmos w=10u l=0.5u ng=2 m=1",
+        "XRlo vb_lo 0 0 rppd w=0.5e-6 l=20e-6 b=0 m=1",
+
+        "Xcomparator vdd vdd_ctrl 0 sense target target_tap far_top auto_zero higher trim_comparator",
+
+        # clock, reset and start with real edges
+        f"Vclock clock 0 pulse(0 {ctrl:g} 0 {EDGE:g} {EDGE:g} {CLOCK_PERIOD / 2 - EDGE:g} {CLOCK_PERIOD:g})",
+        f"Vreset reset_n 0 pwl(0 0 {RESET_RELEASE:g} 0 {RESET_RELEASE + EDGE:g} {ctrl:g})",
+        f"Vstart start 0 pwl(0 0 {START:g} 0 {START + EDGE:g} {ctrl:g} "
+        f"{START + 2 * CLOCK_PERIOD:g} {ctrl:g} {START + 2 * CLOCK_PERIOD + EDGE:g} 0)",
+        f"Vself self_trim 0 {ctrl:g}",
+        f".model to_logic adc_bridge in_low={ctrl / 2:g} in_high={ctrl / 2:g}",
+        f".model to_pins dac_bridge out_low=0 out_high={ctrl:g} t_rise={EDGE:g} t_fall={EDGE:g}",
+        "Ain [clock reset_n start higher self_trim] [d_clock d_reset_n d_start d_higher d_self] to_logic",
+        "Asearch [d_clock d_reset_n d_start d_higher d_self] "
+        "[d_trim3 d_trim2 d_trim1 d_trim0 d_done d_auto_zero d_far_top] search",
+        f".model search d_cosim simulation=\"ivlng\" sim_args=[\"{IMAGE}\"]",
+        "Aout [d_trim3 d_trim2 d_trim1 d_trim0 d_done d_auto_zero d_far_top] "
+        "[trim3 trim2 trim1 trim0 done auto_zero far_top] to_pins",
+        ".options method=gear reltol=1e-4",
+        ".control",
+        "save v(trim0) v(trim1) v(trim2) v(trim3) v(done) v(sense) v(target) v(higher) v(auto_zero) "
+        "i(Vdd) i(Vctrl)",
+        f"tran 1n {stop:g} uic",
+    ]
+    for pin in ("trim0", "trim1", "trim2", "trim3", "done"):
+        lines.append(f"meas tran {pin}_end find v({pin}) at={stop:g}")
+    lines.append(f"meas tran done_at when v(done)={ctrl / 2:g} rise=1")
+    lines += ["echo $&trim0_end $&trim1_end $&trim2_end $&trim3_end $&done_end $&done_at > loop.txt", ".endc"]
+    return lines
+
+
+def main():
+    run = Run()
+
+    # the routine's code from this bench's own sweep
+    picked = trim(trim_sweep(run))
+
+    # the search on transistors
+    compile_search(run)
+    trial = (2 * SETTLE_CYCLES + RELEASE_CYCLES) * CLOCK_PERIOD
+    stop = START + (TRIALS * trial) + 10 * CLOCK_PERIOD
+    run.simulate("loop", loop_lines(run, stop))
+    values = (run.dir / "loop.txt").read_text().split()
+    if len(values) != 6:
+        raise SystemExit(f"loop: expected 6 values, read {values}")
+    levels = [float(value) for value in values]
+    half = run.vdd_ctrl / 2
+    if levels[4] < half:
+        raise SystemExit("loop: the search did not raise done")
+    code = sum(1 << bit for bit in range(4) if levels[bit] > half)
+
+    # the chain at the code that the chip found
+    gain = conversion_gain_db(chain(run, code, True)["out"], emf_peak(RF_DBM))
+
+    print(f"routine_code = {picked.code}")
+    print(f"loop_code = {code}")
+    print(f"search_us = {(levels[5] - START) * 1e6:.4g}")
+    print(f"code_error = {code - picked.code}")
+    print(f"loop_gain_db = {gain:.4g}")
+
+
+if __name__ == "__main__":
+    main()

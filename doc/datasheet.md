@@ -65,18 +65,18 @@ The steps come out a little under r in Q1, because Q1's current falls slightly b
 
 ### On-chip search
 
-`rtl/trim_search.sv` runs the routine's successive approximation on chip, from one comparator bit. It puts out code 8 from reset, and a start pulse begins a search. Each trial first drives the far code, 15 for trial codes 0 to 7 and 0 for trial codes 8 to 15, with `auto_zero` high, so that the comparator stores its input there. `auto_zero` then falls while the far code stays on the pins for two more cycles, and the trial code follows: the bits found so far, a 0 at the bit under test and 1s below it. `far_top` is high over both phases of a trial read against code 15, where the comparator takes the target's tap. At the end of the trial the search keeps the bit when `higher` differs from `far_top`, which is when the reading lies above its target. After the fourth trial the code is held and `done` rises.
+`rtl/trim_search.sv` runs the routine's successive approximation on chip, from one comparator bit. It puts out code 8 from reset, and a start pulse begins a search. Each trial first drives the far code, 15 for trial codes 0 to 8 and 0 for trial codes 9 to 15, with `auto_zero` high, so that the comparator stores its input there. `auto_zero` then falls while the far code stays on the pins for two more cycles, and the trial code follows: the bits found so far, a 0 at the bit under test and 1s below it. `far_top` is high over both phases of a trial read against code 15, where the comparator takes the target's tap. At the end of the trial the search keeps the bit when `higher` differs from `far_top`, which is when the reading lies above its target. After the fourth trial the code is held and `done` rises.
 
 | Port | Direction | Description |
 |---|---|---|
 | `clk` | in | Host clock, 50 MHz |
-| `rst_n` | in | Reset, active low: code 8, `done`, `auto_zero` and `far_top` low. It asserts at once and must be released in step with `clk` |
+| `rst_n` | in | Reset, active low: code 8, `done` and `far_top` low, `auto_zero` high. It asserts at once and must be released in step with `clk` |
 | `start` | in | One-cycle pulse, synchronous to `clk` |
 | `self_trim` | in | High: the search drives the trim pins. Low: the host does. Synchronous to `clk` |
 | `host_trim[3:0]` | in | The host's code, on the trim pins while `self_trim` is low |
 | `higher` | in | Comparator, high while its input lies above the one stored at the far code, asynchronous |
 | `trim[3:0]` | out | The host's code, or the far and trial codes during a search and then the result |
-| `auto_zero` | out | High while the comparator stores its input at the far code |
+| `auto_zero` | out | High while the comparator stores its input at the far code, and outside a search |
 | `far_top` | out | High through a trial read against code 15 |
 | `done` | out | High from the end of a search until the next start |
 
