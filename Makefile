@@ -1,6 +1,6 @@
 # Rutmix build, simulation and checks
 
-CELLS := lna mixer_core if_buffer bias
+CELLS := lna mixer_core if_buffer bias trim_comparator
 NETLISTS := $(CELLS:%=build/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3

@@ -2,5 +2,6 @@
 .include $ROOT/build/lna.spice
 .include $ROOT/build/if_buffer.spice
 .include $ROOT/build/bias.spice
+.include $ROOT/build/trim_comparator.spice
 .include lo_ft.sp
 .end

@@ -66,6 +66,9 @@ Xbalun_lo lo_primary vss lo_p lo_n vb_lo balun l=100p f=55g q=10 k=0.8 kh=0.9 cw
 * IF buffer
 Xif vdd vss if_tank_p if_tank_n if_p if_n i_if if_buffer
 
+* Trim comparator, reading Q1's base against the target string
+Xcomparator vdd vdd_ctrl vss sense target target_tap far_top auto_zero higher trim_comparator
+
 * Bias
 Xbias vdd vss trim0 trim1 trim2 trim3 gain_hi vb_q1 vb_q3 vdd_lna twin i_rf i_lo i_if vb_lo target target_tap bias
 .ends rutmix

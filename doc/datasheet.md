@@ -25,8 +25,12 @@ The LNA has two npn13G2 cascode stages. Its first stage is matched to 50 ohm thr
 | `if_p`, `if_n` | out | IF into 100 ohm differential, equal DC levels |
 | `trim[3:0]` | in | LNA bias trim code at `vdd_ctrl` levels, 8 from reset |
 | `gain_hi` | in | 1 selects the high range (far targets), 0 the low range |
+| `auto_zero` | in | From the search: the trim comparator stores its input while high |
+| `far_top` | in | From the search: the comparator reads the target's tap while high |
+| `higher` | out | To the search: the comparator's bit, at `vdd_ctrl` levels |
 | `vdd_lna` | supply | LNA collectors, kept apart so that the trim can read the LNA's current |
 | `vdd` | supply | Everything else |
+| `vdd_ctrl` | supply | The host's logic supply, for the comparator's output stage |
 | `vss` | ground | |
 
 ## Operating conditions
@@ -44,9 +48,13 @@ The control pins take CMOS levels of `vdd_ctrl`, and the benches drive them thro
 
 ## Trim
 
-At a fixed code the kit's HBT corner moves the LNA's gain at 60 GHz by about 2 dB, and the trim code brings it back. The code is found from a DC sweep of the 16 codes with the RF and LO off. At each code we read the current into `vdd_lna`, Q1's base-emitter and collector-emitter voltages and the supply. The trim routine (`python3 -m rutmix.trim SWEEP TEMP_C`) then takes Q1's share of the current from the DAC's law, a fixed current plus one that grows by the DAC's ratio a code, and Q1's series resistance from the Vbe span over the sweep, with its self-heating added back. The code is the first whose 1/gm + 3.6 r_series of Q1 falls to the target or below. The target is 47.3 ohm at the typical resistor corner and follows the kit resistor to the power 0.25. The routine reads that resistor from the sweep as Vt over Q1's code-0 current, since the DAC's unit is Vt ln 8 over an rppd. A sweep that is not 16 finite readings with a rising current is refused, and a code more than half a step beyond either end is reported as clipped. The routine uses the sweep and the temperature alone, never the corner's name.
+At a fixed code the kit's HBT corner moves the LNA's gain at 60 GHz by about 2 dB, and the trim code brings it back. The code follows Q1's chord resistance, the change of its base voltage between two codes over the change of its current, which holds its series resistance and the mean of its 1/gm over the two currents. The chip compares it with a target made by a copy of the DAC's current in a string of rppd with an rsil foot, so both sides scale with the same current and no temperature is needed. Trial codes 9 to 15 are read against code 0 on the whole string, and trial codes 0 to 8 against code 15 on a tap at 0.678 of it. The code is the one that the successive approximation finds from those decisions.
 
-The law was fitted on tt, ss_cold and ff_hot, the corners that the sign-off held then, and the eight crossings of the specification's ranges, and every other condition of the worst-combination record is held out (`doc/crossings.md`). The routine picks code 6 at tt, 13 at ss_cold, 12 at ss_hot, 2 at ff_cold and 2 at ff_hot, none clipped, on the extracted LNA and core. The slowest conditions run out of code, because their LNA gain stops rising with current near the top of the DAC, and the fastest sit at code 2, where Q1 runs below the current that the match was set for. Both ends miss a row, as the limits below say.
+The trim comparator (`xschem/trim_comparator.sch`) reads Q1's base behind a 5.3 kohm rppd and the target or its tap, through 1 pF capacitors whose outer plates stay on the inputs. While `auto_zero` is high a chain of auto-zeroed PMOS stages stores its own offsets with the far code applied, and when the trial code follows, `higher` tells whether Q1's base less the target has risen. Outside a search the comparator rests in auto-zero.
+
+The same decisions come from a DC sweep of the 16 codes with the RF and LO off, in which we read Q1's base and the two target nodes at each code (`python3 -m rutmix.trim SWEEP`). Routine and chip therefore agree by construction, and the trim loop bench shows it on transistors. A host can take the sweep and run the routine only in simulation, because Q1's base and the target nodes have no pins. On silicon only the chip's own search can read them, and the host sees its result on the trim pins and `done`.
+
+The string was sized on the exploration records of the LNA work and then on the trim cases (`make trim_cases`), with both passive crossings among them, as the note 'The trim law on chip' describes. The routine picks code 7 at tt, 11 at ss_cold, 12 at ss_hot, 0 at ff_cold and 1 at ff_hot on the extracted LNA and core. The slowest conditions still miss the gain, and the fastest sit at codes 0 and 1, where Q1 runs below the current that the match was set for. Both ends miss a row, as the limits below say.
 
 ### Trim DAC
 
@@ -84,7 +92,7 @@ The far phase and the trial phase each last `SETTLE_CYCLES` cycles (20, 400 ns a
 
 The host and the search share the trim pins. With `self_trim` low the pins follow `host_trim[3:0]`, and a start is ignored. With it high they carry the search's code, which is 8 from reset until a search ends and then its result. One flop samples `self_trim` and selects the pins' source, so they change owner on a clock edge and not between edges. A search whose `self_trim` falls stops, and its code returns to 8 with `done` low. A held result and `done` stay while the host has the pins, and come back with them. In reset the pins carry code 8 whatever `self_trim` is, and the host takes them on the first clock edge after reset.
 
-The comparator that the search reads is not built. The routine's law needs Q1's series resistance, and we have found no one-bit reading that gives it to within one code at every corner (see the limits below). Until a comparator exists, the host runs the routine from the DC sweep and writes the code to `host_trim[3:0]` with `self_trim` low.
+On transistors the search runs in Icarus inside ngspice and drives the bias cell, the LNA and the comparator, with the RF and LO off. It finds the routine's code at all five corners (trim loop bench). Its timing was not tightened from the 20 settle cycles of the plan.
 
 ## Results
 

@@ -1,0 +1,28 @@
+# The trim law on chip
+
+The host's law compared Q1's 1/gm at the trial code plus 3.6 times its series resistance with a target that followed the kit resistor to the power 0.25. A comparator cannot build that: 1/gm at a code needs Vt over the code's current, and the weight of 3.6 needs Vt ln of a current ratio subtracted with the same weight, which a sampled comparator can only do with a second diode and a code-dependent PTAT term.
+
+## What the chip decides
+
+The comparator reads Q1's base, behind a 5.3 kohm rppd, and a copy of the trim DAC's current in a string of rppd with an rsil foot. Before each trial the search applies a far code and the comparator stores X = V(base) - V(target) there. At the trial code it flags whether X has risen. A rise means that Q1's chord resistance between the two codes, (Vbe difference + emitter drop) over the current difference, lies above the target. The chord holds Q1's series resistance with a weight of 1 and the mean of 1/gm over the two currents, so no Vt term and no temperature is needed.
+
+Trials 9 to 15 are read against code 0 on the whole string. Trials 0 to 8 are read against code 15 on a tap at 0.678 of it, since against code 0 the lowest trials see a current difference of a tenth of a milliampere and a code is worth under 0.4 mV there. Against code 15 the chord is smaller, which the tap makes up for. The search flips its decision for the trials read against code 15, where the current falls.
+
+The routine in `rutmix/trim.py` reads the same three nodes from the sweep and makes the same decisions, so routine and chip agree by construction. The trim loop bench shows it on transistors.
+
+## Fit
+
+We fitted the string's size, its tap and the seam between the two far codes on the exploration records of the LNA work (the 21 conditions of its baseline, extracted LNA and core), then on the trim cases made with the string in place. Each condition is judged by the margin of its 58, 60 and 62 GHz gains to 12 and 15 dB and of S11 to -10 dB at the code that the law picks.
+
+| Law | Least margin, 9 conditions that a code can meet |
+|---|---|
+| Host law, 1/gm + 3.6 r_series against 47.3 ohm times the kit resistor to the power 0.25 | -0.19 dB |
+| Chord against code 0 alone, weight 1 | -1.06 dB |
+| Chord, trials 0 to 7 against code 15 on a 0.70 tap | -0.21 dB |
+| Chord, trials 0 to 8 against code 15 on a 0.678 tap (built) | +0.06 dB on the trim cases |
+
+The seam at 7 put tt's own crossing on the seam, where one trial at 0.17 mV decided between codes 7 and 10. With the seam at 8 every trial on the search's path at tt, ss_cold and ff_hot clears the threshold by at least 0.34 mV. The law picks code 7 at tt, 11 at ss_cold, 12 at ss_hot, 0 at ff_cold and 1 at ff_hot. The rsil foot, a tenth of the string, moves the target with rsil's corner and heat and was the best blend of the kinds tried.
+
+## What it leaves
+
+A 2 % error in the string or its tap costs up to 0.8 dB at the slowest or fastest condition that any code can meet, because the window is that narrow. The fast corners now trim to codes 0 and 1 and the slow ones to 11 to 13, so the plan's codes 2 to 13 and its headroom at each end are not reached.
