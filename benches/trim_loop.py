@@ -3,9 +3,12 @@ trim comparator, then the chain runs at the code that it found."""
 import shutil
 import subprocess
 
+import numpy as np
+
 from chain import ROOT, Run, trim_sweep
 from rx import RF_DBM, chain
 from rutmix.measure import conversion_gain_db, emf_peak
+from rutmix.settling import phases, settle_time
 from rutmix.trim import trim
 
 CLOCK_PERIOD = 20e-9
@@ -18,7 +21,11 @@ RESET_RELEASE = 200e-9
 START = 600e-9
 SEARCH_SOURCES = [ROOT / "rtl/trim_search.sv", ROOT / "benches/trim_loop_top.sv"]
 IMAGE = "trim_loop.vvp"
-SEARCH_PINS = ["trim3", "trim2", "trim1", "trim0", "done", "auto_zero", "far_top"]
+WAVES = ["v(sense)", "v(target)", "v(target_tap)", "v(far_top)", "v(auto_zero)",
+         "v(trim0)", "v(trim1)", "v(trim2)", "v(trim3)"]
+# A code is worth 0.34 mV or more of comparator input on the search's path at tt, ss_cold and
+# ff_hot, so settling to 20 uV holds every decision to a twentieth of a code
+SETTLE_TOLERANCE = 20e-6
 
 
 def compile_search(run):
@@ -78,15 +85,41 @@ def loop_lines(run, stop):
         "[trim3 trim2 trim1 trim0 done auto_zero far_top] to_pins",
         ".options method=gear reltol=1e-4",
         ".control",
-        "save v(trim0) v(trim1) v(trim2) v(trim3) v(done) v(sense) v(target) v(higher) v(auto_zero) "
-        "i(Vdd) i(Vctrl)",
+        "save v(done) v(higher) " + " ".join(WAVES),
         f"tran 1n {stop:g} uic",
+        "wrdata waves.txt " + " ".join(WAVES),
     ]
     for pin in ("trim0", "trim1", "trim2", "trim3", "done"):
         lines.append(f"meas tran {pin}_end find v({pin}) at={stop:g}")
     lines.append(f"meas tran done_at when v(done)={ctrl / 2:g} rise=1")
     lines += ["echo $&trim0_end $&trim1_end $&trim2_end $&trim3_end $&done_end $&done_at > loop.txt", ".endc"]
     return lines
+
+
+def settling(run, start, stop):
+    """Worst settling of the comparator's input over the far phases, up to the fall of
+    auto_zero, and over the trial phases, in seconds."""
+    waves = run.data("waves", WAVES)
+    time = waves["x"]
+    half = run.vdd_ctrl / 2
+    top = waves["v(far_top)"] > half
+    selected = waves["v(sense)"] - np.where(top, waves["v(target_tap)"], waves["v(target)"])
+    code = sum((waves[f"v(trim{bit})"] > half).astype(int) << bit for bit in range(4))
+    zeroing = waves["v(auto_zero)"] > half
+    far, trial = [], []
+    for begin, end, _ in phases(time, code, start, stop):
+        inside = (time > begin) & (time < end)
+        if not inside.any():
+            raise SystemExit(f"loop: no sample inside the phase from {begin:g} to {end:g} s")
+        falls = np.nonzero(inside & ~zeroing)[0]
+        # each window stops two edges short of the next switching, which the record holds mid-edge
+        if zeroing[inside][0] and len(falls):
+            far.append(settle_time(time, selected, begin, time[falls[0]] - 2 * EDGE, SETTLE_TOLERANCE))
+        elif not zeroing[inside].any():
+            trial.append(settle_time(time, selected, begin, end - 2 * EDGE, SETTLE_TOLERANCE))
+    if len(far) != TRIALS or len(trial) != TRIALS:
+        raise SystemExit(f"loop: found {len(far)} far and {len(trial)} trial phases, not {TRIALS} each")
+    return max(far), max(trial)
 
 
 def main():
@@ -108,6 +141,7 @@ def main():
     if levels[4] < half:
         raise SystemExit("loop: the search did not raise done")
     code = sum(1 << bit for bit in range(4) if levels[bit] > half)
+    far_settle, trial_settle = settling(run, START, levels[5])
 
     # the chain at the code that the chip found
     gain = conversion_gain_db(chain(run, code, True)["out"], emf_peak(RF_DBM))
@@ -115,6 +149,8 @@ def main():
     print(f"routine_code = {picked.code}")
     print(f"loop_code = {code}")
     print(f"search_us = {(levels[5] - START) * 1e6:.4g}")
+    print(f"far_settle_ns = {far_settle * 1e9:.4g}")
+    print(f"trial_settle_ns = {trial_settle * 1e9:.4g}")
     print(f"code_error = {code - picked.code}")
     print(f"loop_gain_db = {gain:.4g}")
 

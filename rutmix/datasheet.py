@@ -37,6 +37,8 @@ SOURCES = {
     "core": "extracted core",
     "match": "extracted LNA",
     "startup": "schematic",
+    "trim_comparator": "schematic",
+    "trim_loop": "extracted LNA and core",
     "model": "model, its parameters from the extracted LNA and core",
     "trim_rtl": "RTL",
     "trim_flow": "routed",

@@ -13,18 +13,18 @@ C {ipin.sym} -400 200 0 0 {name=p6 lab=target_tap}
 C {ipin.sym} -400 240 0 0 {name=p7 lab=far_top}
 C {ipin.sym} -400 280 0 0 {name=p8 lab=auto_zero}
 C {opin.sym} -400 320 0 0 {name=p9 lab=higher}
-T {Bias: a PMOS diode over RB sets the 5 uA unit of every source} -20 -60 0 0 0.3 0.3 {}
+T {Bias: a PMOS diode over RB sets the unit current of every source} -20 -60 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 60 0 0 {name=MPB w=20u l=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 60 0 0 {name=l2 lab=pbias}
 C {lab_pin.sym} 20 90 0 1 {name=l3 lab=pbias}
 C {lab_pin.sym} 20 60 0 1 {name=l4 lab=vdd}
-T {bias diode, 5 uA at tt} -20 -15 0 0 0.2 0.2 {}
+T {bias diode, the 5 uA unit at tt} -20 -15 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 420 60 0 0 {name=RB w=0.5u l=250u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 30 0 0 {name=l5 lab=pbias}
 C {lab_pin.sym} 420 90 0 0 {name=l6 lab=vss}
-T {(vdd - Vsg) / RB, so the loads' drop} 400 -35 0 0 0.2 0.2 {}
-T {follows vdd only partly} 400 -15 0 0 0.2 0.2 {}
+T {(vdd - Vsg) / RB, 4.0 to 7.0 uA} 400 -35 0 0 0.2 0.2 {}
+T {over the corners} 400 -15 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 60 0 0 {name=MPCM w=20u l=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 30 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 820 60 0 0 {name=l8 lab=pbias}
@@ -34,8 +34,8 @@ T {5 uA into RCM} 820 -15 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1260 60 0 0 {name=RCM w=0.5u l=117u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 30 0 0 {name=l11 lab=vcm}
 C {lab_pin.sym} 1260 90 0 0 {name=l12 lab=vss}
-T {vcm near 0.3 V, the pairs' gate level} 1240 -35 0 0 0.2 0.2 {}
-T {while auto_zero = 1} 1240 -15 0 0 0.2 0.2 {}
+T {vcm of 0.26 to 0.38 V, the gates'} 1240 -35 0 0 0.2 0.2 {}
+T {level while auto_zero = 1} 1240 -15 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 280 0 0 {name=CCM model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 250 0 0 {name=l13 lab=vcm}
 C {lab_pin.sym} 0 310 0 0 {name=l14 lab=vss}
@@ -106,8 +106,8 @@ T {target while far_top = 0} 400 985 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 840 1060 0 0 {name=C1A model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 840 1030 0 0 {name=l55 lab=g1a}
 C {lab_pin.sym} 840 1090 0 0 {name=l56 lab=sense}
-T {1 pF, outer plate on sense: sqrt(kT/C) = 64 uV} 820 965 0 0 0.2 0.2 {}
-T {at 27 C, 91 uV across both inputs} 820 985 0 0 0.2 0.2 {}
+T {1 pF, outer plate on sense: kT/C of} 820 965 0 0 0.2 0.2 {}
+T {64 uV rms at 27 C, 91 uV over both inputs} 820 985 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1260 1060 0 0 {name=C1B model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1260 1030 0 0 {name=l57 lab=g1b}
 C {lab_pin.sym} 1260 1090 0 0 {name=l58 lab=target_sel}
@@ -119,13 +119,15 @@ C {lab_pin.sym} 20 1310 0 1 {name=l59 lab=g1a}
 C {lab_pin.sym} -20 1340 0 0 {name=l60 lab=az}
 C {lab_pin.sym} 20 1370 0 1 {name=l61 lab=vcm}
 C {lab_pin.sym} 20 1340 0 1 {name=l62 lab=vss}
-T {closes stage 1 on vcm, tau 25 ns on 1 pF} -20 1265 0 0 0.2 0.2 {}
+T {0.5 um, so its charge on 1 pF is} -20 1245 0 0 0.2 0.2 {}
+T {small and alike on both sides} -20 1265 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 1340 0 0 {name=MS1B w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 1310 0 1 {name=l63 lab=g1b}
 C {lab_pin.sym} 400 1340 0 0 {name=l64 lab=az}
 C {lab_pin.sym} 440 1370 0 1 {name=l65 lab=vcm}
 C {lab_pin.sym} 440 1340 0 1 {name=l66 lab=vss}
-T {closes stage 1 on vcm, tau 25 ns on 1 pF} 400 1265 0 0 0.2 0.2 {}
+T {0.5 um, so its charge on 1 pF is} 400 1245 0 0 0.2 0.2 {}
+T {small and alike on both sides} 400 1265 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 1340 0 0 {name=MS2A w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 1310 0 1 {name=l67 lab=g2a}
 C {lab_pin.sym} 820 1340 0 0 {name=l68 lab=az}
@@ -174,7 +176,7 @@ C {lab_pin.sym} 400 1780 0 0 {name=l96 lab=az}
 C {lab_pin.sym} 440 1810 0 1 {name=l97 lab=vcm}
 C {lab_pin.sym} 440 1780 0 1 {name=l98 lab=vss}
 T {stores stage 4's output offset on C5B} 400 1705 0 0 0.2 0.2 {}
-T {Preamplifier stage 1: PMOS pair, rppd loads, gain of about 8} -20 1940 0 0 0.3 0.3 {}
+T {Preamplifier stage 1: PMOS pair on rppd loads, gain of 7 to 9} -20 1940 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2060 0 0 {name=MPT1 w=40u l=2u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2030 0 1 {name=l99 lab=vdd}
 C {lab_pin.sym} -20 2060 0 0 {name=l100 lab=pbias}
@@ -186,7 +188,8 @@ C {lab_pin.sym} 440 2030 0 1 {name=l103 lab=s1}
 C {lab_pin.sym} 400 2060 0 0 {name=l104 lab=g1a}
 C {lab_pin.sym} 440 2090 0 1 {name=l105 lab=o1a}
 C {lab_pin.sym} 440 2060 0 1 {name=l106 lab=s1}
-T {weak inversion, gm/Id near 20;} 400 1965 0 0 0.2 0.2 {}
+T {weak inversion; 20 um2 gives 1.4 mV} 400 1945 0 0 0.2 0.2 {}
+T {sigma of offset, which C2 stores} 400 1965 0 0 0.2 0.2 {}
 T {well on the source for headroom} 400 1985 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 2060 0 0 {name=MP1B w=40u l=0.5u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 2030 0 1 {name=l107 lab=s1}
@@ -197,20 +200,21 @@ T {matched half} 820 1985 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1260 2060 0 0 {name=R1A w=0.5u l=176u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 2030 0 0 {name=l111 lab=o1a}
 C {lab_pin.sym} 1260 2090 0 0 {name=l112 lab=vss}
-T {90 kohm, 0.45 V drop at tt} 1240 1985 0 0 0.2 0.2 {}
+T {90 kohm: 0.39 to 0.57 V of drop} 1240 1985 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 2280 0 0 {name=R1B w=0.5u l=176u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 2250 0 0 {name=l113 lab=o1b}
 C {lab_pin.sym} 0 2310 0 0 {name=l114 lab=vss}
-T {90 kohm, 0.45 V drop at tt} -20 2205 0 0 0.2 0.2 {}
+T {90 kohm: 0.39 to 0.57 V of drop} -20 2205 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 420 2280 0 0 {name=C2A model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 420 2250 0 0 {name=l115 lab=g2a}
 C {lab_pin.sym} 420 2310 0 0 {name=l116 lab=o1a}
-T {0.2 pF, output offset storage} 400 2205 0 0 0.2 0.2 {}
+T {0.2 pF holds stage 1's output offset;} 400 2185 0 0 0.2 0.2 {}
+T {its kT/C is 16 uV at the input} 400 2205 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 840 2280 0 0 {name=C2B model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 840 2250 0 0 {name=l117 lab=g2b}
 C {lab_pin.sym} 840 2310 0 0 {name=l118 lab=o1b}
 T {0.2 pF, output offset storage} 820 2205 0 0 0.2 0.2 {}
-T {Preamplifier stage 2: PMOS pair, rppd loads, gain of about 8} -20 2440 0 0 0.3 0.3 {}
+T {Preamplifier stage 2: PMOS pair on rppd loads, gain of 7 to 9} -20 2440 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2560 0 0 {name=MPT2 w=40u l=2u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2530 0 1 {name=l119 lab=vdd}
 C {lab_pin.sym} -20 2560 0 0 {name=l120 lab=pbias}
@@ -222,7 +226,8 @@ C {lab_pin.sym} 440 2530 0 1 {name=l123 lab=s2}
 C {lab_pin.sym} 400 2560 0 0 {name=l124 lab=g2a}
 C {lab_pin.sym} 440 2590 0 1 {name=l125 lab=o2a}
 C {lab_pin.sym} 440 2560 0 1 {name=l126 lab=s2}
-T {weak inversion, gm/Id near 20;} 400 2465 0 0 0.2 0.2 {}
+T {half stage 1's width, so that C2} 400 2445 0 0 0.2 0.2 {}
+T {couples 0.78 of the last output} 400 2465 0 0 0.2 0.2 {}
 T {well on the source for headroom} 400 2485 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 2560 0 0 {name=MP2B w=20u l=0.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 2530 0 1 {name=l127 lab=s2}
@@ -233,11 +238,11 @@ T {matched half} 820 2485 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1260 2560 0 0 {name=R2A w=0.5u l=176u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 2530 0 0 {name=l131 lab=o2a}
 C {lab_pin.sym} 1260 2590 0 0 {name=l132 lab=vss}
-T {90 kohm, 0.45 V drop at tt} 1240 2485 0 0 0.2 0.2 {}
+T {90 kohm: 0.39 to 0.57 V of drop} 1240 2485 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 2780 0 0 {name=R2B w=0.5u l=176u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 2750 0 0 {name=l133 lab=o2b}
 C {lab_pin.sym} 0 2810 0 0 {name=l134 lab=vss}
-T {90 kohm, 0.45 V drop at tt} -20 2705 0 0 0.2 0.2 {}
+T {90 kohm: 0.39 to 0.57 V of drop} -20 2705 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 420 2780 0 0 {name=C3A model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 420 2750 0 0 {name=l135 lab=g3a}
 C {lab_pin.sym} 420 2810 0 0 {name=l136 lab=o2a}
@@ -246,7 +251,7 @@ C {sg13g2_pr/cap_cmim.sym} 840 2780 0 0 {name=C3B model=cap_cmim w=11.5u l=11.5u
 C {lab_pin.sym} 840 2750 0 0 {name=l137 lab=g3b}
 C {lab_pin.sym} 840 2810 0 0 {name=l138 lab=o2b}
 T {0.2 pF, output offset storage} 820 2705 0 0 0.2 0.2 {}
-T {Preamplifier stage 3: PMOS pair, rppd loads, gain of about 8} -20 2940 0 0 0.3 0.3 {}
+T {Preamplifier stage 3: PMOS pair on rppd loads, gain of 7 to 9} -20 2940 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 3060 0 0 {name=MPT3 w=40u l=2u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3030 0 1 {name=l139 lab=vdd}
 C {lab_pin.sym} -20 3060 0 0 {name=l140 lab=pbias}
@@ -258,7 +263,8 @@ C {lab_pin.sym} 440 3030 0 1 {name=l143 lab=s3}
 C {lab_pin.sym} 400 3060 0 0 {name=l144 lab=g3a}
 C {lab_pin.sym} 440 3090 0 1 {name=l145 lab=o3a}
 C {lab_pin.sym} 440 3060 0 1 {name=l146 lab=s3}
-T {weak inversion, gm/Id near 20;} 400 2965 0 0 0.2 0.2 {}
+T {half stage 1's width, so that C3} 400 2945 0 0 0.2 0.2 {}
+T {couples 0.78 of the last output} 400 2965 0 0 0.2 0.2 {}
 T {well on the source for headroom} 400 2985 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 3060 0 0 {name=MP3B w=20u l=0.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 3030 0 1 {name=l147 lab=s3}
@@ -269,11 +275,11 @@ T {matched half} 820 2985 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1260 3060 0 0 {name=R3A w=0.5u l=176u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 3030 0 0 {name=l151 lab=o3a}
 C {lab_pin.sym} 1260 3090 0 0 {name=l152 lab=vss}
-T {90 kohm, 0.45 V drop at tt} 1240 2985 0 0 0.2 0.2 {}
+T {90 kohm: 0.39 to 0.57 V of drop} 1240 2985 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 3280 0 0 {name=R3B w=0.5u l=176u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 3250 0 0 {name=l153 lab=o3b}
 C {lab_pin.sym} 0 3310 0 0 {name=l154 lab=vss}
-T {90 kohm, 0.45 V drop at tt} -20 3205 0 0 0.2 0.2 {}
+T {90 kohm: 0.39 to 0.57 V of drop} -20 3205 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 420 3280 0 0 {name=C4A model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 420 3250 0 0 {name=l155 lab=g4a}
 C {lab_pin.sym} 420 3310 0 0 {name=l156 lab=o3a}
@@ -282,7 +288,7 @@ C {sg13g2_pr/cap_cmim.sym} 840 3280 0 0 {name=C4B model=cap_cmim w=11.5u l=11.5u
 C {lab_pin.sym} 840 3250 0 0 {name=l157 lab=g4b}
 C {lab_pin.sym} 840 3310 0 0 {name=l158 lab=o3b}
 T {0.2 pF, output offset storage} 820 3205 0 0 0.2 0.2 {}
-T {Preamplifier stage 4: PMOS pair, rppd loads, gain of about 8} -20 3440 0 0 0.3 0.3 {}
+T {Preamplifier stage 4: PMOS pair on rppd loads, gain of 7 to 9} -20 3440 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 3560 0 0 {name=MPT4 w=40u l=2u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3530 0 1 {name=l159 lab=vdd}
 C {lab_pin.sym} -20 3560 0 0 {name=l160 lab=pbias}
@@ -294,7 +300,8 @@ C {lab_pin.sym} 440 3530 0 1 {name=l163 lab=s4}
 C {lab_pin.sym} 400 3560 0 0 {name=l164 lab=g4a}
 C {lab_pin.sym} 440 3590 0 1 {name=l165 lab=o4a}
 C {lab_pin.sym} 440 3560 0 1 {name=l166 lab=s4}
-T {weak inversion, gm/Id near 20;} 400 3465 0 0 0.2 0.2 {}
+T {half stage 1's width, so that C4} 400 3445 0 0 0.2 0.2 {}
+T {couples 0.78 of the last output} 400 3465 0 0 0.2 0.2 {}
 T {well on the source for headroom} 400 3485 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 3560 0 0 {name=MP4B w=20u l=0.5u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 3530 0 1 {name=l167 lab=s4}
@@ -305,11 +312,11 @@ T {matched half} 820 3485 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1260 3560 0 0 {name=R4A w=0.5u l=176u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 3530 0 0 {name=l171 lab=o4a}
 C {lab_pin.sym} 1260 3590 0 0 {name=l172 lab=vss}
-T {90 kohm, 0.45 V drop at tt} 1240 3485 0 0 0.2 0.2 {}
+T {90 kohm: 0.39 to 0.57 V of drop} 1240 3485 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 3780 0 0 {name=R4B w=0.5u l=176u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 3750 0 0 {name=l173 lab=o4b}
 C {lab_pin.sym} 0 3810 0 0 {name=l174 lab=vss}
-T {90 kohm, 0.45 V drop at tt} -20 3705 0 0 0.2 0.2 {}
+T {90 kohm: 0.39 to 0.57 V of drop} -20 3705 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 420 3780 0 0 {name=C5A model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 420 3750 0 0 {name=l175 lab=g5a}
 C {lab_pin.sym} 420 3810 0 0 {name=l176 lab=o4b}
@@ -331,15 +338,15 @@ C {lab_pin.sym} 440 4030 0 1 {name=l183 lab=s5}
 C {lab_pin.sym} 400 4060 0 0 {name=l184 lab=g5a}
 C {lab_pin.sym} 440 4090 0 1 {name=l185 lab=d5a}
 C {lab_pin.sym} 440 4060 0 1 {name=l186 lab=s5}
-T {small pair, little Miller} 400 3965 0 0 0.2 0.2 {}
-T {capacitance on its gates} 400 3985 0 0 0.2 0.2 {}
+T {small pair; its offset is divided} 400 3965 0 0 0.2 0.2 {}
+T {by the 1300 of gain ahead of it} 400 3985 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 4060 0 0 {name=MP5B w=4u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 4030 0 1 {name=l187 lab=s5}
 C {lab_pin.sym} 820 4060 0 0 {name=l188 lab=g5b}
 C {lab_pin.sym} 860 4090 0 1 {name=l189 lab=out_last}
 C {lab_pin.sym} 860 4060 0 1 {name=l190 lab=s5}
-T {small pair, little Miller} 820 3965 0 0 0.2 0.2 {}
-T {capacitance on its gates} 820 3985 0 0 0.2 0.2 {}
+T {small, so its Miller capacitance} 820 3965 0 0 0.2 0.2 {}
+T {takes little of C5B's signal} 820 3985 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1260 4060 0 0 {name=MN5A w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 4030 0 1 {name=l191 lab=d5a}
 C {lab_pin.sym} 1240 4060 0 0 {name=l192 lab=d5a}

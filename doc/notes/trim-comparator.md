@@ -14,4 +14,4 @@ The cause is that the code follows the HBT corner through Q1's series resistance
 
 A comparator can read the law itself, as I_Q1 (23.9 ohm - 1.55 r_series) against Vt at the trial code. One code then moves its input by 1.49 mV at ss_cold, while the 1.55 r_series term that its side must build is 81 mV there. Built from a replica HBT, that term carries the kit's 2.6 mV of Vbe mismatch for each instance, weighted by 1.55, which is near three codes at one sigma. An average of 16 separate instances still leaves 0.7 of a code at one sigma and two codes at three. Reading Q1 itself avoids the replica but needs Q1's Vbe sampled at two codes and a comparator that cancels its own offset to well under a millivolt, which is a switched-capacitor block with its own phases.
 
-The comparator was therefore left unbuilt at first. It now reads the law that the note 'The trim law on chip' describes, Q1's chord resistance to a far code, which needs Q1's base sampled at two codes and a comparator that cancels its own offset, and no replica.
+The comparator was therefore left unbuilt at first. It now reads the law that the note 'The trim law on chip' describes, Q1's chord resistance to a far code, which needs Q1's base sampled at two codes and a comparator that cancels its own offset, and no replica. The note 'The trim comparator's offset after auto-zero' gives its design.
