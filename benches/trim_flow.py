@@ -11,7 +11,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from rutmix.flow_reports import ReportError, flow_figures  # noqa: E402
+from rutmix.flow_reports import ReportError, flow_figures, stage_paths, worst_power_mw  # noqa: E402
 
 
 def main():
@@ -33,6 +33,10 @@ def main():
     # figures
     try:
         figures = flow_figures(work)
+
+        # The flow's power is at the 20 ns (50 MHz) clock of flow/trim_search.sdc,
+        # vectorless, with OpenSTA's default activity on the inputs.
+        figures["search_power_mw"] = worst_power_mw(stage_paths(work)["finish_report"])
     except ReportError as error:
         sys.exit(f"trim_flow: {error}")
     print("\n".join(line for line in lines if line.startswith("trim_search flow:")))

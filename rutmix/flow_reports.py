@@ -1,4 +1,4 @@
-"""Route violations and worst slacks from the final reports of the stock OpenROAD flow."""
+"""Route violations, worst slacks and power from the final reports of the stock OpenROAD flow."""
 import json
 import math
 from pathlib import Path
@@ -11,6 +11,10 @@ SLACK_TOLERANCE_NS = 1e-3
 
 # OpenSTA reports an unconstrained check as a slack of about 1e30
 UNCONSTRAINED_NS = 1e6
+
+# report_power prints three significant figures, so the Total column can differ
+# from the sum of internal, switching and leakage power by a part in a few hundred
+POWER_SUM_TOLERANCE = 0.01
 
 
 class ReportError(ValueError):
@@ -106,6 +110,88 @@ def worst_slack(slacks, check, corners=CORNERS):
     return min(values)
 
 
+def report_section(path, title):
+    """Lines of one section of an ORFS report, from its banner title to the next banner."""
+    lines = read_text(path).splitlines()
+    starts = [
+        index for index in range(1, len(lines))
+        if lines[index].strip() == title and lines[index - 1].startswith("=====")
+    ]
+    if not starts:
+        raise ReportError(f"{path}: no section {title!r}")
+    if len(starts) > 1:
+        raise ReportError(f"{path}: section {title!r} given twice")
+    first = starts[0] + 1
+    if first >= len(lines) or not lines[first].startswith("-----"):
+        raise ReportError(f"{path}: section {title!r} has no rule under its title")
+    section = []
+    for number in range(first + 1, len(lines)):
+        if lines[number].startswith("====="):
+            break
+        section.append((number + 1, lines[number]))
+    return section
+
+
+def power_total(path, number, line):
+    """Total power in W from a report_power line 'Total INTERNAL SWITCHING LEAKAGE TOTAL PERCENT'."""
+    words = line.split()
+    if len(words) != 6 or words[0] != "Total" or words[5] != "100.0%":
+        raise ReportError(f"{path}:{number}: unexpected Total line {line.strip()!r}")
+    try:
+        internal, switching, leakage, total = (float(word) for word in words[1:5])
+    except ValueError:
+        raise ReportError(f"{path}:{number}: power is not a number: {line.strip()!r}") from None
+    parts = (internal, switching, leakage)
+    if not all(math.isfinite(value) and value >= 0 for value in parts) or not (math.isfinite(total) and total > 0):
+        raise ReportError(f"{path}:{number}: no positive finite power: {line.strip()!r}")
+    if abs(sum(parts) - total) > POWER_SUM_TOLERANCE * total:
+        raise ReportError(f"{path}:{number}: total {total:g} W is not the sum of its parts: {line.strip()!r}")
+    return total
+
+
+def read_corner_power(path, corners=CORNERS, title="finish report_power"):
+    """Total power in W of each corner, from the report_power section of the finish report.
+
+    The section holds a block per corner, opened by 'Corner: NAME', with a
+    header in watts and one Total line.
+    """
+    totals = {}
+    corner = None
+    watts = False
+    for number, line in report_section(path, title):
+        words = line.split()
+        if line.startswith("Corner:"):
+            if len(words) != 2 or words[1] not in corners:
+                raise ReportError(f"{path}:{number}: unexpected corner {line.strip()!r}")
+            if corner is not None and corner not in totals:
+                raise ReportError(f"{path}: no Total line for corner {corner}")
+            corner = words[1]
+            if corner in totals:
+                raise ReportError(f"{path}:{number}: corner {corner} given twice")
+            watts = False
+        elif corner is None:
+            if line.strip():
+                raise ReportError(f"{path}:{number}: power line before any corner: {line.strip()!r}")
+        elif "Power (" in line:
+            watts = line.split("Power (", 1)[1].startswith("Watts)")
+        elif words and words[0] == "Total":
+            if corner in totals:
+                raise ReportError(f"{path}:{number}: second Total line for corner {corner}")
+            if not watts:
+                raise ReportError(f"{path}:{number}: corner {corner} does not give its power in watts")
+            totals[corner] = power_total(path, number, line)
+    missing = [corner for corner in corners if corner not in totals]
+    if missing:
+        raise ReportError(f"{path}: no total power for corner {', '.join(missing)}")
+    return totals
+
+
+def worst_power_mw(path, corners=CORNERS):
+    """The largest total power over the corners, in mW."""
+    totals = read_corner_power(path, corners)
+    return 1e3 * max(totals[corner] for corner in corners)
+
+
 def stage_paths(work, design="trim_search", platform="ihp-sg13g2", variant="base"):
     work = Path(work)
     logs = work / "logs" / platform / design / variant
@@ -115,6 +201,7 @@ def stage_paths(work, design="trim_search", platform="ihp-sg13g2", variant="base
         "finish_metrics": logs / "6_report.json",
         "route_drc": reports / "5_route_drc.rpt",
         "corner_slack": reports / "6_corner_slack.rpt",
+        "finish_report": reports / "6_finish.rpt",
     }
 
 

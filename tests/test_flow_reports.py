@@ -8,8 +8,10 @@ from rutmix.flow_reports import (
     ReportError,
     count_route_violations,
     flow_figures,
+    read_corner_power,
     read_corner_slacks,
     stage_paths,
+    worst_power_mw,
     worst_slack,
 )
 
@@ -20,6 +22,8 @@ from rutmix.flow_reports import (
 #                        that run's 5_1_grt.odb: five Metal2 spacing violations
 #   corner_slack_*.rpt   per-corner reports written for these tests, the slow corner worst
 #                        in setup and the fast in hold, and the other way round
+#   finish_power.rpt     a final report written for these tests, its power section giving
+#                        0.25 mW at the slow corner and 0.125 mW at the fast
 CASES = Path(__file__).parent / "cases"
 RUN = CASES / "flow_run"
 
@@ -172,3 +176,66 @@ def test_metrics_that_are_not_json_fail(tmp_path):
     paths["finish_metrics"].write_text('{"finish__timing__setup__ws": 3.72')
     with pytest.raises(ReportError):
         flow_figures(work)
+
+
+def power_case(tmp_path, edit=lambda text: text):
+    path = tmp_path / "6_finish.rpt"
+    path.write_text(edit((CASES / "finish_power.rpt").read_text()))
+    return path
+
+
+def swap_corners(text):
+    return text.replace("Corner: slow", "Corner: other").replace("Corner: fast", "Corner: slow").replace(
+        "Corner: other", "Corner: fast"
+    )
+
+
+def test_corner_power():
+    totals = read_corner_power(CASES / "finish_power.rpt")
+    assert totals["slow"] == pytest.approx(2.50e-4)
+    assert totals["fast"] == pytest.approx(1.25e-4)
+
+
+@pytest.mark.parametrize("edit, slow, fast", [(lambda text: text, 2.50e-4, 1.25e-4), (swap_corners, 1.25e-4, 2.50e-4)])
+def test_worst_power_in_both_orders(tmp_path, edit, slow, fast):
+    path = power_case(tmp_path, edit)
+    totals = read_corner_power(path)
+    assert (totals["slow"], totals["fast"]) == (pytest.approx(slow), pytest.approx(fast))
+    assert worst_power_mw(path) == pytest.approx(0.25)
+
+
+def test_missing_power_corner_fails(tmp_path):
+    path = power_case(tmp_path, lambda text: text[: text.index("Corner: fast\nGroup")])
+    with pytest.raises(ReportError, match="no total power for corner fast"):
+        read_corner_power(path)
+
+
+def test_missing_power_report_fails(tmp_path):
+    with pytest.raises(ReportError):
+        read_corner_power(tmp_path / "6_finish.rpt")
+
+
+SLOW_TOTAL = "Total                  1.95e-04   5.50e-05   2.00e-07   2.50e-04 100.0%"
+
+
+@pytest.mark.parametrize(
+    "old, new",
+    [
+        ("Corner: fast\nGroup", "Group"),
+        ("Corner: fast\nGroup", "Corner: nokit\nGroup"),
+        ("Corner: fast\nGroup", "Corner: slow\nGroup"),
+        ("finish report_power", "finish report_design_area"),
+        (SLOW_TOTAL, ""),
+        (SLOW_TOTAL, SLOW_TOTAL.replace("2.50e-04", "n/a")),
+        (SLOW_TOTAL, SLOW_TOTAL.replace("2.50e-04", "nan")),
+        (SLOW_TOTAL, SLOW_TOTAL.replace(" 100.0%", "")),
+        (SLOW_TOTAL, SLOW_TOTAL.replace("1.95e-04", "2.50e-04").replace("2.50e-04 100", "1.95e-04 100")),
+        (SLOW_TOTAL, SLOW_TOTAL + "\n" + SLOW_TOTAL),
+        ("Power (Watts)\n-", "Power (mW)\n-"),
+    ],
+)
+def test_garbled_power_report_fails(tmp_path, old, new):
+    path = power_case(tmp_path, lambda text: text.replace(old, new, 1))
+    assert path.read_text() != (CASES / "finish_power.rpt").read_text()
+    with pytest.raises(ReportError):
+        read_corner_power(path)

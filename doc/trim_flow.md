@@ -1,6 +1,6 @@
 # Trim search flow
 
-The on-chip trim search goes through the kit's stock OpenROAD flow on ihp-sg13g2, unchanged, with our configuration, constraints and three small hook scripts in flow/. `flow/trim_search.sh [FOLDER]` runs it from a fresh start into a work folder, build/flow by default, which `make flow` also uses. In CI the `trim_flow` bench runs the same script in its own run folder and prints the route violations and the worst setup and hold slack of the routed block, which the locked rows trim_routed, trim_setup and trim_hold judge. The script takes NUM_CORES from the environment, or what `nproc` gives.
+The on-chip trim search goes through the kit's stock OpenROAD flow on ihp-sg13g2, unchanged, with our configuration, constraints and three small hook scripts in flow/. `flow/trim_search.sh [FOLDER]` runs it from a fresh start into a work folder, build/flow by default, which `make flow` also uses. In CI the `trim_flow` bench runs the same script in its own run folder and prints the route violations, the worst setup and hold slack and the larger of the two corners' total power of the routed block. The locked rows trim_routed, trim_setup and trim_hold judge the violations and slacks, and no row judges the power. The script takes NUM_CORES from the environment, or what `nproc` gives.
 
 ## Constraints
 
@@ -46,3 +46,5 @@ These are from the routed layout, timed by the flow's finish step with OpenRCX p
 | Worst hold slack | 0.307 ns | 0.096 ns | at least 0 |
 
 The worst setup path is the 4 ns bound from `higher` to its first synchroniser flop. The worst path on `clk` itself, from `host_trim[3]` through the owner's multiplexer to `trim[3]` at the slow corner, has 10.75 ns of slack. The worst hold path is the same multiplexer from `host_trim[1]` to `trim[1]` at the fast corner. The block has 26 flip-flops and 177 cells before fill.
+
+The bench prints the power as `search_power_mw`, the larger of the two corners' totals from the finish step's `report_power` on the routed layout with OpenRCX parasitics. It is a vectorless estimate at the 20 ns clock, with OpenSTA's default activity on the inputs rather than a simulated search. A later run of the same command on this version, whose flow took 161 s on 2 cores, gave 0.103 mW at the slow corner and 0.156 mW at the fast, which is the printed figure. Its slacks differ from the table above by at most 5 ps.
