@@ -12,6 +12,7 @@ The chain is a two-stage npn13G2 cascode LNA, a transformer balun, a double-bala
  lo_in --[ match ]--[ balun_lo ]==>[ mixer_core: LO buffer ]
                       centre tap: vb_lo
  trim[3:0], gain_hi ->[ bias ]-> currents and bias voltages to every block
+ Q1's base, target ->[ trim_comparator ]-> higher -> trim search (logic) -> trim[3:0], auto_zero, far_top
 ```
 
 ## Results
@@ -79,7 +80,8 @@ Records too long for CI run outside it, write Markdown into `doc/` and record mi
 | `make trim_mismatch` | the trimmed chain over 20 mismatch samples at tt, ss_cold and ss_hot (`records/trim_mismatch.toml`) | `doc/trim_mismatch.md` |
 | `make model_records` | the Verilog-A model over all 16 codes in both ranges, over 58 to 62 GHz with the LO fixed and moved, and its compression, at the locked corners (`records/model.toml`) | `doc/model_records.md`, `records/model/` |
 | `make trim_cases` | the trim sweep alone at the locked corners and the crossings, the trim search bench's inputs | `tests/cases/trim/` |
-| `make trim_proxies` | readings that a one-bit comparator could take in place of the law, on the trim cases | `doc/trim_proxies.md` |
+| `make trim_loop_records` | the trim loop on transistors at the crossings, the worst combinations and 20 mismatch samples at tt and ss_cold | `doc/trim_loop.md` |
+| `make trim_proxies` | readings that a one-bit comparator could take in place of the host's earlier law, on the trim cases | `doc/trim_proxies.md` |
 
 Two targets serve the design loop and the record's corners rather than a record. `make combinations_gain` runs the gain bench alone (the trim sweep and one high-range transient at 60 GHz) at every condition of the crossings record, RECORD_JOBS at a time, and writes a table of code and gain to `build/records/combinations_gain.md`, so that a retune can be judged in one run. `make combination_corners` regenerates `records/combination_corners.toml`, the search's conditions that the locked corners and the crossings do not already hold. `make gain_table_record` writes the gain table again from the run folders of the last `make gain_table`.
 
@@ -147,9 +149,9 @@ The model bench's figures come from one `signoff sim signoff/rutmix.toml model -
 
 | Path | Contents |
 |---|---|
-| `xschem/` | Leaf cells: `lna`, `mixer_core`, `if_buffer`, `bias` |
+| `xschem/` | Leaf cells: `lna`, `mixer_core`, `if_buffer`, `bias`, `trim_comparator` |
 | `model/` | The Verilog-A model of the chain |
-| `rtl/` | The on-chip trim search |
+| `rtl/` | The on-chip trim search, which the trim loop bench runs in Icarus inside ngspice |
 | `flow/` | The trim search's OpenROAD flow script, configuration and constraints |
 | `spice/` | `passives.spice` (coil and balun models), `rutmix.spice` (the top level) |
 | `layout/` | The layout scripts of `mixer_core` and `lna`, their shared drawing helpers and the script of their pictures |

@@ -92,7 +92,7 @@ The far phase and the trial phase each last `SETTLE_CYCLES` cycles (20, 400 ns a
 
 The host and the search share the trim pins. With `self_trim` low the pins follow `host_trim[3:0]`, and a start is ignored. With it high they carry the search's code, which is 8 from reset until a search ends and then its result. One flop samples `self_trim` and selects the pins' source, so they change owner on a clock edge and not between edges. A search whose `self_trim` falls stops, and its code returns to 8 with `done` low. A held result and `done` stay while the host has the pins, and come back with them. In reset the pins carry code 8 whatever `self_trim` is, and the host takes them on the first clock edge after reset.
 
-On transistors the search runs in Icarus inside ngspice and drives the bias cell, the LNA and the comparator, with the RF and LO off. It finds the routine's code at all five corners (trim loop bench). Its timing was not tightened from the 20 settle cycles of the plan.
+On transistors the search runs in Icarus inside ngspice, clocked at 50 MHz through a bridge with 0.5 ns edges, and drives the bias cell, the LNA and the comparator from reset through start to `done`, with the RF and LO off. At each of the five corners it finds the routine's code from the bench's own sweep (trim loop bench, rows `trim_loop_code` and `trim_loop_gain`). The comparator's input settles to within 20 uV, a twentieth of the smallest code on the search's path, in at most 382 ns of a far phase and 116 ns of a trial phase over the five corners. The far phase sets the count: a code step moves Q1's current by up to a factor of 5.5, and the bias and Q1's heating take that long to settle, so `SETTLE_CYCLES` stays at 20. The search itself is logic, so the chip benches do not hold its supply current, and the trim flow bench prints its power from the routed layout, 0.156 mW at 50 MHz.
 
 ## Results
 
