@@ -21,7 +21,10 @@ LO_EMF = 0.632
 PAD_SIDE = os.environ.get("SIGNOFF_PAD_SIDE", "4.4e-6")
 SWEEP_RAMP = 20e-9
 SWEEP_SETTLE = 400e-9
-SWEEP_HOLD = 40e-9
+# The on-chip law reads Q1's base against the target to a few tens of microvolts, which a code
+# reaches within 200 ns. With RF and LO off a 1 ns step reads the same values as 0.2 ns.
+SWEEP_HOLD = 200e-9
+SWEEP_STEP = 1e-9
 # A drive step is held for three records and its tones are read in each. The IF tank
 # settles by a fixed ratio a record, so the three readings give where it settles. Windows
 # a fraction of an IF period apart would not, since each holds a different share of the
@@ -139,15 +142,22 @@ SWEEP_READINGS = {
 assert tuple(SWEEP_READINGS) == READINGS
 
 
-def trim_sweep(run, extra=None):
+def trim_sweep(run, extra=None, circuit=None):
     """All 16 codes in one transient after a supply ramp and a settling time, read at the end of each hold.
 
     extra maps more column names to ngspice expressions; device vectors (@...[...]) among
-    them are saved as well as the nodes.
+    them are saved as well as the nodes. circuit, in place of the whole chip, is a deck's
+    lines with the LNA and bias cell instantiated at the top level and with neither the
+    supplies nor the trim sources, which the sweep adds.
     """
     readings = dict(SWEEP_READINGS, **(extra or {}))
-    lines = run.chip(code=0, gain_hi=True, lo_on=False)
-    lines = [line for line in lines if not line.startswith(("Vdd ", "Vlna ", "Vtrim"))]
+    if circuit is None:
+        lines = run.chip(code=0, gain_hi=True, lo_on=False)
+        lines = [line for line in lines if not line.startswith(("Vdd ", "Vlna ", "Vtrim"))]
+    else:
+        # the same readings one level up
+        readings = {name: expression.replace("xchip.", "") for name, expression in readings.items()}
+        lines = list(circuit) + [f"Rtrim{bit} trim{bit}_drive trim{bit} 1k" for bit in range(4)]
     lines += [f"Vdd vdd 0 pwl(0 0 {SWEEP_RAMP:g} {{vdd}})", f"Vlna vdd_lna 0 pwl(0 0 {SWEEP_RAMP:g} {{vdd}})"]
     for bit in range(4):
         points = ["0 0"]
@@ -165,7 +175,7 @@ def trim_sweep(run, extra=None):
     devices = sorted(set(re.findall(r"@[\w.]+\[\w+\]", " ".join(readings.values()))))
     if devices:
         lines.append("save all " + " ".join(devices))
-    lines.append(f"tran 0.2n {SWEEP_SETTLE + 16 * SWEEP_HOLD:g} uic")
+    lines.append(f"tran {SWEEP_STEP:g} {SWEEP_SETTLE + 16 * SWEEP_HOLD:g} uic")
     for name, expression in readings.items():
         lines.append(f"let {name} = {expression}")
     for code, at in enumerate(samples):

@@ -40,17 +40,13 @@ def compile_search(run):
         raise SystemExit(f"iverilog failed:\n{result.stdout}{result.stderr}")
 
 
-def loop_lines(run, stop):
-    """The cells that the trim drives and reads, RF and LO off, and the search with its bridges."""
-    ctrl = run.vdd_ctrl
-    lines = [
+def circuit_lines(run):
+    """The cells that the trim drives and reads, RF and LO off, without supplies or trim drive."""
+    return [
         f".include {run.header}",
         f".include {run.netlist}",
         f".include {ROOT}/spice/passives.spice",
         f".include {ROOT}/spice/rutmix.spice",
-        f"Vdd vdd 0 pwl(0 0 {SUPPLY_RAMP:g} {run.vdd:g})",
-        f"Vlna vdd_lna 0 pwl(0 0 {SUPPLY_RAMP:g} {run.vdd:g})",
-        f"Vctrl vdd_ctrl 0 pwl(0 0 {SUPPLY_RAMP:g} {ctrl:g})",
 
         # LNA with its pad and a quiet 50 ohm source, and the balun primary as its load
         "Xfront rf_in lna_out vdd_lna 0 vb_q1 vb_q3 twin sense lna_front",
@@ -61,13 +57,29 @@ def loop_lines(run, stop):
         # bias cell in the high range, its mixer and IF references loaded as in the chain
         "Xbias vdd 0 trim0 trim1 trim2 trim3 gain_hi vb_q1 vb_q3 vdd_lna twin i_rf i_lo i_if vb_lo "
         "target target_tap bias",
-        f"Vgain gain_hi 0 {ctrl:g}",
+        f"Vgain gain_hi 0 {run.vdd_ctrl:g}",
         "XQrf i_rf i_rf 0 0 npn13G2 Nx=1",
         "XMlo i_lo i_lo 0 0 sg13_lv_nmos w=10u l=0.5u ng=2 m=1",
         "XMif i_if i_if 0 0 sg13_lv_nmos w=10u l=0.5u ng=2 m=1",
         "XRlo vb_lo 0 0 rppd w=0.5e-6 l=20e-6 b=0 m=1",
 
         "Xcomparator vdd vdd_ctrl 0 sense target target_tap far_top auto_zero higher trim_comparator",
+    ]
+
+
+def sweep_lines(run):
+    """The same cells with the search idle, for the routine's sweep."""
+    return circuit_lines(run) + [f"Vctrl vdd_ctrl 0 {run.vdd_ctrl:g}", "Rzero auto_zero vdd_ctrl 1k",
+                                 "Rfar far_top 0 1k"]
+
+
+def loop_lines(run, stop):
+    """The cells with the search and its bridges, from a supply ramp."""
+    ctrl = run.vdd_ctrl
+    lines = circuit_lines(run) + [
+        f"Vdd vdd 0 pwl(0 0 {SUPPLY_RAMP:g} {run.vdd:g})",
+        f"Vlna vdd_lna 0 pwl(0 0 {SUPPLY_RAMP:g} {run.vdd:g})",
+        f"Vctrl vdd_ctrl 0 pwl(0 0 {SUPPLY_RAMP:g} {ctrl:g})",
 
         # clock, reset and start with real edges
         f"Vclock clock 0 pulse(0 {ctrl:g} 0 {EDGE:g} {EDGE:g} {CLOCK_PERIOD / 2 - EDGE:g} {CLOCK_PERIOD:g})",
@@ -125,8 +137,9 @@ def settling(run, start, stop):
 def main():
     run = Run()
 
-    # the routine's code from this bench's own sweep
-    picked = trim(trim_sweep(run))
+    # The routine's code from a sweep of the same cells, since a mismatch sample draws its
+    # devices in netlist order and the whole chip would draw Q1 apart from the loop's
+    picked = trim(trim_sweep(run, circuit=sweep_lines(run)))
 
     # the search on transistors
     compile_search(run)
