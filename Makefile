@@ -179,6 +179,31 @@ trim_mismatch: netlists layout
 	  ss_hot=$(MISMATCH_RUN)/ss_hot \
 	  --command "make trim_mismatch" --config records/trim_mismatch.toml
 
+# Record outside CI: the trim search on transistors (the trim_loop bench) at every condition
+# of the worst-combination search, which holds the locked corners and the crossings, and over
+# 20 mismatch samples at tt and ss_cold. A run that fails is listed in the record as an error.
+TRIM_LOOP_RUN := build/records/trim_loop
+TRIM_LOOP_COMMAND ?= make trim_loop_records
+
+.PHONY: trim_loop_records trim_loop_record
+
+trim_loop_records: netlists layout
+	@rm -rf $(TRIM_LOOP_RUN); mkdir -p $(TRIM_LOOP_RUN) doc
+	git describe --always --dirty > $(TRIM_LOOP_RUN)/commit
+	echo $(RECORD_JOBS) > $(TRIM_LOOP_RUN)/jobs
+	date +%s > $(TRIM_LOOP_RUN)/started
+	signoff sim records/trim_loop.toml trim_loop -j $(RECORD_JOBS) --out $(TRIM_LOOP_RUN)/runs \
+	  > $(TRIM_LOOP_RUN)/runs.log 2>&1 || true
+	date +%s > $(TRIM_LOOP_RUN)/ended
+	$(MAKE) trim_loop_record TRIM_LOOP_COMMAND="make trim_loop_records RECORD_JOBS=$(RECORD_JOBS)"
+
+# The record alone, from the run folders of the last make trim_loop_records
+trim_loop_record:
+	$(PYTHON) -m rutmix.records trim-loop records/trim_loop.toml records/crossings.toml $(TRIM_LOOP_RUN)/runs \
+	  doc/trim_loop.md --run-commit "$$(cat $(TRIM_LOOP_RUN)/commit)" --jobs "$$(cat $(TRIM_LOOP_RUN)/jobs)" \
+	  --minutes "$$(( ($$(cat $(TRIM_LOOP_RUN)/ended) - $$(cat $(TRIM_LOOP_RUN)/started) + 30) / 60 ))" \
+	  --command "$(TRIM_LOOP_COMMAND)"
+
 # Records outside CI from the Verilog-A model: gain over the codes and the band, and
 # compression, at the locked corners, with parameters from block runs at each code.
 MODEL_RUN := build/records/model
