@@ -5,11 +5,9 @@ import re
 import statistics
 import sys
 
-from rutmix.records import drawn_cells, load_config, markdown_table, read_figures, revision
+from rutmix.records import FAILED_RUN, drawn_cells, load_config, markdown_table, read_figures, revision
 
 SAMPLE = re.compile(r"^(?P<corner>.+)_sample_(?P<sample>\d+)$")
-# The line that benches/chain.py leaves when ngspice fails in one of a bench's decks
-FAILED_RUN = re.compile(r"^ngspice failed in \S+, see ")
 COLUMNS = ["trim_code", "trim_clipped", "gain_high_db", "lna_gain_high_db", "mixer_gain_high_db",
            "if_buffer_gain_high_db", "gain_step_db"]
 LIMITS = (12.0, 15.0)

@@ -1,5 +1,6 @@
 """Records made outside CI, written as Markdown from signoff sim runs: the crossings with the
-worst-combination search, the search's corner file and quick gain table, and the gain table."""
+worst-combination search, the search's corner file and quick gain table, the gain table and
+the trim loop."""
 import argparse
 import csv
 import itertools
@@ -1124,6 +1125,267 @@ def gain_table(arguments):
                                arguments.run_commit)
 
 
+# trim loop
+
+LOOP_BENCH = "trim_loop"
+LOOP_FIGURES = ("routine_code", "loop_code", "code_error", "loop_gain_db", "search_us")
+LOOP_GENERATOR = "python3 -m rutmix.records trim-loop"
+# Marks of a failed run. benches/chain.py leaves the first when ngspice fails in a deck, and
+# Python the second when a bench ends on an exception that it does not catch.
+FAILED_RUN = re.compile(r"^ngspice failed in \S+, see ")
+CRASH = "Traceback (most recent call last):"
+
+
+def loop_run(folder):
+    """One trim_loop run's figures and "", or None and the reason it gave none.
+
+    A run gives no figures when its folder or log is missing, when ngspice or the bench
+    failed, or when it printed nothing. A log that holds a garbled figure, only some of
+    the figures, or codes that disagree raises, since its run cannot be told apart from
+    a broken record.
+    """
+    folder = pathlib.Path(folder)
+    log = folder / "command.log"
+    if not folder.is_dir():
+        return None, "the run did not start"
+    if not log.is_file():
+        return None, f"no command.log in {folder}"
+    lines = [line.strip() for line in log.read_text().splitlines() if line.strip()]
+    failed = [line for line in lines if FAILED_RUN.match(line)]
+    if failed:
+        return None, failed[0]
+    if CRASH in lines:
+        return None, f"the bench stopped on {lines[-1]} (see {log})"
+
+    figures = read_figures(log)
+    if not figures:
+        return None, f"the bench gave no figures: {lines[-1]}" if lines else f"{log} is empty"
+    missing = [name for name in LOOP_FIGURES if name not in figures]
+    if missing:
+        raise ValueError(f"{log} prints {', '.join(sorted(figures))} but no {', '.join(missing)}")
+    for name in ("routine_code", "loop_code", "code_error"):
+        if not figures[name].is_integer():
+            raise ValueError(f"{log}: {name} = {figures[name]:g} is not a whole code")
+    for name in ("routine_code", "loop_code"):
+        if figures[name] not in CODES:
+            raise ValueError(f"{log}: {name} = {figures[name]:g} is not one of the codes 0 to 15")
+    if figures["code_error"] != figures["loop_code"] - figures["routine_code"]:
+        raise ValueError(f"{log}: code_error = {figures['code_error']:g} is not loop_code less routine_code")
+    return figures, ""
+
+
+def loop_rows(config):
+    """The rows that judge the trim_loop bench's code error and gain at every condition."""
+    found = {}
+    for spec in config["spec"]:
+        if spec["figure"] in (f"{LOOP_BENCH}.code_error", f"{LOOP_BENCH}.loop_gain_db") and not spec.get("samples"):
+            found.setdefault(spec["figure"].split(".")[1], spec)
+    missing = [name for name in ("code_error", "loop_gain_db") if name not in found]
+    if missing:
+        raise ValueError(f"no row judges {', '.join(f'{LOOP_BENCH}.{name}' for name in missing)} at every condition")
+    return found
+
+
+def loop_samples(config):
+    """{corner: samples} of the rows that draw mismatch on the trim_loop bench."""
+    known = [corner["name"] for corner in config["corner"]]
+    found = {}
+    for spec in config["spec"]:
+        if spec["figure"].split(".")[0] != LOOP_BENCH or not spec.get("samples"):
+            continue
+        corners = spec.get("corners")
+        if not corners:
+            raise ValueError(f"row {spec['name']} draws samples but names no corner")
+        unknown = [name for name in corners if name not in known]
+        if unknown:
+            raise ValueError(f"row {spec['name']} names corner {', '.join(unknown)}, which the configuration lacks")
+        for name in corners:
+            found[name] = max(found.get(name, 0), spec["samples"])
+    return found
+
+
+def code_error_text(error):
+    return f"{error:+g}" if error else "0"
+
+
+def range_text(spec):
+    """A row's limits as 'LOW to HIGH', or as limit_text gives them where one side is open."""
+    if "min" in spec and "max" in spec and "at" not in spec:
+        return f"{spec['min']:g} to {spec['max']:g}"
+    return limit_text(spec)
+
+
+def loop_cells(figures, rows):
+    """Routine code, loop code, code error and gain of a run, and the rows that it misses."""
+    if figures is None:
+        return ["error"] * 4, []
+    missed = [spec for name, spec in rows.items() if outside(spec, figures[name])]
+    cells = [f"{figures['routine_code']:g}", f"{figures['loop_code']:g}", code_error_text(figures["code_error"]),
+             f"{figures['loop_gain_db']:.2f}"]
+    if rows["code_error"] in missed:
+        cells[2] = f"**{cells[2]} miss**"
+    if rows["loop_gain_db"] in missed:
+        cells[3] = f"**{cells[3]} miss**"
+    return cells, missed
+
+
+def loop_summary(runs, rows):
+    """Largest code error and the gain's range over the runs that gave figures, with the misses,
+    as a row of the summary table; runs maps a label to figures or None."""
+    given = {label: figures for label, figures in runs.items() if figures is not None}
+    cells = [len(runs), len(runs) - len(given)]
+    if not given:
+        return cells + ["", "", "", "", ""]
+    largest = max(abs(figures["code_error"]) for figures in given.values())
+    signs = sorted({figures["code_error"] for figures in given.values() if abs(figures["code_error"]) == largest})
+    least, _, greatest, _ = extremes({label: figures["loop_gain_db"] for label, figures in given.items()})
+    return cells + [" and ".join(code_error_text(error) for error in signs), f"{least:.2f}", f"{greatest:.2f}",
+                    sum(outside(rows["code_error"], figures["code_error"]) for figures in given.values()),
+                    sum(outside(rows["loop_gain_db"], figures["loop_gain_db"]) for figures in given.values())]
+
+
+def trim_loop_markdown(config, crossings, run_dir, command, commit=None, run_commit=None, jobs=None,
+                       minutes=None, note=None):
+    """The trim loop record as Markdown, and the number of runs that gave no figures.
+
+    config is the record's configuration (records/trim_loop.toml), crossings the crossings'
+    configuration, run_dir signoff sim's --out folder of the runs.
+    """
+    rows = loop_rows(config)
+    found = conditions(config, crossings)
+    sampled = loop_samples(config)
+    folder = pathlib.Path(run_dir) / "spec" / LOOP_BENCH
+    errors, misses, views = [], [], {}
+
+    def read(name, label):
+        figures, reason = loop_run(folder / name)
+        if figures is None:
+            errors.append(f"{label}: {reason}")
+        else:
+            for spec in rows.values():
+                figure = spec["figure"].split(".")[1]
+                if outside(spec, figures[figure]):
+                    misses.append(miss_line(spec, f"{figures[figure]:g}", label))
+            try:
+                views[label] = cell_views(folder / name)
+            except ValueError as error:
+                errors.append(f"{label}: {error}")
+        return figures
+
+    # every condition of the search
+    sets = {"locked": {}, "crossing": {}, "search": {}}
+    table = []
+    for condition in found:
+        name, corner = condition["name"], condition["corner"]
+        figures = read(name, name)
+        sets[condition["set"]][name] = figures
+        cells, missed = loop_cells(figures, rows)
+        pad = corner.get("params", {}).get("pad_side")
+        table.append([name, set_words(condition), corner.get("hbt", "typ"), passive_words(corner),
+                      f"{corner['vdd']:.2f} V", f"{corner['temp']:g} C", f"{pad * 1e6:g}" if pad else "4.4", *cells,
+                      ", ".join(spec["name"] for spec in missed)])
+
+    # mismatch samples
+    sample_tables, sample_sets = [], {}
+    for corner, count in sampled.items():
+        runs, lines = {}, []
+        for number in range(1, count + 1):
+            label = f"{corner} sample {number}"
+            runs[label] = read(f"{corner}_sample_{number}", label)
+            cells, missed = loop_cells(runs[label], rows)
+            lines.append([number, *cells, ", ".join(spec["name"] for spec in missed)])
+        sample_sets[corner] = runs
+        sample_tables += [f"### {corner}", "",
+                          markdown_table(["Sample", "Routine code", "Loop code", "Code error", "Gain dB", "Misses"],
+                                         lines), ""]
+
+    if len({repr(sorted(seen.items())) for seen in views.values()}) > 1:
+        errors.append("the runs simulated different views of the cells")
+    netlists = view_words(next(iter(views.values()))) if views else "cells that the runs did not name"
+
+    # summary
+    every = {}
+    for runs in [*sets.values(), *sample_sets.values()]:
+        every.update(runs)
+    given = {label: figures for label, figures in every.items() if figures is not None}
+    code_limit, gain_limit = range_text(rows["code_error"]), range_text(rows["loop_gain_db"])
+    if given:
+        largest = max(abs(figures["code_error"]) for figures in given.values())
+        where = [label for label, figures in given.items() if abs(figures["code_error"]) == largest]
+        least, at_least, greatest, at_greatest = extremes({label: figures["loop_gain_db"]
+                                                           for label, figures in given.items()})
+        gain_misses = sum(outside(rows["loop_gain_db"], figures["loop_gain_db"]) for figures in given.values())
+        if largest:
+            places = ", ".join(where) if len(where) <= 4 else f"{len(where)} runs"
+            codes = f"The largest code error is {largest:g} {'code' if largest == 1 else 'codes'}, at {places}."
+        else:
+            codes = "In every run that gave figures, the search found the routine's code."
+        times = sorted({f"{figures['search_us']:.3g}" for figures in given.values()}, key=float)
+        time = f"{times[0]} us" if len(times) == 1 else f"between {times[0]} and {times[-1]} us"
+        summary = (f"Of {len(every)} runs, {len(given)} gave figures. {codes} The gain at the search's code runs "
+                   f"from {least:.2f} dB at {at_least} to {greatest:.2f} dB at {at_greatest}, and {gain_misses} of "
+                   f"the {len(given)} runs {'lies' if gain_misses == 1 else 'lie'} outside {gain_limit} dB. The "
+                   f"search raised done {time} after its start pulse.")
+    else:
+        summary = f"None of the {len(every)} runs gave figures."
+    set_rows = [["Locked corners", *loop_summary(sets["locked"], rows)],
+                ["Crossings", *loop_summary(sets["crossing"], rows)],
+                ["Further search conditions", *loop_summary(sets["search"], rows)]]
+    set_rows += [[f"{corner}, {len(runs)} samples", *loop_summary(runs, rows)] for corner, runs in sample_sets.items()]
+
+    made = made_by(command, run_commit)
+    if jobs and minutes is not None:
+        made += f", whose runs took {minutes} minutes on {jobs} {'core' if jobs == 1 else 'cores'}"
+    if commit and commit != run_commit:
+        made += f", and the record written at commit {commit}"
+    sample_words = " and ".join(f"{count} at {corner}" for corner, count in sampled.items())
+    text = [
+        "# Trim loop",
+        "",
+        "The trim search runs in Icarus inside ngspice and closes its loop on transistors, through the bias "
+        "cell, the LNA and the trim comparator, with RF and LO off. At each condition the trim_loop bench first "
+        "runs the trim sweep and picks the routine's code, then lets the search find its own code, then runs "
+        "the chain's high-range transient at 60 GHz at the code that the search found. The code error is the "
+        "search's code less the routine's.",
+        "",
+        f"This file is generated by `{LOOP_GENERATOR}` and is not edited by hand. It was made by {made}. "
+        f"Its figures are from {netlists}. Misses and errors are listed as they came out."
+        + (f" {note.strip()}" if note else ""),
+        "",
+        "## Summary",
+        "",
+        summary,
+        "",
+        f"A run misses {rows['code_error']['name']} when its code error lies outside {code_limit}, and "
+        f"{rows['loop_gain_db']['name']} when its gain lies outside {gain_limit} dB.",
+        "",
+        markdown_table(["Set", "Runs", "Errors", "Largest code error", "Least gain dB", "Greatest gain dB",
+                        f"Misses of {rows['code_error']['name']}", f"Misses of {rows['loop_gain_db']['name']}"],
+                       set_rows),
+        "",
+        "## Conditions",
+        "",
+        "The conditions are the locked corners, the crossings and the further conditions of the "
+        "worst-combination search, which sets every HBT corner against every passive corner at 0 and 85 C and at "
+        "1.43 and 1.57 V. A locked corner or crossing that is also one of the search's conditions is marked "
+        "'and search'. The MOS corner follows the HBT's, vdd_ctrl follows the supply, and the pad is a square kit "
+        "MIM of the side given.",
+        "",
+        markdown_table(["Condition", "Set", "HBT", "Passives", "Supply", "Temperature", "Pad um", "Routine code",
+                        "Loop code", "Code error", "Gain dB", "Misses"], table),
+        "",
+        "## Mismatch samples",
+        "",
+        f"Each sample draws the kit's mismatch with a fixed seed ({sample_words or 'none'}), and runs the sweep, "
+        "the search and the chain with that draw, as a part on the bench would.",
+        "",
+        *sample_tables,
+    ]
+    text += listed("## Misses", misses, "No run missed a row.")
+    text += listed("## Errors", errors, "Every run gave its figures.")
+    return "\n".join(text), len(errors)
+
+
 def write_record(output, text, errors, what):
     """Write the record, and fail when any of it could not be measured."""
     pathlib.Path(output).write_text(text)
@@ -1165,11 +1427,26 @@ def main(argv=None):
     table.add_argument("--run-commit", help="the commit that the runs were made at")
     table.add_argument("output")
     table.add_argument("--command", default="make gain_table")
+    loop = commands.add_parser("trim-loop", help="write the trim loop record")
+    loop.add_argument("config", help="the record's configuration, with the search's conditions and the samples")
+    loop.add_argument("crossings", help="the crossings' configuration")
+    loop.add_argument("run_dir", help="signoff sim's folder of the runs")
+    loop.add_argument("output")
+    loop.add_argument("--command", default="make trim_loop_records")
+    loop.add_argument("--run-commit", help="the commit that the runs were made at")
+    loop.add_argument("--jobs", type=int, help="the cores that the runs took")
+    loop.add_argument("--minutes", type=int, help="the runs' wall time")
+    loop.add_argument("--note", help="a sentence on how the runs were made, for the first paragraph")
     arguments = parser.parse_args(argv)
 
     try:
         if arguments.action == "gain-table":
             text, errors = gain_table(arguments)
+            return write_record(arguments.output, text, errors, "runs gave no figures")
+        if arguments.action == "trim-loop":
+            text, errors = trim_loop_markdown(load_config(arguments.config), load_config(arguments.crossings),
+                                              arguments.run_dir, arguments.command, revision(), arguments.run_commit,
+                                              arguments.jobs, arguments.minutes, arguments.note)
             return write_record(arguments.output, text, errors, "runs gave no figures")
         if arguments.action == "corner-file":
             text = corner_file(arguments.base, load_config(arguments.base), arguments.output)

@@ -56,7 +56,7 @@ The trim routine picks code 6 at tt, 13 at ss_cold, 12 at ss_hot, 2 at ff_cold a
 
 The DSB noise figure estimate runs from 7.14 dB at ff_hot to 8.91 dB at ss_hot. At the three first corners it ran from 5.57 to 6.69 dB before the LNA was retuned on its extraction and from 7.14 to 7.90 dB after, and the stage-1 shunt's move from 1.42 kohm to 236 ohm accounts for 0.86 dB of the rise at tt: with the 1.42 kohm shunt alone put back, the noise bench gives 6.58 dB against 7.44 dB at the same code (`signoff sim signoff/rutmix.toml noise --corner tt`, in a copy). The lower shunt adds its own noise at c1, 0.3 dB of the LNA's noise figure, and lowers the LNA's gain, so the mixer's and IF buffer's noise counts for more.
 
-The datasheet (`doc/datasheet.md`) describes the IP as a user meets it, with its plots in `doc/plots/`. The drawn LNA is described in `doc/lna_layout.md` and the mixer core in `doc/mixer_core_layout.md`, the Verilog-A model in `doc/model.md` and the trim search's flow in `doc/trim_flow.md`. Records outside CI are kept in `doc/`, each with the command that made it: the crossings of the specification's ranges with the search of the worst combinations (`doc/crossings.md`), the gain table (`doc/gain_table.md`), the trimmed gain over 20 mismatch samples (`doc/trim_mismatch.md`), the gain step over mismatch (`doc/gain_step_mismatch.md`), the model's records (`doc/model_records.md`) and the comparator readings tried for the trim search (`doc/trim_proxies.md`). The model's records were made before the LNA was drawn and retuned and have not been made again. The design notes in `doc/notes/` keep each design failure met, and `doc/design_review.rst` the review table.
+The datasheet (`doc/datasheet.md`) describes the IP as a user meets it, with its plots in `doc/plots/`. The drawn LNA is described in `doc/lna_layout.md` and the mixer core in `doc/mixer_core_layout.md`, the Verilog-A model in `doc/model.md` and the trim search's flow in `doc/trim_flow.md`. Records outside CI are kept in `doc/`, each with the command that made it: the crossings of the specification's ranges with the search of the worst combinations (`doc/crossings.md`), the gain table (`doc/gain_table.md`), the trimmed gain over 20 mismatch samples (`doc/trim_mismatch.md`), the trim search on transistors at every condition of the worst-combination search and over mismatch (`doc/trim_loop.md`), the gain step over mismatch (`doc/gain_step_mismatch.md`), the model's records (`doc/model_records.md`) and the comparator readings tried for the trim search (`doc/trim_proxies.md`). The model's records were made before the LNA was drawn and retuned and have not been made again. The design notes in `doc/notes/` keep each design failure met, and `doc/design_review.rst` the review table.
 
 What is not met or not built is listed in `signoff/pending`, which `make check` prints at its end. `signoff/mixer_core.toml` ends SIGNOFF PASS. `signoff/lna.toml` ends SIGNOFF OPEN on lna_s11 at ff_cold. `signoff/rutmix.toml` ends SIGNOFF OPEN on the specification's rows conv_gain_high and function at ss_hot (10.83 dB against at least 12 dB) and s11 at ff_cold (-9.36 dB against at most -10 dB), and on the project rows model_gain, band_58 and band_62 at ss_hot and gain_mismatch_worst at tt. The trim has no reach at the slow and hot corner, and the match at the fast and cold corner needs more of Q1's current than the law leaves it there. Twenty-three recorded attempts at the circuit followed. The last of them reach every gain, band and S11 limit at a best code, but no law of the plan's form picks those codes with margin, so the circuit stays as built, conv_gain_high at ss_hot stays unmet and printed with its best figure of 10.83 dB, and the design note 'The trim has no reach at slow and hot' gives the attempts and the analysis that bounds them. S11 at one further crossing of the specification's ranges (ff devices with wcs passives, -9.77 dB) misses -10 dB and is listed. The trim law was not refitted for the five corners, and the comparator that the on-chip search reads is not built, so the host runs the routine.
 
@@ -78,12 +78,13 @@ Records too long for CI run outside it, write Markdown into `doc/` and record mi
 | `make crossings` | each block's shortest bench once at the crossings of `records/crossings.toml`, then the rx, stress and band benches at the locked corners and the worst-combination search of `records/combinations.toml` | `doc/crossings.md` |
 | `make gain_table` | at the locked corners and with ss_hot's five factors moved one at a time from tt and back from ss_hot (`records/lna.toml`): the trim sweep, the LNA's AC gain at every code, and the rx bench's high-range transient at the trimmed code and at code 6; the LNA alone over the band at the trimmed code; the first-order estimate of the degenerated stages (`records/stages.toml`) | `doc/gain_table.md` |
 | `make trim_mismatch` | the trimmed chain over 20 mismatch samples at tt, ss_cold and ss_hot (`records/trim_mismatch.toml`) | `doc/trim_mismatch.md` |
+| `make trim_loop_records` | the trim_loop bench (the trim sweep, the search in Icarus on transistors, and the chain at the search's code) at every condition of the worst-combination search, which holds the locked corners and the crossings, and over 20 mismatch samples at tt and ss_cold (`records/trim_loop.toml`) | `doc/trim_loop.md` |
 | `make model_records` | the Verilog-A model over all 16 codes in both ranges, over 58 to 62 GHz with the LO fixed and moved, and its compression, at the locked corners (`records/model.toml`) | `doc/model_records.md`, `records/model/` |
 | `make trim_cases` | the trim sweep alone at the locked corners and the crossings, the trim search bench's inputs | `tests/cases/trim/` |
 | `make trim_loop_records` | the trim loop on transistors at the crossings, the worst combinations and 20 mismatch samples at tt and ss_cold | `doc/trim_loop.md` |
 | `make trim_proxies` | readings that a one-bit comparator could take in place of the host's earlier law, on the trim cases | `doc/trim_proxies.md` |
 
-Two targets serve the design loop and the record's corners rather than a record. `make combinations_gain` runs the gain bench alone (the trim sweep and one high-range transient at 60 GHz) at every condition of the crossings record, RECORD_JOBS at a time, and writes a table of code and gain to `build/records/combinations_gain.md`, so that a retune can be judged in one run. `make combination_corners` regenerates `records/combination_corners.toml`, the search's conditions that the locked corners and the crossings do not already hold. `make gain_table_record` writes the gain table again from the run folders of the last `make gain_table`.
+Two targets serve the design loop and the record's corners rather than a record. `make combinations_gain` runs the gain bench alone (the trim sweep and one high-range transient at 60 GHz) at every condition of the crossings record, RECORD_JOBS at a time, and writes a table of code and gain to `build/records/combinations_gain.md`, so that a retune can be judged in one run. `make combination_corners` regenerates `records/combination_corners.toml`, the search's conditions that the locked corners and the crossings do not already hold. `make gain_table_record` writes the gain table again from the run folders of the last `make gain_table`, and `make trim_loop_record` the trim loop record from those of the last `make trim_loop_records`.
 
 `make check` needs the project's `signoff` command on the PATH, with ngspice 45, xschem, Magic, Netgen, KLayout and its Python module (found through `$PYTHON_EXE`), OpenVAF, Icarus Verilog, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` ends with a verdict line, and only a last line of SIGNOFF PASS is signed off. A configuration ends SIGNOFF OPEN while a row of it stands in `signoff/pending`. `make datasheet` also needs matplotlib (`pip install ".[plot]"`).
 
