@@ -1151,9 +1151,11 @@ def loop_run(folder):
     if not log.is_file():
         return None, f"no command.log in {folder}"
     lines = [line.strip() for line in log.read_text().splitlines() if line.strip()]
-    failed = [line for line in lines if FAILED_RUN.match(line)]
+    failed = [number for number, line in enumerate(lines) if FAILED_RUN.match(line)]
     if failed:
-        return None, failed[0]
+        # the bench prints the lines of ngspice's log that voided the run just before
+        causes = lines[:failed[0]]
+        return None, lines[failed[0]] + (f" ({causes[0]})" if causes else "")
     if CRASH in lines:
         return None, f"the bench stopped on {lines[-1]} (see {log})"
 

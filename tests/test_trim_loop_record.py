@@ -83,20 +83,23 @@ def test_no_code_error_is_said_plainly(tmp_path):
 def test_missing_and_failed_runs_are_listed_as_errors(tmp_path):
     config, base = project(tmp_path)
     run = write_runs(tmp_path, config, skip={"pad", "tt_sample_3"})
-    (run / "spec/trim_loop/hot_low/command.log").write_text("ngspice failed in loop, see /run/loop.log\n")
+    (run / "spec/trim_loop/hot_low/command.log").write_text(
+        "Warning: singular matrix:  check node q1\nngspice failed in loop, see /run/loop.log\n")
+    (run / "spec/trim_loop/ss_cold/command.log").write_text("ngspice failed in high, see /run/high.log\n")
     (run / "spec/trim_loop/ss_cold_sample_1/command.log").write_text(
         "Traceback (most recent call last):\n    picked = trim(trim_sweep(run))\nValueError: no code\n")
     (run / "spec/trim_loop/tt/command.log").write_text("loop: the search did not raise done\n")
     text, errors = trim_loop_markdown(config, base, run, "make trim_loop_records")
-    assert errors == 5
+    assert errors == 6
     assert "| pad | crossing | typ | typ | 1.50 V | 27 C | 3.6 | error | error | error | error |  |" in text
     assert "| 3 | error | error | error | error |  |" in text
     assert "- pad: the run did not start" in text
     assert "- tt sample 3: the run did not start" in text
-    assert "- hot_low: ngspice failed in loop, see /run/loop.log" in text
+    assert "- hot_low: ngspice failed in loop, see /run/loop.log (Warning: singular matrix:  check node q1)" in text
+    assert "- ss_cold: ngspice failed in high, see /run/high.log\n" in text
     assert "- ss_cold sample 1: the bench stopped on ValueError: no code" in text
     assert "- tt: the bench gave no figures: loop: the search did not raise done" in text
-    assert "Of 44 runs, 39 gave figures." in text
+    assert "Of 44 runs, 38 gave figures." in text
     assert "| Crossings | 2 | 2 |  |" in text
 
 
