@@ -184,6 +184,8 @@ trim_mismatch: netlists layout
 # 20 mismatch samples at tt and ss_cold. A run that fails is listed in the record as an error.
 TRIM_LOOP_RUN := build/records/trim_loop
 TRIM_LOOP_COMMAND ?= make trim_loop_records
+# A sentence for the record's first paragraph, on what the runs leave out or cannot show
+TRIM_LOOP_NOTE ?=
 
 .PHONY: trim_loop_records trim_loop_record
 
@@ -202,7 +204,7 @@ trim_loop_record:
 	$(PYTHON) -m rutmix.records trim-loop records/trim_loop.toml records/crossings.toml $(TRIM_LOOP_RUN)/runs \
 	  doc/trim_loop.md --run-commit "$$(cat $(TRIM_LOOP_RUN)/commit)" --jobs "$$(cat $(TRIM_LOOP_RUN)/jobs)" \
 	  --minutes "$$(( ($$(cat $(TRIM_LOOP_RUN)/ended) - $$(cat $(TRIM_LOOP_RUN)/started) + 30) / 60 ))" \
-	  --command "$(TRIM_LOOP_COMMAND)"
+	  --command "$(TRIM_LOOP_COMMAND)" $(if $(TRIM_LOOP_NOTE),--note "$(TRIM_LOOP_NOTE)")
 
 # Records outside CI from the Verilog-A model: gain over the codes and the band, and
 # compression, at the locked corners, with parameters from block runs at each code.

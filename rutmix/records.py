@@ -8,6 +8,7 @@ import math
 import os
 import pathlib
 import re
+import statistics
 import subprocess
 import sys
 import tomllib
@@ -1217,6 +1218,30 @@ def range_text(spec):
     return limit_text(spec)
 
 
+def code_spread(runs):
+    """Sigma of the routine's and the search's codes over the samples that gave figures, and
+    their correlation, None where either code never moved; fewer than 2 samples give None."""
+    given = [figures for figures in runs.values() if figures is not None]
+    if len(given) < 2:
+        return None
+    routine = [figures["routine_code"] for figures in given]
+    loop = [figures["loop_code"] for figures in given]
+    moved = statistics.pstdev(routine) > 0 and statistics.pstdev(loop) > 0
+    return statistics.stdev(routine), statistics.stdev(loop), statistics.correlation(routine, loop) if moved else None
+
+
+def spread_words(corner, runs):
+    spread = code_spread(runs)
+    if spread is None:
+        return f"Fewer than two samples at {corner} gave figures."
+    routine, loop, correlation = spread
+    words = (f"Over the samples at {corner} that gave figures, the routine's code has a sigma of {routine:.2f} "
+             f"codes and the search's {loop:.2f} codes, ")
+    if correlation is None:
+        return words + "and one of them never moved, so they have no correlation."
+    return words + f"and the two codes correlate by {correlation:.2f}."
+
+
 def loop_cells(figures, rows):
     """Routine code, loop code, code error and gain of a run, and the rows that it misses."""
     if figures is None:
@@ -1297,7 +1322,7 @@ def trim_loop_markdown(config, crossings, run_dir, command, commit=None, run_com
             cells, missed = loop_cells(runs[label], rows)
             lines.append([number, *cells, ", ".join(spec["name"] for spec in missed)])
         sample_sets[corner] = runs
-        sample_tables += [f"### {corner}", "",
+        sample_tables += [f"### {corner}", "", spread_words(corner, runs), "",
                           markdown_table(["Sample", "Routine code", "Loop code", "Code error", "Gain dB", "Misses"],
                                          lines), ""]
 
@@ -1379,7 +1404,9 @@ def trim_loop_markdown(config, crossings, run_dir, command, commit=None, run_com
         "## Mismatch samples",
         "",
         f"Each sample draws the kit's mismatch with a fixed seed ({sample_words or 'none'}), and runs the sweep, "
-        "the search and the chain with that draw, as a part on the bench would.",
+        "the search and the chain with that draw, as a part on the bench would. Where the sweep and the search "
+        "see the same part, the search's code follows the routine's from sample to sample, and the two codes "
+        "correlate by nearly 1.",
         "",
         *sample_tables,
     ]

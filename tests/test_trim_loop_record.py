@@ -146,3 +146,15 @@ def test_sample_row_without_corners_is_refused(tmp_path):
     del config["spec"][-1]["corners"]
     with pytest.raises(ValueError, match="names no corner"):
         trim_loop_markdown(config, base, write_runs(tmp_path, config), "make trim_loop_records")
+
+
+@pytest.mark.parametrize("loop, correlation", [((5, 7, 9), "1.00"), ((9, 7, 5), "-1.00"), ((6, 6, 6), None)])
+def test_code_spread_over_the_samples(tmp_path, loop, correlation):
+    changes = {f"tt_sample_{number}": {"routine_code": routine, "loop_code": found, "code_error": found - routine}
+               for number, routine, found in zip((1, 2, 3), (5, 7, 9), loop)}
+    text, _ = record(tmp_path, changes)
+    words = "Over the samples at tt that gave figures, the routine's code has a sigma of 2.00 codes and the search's "
+    if correlation is None:
+        assert words + "0.00 codes, and one of them never moved, so they have no correlation." in text
+    else:
+        assert words + f"2.00 codes, and the two codes correlate by {correlation}." in text
