@@ -1403,8 +1403,8 @@ def trim_loop_markdown(config, crossings, run_dir, command, commit=None, run_com
         "",
         "## Mismatch samples",
         "",
-        f"Each sample draws the kit's mismatch with a fixed seed ({sample_words or 'none'}), and runs the sweep, "
-        "the search and the chain with that draw, as a part on the bench would. Where the sweep and the search "
+        f"Each sample sets the kit's mismatch with a fixed seed ({sample_words or 'none'}), under which the bench "
+        "runs the sweep, the search and the chain. Where the sweep and the search "
         "see the same part, the search's code follows the routine's from sample to sample, and the two codes "
         "correlate by nearly 1.",
         "",
