@@ -88,13 +88,14 @@ def read_wrdata(path, names, complex_names=()):
 
 LOG_FAILURE = re.compile(r"\berror\b|timestep too small|aborted|singular matrix|no such vector", re.IGNORECASE)
 GMIN_DONE = re.compile(r"gmin stepping completed", re.IGNORECASE)
+GMIN_START = re.compile(r"starting (dynamic )?gmin stepping", re.IGNORECASE)
 
 
 def log_failures(text):
     """The lines of an ngspice log that void its run.
 
-    A singular matrix met inside gmin stepping, which ngspice then completes, is
-    passed over: the operating point that follows is a converged one. Every other
+    A singular matrix met inside gmin stepping, which ngspice then completes (with or
+    without announcing the stepping between the two), is passed over: the operating point that follows is a converged one. Every other
     singular matrix, error, abort or too-small timestep counts.
     """
     lines = text.splitlines()
@@ -103,7 +104,10 @@ def log_failures(text):
         if not LOG_FAILURE.search(line):
             continue
         if "singular matrix" in line.lower():
-            following = [later for later in lines[number + 1:number + 4] if later.strip()]
+            # ngspice may announce the stepping between the warning and its completion
+            following = [later for later in lines[number + 1:number + 6] if later.strip()]
+            if following and GMIN_START.search(following[0]):
+                following = following[1:]
             if following and GMIN_DONE.search(following[0]):
                 continue
         failures.append(line)

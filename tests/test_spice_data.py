@@ -131,13 +131,22 @@ Note: Dynamic gmin stepping completed
 """
 
 
+RECOVERED_AFTER_START = """Warning: singular matrix:  check node q.xchip.xmixer.x45.qnpn13g2#baseBI
+
+Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+"""
+
+
 def test_log_failures_passes_a_singular_matrix_that_gmin_stepping_recovers():
     assert log_failures(RECOVERED) == []
+    assert log_failures(RECOVERED_AFTER_START) == []
 
 
 @pytest.mark.parametrize("text", [
     "Warning: singular matrix:  check node n1\ndoAnalyses: TRAN:  Timestep too small\n",
     "Warning: singular matrix:  check node n1\n",
+    "Warning: singular matrix:  check node n1\nNote: Starting dynamic gmin stepping\nWarning: gmin stepping failed\n",
     "Error: no such vector v(out)\n",
     "tran simulation(s) aborted\n",
 ])
