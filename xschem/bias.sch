@@ -551,15 +551,20 @@ C {lab_pin.sym} -20 5000 0 0 {name=l502 lab=dac_sum}
 C {lab_pin.sym} 20 5030 0 1 {name=l503 lab=target}
 C {lab_pin.sym} 20 5000 0 1 {name=l504 lab=vdd}
 T {equal to MPDAC, 20 to 110 uA over the codes} -20 5045 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 5000 0 0 {name=RTT w=2u l=3.0u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {Each section holds rppd and rsil in the same ratio, so the tap's share stays put over both kinds' corners and heat} -20 5090 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 420 5000 0 0 {name=RTT w=2u l=2.71u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 4970 0 0 {name=l505 lab=target}
-C {lab_pin.sym} 420 5030 0 0 {name=l506 lab=target_tap}
-T {upper share of the string, so the tap reads 0.678 of the target} 380 5045 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 5000 0 0 {name=RTM w=2u l=5.66u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 840 4970 0 0 {name=l507 lab=target_tap}
-C {lab_pin.sym} 840 5030 0 0 {name=l508 lab=target_foot}
-T {rppd share of the target, which 1/gm at a code follows through the PTAT core} 800 5045 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1260 5000 0 0 {name=RTS w=1u l=17u model=rsil body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1260 4970 0 0 {name=l509 lab=target_foot}
-C {lab_pin.sym} 1260 5030 0 0 {name=l510 lab=vss}
-T {rsil foot, a tenth of the string, gives the target a little of rsil's corner and heat} 1220 5045 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 5030 0 0 {name=l506 lab=target_upper}
+T {rppd of the upper section, 0.324 of the string} 380 5045 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 840 5000 0 0 {name=RTTS w=1u l=4.6u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 840 4970 0 0 {name=l511 lab=target_upper}
+C {lab_pin.sym} 840 5030 0 0 {name=l512 lab=target_tap}
+T {rsil of the upper section, a tenth of it} 800 5045 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1260 5000 0 0 {name=RTM w=2u l=5.94u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1260 4970 0 0 {name=l507 lab=target_tap}
+C {lab_pin.sym} 1260 5030 0 0 {name=l508 lab=target_foot}
+T {rppd of the lower section, so the tap reads 0.676 of the target} 1220 5045 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1680 5000 0 0 {name=RTS w=1u l=11.1u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1680 4970 0 0 {name=l509 lab=target_foot}
+C {lab_pin.sym} 1680 5030 0 0 {name=l510 lab=vss}
+T {rsil of the lower section, a tenth of it; the target follows rsil's corner and heat that much} 1640 5045 0 0 0.2 0.2 {}

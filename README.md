@@ -110,7 +110,8 @@ Benches of `signoff/rutmix.toml` at each corner, in CPU-minutes:
 | dac | dac_step_min, dac_step_max | 0.76 | 0.76 (e) | 0.76 (e) | 3.8 |
 | band | band_58, band_62 | 2.93 | 2.93 (e) | 2.93 (e) | 14.7 |
 | gain | gain_typical_cold, gain_typical_hot (tt alone, two conditions) | 2.46 (e) | | | 2.5 |
-| | | | | | 99.0 |
+| trim_loop | trim_loop_code, trim_loop_gain | 2.40 | 2.40 (e) | 2.40 (e) | 12.0 |
+| | | | | | 111.0 |
 
 Mismatch samples, all at tt:
 
@@ -120,7 +121,14 @@ Mismatch samples, all at tt:
 | dac | dac_step_min_mismatch, dac_step_max_mismatch | 0.76 (e) | 15.2 |
 | lo_ft | lo_feedthrough | 0.77 | 15.4 |
 | step | gain_step_mismatch | 0.09 | 1.8 |
-| | | | 57.0 |
+| trim_comparator | comparator_error | 0.18 | 3.7 |
+| | | | 60.7 |
+
+Mismatch samples at three corners:
+
+| Bench | Rows | One sample | 20 samples at tt, ss_cold and ff_hot |
+|---|---|---|---|
+| trim_sense | trim_sense_codes | 0.18 | 11.0 |
 
 Planted faults of `signoff/rutmix.toml`, each rerunning its row at every corner of that row:
 
@@ -132,7 +140,8 @@ Planted faults of `signoff/rutmix.toml`, each rerunning its row at every corner 
 | trim_keep_bit_on_low | spec:trim_bench | trim_rtl | 0.2 (e) |
 | quarter_tank_resistor | spec:model_gain_tt | model at tt | 5.8 (e) |
 | dac_bit3_weight | spec:dac_step_min | dac at five corners | 4.1 (e) |
-| | | | 16.0 |
+| comparator_reset_on_wrong_phase | spec:trim_loop_code | trim_loop at five corners | 10.0 (e) |
+| | | | 26.0 |
 
 The rest:
 

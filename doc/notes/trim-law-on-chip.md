@@ -12,7 +12,7 @@ The routine in `rutmix/trim.py` reads the same three nodes from the sweep and ma
 
 ## Fit
 
-We fitted the string's size, its tap and the seam between the two far codes on the exploration records of the LNA work (the 21 conditions of its baseline, extracted LNA and core), then on the trim cases made with the string in place. Each condition is judged by the margin of its 58, 60 and 62 GHz gains to 12 and 15 dB and of S11 to -10 dB at the code that the law picks.
+We fitted the string's size, its tap and the seam between the two far codes in two steps. The first used the exploration records of the LNA work, 21 conditions of the chain as built with the extracted LNA and core, with a model of the target as a copy of Q1's current in a blend of rppd and rsil. The second used the trim cases made with the string in place (`make trim_cases`), the five locked corners and the eight crossings with both passive crossings among them, which are the training set. Each condition is judged by the margin of its 58, 60 and 62 GHz gains to 12 and 15 dB and of S11 to -10 dB at the code that the law picks, taken from the exploration records. The 28 further conditions of the worst-combination search are held out, and the trim loop record (`make trim_loop_records`) reports the search on transistors at all 41.
 
 | Law | Least margin, 9 conditions that a code can meet |
 |---|---|
