@@ -129,6 +129,33 @@ class Run:
         return read_wrdata(self.dir / f"{name}.txt", vectors, complex_names=complex_names)
 
 
+def trim_cells(run):
+    """The cells that the trim drives and reads, RF and LO off, without supplies, trim drive or
+    comparator. Benches that compare runs of these cells under mismatch keep this order, since
+    ngspice draws a sample's devices in netlist order."""
+    return [
+        f".include {run.header}",
+        f".include {run.netlist}",
+        f".include {ROOT}/spice/passives.spice",
+        f".include {ROOT}/spice/rutmix.spice",
+
+        # LNA with its pad and a quiet 50 ohm source, and the balun primary as its load
+        "Xfront rf_in lna_out vdd_lna 0 vb_q1 vb_q3 twin sense lna_front",
+        "XCpad rf_in 0 cap_cmim w=4.4u l=4.4u m=1",
+        "Rrf rf_in 0 50",
+        "Xfeed lna_out vdd_lna coil l=175p f=60g",
+
+        # bias cell in the high range, its mixer and IF references loaded as in the chain
+        "Xbias vdd 0 trim0 trim1 trim2 trim3 gain_hi vb_q1 vb_q3 vdd_lna twin i_rf i_lo i_if vb_lo "
+        "target target_tap bias",
+        f"Vgain gain_hi 0 {run.vdd_ctrl:g}",
+        "XQrf i_rf i_rf 0 0 npn13G2 Nx=1",
+        "XMlo i_lo i_lo 0 0 sg13_lv_nmos w=10u l=0.5u ng=2 m=1",
+        "XMif i_if i_if 0 0 sg13_lv_nmos w=10u l=0.5u ng=2 m=1",
+        "XRlo vb_lo 0 0 rppd w=0.5e-6 l=20e-6 b=0 m=1",
+    ]
+
+
 # Q1's Vce gives the law its self-heating term
 SWEEP_READINGS = {
     "current": "-i(Vlna)",

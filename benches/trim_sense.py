@@ -2,7 +2,7 @@
 that decides the routine's code."""
 import numpy as np
 
-from chain import ROOT, Run
+from chain import Run, trim_cells
 from rutmix.trim import CODES, READINGS, TOP_TRIALS, read_sweep_table, trim
 from rutmix.trim_sense import (
     comparator_error,
@@ -40,29 +40,10 @@ assert tuple(SWEEP_READINGS) == READINGS
 def cell_lines(run, sources):
     """The LNA and the bias cell as the trim drives them, RF and LO off, with the given sources."""
     ctrl = run.vdd_ctrl
-    return [
-        f".include {run.header}",
-        f".include {run.netlist}",
-        f".include {ROOT}/spice/passives.spice",
-        f".include {ROOT}/spice/rutmix.spice",
+    return trim_cells(run) + [
         f"Vdd vdd 0 {run.vdd:g}",
         f"Vlna vdd_lna 0 {run.vdd:g}",
         f"Vctrl vdd_ctrl 0 {ctrl:g}",
-
-        # LNA with its pad and a quiet 50 ohm source, and the balun primary as its load
-        "Xfront rf_in lna_out vdd_lna 0 vb_q1 vb_q3 twin sense lna_front",
-        "XCpad rf_in 0 cap_cmim w=4.4u l=4.4u m=1",
-        "Rrf rf_in 0 50",
-        "Xfeed lna_out vdd_lna coil l=175p f=60g",
-
-        # bias cell in the high range, its mixer and IF references loaded as in the chain
-        "Xbias vdd 0 trim0 trim1 trim2 trim3 gain_hi vb_q1 vb_q3 vdd_lna twin i_rf i_lo i_if vb_lo "
-        "target target_tap bias",
-        f"Vgain gain_hi 0 {ctrl:g}",
-        "XQrf i_rf i_rf 0 0 npn13G2 Nx=1",
-        "XMlo i_lo i_lo 0 0 sg13_lv_nmos w=10u l=0.5u ng=2 m=1",
-        "XMif i_if i_if 0 0 sg13_lv_nmos w=10u l=0.5u ng=2 m=1",
-        "XRlo vb_lo 0 0 rppd w=0.5e-6 l=20e-6 b=0 m=1",
         *sources,
 
         # Some Newton steps of the code sweep cut a device off and left a node with no path,

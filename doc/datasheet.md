@@ -48,13 +48,13 @@ The control pins take CMOS levels of `vdd_ctrl`, and the benches drive them thro
 
 ## Trim
 
-At a fixed code the kit's HBT corner moves the LNA's gain at 60 GHz by about 2 dB, and the trim code brings it back. The code follows Q1's chord resistance, the change of its base voltage between two codes over the change of its current, which holds its series resistance and the mean of its 1/gm over the two currents. The chip compares it with a target made by a copy of the DAC's current in a string of rppd with an rsil foot, so both sides scale with the same current and no temperature is needed. Trial codes 9 to 15 are read against code 0 on the whole string, and trial codes 0 to 8 against code 15 on a tap at 0.678 of it. The code is the one that the successive approximation finds from those decisions.
+At a fixed code the kit's HBT corner moves the LNA's gain at 60 GHz by about 2 dB, and the trim code brings it back. The code follows Q1's chord resistance, the change of its base voltage between two codes over the change of its current, which holds its series resistance and the mean of its 1/gm over the two currents. The chip compares it with a target made by a copy of the DAC's current in a string of rppd and rsil, so both sides scale with the same current and no temperature is needed. Trial codes 9 to 15 are read against code 0 on the whole string, and trial codes 0 to 8 against code 15 on a tap at 0.676 of it. The code is the one that the successive approximation finds from those decisions.
 
 The trim comparator (`xschem/trim_comparator.sch`) reads Q1's base behind a 5.3 kohm rppd and the target or its tap, through 1 pF capacitors whose outer plates stay on the inputs. While `auto_zero` is high a chain of auto-zeroed PMOS stages stores its own offsets with the far code applied, and when the trial code follows, `higher` tells whether Q1's base less the target has risen. Outside a search the comparator rests in auto-zero.
 
 The same decisions come from a DC sweep of the 16 codes with the RF and LO off, in which we read Q1's base and the two target nodes at each code (`python3 -m rutmix.trim SWEEP`). Routine and chip therefore agree by construction, and the trim loop bench shows it on transistors. A host can take the sweep and run the routine only in simulation, because Q1's base and the target nodes have no pins. On silicon only the chip's own search can read them, and the host sees its result on the trim pins and `done`.
 
-The string was sized on the exploration records of the LNA work and then on the trim cases (`make trim_cases`), with both passive crossings among them, as the note 'The trim law on chip' describes. The routine picks code 7 at tt, 11 at ss_cold, 12 at ss_hot, 0 at ff_cold and 1 at ff_hot on the extracted LNA and core. The slowest conditions still miss the gain, and the fastest sit at codes 0 and 1, where Q1 runs below the current that the match was set for. Both ends miss a row, as the limits below say.
+The string was sized on the exploration records of the LNA work and then on the trim cases (`make trim_cases`), with both passive crossings among them, as the note 'The trim law on chip' describes. The routine picks code 7 at tt, 11 at ss_cold, 12 at ss_hot, 0 at ff_cold and 2 at ff_hot on the extracted LNA and core. The slowest conditions still miss the gain, and the fastest sit at codes 0 to 2, where Q1 runs below the current that the match was set for. Both ends miss a row, as the limits below say.
 
 ### Trim DAC
 
