@@ -39,6 +39,7 @@ SOURCES = {
     "startup": "schematic",
     "trim_comparator": "schematic",
     "trim_loop": "extracted LNA and core",
+    "trim_sense": "extracted LNA",
     "model": "model, its parameters from the extracted LNA and core",
     "trim_rtl": "RTL",
     "trim_flow": "routed",

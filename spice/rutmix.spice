@@ -3,7 +3,8 @@
 * LNA with its match and stage-1 load
 .subckt lna_front rf_in out vdd_lna vss vb_q1 vb_q3 twin sense
 Xlna vdd_lna vss rf_in rf_c b1 e1 c1 out vb_q1 vb_q3 vdd_lna twin lna
-* 5.3 kohm isolates the trim comparator's sense capacitors from Q1's base and leaves under 1 fF there
+* 5.3 kohm isolates the trim comparator's 1 pF from Q1's base and leaves under 1 fF there; as a
+* resistive load on the base it costs 0.07 dB of noise figure
 Xsense_iso b1 sense vss rppd w=1u l=20u b=0 m=1
 * Lb and Le resonate Q1's input with the pad at 60 GHz; Le sets the 50 ohm real part
 Xbase rf_c b1 coil l=220p f=60g q=10

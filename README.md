@@ -17,19 +17,19 @@ The chain is a two-stage npn13G2 cascode LNA, a transformer balun, a double-bala
 
 ## Results
 
-The figures below come from one `make check` (`signoff run` of `signoff/rutmix.toml`, `signoff/lna.toml` and `signoff/mixer_core.toml`), run by `.ci/run` on a fresh clone of 088cf16, at the five corners tt (1.50 V, 27 C), ss_cold (ss devices, wcs HBT and passives, 1.43 V, 0 C), ss_hot (ss devices, wcs HBT, bcs passives, 1.43 V, 85 C), ff_cold (ff devices, bcs HBT, wcs passives, 1.57 V, 0 C) and ff_hot (ff devices, bcs HBT and passives, 1.57 V, 85 C). The LNA and the mixer core are simulated from the extraction of their drawn layouts (capacitance only), and the IF buffer and bias cell from their xschem schematics, with lumped coils and baluns of Q 10 around them. signoff's own table labels the rows of `signoff/rutmix.toml` "on the schematic", but its run folders hold both extracted cells, and its notes name only the IF buffer and the bias cell as simulated with no layout. The model's parameters come from block runs on the same netlists. The trim search's rows come from its RTL in Icarus and its routed layout from the stock OpenROAD flow.
+The figures below come from one `make check` (`signoff run` of `signoff/rutmix.toml`, `signoff/lna.toml` and `signoff/mixer_core.toml`), run by `.ci/run` on a fresh clone of 38d282f, at the five corners tt (1.50 V, 27 C), ss_cold (ss devices, wcs HBT and passives, 1.43 V, 0 C), ss_hot (ss devices, wcs HBT, bcs passives, 1.43 V, 85 C), ff_cold (ff devices, bcs HBT, wcs passives, 1.57 V, 0 C) and ff_hot (ff devices, bcs HBT and passives, 1.57 V, 85 C). The LNA and the mixer core are simulated from the extraction of their drawn layouts (capacitance only), and the IF buffer and bias cell from their xschem schematics, with lumped coils and baluns of Q 10 around them. signoff's own table labels the rows of `signoff/rutmix.toml` "on the schematic", but its run folders hold both extracted cells, and its notes name only the IF buffer and the bias cell as simulated with no layout. The model's parameters come from block runs on the same netlists. The trim search's rows come from its RTL in Icarus and its routed layout from the stock OpenROAD flow, and the loop's rows from the search in Icarus inside ngspice on the bias cell, the extracted LNA and the comparator. The trim comparator is simulated from its schematic.
 
 | Row | Limit | Worst | Where | tt | Netlist | State |
 |---|---|---|---|---|---|---|
-| Conversion gain, high range, trimmed | 12 to 15 dB | 10.83 dB | ss_hot | 13.97 dB | extracted LNA and core | open, listed |
-| Gain step between ranges | 12 to 18 dB | 13.53 dB | ss_hot | 14.52 dB | extracted LNA and core | met |
-| Input P1dB, low range | at least -20 dBm | -13.03 dBm | ss_cold | -7.90 dBm | extracted LNA and core | met |
-| S11, 58 to 62 GHz, both ranges | at most -10 dB | -9.36 dB | ff_cold | -13.40 dB | extracted LNA and core | open, listed |
-| S11 of the drawn LNA's own configuration (`lna_s11`) | at most -10 dB | -9.36 dB | ff_cold | -13.40 dB | extracted LNA | open, listed |
-| LO feedthrough, worst of 20 mismatch samples, chain | at most -40 dBm | -53.54 dBm | tt sample 4 | | extracted LNA and core | met |
-| LO feedthrough, worst of 20 mismatch samples, `mixer_core` configuration | at most -40 dBm | -53.55 dBm | tt sample 4 | | extracted core | met |
-| Supply power, high range, LO on | at most 70 mW | 40.35 mW | tt only | 40.35 mW | extracted LNA and core | met |
-| Largest HBT Vce at 1.57 V | at most 1.6 V | 1.569 V | ff_cold | 1.412 V | extracted LNA and core | met |
+| Conversion gain, high range, trimmed | 12 to 15 dB | 10.70 dB | ss_hot | 14.31 dB | extracted LNA and core | open, listed |
+| Gain step between ranges | 12 to 18 dB | 13.54 dB | ss_hot | 14.49 dB | extracted LNA and core | met |
+| Input P1dB, low range | at least -20 dBm | -13.20 dBm | ss_cold | -10.19 dBm | extracted LNA and core | met |
+| S11, 58 to 62 GHz, both ranges | at most -10 dB | -9.64 dB | ff_cold | -15.13 dB | extracted LNA and core | open, listed |
+| S11 of the drawn LNA's own configuration (`lna_s11`) | at most -10 dB | -9.64 dB | ff_cold | -15.13 dB | extracted LNA | open, listed |
+| LO feedthrough, worst of 20 mismatch samples, chain | at most -40 dBm | -51.37 dBm | tt sample 16 | | extracted LNA and core | met |
+| LO feedthrough, worst of 20 mismatch samples, `mixer_core` configuration | at most -40 dBm | -51.38 dBm | tt sample 16 | | extracted core | met |
+| Supply power, high range, LO on, trim comparator included | at most 70 mW | 41.08 mW | tt only | 41.08 mW | extracted LNA and core | met |
+| Largest HBT Vce at 1.57 V | at most 1.6 V | 1.565 V | ff_cold | 1.409 V | extracted LNA and core | met |
 | LNA stability, least mu | at least 1 | 1.206 | ss_hot | 1.207 | extracted LNA | met |
 | Bias start-up error | at most 5 % | 3.80 % | ff_hot | 2.62 % | schematic | met |
 | Model against transistors, trimmed gain | within 1 dB | 0.14 dB | ss_cold | 0.12 dB | model and extracted LNA and core | met |
@@ -37,28 +37,32 @@ The figures below come from one `make check` (`signoff run` of `signoff/rutmix.t
 | Trim search, unknown outputs after reset | 0 | 0 | tt only | 0 | RTL | met |
 | Trim search, route violations | 0 | 0 | tt only | 0 | routed | met |
 | Trim search, worst setup slack, slow and fast, 5 % derate | at least 0 ns | 3.72 ns | tt only | 3.72 ns | routed | met |
-| Trim search, worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.10 ns | tt only | 0.10 ns | routed | met |
-| DSB noise figure, an estimate from .noise | stretch, 10 dB | 8.91 dB | ss_hot | 7.44 dB | extracted LNA and core | met (stretch) |
+| Trim search, worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.095 ns | tt only | 0.095 ns | routed | met |
+| DSB noise figure, an estimate from .noise | stretch, 10 dB | 9.01 dB | ss_hot | 7.29 dB | extracted LNA and core | met (stretch) |
 | Mixer gain, RF-pair bases to IF tank (the project's own row) | -4 to 0 dB | -0.35 dB | ff_cold | -0.46 dB | extracted LNA and core | met |
 | vb_lo follower phase margin (the project's own row) | at least 45 deg | 59.28 deg | ff_hot | 60.87 deg | extracted LNA and core | met |
-| Gain step at code 8, 20 mismatch samples (the project's own row) | 12 to 18 dB | 13.71 dB | tt sample 10 | | extracted LNA and core | met |
-| Model's own trimmed gain (the project's own row) | 12 to 15 dB | 10.90 dB | ss_hot | 14.09 dB | model | open, listed |
-| Model's own trimmed gain at tt, the tank fault's row (the project's own row) | 12 to 15 dB | 14.09 dB | tt only | 14.09 dB | model | met |
-| Trimmed gain at 58 GHz, LO at 53 GHz (the project's own row) | 12 to 15 dB | 11.01 dB | ss_hot | 13.44 dB | extracted LNA and core | open, listed |
-| Trimmed gain at 62 GHz, LO at 57 GHz (the project's own row) | 12 to 15 dB | 10.27 dB | ss_hot | 14.21 dB | extracted LNA and core | open, listed |
-| Trim DAC, least and largest step of Q1's current (the project's own rows) | 1.06 to 1.20 | 1.1050 to 1.1355 | ss_hot | 1.1143 to 1.1253 | extracted LNA and core | met |
-| Trim DAC steps, 20 mismatch samples (the project's own rows) | 1.06 to 1.20 | 1.1082 to 1.1398 | tt samples 3 and 8 | | extracted LNA and core | met |
-| Trimmed gain, 20 mismatch samples at tt (the project's own row) | 12 to 15 dB | 12.77 to 15.80 dB | tt samples 12 and 4 | | extracted LNA and core | open, 2 of 20 over 15 dB |
-| Trimmed gain, typical corner at 0 C and 1.57 V (the project's own row) | 12 to 15 dB | 14.67 dB | tt only | | extracted LNA and core | met |
-| Trimmed gain, typical corner at 85 C and 1.43 V (the project's own row) | 12 to 15 dB | 13.45 dB | tt only | | extracted LNA and core | met |
+| Gain step at code 8, 20 mismatch samples (the project's own row) | 12 to 18 dB | 13.65 dB | tt sample 10 | | extracted LNA and core | met |
+| Model's own trimmed gain (the project's own row) | 12 to 15 dB | 10.78 dB | ss_hot | 14.43 dB | model | open, listed |
+| Model's own trimmed gain at tt, the tank fault's row (the project's own row) | 12 to 15 dB | 14.43 dB | tt only | 14.43 dB | model | met |
+| Trimmed gain at 58 GHz, LO at 53 GHz (the project's own row) | 12 to 15 dB | 10.89 dB | ss_hot | 13.80 dB | extracted LNA and core | open, listed (ss_hot and ff_cold) |
+| Trimmed gain at 62 GHz, LO at 57 GHz (the project's own row) | 12 to 15 dB | 10.14 dB | ss_hot | 14.53 dB | extracted LNA and core | open, listed |
+| Trim DAC, least and largest step of Q1's current (the project's own rows) | 1.06 to 1.20 | 1.105 to 1.136 | ss_hot | 1.114 to 1.126 | extracted LNA and core | met |
+| Trim DAC steps, 20 mismatch samples (the project's own rows) | 1.06 to 1.20 | 1.107 to 1.138 | tt | | extracted LNA and core | met |
+| Trimmed gain, 20 mismatch samples at tt (the project's own row) | 12 to 15 dB | 12.40 to 16.61 dB | tt samples 16 and 3 | | extracted LNA and core | open, 5 of 20 over 15 dB |
+| Trimmed gain, typical corner at 0 C and 1.57 V (the project's own row) | 12 to 15 dB | 14.99 dB | tt only | | extracted LNA and core | met |
+| Trimmed gain, typical corner at 85 C and 1.43 V (the project's own row) | 12 to 15 dB | 13.32 dB | tt only | | extracted LNA and core | met |
+| Trim comparator's threshold error, 20 mismatch samples (the project's own row) | within 0.3 mV | 0.020 mV | tt sample 20 | | schematic | met |
+| Trim comparator's decision error in codes at the deciding trial, 20 samples at tt, ss_cold and ff_hot (the project's own row) | within 0.5 code | 0.20 code | ff_hot | | extracted LNA | met |
+| On-chip search's code less the routine's, on transistors (the project's own rows) | within 1 code | 0 | every corner | 0 | extracted LNA and core | met |
+| Gain at the on-chip search's code (the project's own row) | 12 to 15 dB | 10.70 dB | ss_hot | 14.31 dB | extracted LNA and core | open, listed |
 
-The trim routine picks code 6 at tt, 13 at ss_cold, 12 at ss_hot, 2 at ff_cold and 2 at ff_hot, none clipped. At tt the LNA and RF balun give 19.95 dB from the source's available voltage to the RF-pair bases, the mixer -0.46 dB to the IF tank and the IF buffer -2.51 dB, with 0.47 V peak differential of LO at the quad bases. At ss_hot the same three give 17.69, -1.16 and -2.69 dB, and the gain table (`doc/gain_table.md`) splits that loss into the corner's factors. The `lna` and `mixer_core` configurations pass the kit's DRC with no error and match their schematics in LVS. Eight planted faults are caught: five in circuits (one of them, a quarter-size IF tank resistor, through the model's own gain row at tt, and one a mis-sized DAC device), two in the layouts and one in the logic.
+The trim law is the one that the chip decides, Q1's chord resistance to a far code against a copy of the DAC's current in a kit-resistor string (note 'The trim law on chip'). The routine and the on-chip search pick code 7 at tt, 11 at ss_cold, 12 at ss_hot, 0 at ff_cold and 2 at ff_hot, and the search on transistors finds the routine's code at every corner. At tt the LNA and RF balun give 20.3 dB from the source's available voltage to the RF-pair bases, the mixer -0.46 dB to the IF tank and the IF buffer -2.51 dB. The `lna` and `mixer_core` configurations pass the kit's DRC with no error and match their schematics in LVS. Nine planted faults are caught: six in circuits (one of them, a quarter-size IF tank resistor, through the model's own gain row at tt, one a mis-sized DAC device and one the trim comparator's target select swapped), two in the layouts and one in the logic.
 
-The DSB noise figure estimate runs from 7.14 dB at ff_hot to 8.91 dB at ss_hot. At the three first corners it ran from 5.57 to 6.69 dB before the LNA was retuned on its extraction and from 7.14 to 7.90 dB after, and the stage-1 shunt's move from 1.42 kohm to 236 ohm accounts for 0.86 dB of the rise at tt: with the 1.42 kohm shunt alone put back, the noise bench gives 6.58 dB against 7.44 dB at the same code (`signoff sim signoff/rutmix.toml noise --corner tt`, in a copy). The lower shunt adds its own noise at c1, 0.3 dB of the LNA's noise figure, and lowers the LNA's gain, so the mixer's and IF buffer's noise counts for more.
+The DSB noise figure estimate runs from 7.23 dB at ff_hot to 9.01 dB at ss_hot. The trim comparator's sense tap, 5.3 kohm on Q1's base, adds 0.07 dB of it at tt and ff_cold and lowers S11 by 1.0 to 1.5 dB (one run of the noise and s11 benches at each with the tap open, in a copy). At the three first corners it ran from 5.57 to 6.69 dB before the LNA was retuned on its extraction and from 7.14 to 7.90 dB after, and the stage-1 shunt's move from 1.42 kohm to 236 ohm accounts for 0.86 dB of the rise at tt: with the 1.42 kohm shunt alone put back, the noise bench gives 6.58 dB against 7.44 dB at the same code (`signoff sim signoff/rutmix.toml noise --corner tt`, in a copy). The lower shunt adds its own noise at c1, 0.3 dB of the LNA's noise figure, and lowers the LNA's gain, so the mixer's and IF buffer's noise counts for more.
 
-The datasheet (`doc/datasheet.md`) describes the IP as a user meets it, with its plots in `doc/plots/`. The drawn LNA is described in `doc/lna_layout.md` and the mixer core in `doc/mixer_core_layout.md`, the Verilog-A model in `doc/model.md` and the trim search's flow in `doc/trim_flow.md`. Records outside CI are kept in `doc/`, each with the command that made it: the crossings of the specification's ranges with the search of the worst combinations (`doc/crossings.md`), the gain table (`doc/gain_table.md`), the trimmed gain over 20 mismatch samples (`doc/trim_mismatch.md`), the trim search on transistors at every condition of the worst-combination search and over mismatch (`doc/trim_loop.md`), the gain step over mismatch (`doc/gain_step_mismatch.md`), the model's records (`doc/model_records.md`) and the comparator readings tried for the trim search (`doc/trim_proxies.md`). The model's records were made before the LNA was drawn and retuned and have not been made again. The design notes in `doc/notes/` keep each design failure met, and `doc/design_review.rst` the review table.
+The datasheet (`doc/datasheet.md`) describes the IP as a user meets it, with its plots in `doc/plots/`. The drawn LNA is described in `doc/lna_layout.md` and the mixer core in `doc/mixer_core_layout.md`, the Verilog-A model in `doc/model.md` and the trim search's flow in `doc/trim_flow.md`. Records outside CI are kept in `doc/`, each with the command that made it: the crossings of the specification's ranges with the search of the worst combinations (`doc/crossings.md`), the gain table (`doc/gain_table.md`), the trimmed gain over 20 mismatch samples (`doc/trim_mismatch.md`), the trim search on transistors at every condition of the worst-combination search and over mismatch (`doc/trim_loop.md`), the gain step over mismatch (`doc/gain_step_mismatch.md`), the model's records (`doc/model_records.md`) and the comparator readings tried for the host's law (`doc/trim_proxies.md`). The model's records were made before the LNA was drawn and retuned and have not been made again. The crossings record, the gain table and the trimmed gain over mismatch were made with the host's law and have not been made again with the on-chip law. The design notes in `doc/notes/` keep each design failure met, and `doc/design_review.rst` the review table.
 
-What is not met or not built is listed in `signoff/pending`, which `make check` prints at its end. `signoff/mixer_core.toml` ends SIGNOFF PASS. `signoff/lna.toml` ends SIGNOFF OPEN on lna_s11 at ff_cold. `signoff/rutmix.toml` ends SIGNOFF OPEN on the specification's rows conv_gain_high and function at ss_hot (10.83 dB against at least 12 dB) and s11 at ff_cold (-9.36 dB against at most -10 dB), and on the project rows model_gain, band_58 and band_62 at ss_hot and gain_mismatch_worst at tt. The trim has no reach at the slow and hot corner, and the match at the fast and cold corner needs more of Q1's current than the law leaves it there. Twenty-three recorded attempts at the circuit followed. The last of them reach every gain, band and S11 limit at a best code, but no law of the plan's form picks those codes with margin, so the circuit stays as built, conv_gain_high at ss_hot stays unmet and printed with its best figure of 10.83 dB, and the design note 'The trim has no reach at slow and hot' gives the attempts and the analysis that bounds them. S11 at one further crossing of the specification's ranges (ff devices with wcs passives, -9.77 dB) misses -10 dB and is listed. The trim law was not refitted for the five corners, and the comparator that the on-chip search reads is not built, so the host runs the routine.
+What is not met or not built is listed in `signoff/pending`, which `make check` prints at its end. `signoff/mixer_core.toml` ends SIGNOFF PASS. `signoff/lna.toml` ends SIGNOFF OPEN on lna_s11 at ff_cold. `signoff/rutmix.toml` ends SIGNOFF OPEN on the specification's rows conv_gain_high and function at ss_hot (10.70 dB against at least 12 dB) and s11 at ff_cold (-9.64 dB against at most -10 dB), and on the project rows model_gain, band_58 and band_62 at ss_hot, band_58 at ff_cold (11.12 dB), trim_loop_gain at ss_hot and gain_mismatch_worst at tt. The trim has no reach at the slow and hot corner, and the match at the fast and cold corner needs more of Q1's current than the law leaves it there. Twenty-three recorded attempts at the circuit followed, and the design note 'The trim has no reach at slow and hot' gives them and the analysis that bounds them. The on-chip law keeps less margin than the host law it replaced: it trims ff_cold one code lower, where the 58 GHz gain misses, and under mismatch its two halves split the typical parts between codes 7 and 10, so 5 of 20 samples at tt lie over 15 dB (note 'The trim law on chip').
 
 ## Use
 
@@ -140,8 +144,8 @@ Planted faults of `signoff/rutmix.toml`, each rerunning its row at every corner 
 | trim_keep_bit_on_low | spec:trim_bench | trim_rtl | 0.2 (e) |
 | quarter_tank_resistor | spec:model_gain_tt | model at tt | 5.8 (e) |
 | dac_bit3_weight | spec:dac_step_min | dac at five corners | 4.1 (e) |
-| comparator_reset_on_wrong_phase | spec:trim_loop_code | trim_loop at five corners | 10.0 (e) |
-| | | | 26.0 |
+| comparator_target_select_swapped | spec:trim_loop_code_tt | trim_loop at tt | 2.9 (e) |
+| | | | 18.9 |
 
 The rest:
 

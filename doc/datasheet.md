@@ -96,45 +96,50 @@ On transistors the search runs in Icarus inside ngspice, clocked at 50 MHz throu
 
 ## Results
 
-Every figure below comes from one whole run of each sign-off configuration at the corners tt (1.50 V, 27 C), ss_cold (ss devices, wcs HBT and passives, 1.43 V, 0 C), ss_hot (ss devices, wcs HBT, bcs passives, 1.43 V, 85 C), ff_cold (ff devices, bcs HBT, wcs passives, 1.57 V, 0 C) and ff_hot (ff devices, bcs HBT and passives, 1.57 V, 85 C), made by `.ci/run` on a fresh clone of 088cf16. The Netlist column gives what was simulated. "Extracted LNA and core" means the IF buffer and bias cell from their schematics and the LNA and mixer core from the extraction of their drawn layouts (capacitance only), with lumped coils and baluns of Q 10. "Schematic" means the schematics alone, "model" the Verilog-A model of the chain, "RTL" the trim search in Icarus and "routed" its layout from the stock OpenROAD flow. The table is written from the runs' `spec/values.csv` by `python3 -m rutmix.datasheet`.
+Every figure below comes from one whole run of each sign-off configuration at the corners tt (1.50 V, 27 C), ss_cold (ss devices, wcs HBT and passives, 1.43 V, 0 C), ss_hot (ss devices, wcs HBT, bcs passives, 1.43 V, 85 C), ff_cold (ff devices, bcs HBT, wcs passives, 1.57 V, 0 C) and ff_hot (ff devices, bcs HBT and passives, 1.57 V, 85 C), made by `.ci/run` on a fresh clone of 38d282f. The Netlist column gives what was simulated. "Extracted LNA and core" means the IF buffer and bias cell from their schematics and the LNA and mixer core from the extraction of their drawn layouts (capacitance only), with lumped coils and baluns of Q 10. "Schematic" means the schematics alone, "model" the Verilog-A model of the chain, "RTL" the trim search in Icarus and "routed" its layout from the stock OpenROAD flow. The trim comparator is simulated from its schematic in every run. The table is written from the runs' `spec/values.csv` by `python3 -m rutmix.datasheet`.
 
 <!-- results table: written by python3 -m rutmix.datasheet -->
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Netlist | Run and bench |
 |---|---|---|---|---|---|---|---|---|
-| Trimmed conversion gain, high range, typical corner (`function_tt`) | at least 12 dB | 13.97 dB |  |  |  |  | extracted LNA and core | `signoff run signoff/rutmix.toml`, rx |
-| Trimmed conversion gain, high range, every corner (`function`) | at least 12 dB | 13.97 dB | 13.36 dB | 10.83 dB | 13.7 dB | 13.75 dB | extracted LNA and core | `signoff run signoff/rutmix.toml`, rx |
-| Conversion gain, high range, after trim, 50 ohm RF to 100 ohm IF (`conv_gain_high`) | at least 12 dB and at most 15 dB | 13.97 dB | 13.36 dB | 10.83 dB | 13.7 dB | 13.75 dB | extracted LNA and core | `signoff run signoff/rutmix.toml`, rx |
-| Gain step between high and low range, after trim (`gain_step`) | at least 12 dB and at most 18 dB | 14.52 dB | 13.82 dB | 13.53 dB | 14.97 dB | 14.91 dB | extracted LNA and core | `signoff run signoff/rutmix.toml`, rx |
-| Input 1 dB compression point, low range, after trim (`p1db_low`) | at least -20 dBm | -7.904 dBm | -13.03 dBm | -9.657 dBm | -3.2 dBm | -1.9 dBm | extracted LNA and core | `signoff run signoff/rutmix.toml`, p1db |
-| Worst RF input S11 from 58 to 62 GHz, both ranges (`s11`) | at most -10 dB | -13.4 dB | -12.33 dB | -11.1 dB | -9.357 dB | -12.19 dB | extracted LNA and core | `signoff run signoff/rutmix.toml`, s11 |
-| LO power at the IF output, worst of 20 mismatch samples, before trim (`lo_feedthrough`) | at most -40 dBm | -53.54 dBm, 20 samples |  |  |  |  | extracted LNA and core | `signoff run signoff/rutmix.toml`, lo_ft |
-| Supply power, trimmed, high range, LO on (`power`) | at most 70 mW | 40.35 mW |  |  |  |  | extracted LNA and core | `signoff run signoff/rutmix.toml`, rx |
-| Largest collector-emitter voltage of any HBT, RF at -10 dBm, LO on (`vce_max`) | at most 1.6 V at vdd 1.57 | 1.412 V | 1.344 V | 1.25 V | 1.569 V | 1.431 V | extracted LNA and core | `signoff run signoff/rutmix.toml`, stress |
+| Trimmed conversion gain, high range, typical corner (`function_tt`) | at least 12 dB | 14.31 dB |  |  |  |  | extracted LNA and core | `signoff run signoff/rutmix.toml`, rx |
+| Trimmed conversion gain, high range, every corner (`function`) | at least 12 dB | 14.31 dB | 12.66 dB | 10.7 dB | 12.01 dB | 13.61 dB | extracted LNA and core | `signoff run signoff/rutmix.toml`, rx |
+| Conversion gain, high range, after trim, 50 ohm RF to 100 ohm IF (`conv_gain_high`) | at least 12 dB and at most 15 dB | 14.31 dB | 12.66 dB | 10.7 dB | 12.01 dB | 13.61 dB | extracted LNA and core | `signoff run signoff/rutmix.toml`, rx |
+| Gain step between high and low range, after trim (`gain_step`) | at least 12 dB and at most 18 dB | 14.49 dB | 13.91 dB | 13.54 dB | 15.09 dB | 14.91 dB | extracted LNA and core | `signoff run signoff/rutmix.toml`, rx |
+| Input 1 dB compression point, low range, after trim (`p1db_low`) | at least -20 dBm | -10.19 dBm | -13.2 dBm | -9.529 dBm | -1.14 dBm | -1.783 dBm | extracted LNA and core | `signoff run signoff/rutmix.toml`, p1db |
+| Worst RF input S11 from 58 to 62 GHz, both ranges (`s11`) | at most -10 dB | -15.13 dB | -12.98 dB | -10.94 dB | -9.64 dB | -13.57 dB | extracted LNA and core | `signoff run signoff/rutmix.toml`, s11 |
+| LO power at the IF output, worst of 20 mismatch samples, before trim (`lo_feedthrough`) | at most -40 dBm | -51.37 dBm, 20 samples |  |  |  |  | extracted LNA and core | `signoff run signoff/rutmix.toml`, lo_ft |
+| Supply power, trimmed, high range, LO on (`power`) | at most 70 mW | 41.08 mW |  |  |  |  | extracted LNA and core | `signoff run signoff/rutmix.toml`, rx |
+| Largest collector-emitter voltage of any HBT, RF at -10 dBm, LO on (`vce_max`) | at most 1.6 V at vdd 1.57 | 1.409 V | 1.34 V | 1.248 V | 1.565 V | 1.428 V | extracted LNA and core | `signoff run signoff/rutmix.toml`, stress |
 | Least Edwards-Sinsky mu of the LNA, 1 to 120 GHz, both ranges (`lna_stability`) | at least 1 | 1.207 | 1.208 | 1.206 | 1.208 | 1.206 | extracted LNA | `signoff run signoff/rutmix.toml`, stab |
 | Bias reference after a supply ramp from 0 V, against its operating point (`bias_startup`) | at most 5 % | 2.624 % | 2.005 % | 3.573 % | 2.17 % | 3.799 % | schematic | `signoff run signoff/rutmix.toml`, startup |
-| Model against transistors, trimmed conversion gain, high range (`model_agreement`) | at most 1 dB | 0.1169 dB | 0.1379 dB | 0.07668 dB | 0.1355 dB | 0.06783 dB | model, its parameters from the extracted LNA and core | `signoff run signoff/rutmix.toml`, model |
+| Model against transistors, trimmed conversion gain, high range (`model_agreement`) | at most 1 dB | 0.1163 dB | 0.1383 dB | 0.07692 dB | 0.1339 dB | 0.06824 dB | model, its parameters from the extracted LNA and core | `signoff run signoff/rutmix.toml`, model |
 | Failed checks of the trim search's self-checking bench around the model (`trim_bench`) | at most 0 | 0 |  |  |  |  | RTL | `signoff run signoff/rutmix.toml`, trim_rtl |
 | Outputs of the trim search that are unknown after reset, in Icarus (`trim_reset`) | at most 0 | 0 |  |  |  |  | RTL | `signoff run signoff/rutmix.toml`, trim_rtl |
 | Violations of the routed trim search in the kit's stock OpenROAD flow (`trim_routed`) | at most 0 | 0 |  |  |  |  | routed | `signoff run signoff/rutmix.toml`, trim_flow |
-| Worst setup slack of the routed trim search at the slow and fast corners, 5 % derate (`trim_setup`) | at least 0 ns | 3.72 ns |  |  |  |  | routed | `signoff run signoff/rutmix.toml`, trim_flow |
-| Worst hold slack of the routed trim search at the slow and fast corners, 5 % derate (`trim_hold`) | at least 0 ns | 0.1013 ns |  |  |  |  | routed | `signoff run signoff/rutmix.toml`, trim_flow |
-| DSB noise figure, high range, an estimate from .noise (`nf_dsb`) | stretch, at most 10 dB | 7.44 dB | 7.896 dB | 8.914 dB | 7.317 dB | 7.135 dB | extracted LNA and core | `signoff run signoff/rutmix.toml`, noise |
-| Mixer gain from the RF-pair bases to the IF tank, high range, as the gain budget carries it (`mixer_gain`) | at least -4 dB and at most 0 dB | -0.4625 dB | -0.9444 dB | -1.162 dB | -0.3496 dB | -0.6144 dB | extracted LNA and core | `signoff run signoff/rutmix.toml`, rx |
+| Worst setup slack of the routed trim search at the slow and fast corners, 5 % derate (`trim_setup`) | at least 0 ns | 3.717 ns |  |  |  |  | routed | `signoff run signoff/rutmix.toml`, trim_flow |
+| Worst hold slack of the routed trim search at the slow and fast corners, 5 % derate (`trim_hold`) | at least 0 ns | 0.0952 ns |  |  |  |  | routed | `signoff run signoff/rutmix.toml`, trim_flow |
+| DSB noise figure, high range, an estimate from .noise (`nf_dsb`) | stretch, at most 10 dB | 7.286 dB | 8.229 dB | 9.006 dB | 8.298 dB | 7.233 dB | extracted LNA and core | `signoff run signoff/rutmix.toml`, noise |
+| Mixer gain from the RF-pair bases to the IF tank, high range, as the gain budget carries it (`mixer_gain`) | at least -4 dB and at most 0 dB | -0.4631 dB | -0.9429 dB | -1.162 dB | -0.3475 dB | -0.6144 dB | extracted LNA and core | `signoff run signoff/rutmix.toml`, rx |
 | Phase margin of the vb_lo follower loop in the bias cell, loaded by the LO balun and LO buffer (`vb_lo_phase_margin`) | at least 45 deg | 60.87 deg | 62.51 deg | 61.44 deg | 61.2 deg | 59.28 deg | extracted LNA and core | `signoff run signoff/rutmix.toml`, vb_lo_loop |
-| Gain step between the ranges at code 8, 60 GHz, LNA and RF balun into the RF pair, every one of 20 mismatch samples (`gain_step_mismatch`) | at least 12 dB and at most 18 dB | 13.71 to 15.24 dB, 20 samples |  |  |  |  | extracted LNA and core | `signoff run signoff/rutmix.toml`, step |
-| Trimmed conversion gain of the Verilog-A model, high range, with parameters from block runs at the corner (`model_gain`) | at least 12 dB and at most 15 dB | 14.09 dB | 13.49 dB | 10.9 dB | 13.83 dB | 13.82 dB | model, its parameters from the extracted LNA and core | `signoff run signoff/rutmix.toml`, model |
-| Trimmed conversion gain of the Verilog-A model, high range, typical corner (`model_gain_tt`) | at least 12 dB and at most 15 dB | 14.09 dB |  |  |  |  | model, its parameters from the extracted LNA and core | `signoff run signoff/rutmix.toml`, model |
-| Least ratio of Q1's current from one trim code to the next, over the 16 codes; 1.06 is half of the 1.12 step in log terms, so the trim search stays monotonic with margin (`dac_step_min`) | at least 1.06 | 1.114 | 1.112 | 1.105 | 1.112 | 1.114 | extracted LNA and core | `signoff run signoff/rutmix.toml`, dac |
-| Largest ratio of Q1's current from one trim code to the next, over the 16 codes; 1.20 is 1.6 steps of 1.12 in log terms, so no code moves the trim law much further than its neighbours (`dac_step_max`) | at most 1.2 | 1.125 | 1.125 | 1.135 | 1.125 | 1.127 | extracted LNA and core | `signoff run signoff/rutmix.toml`, dac |
-| Least step ratio of Q1's current, every one of 20 mismatch samples; the limit is dac_step_min's (`dac_step_min_mismatch`) | at least 1.06 | 1.108, 20 samples |  |  |  |  | extracted LNA and core | `signoff run signoff/rutmix.toml`, dac |
-| Largest step ratio of Q1's current, every one of 20 mismatch samples; the limit is dac_step_max's (`dac_step_max_mismatch`) | at most 1.2 | 1.14, 20 samples |  |  |  |  | extracted LNA and core | `signoff run signoff/rutmix.toml`, dac |
-| Trimmed conversion gain, high range, RF at 58 GHz with the LO at 53 GHz (`band_58`) | at least 12 dB and at most 15 dB | 13.44 dB | 13.16 dB | 11.01 dB | 12.8 dB | 13.08 dB | extracted LNA and core | `signoff run signoff/rutmix.toml`, band |
-| Trimmed conversion gain, high range, RF at 62 GHz with the LO at 57 GHz (`band_62`) | at least 12 dB and at most 15 dB | 14.21 dB | 13.16 dB | 10.27 dB | 14.4 dB | 14.22 dB | extracted LNA and core | `signoff run signoff/rutmix.toml`, band |
-| Trimmed conversion gain, high range, 60 GHz, every one of 20 mismatch samples (`gain_mismatch_worst`) | at least 12 dB and at most 15 dB | 12.77 to 15.8 dB, 20 samples |  |  |  |  | extracted LNA and core | `signoff run signoff/rutmix.toml`, gain |
-| Trimmed conversion gain, high range, 60 GHz, typical corner at 0 C and 1.57 V (`gain_typical_cold`) | at least 12 dB and at most 15 dB at temp 0, vdd 1.57 | 14.67 dB |  |  |  |  | extracted LNA and core | `signoff run signoff/rutmix.toml`, gain |
-| Trimmed conversion gain, high range, 60 GHz, typical corner at 85 C and 1.43 V (`gain_typical_hot`) | at least 12 dB and at most 15 dB at temp 85, vdd 1.43 | 13.45 dB |  |  |  |  | extracted LNA and core | `signoff run signoff/rutmix.toml`, gain |
-| Worst RF input S11 from 58 to 62 GHz, both ranges, with the drawn LNA extracted, its pad and coils (`lna_s11`) | at most -10 dB | -13.4 dB | -12.33 dB | -11.1 dB | -9.357 dB | -12.19 dB | extracted LNA | `signoff run signoff/lna.toml`, match |
-| LO power at the IF output, worst of 20 mismatch samples, before trim, with the drawn mixer core extracted (`core_lo_feedthrough`) | at most -40 dBm | -53.55 dBm, 20 samples |  |  |  |  | extracted core | `signoff run signoff/mixer_core.toml`, core |
+| Gain step between the ranges at code 8, 60 GHz, LNA and RF balun into the RF pair, every one of 20 mismatch samples (`gain_step_mismatch`) | at least 12 dB and at most 18 dB | 13.65 to 15.26 dB, 20 samples |  |  |  |  | extracted LNA and core | `signoff run signoff/rutmix.toml`, step |
+| Trimmed conversion gain of the Verilog-A model, high range, with parameters from block runs at the corner (`model_gain`) | at least 12 dB and at most 15 dB | 14.43 dB | 12.8 dB | 10.78 dB | 12.15 dB | 13.68 dB | model, its parameters from the extracted LNA and core | `signoff run signoff/rutmix.toml`, model |
+| Trimmed conversion gain of the Verilog-A model, high range, typical corner (`model_gain_tt`) | at least 12 dB and at most 15 dB | 14.43 dB |  |  |  |  | model, its parameters from the extracted LNA and core | `signoff run signoff/rutmix.toml`, model |
+| Least ratio of Q1's current from one trim code to the next, over the 16 codes; 1.06 is half of the 1.12 step in log terms, so the trim search stays monotonic with margin (`dac_step_min`) | at least 1.06 | 1.114 | 1.114 | 1.105 | 1.115 | 1.114 | extracted LNA and core | `signoff run signoff/rutmix.toml`, dac |
+| Largest ratio of Q1's current from one trim code to the next, over the 16 codes; 1.20 is 1.6 steps of 1.12 in log terms, so no code moves the trim law much further than its neighbours (`dac_step_max`) | at most 1.2 | 1.126 | 1.126 | 1.134 | 1.125 | 1.127 | extracted LNA and core | `signoff run signoff/rutmix.toml`, dac |
+| Least step ratio of Q1's current, every one of 20 mismatch samples; the limit is dac_step_min's (`dac_step_min_mismatch`) | at least 1.06 | 1.107, 20 samples |  |  |  |  | extracted LNA and core | `signoff run signoff/rutmix.toml`, dac |
+| Largest step ratio of Q1's current, every one of 20 mismatch samples; the limit is dac_step_max's (`dac_step_max_mismatch`) | at most 1.2 | 1.138, 20 samples |  |  |  |  | extracted LNA and core | `signoff run signoff/rutmix.toml`, dac |
+| Trimmed conversion gain, high range, RF at 58 GHz with the LO at 53 GHz (`band_58`) | at least 12 dB and at most 15 dB | 13.8 dB | 12.46 dB | 10.89 dB | 11.12 dB | 12.95 dB | extracted LNA and core | `signoff run signoff/rutmix.toml`, band |
+| Trimmed conversion gain, high range, RF at 62 GHz with the LO at 57 GHz (`band_62`) | at least 12 dB and at most 15 dB | 14.53 dB | 12.46 dB | 10.14 dB | 12.71 dB | 14.06 dB | extracted LNA and core | `signoff run signoff/rutmix.toml`, band |
+| Trimmed conversion gain, high range, 60 GHz, every one of 20 mismatch samples (`gain_mismatch_worst`) | at least 12 dB and at most 15 dB | 12.4 to 16.61 dB, 20 samples |  |  |  |  | extracted LNA and core | `signoff run signoff/rutmix.toml`, gain |
+| Trimmed conversion gain, high range, 60 GHz, typical corner at 0 C and 1.57 V (`gain_typical_cold`) | at least 12 dB and at most 15 dB at temp 0, vdd 1.57 | 14.99 dB |  |  |  |  | extracted LNA and core | `signoff run signoff/rutmix.toml`, gain |
+| Trimmed conversion gain, high range, 60 GHz, typical corner at 85 C and 1.43 V (`gain_typical_hot`) | at least 12 dB and at most 15 dB at temp 85, vdd 1.43 | 13.32 dB |  |  |  |  | extracted LNA and core | `signoff run signoff/rutmix.toml`, gain |
+| Input-referred decision threshold of the trim comparator after auto-zero, every one of 20 mismatch samples (`comparator_error`) | at least -0.3 mV and at most 0.3 mV | -0.01953 to 0.01172 mV, 20 samples |  |  |  |  | schematic | `signoff run signoff/rutmix.toml`, trim_comparator |
+| Code that the search finds on transistors less the routine's code from the same bench's sweep (`trim_loop_code`) | at least -1 and at most 1 | 0 | 0 | 0 | 0 | 0 | extracted LNA and core | `signoff run signoff/rutmix.toml`, trim_loop |
+| Conversion gain, high range, 60 GHz, at the code that the search finds on transistors (`trim_loop_gain`) | at least 12 dB and at most 15 dB | 14.31 dB | 12.66 dB | 10.7 dB | 12.01 dB | 13.61 dB | extracted LNA and core | `signoff run signoff/rutmix.toml`, trim_loop |
+| Code that the search finds on transistors less the routine's code, typical corner (`trim_loop_code_tt`) | at least -1 and at most 1 | not run |  |  |  |  | extracted LNA and core | `signoff run signoff/rutmix.toml`, trim_loop |
+| Trim comparator's decision error at the trial that decides the routine's code, in codes there, every one of 20 mismatch samples (`trim_sense_codes`) | at least -0.5 and at most 0.5 | -0.08226 to 0.07705, 20 samples | -0.04921 to 0.1051, 20 samples |  |  | -0.1973 to 0.07766, 20 samples | extracted LNA | `signoff run signoff/rutmix.toml`, trim_sense |
+| Worst RF input S11 from 58 to 62 GHz, both ranges, with the drawn LNA extracted, its pad and coils (`lna_s11`) | at most -10 dB | -15.13 dB | -12.98 dB | -10.94 dB | -9.64 dB | -13.57 dB | extracted LNA | `signoff run signoff/lna.toml`, match |
+| LO power at the IF output, worst of 20 mismatch samples, before trim, with the drawn mixer core extracted (`core_lo_feedthrough`) | at most -40 dBm | -51.38 dBm, 20 samples |  |  |  |  | extracted core | `signoff run signoff/mixer_core.toml`, core |
 <!-- end of results table -->
 
 ## Curves
@@ -161,4 +166,4 @@ The model's input P1dB in the low range is -10.8, -13.2 and -7.0 dBm at tt, ss_c
 
 ## Limits of this release
 
-The on-chip search's comparator is not built, as described under Trim. At ss_hot the trimmed gain is 10.83 dB, under the specification's 12 dB, and so are the gains at 58 and 62 GHz and the model's own gain there. At ff_cold S11 reaches -9.36 dB in the low range, over the specification's -10 dB. Both are in the results table, and the design note 'The trim has no reach at slow and hot' records 23 attempts at them. Over tt, ss_cold, ff_hot and the crossings of the supply, temperature and process ranges the trimmed gain spans 12.76 to 14.06 dB on the extracted LNA and core (`make crossings`, `doc/crossings.md`), and the worst-combination section of that record lists the held-out conditions that leave 12.5 to 14.5 dB. The slowest conditions pick codes 13 to 15. S11 at ff devices with wcs passives is -9.77 dB, 0.23 dB short of -10 dB, in the same record. Under mismatch the trimmed gain at tt runs from 12.77 to 15.80 dB over 20 samples (`signoff run signoff/rutmix.toml`, gain bench), and `make trim_mismatch` records tt, ss_cold and ss_hot in `doc/trim_mismatch.md`. No row of the specification holds the gain under mismatch. The curves of the model records above were made before the LNA was drawn and retuned. The noise figure is an estimate from .noise, since ngspice has no periodic noise analysis.
+At ss_hot the trimmed gain is 10.70 dB, under the specification's 12 dB, and so are the gains at 58 and 62 GHz, the model's own gain and the gain at the on-chip search's code there. At ff_cold S11 reaches -9.64 dB in the low range, over the specification's -10 dB, and the gain at 58 GHz 11.12 dB, since the on-chip law trims that corner to code 0. These are in the results table, and the design note 'The trim has no reach at slow and hot' records 23 attempts at the slow and hot end. Over the 41 conditions of the crossings and the worst-combination search the search on transistors finds the routine's code or one below it, and the gain at its code runs from 10.70 to 15.08 dB, with 10 conditions outside 12 to 15 dB (`make trim_loop_records`, `doc/trim_loop.md`). Under mismatch the trimmed gain at tt runs from 12.40 to 16.61 dB over 20 samples (gain bench), because the two halves of the on-chip law split the typical parts between codes 7 and 10. No row of the specification holds the gain under mismatch. The crossings record, the gain table, the trimmed-gain mismatch record and the curves of the model records were made before the on-chip law, and the model records before the LNA was drawn and retuned. The noise figure is an estimate from .noise, since ngspice has no periodic noise analysis, and the comparator's noise is an estimate from .noise and kT/C, since ngspice's transient is noiseless.
