@@ -17,7 +17,7 @@ The chain is a two-stage npn13G2 cascode LNA, a transformer balun, a double-bala
 
 ## Results
 
-The figures below come from one `make check` (`signoff run` of `signoff/rutmix.toml`, `signoff/lna.toml` and `signoff/mixer_core.toml`), run by `.ci/run` on a fresh clone of 38d282f, at the five corners tt (1.50 V, 27 C), ss_cold (ss devices, wcs HBT and passives, 1.43 V, 0 C), ss_hot (ss devices, wcs HBT, bcs passives, 1.43 V, 85 C), ff_cold (ff devices, bcs HBT, wcs passives, 1.57 V, 0 C) and ff_hot (ff devices, bcs HBT and passives, 1.57 V, 85 C). The LNA and the mixer core are simulated from the extraction of their drawn layouts (capacitance only), and the IF buffer and bias cell from their xschem schematics, with lumped coils and baluns of Q 10 around them. signoff's own table labels the rows of `signoff/rutmix.toml` "on the schematic", but its run folders hold both extracted cells, and its notes name only the IF buffer and the bias cell as simulated with no layout. The model's parameters come from block runs on the same netlists. The trim search's rows come from its RTL in Icarus and its routed layout from the stock OpenROAD flow, and the loop's rows from the search in Icarus inside ngspice on the bias cell, the extracted LNA and the comparator. The trim comparator is simulated from its schematic.
+The figures below come from one `make check` (`signoff run` of `signoff/rutmix.toml`, `signoff/lna.toml` and `signoff/mixer_core.toml`), run by `.ci/run` on a fresh clone of 3f35e62, at the five corners tt (1.50 V, 27 C), ss_cold (ss devices, wcs HBT and passives, 1.43 V, 0 C), ss_hot (ss devices, wcs HBT, bcs passives, 1.43 V, 85 C), ff_cold (ff devices, bcs HBT, wcs passives, 1.57 V, 0 C) and ff_hot (ff devices, bcs HBT and passives, 1.57 V, 85 C). The LNA and the mixer core are simulated from the extraction of their drawn layouts (capacitance only), and the IF buffer and bias cell from their xschem schematics, with lumped coils and baluns of Q 10 around them. signoff's own table labels the rows of `signoff/rutmix.toml` "on the schematic", but its run folders hold both extracted cells, and its notes name only the IF buffer and the bias cell as simulated with no layout. The model's parameters come from block runs on the same netlists. The trim search's rows come from its RTL in Icarus and its routed layout from the stock OpenROAD flow, and the loop's rows from the search in Icarus inside ngspice on the bias cell, the extracted LNA and the comparator. The trim comparator is simulated from its schematic.
 
 | Row | Limit | Worst | Where | tt | Netlist | State |
 |---|---|---|---|---|---|---|
@@ -157,7 +157,7 @@ The rest:
 | `signoff/mixer_core.toml` | DRC, LVS and extraction (0.60), core over 20 samples at tt (0.76 each), the swap_quad_slots fault through LVS (0.7 (e)) | 16.5 (e) |
 | Build and pytest | `make netlists layout model`, `python3 -m pytest -q tests` | 1.5 (e) |
 
-The model bench's figures come from one `signoff sim signoff/rutmix.toml model --corner ff_cold,ff_hot,tt --samples 0 -j 3`, a third of its user and system time each. Its LNA block reads the small-signal gain from the first of its stepped levels again, which costs about 2 CPU-minutes a corner over the AC reference that was tried first, because that reference read up to 2 dB under the settled steps in the low range at ff_cold and ff_hot. The sum is 198.6 CPU-minutes. The time is set by a path rather than by the sum. `.ci/run` on a fresh clone of 088cf16 with an empty HOME took 28 min 25 s. In it the spec group of `signoff/rutmix.toml` took 24.0 minutes and its faults group 4.1 minutes, and the mixer core's configuration, at the lower priority, ended with them. The same run on 9d2397e, which changed only the README and a test, took 31 min 43 s (spec group 26.2 minutes, faults 5.2 minutes), Two later runs with only documents and records changed took 29 min 46 s (06eba82) and 25 min 37 s (054b513, spec group 20.6 minutes, faults 4.7 minutes), so the run sits at the 30-minute aim and not safely under it. Its faults group ends with the model fault, whose model bench at tt takes about 5 minutes on one core. The whole run before it, on 6bf0527, took 31 min 33 s, with the mixer core's 20 samples trailing on one core after the rest had ended, and its model bench failed at ff_cold and ff_hot, which the LNA block above mends.
+The model bench's figures come from one `signoff sim signoff/rutmix.toml model --corner ff_cold,ff_hot,tt --samples 0 -j 3`, a third of its user and system time each. Its LNA block reads the small-signal gain from the first of its stepped levels again, which costs about 2 CPU-minutes a corner over the AC reference that was tried first, because that reference read up to 2 dB under the settled steps in the low range at ff_cold and ff_hot. The sum is 228.2 CPU-minutes, over the 200 aimed at. The trim loop's, the comparator's and the trim sense bench's figures were measured at a load of 5 to 12, and the trim sweep, which every trimmed bench runs, now takes 45 s at tt against the 62 s of the sweep with which the older figures were measured. The time is set by a path rather than by the sum. `.ci/run` on a fresh clone of 3f35e62 with an empty HOME took 21 min 42 s, with the spec group of `signoff/rutmix.toml` at 17.9 minutes and its faults group at 3.6 minutes. The run before it, on 38d282f, took 28 min 57 s (spec group 21.2 minutes, faults 7.5 minutes) and failed on a comparator fault that was then replaced. The runs of the issue before took 23 to 32 minutes, so the run sits near the 30-minute aim and not safely under it.
 
 ## Layout of the project
 

@@ -96,7 +96,7 @@ On transistors the search runs in Icarus inside ngspice, clocked at 50 MHz throu
 
 ## Results
 
-Every figure below comes from one whole run of each sign-off configuration at the corners tt (1.50 V, 27 C), ss_cold (ss devices, wcs HBT and passives, 1.43 V, 0 C), ss_hot (ss devices, wcs HBT, bcs passives, 1.43 V, 85 C), ff_cold (ff devices, bcs HBT, wcs passives, 1.57 V, 0 C) and ff_hot (ff devices, bcs HBT and passives, 1.57 V, 85 C), made by `.ci/run` on a fresh clone of 38d282f. The Netlist column gives what was simulated. "Extracted LNA and core" means the IF buffer and bias cell from their schematics and the LNA and mixer core from the extraction of their drawn layouts (capacitance only), with lumped coils and baluns of Q 10. "Schematic" means the schematics alone, "model" the Verilog-A model of the chain, "RTL" the trim search in Icarus and "routed" its layout from the stock OpenROAD flow. The trim comparator is simulated from its schematic in every run. The table is written from the runs' `spec/values.csv` by `python3 -m rutmix.datasheet`.
+Every figure below comes from one whole run of each sign-off configuration at the corners tt (1.50 V, 27 C), ss_cold (ss devices, wcs HBT and passives, 1.43 V, 0 C), ss_hot (ss devices, wcs HBT, bcs passives, 1.43 V, 85 C), ff_cold (ff devices, bcs HBT, wcs passives, 1.57 V, 0 C) and ff_hot (ff devices, bcs HBT and passives, 1.57 V, 85 C), made by `.ci/run` on a fresh clone of 3f35e62. The Netlist column gives what was simulated. "Extracted LNA and core" means the IF buffer and bias cell from their schematics and the LNA and mixer core from the extraction of their drawn layouts (capacitance only), with lumped coils and baluns of Q 10. "Schematic" means the schematics alone, "model" the Verilog-A model of the chain, "RTL" the trim search in Icarus and "routed" its layout from the stock OpenROAD flow. The trim comparator is simulated from its schematic in every run. The table is written from the runs' `spec/values.csv` by `python3 -m rutmix.datasheet`.
 
 <!-- results table: written by python3 -m rutmix.datasheet -->
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Netlist | Run and bench |
@@ -136,7 +136,7 @@ Every figure below comes from one whole run of each sign-off configuration at th
 | Input-referred decision threshold of the trim comparator after auto-zero, every one of 20 mismatch samples (`comparator_error`) | at least -0.3 mV and at most 0.3 mV | -0.01953 to 0.01172 mV, 20 samples |  |  |  |  | schematic | `signoff run signoff/rutmix.toml`, trim_comparator |
 | Code that the search finds on transistors less the routine's code from the same bench's sweep (`trim_loop_code`) | at least -1 and at most 1 | 0 | 0 | 0 | 0 | 0 | extracted LNA and core | `signoff run signoff/rutmix.toml`, trim_loop |
 | Conversion gain, high range, 60 GHz, at the code that the search finds on transistors (`trim_loop_gain`) | at least 12 dB and at most 15 dB | 14.31 dB | 12.66 dB | 10.7 dB | 12.01 dB | 13.61 dB | extracted LNA and core | `signoff run signoff/rutmix.toml`, trim_loop |
-| Code that the search finds on transistors less the routine's code, typical corner (`trim_loop_code_tt`) | at least -1 and at most 1 | not run |  |  |  |  | extracted LNA and core | `signoff run signoff/rutmix.toml`, trim_loop |
+| Code that the search finds on transistors less the routine's code, typical corner (`trim_loop_code_tt`) | at least -1 and at most 1 | 0 |  |  |  |  | extracted LNA and core | `signoff run signoff/rutmix.toml`, trim_loop |
 | Trim comparator's decision error at the trial that decides the routine's code, in codes there, every one of 20 mismatch samples (`trim_sense_codes`) | at least -0.5 and at most 0.5 | -0.08226 to 0.07705, 20 samples | -0.04921 to 0.1051, 20 samples |  |  | -0.1973 to 0.07766, 20 samples | extracted LNA | `signoff run signoff/rutmix.toml`, trim_sense |
 | Worst RF input S11 from 58 to 62 GHz, both ranges, with the drawn LNA extracted, its pad and coils (`lna_s11`) | at most -10 dB | -15.13 dB | -12.98 dB | -10.94 dB | -9.64 dB | -13.57 dB | extracted LNA | `signoff run signoff/lna.toml`, match |
 | LO power at the IF output, worst of 20 mismatch samples, before trim, with the drawn mixer core extracted (`core_lo_feedthrough`) | at most -40 dBm | -51.38 dBm, 20 samples |  |  |  |  | extracted core | `signoff run signoff/mixer_core.toml`, core |

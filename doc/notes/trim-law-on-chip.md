@@ -28,4 +28,4 @@ The fits ran on the exploration records outside the project, which are not commi
 
 The on-chip law keeps less margin than the host law on the training set, +0.06 against +0.41 dB. A 2 % error in the string's scale, which a mismatch of the copy mirror gives, costs up to 0.8 dB at the slowest or fastest condition that any code can meet, because the window is that narrow. The fast corners trim to codes 0 to 2 and the slow ones to 11 to 13, so the plan's codes 2 to 13 and its headroom at each end are not reached.
 
-Under mismatch the two halves split the typical parts. The law of the trials read against code 0 crosses at code 10 for a typical part, while that of the trials read against code 15 crosses at 7, so a sample whose trial 7 reads above the target lands at code 10 or 11. Over 20 samples at tt seven did, and the trimmed gain runs from 12.40 to 16.61 dB (gain bench in `.ci/run` of 38d282f). Halves that met at the seam for a typical part would need a larger whole target, which takes the slow conditions' codes and gains down. The fast and cold corner trims to code 0, where its 58 GHz gain is 11.12 dB.
+Under mismatch the two halves split the typical parts. The law of the trials read against code 0 crosses at code 10 for a typical part, while that of the trials read against code 15 crosses at 7, so a sample whose trial 7 reads above the target lands at code 10 or 11. Over 20 samples at tt seven did, and the trimmed gain runs from 12.40 to 16.61 dB (gain bench in `.ci/run` of 38d282f). Halves that met at the seam for a typical part would need a larger whole target, which takes the slow conditions' codes and gains down. The fast and cold corner trims to code 0, where its 58 GHz gain is 11.12 dB. Each of the three strings that were built (the seam at 7 with a 0.70 tap, the seam at 8 with a 0.678 tap over an rsil foot, and the seam at 8 with each section alike) trimmed ff_cold to code 0.
