@@ -62,7 +62,7 @@ The DSB noise figure estimate runs from 7.23 dB at ff_hot to 9.01 dB at ss_hot. 
 
 The datasheet (`doc/datasheet.md`) describes the IP as a user meets it, with its plots in `doc/plots/`. The drawn LNA is described in `doc/lna_layout.md` and the mixer core in `doc/mixer_core_layout.md`, the Verilog-A model in `doc/model.md` and the trim search's flow in `doc/trim_flow.md`. Records outside CI are kept in `doc/`, each with the command that made it: the crossings of the specification's ranges with the search of the worst combinations (`doc/crossings.md`), the gain table (`doc/gain_table.md`), the trimmed gain over 20 mismatch samples (`doc/trim_mismatch.md`), the trim search on transistors at every condition of the worst-combination search and over mismatch (`doc/trim_loop.md`), the gain step over mismatch (`doc/gain_step_mismatch.md`), the model's records (`doc/model_records.md`) and the comparator readings tried for the host's law (`doc/trim_proxies.md`). The model's records were made before the LNA was drawn and retuned and have not been made again. The crossings record, the gain table and the trimmed gain over mismatch were made with the host's law and have not been made again with the on-chip law. The design notes in `doc/notes/` keep each design failure met, and `doc/design_review.rst` the review table.
 
-What is not met or not built is listed in `signoff/pending`, which `make check` prints at its end. `signoff/mixer_core.toml` ends SIGNOFF PASS. `signoff/lna.toml` ends SIGNOFF OPEN on lna_s11 at ff_cold. `signoff/rutmix.toml` ends SIGNOFF OPEN on the specification's rows conv_gain_high and function at ss_hot (10.70 dB against at least 12 dB) and s11 at ff_cold (-9.64 dB against at most -10 dB), and on the project rows model_gain, band_58 and band_62 at ss_hot, band_58 at ff_cold (11.12 dB), trim_loop_gain at ss_hot and gain_mismatch_worst at tt. The trim has no reach at the slow and hot corner, and the match at the fast and cold corner needs more of Q1's current than the law leaves it there. Twenty-three recorded attempts at the circuit followed, and the design note 'The trim has no reach at slow and hot' gives them and the analysis that bounds them. The on-chip law keeps less margin than the host law it replaced: it trims ff_cold one code lower, where the 58 GHz gain misses, and under mismatch its two halves split the typical parts between codes 7 and 10, so 5 of 20 samples at tt lie over 15 dB (note 'The trim law on chip').
+What is not met or not built is listed in `signoff/pending`, which `make check` prints at its end. `signoff/mixer_core.toml` ends SIGNOFF PASS. `signoff/lna.toml` ends SIGNOFF OPEN on lna_s11 at ff_cold. `signoff/rutmix.toml` ends SIGNOFF OPEN on the specification's rows conv_gain_high and function at ss_hot (10.70 dB against at least 12 dB) and s11 at ff_cold (-9.64 dB against at most -10 dB), and on the project rows model_gain, band_58 and band_62 at ss_hot, band_58 at ff_cold (11.12 dB), trim_loop_gain at ss_hot and gain_mismatch_worst at tt. The trim has no reach at the slow and hot corner, and the match at the fast and cold corner needs more of Q1's current than the law leaves it there. Twenty-three recorded attempts at the circuit followed, and the design note 'The trim has no reach at slow and hot' gives them and the analysis that bounds them. The on-chip law keeps less margin than the host law it replaced: it trims ff_cold two codes lower, where the 58 GHz gain misses, and under mismatch its two halves split the typical parts between codes 7 and 10, so 5 of 20 samples at tt lie over 15 dB (note 'The trim law on chip').
 
 ## Use
 
