@@ -21,7 +21,7 @@ The LNA has two npn13G2 cascode stages. Its first stage is matched to 50 ohm thr
 | Port | Direction | Description |
 |---|---|---|
 | `rf_in` | in | 58 to 62 GHz from the antenna pad, 50 ohm |
-| `lo_in` | in | 55 GHz LO, 0 dBm from 50 ohm, matched on chip |
+| `lo_in` | in | 55 GHz LO, 0 dBm available from 50 ohm, through an on-chip L-match |
 | `if_p`, `if_n` | out | IF into 100 ohm differential, equal DC levels |
 | `trim[3:0]` | in | LNA bias trim code at `vdd_ctrl` levels, 8 from reset |
 | `gain_hi` | in | 1 selects the high range (far targets), 0 the low range |
@@ -40,11 +40,11 @@ The LNA has two npn13G2 cascode stages. Its first stage is matched to 50 ohm thr
 | `vdd` and `vdd_lna` | 1.43 to 1.57 V, 1.50 V typical |
 | Control level `vdd_ctrl` (host's logic supply) | 1.08 to 1.32 V |
 | Temperature | 0 to 85 C |
-| RF | 58 to 62 GHz from 50 ohm through a 30 fF pad |
+| RF | 58 to 62 GHz from 50 ohm through a 30 fF pad, at most -10 dBm available |
 | LO | 55 GHz, 0 dBm available from 50 ohm |
 | IF load | 100 ohm differential |
 
-The control pins take CMOS levels of `vdd_ctrl`, and the benches drive them through 1 kohm.
+The largest RF input is the level at which the stress bench holds every HBT's collector-emitter voltage within the specification in both ranges (row `vce_max`). The control pins take CMOS levels of `vdd_ctrl`, and the benches drive them through 1 kohm.
 
 ## Trim
 
