@@ -235,7 +235,10 @@ def second_stage(d, devices, couple, load):
     # b3: Ccouple's bottom plate straight up into the base bar
     strip = q3[0].b
     bar(d, "Metal1", q3[0].b, q3[-1].b, strip.bottom, strip.top)
-    d.stack("Metal1", "Metal5", -1.0, couple.bottom.top - 0.5, 1.0, strip.top)
+    # The stack's upper metals stop under the strip and Metal1 alone goes on,
+    # since Metal2 level with the strip would lie 0.235 um from the wide emitter bar (M2.e).
+    d.stack("Metal1", "Metal5", -1.0, couple.bottom.top - 0.5, 1.0, strip.bottom)
+    d.rect("Metal1", -1.0, couple.bottom.top - 0.5, 1.0, strip.top)
 
     # Rfeed3 right of Ccouple, up into the base bar, vb_q3 pin below it
     feed_l = float(devices["Rfeed3"]["l"]) * 1e6

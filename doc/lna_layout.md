@@ -53,7 +53,7 @@ Every port has a labelled pin on TopMetal2 in the top cell, stacked down to the 
 | ss_cold | 13 | -12.33 dB | -14.11 dB | -12.33 dB |
 | ff_hot | 2 | -13.30 dB | -12.19 dB | -12.19 dB |
 
-Magic extracts 187.6 fF of wiring capacitance in the cell (signoff's pex figure). The table gives the total on the nodes that set the gain and the match, read from the same extraction (`build/signoff/lna/netlists/lna.spice`), to every other net and to vss alone.
+Magic extracts 187.4 fF of wiring capacitance in the cell (signoff's pex figure). The table gives the total on the nodes that set the gain and the match, read from the same extraction (`build/signoff/lna/netlists/lna.spice`), to every other net and to vss alone.
 
 | Net | Total | To vss | Schematic estimate before |
 |---|---|---|---|
@@ -61,7 +61,7 @@ Magic extracts 187.6 fF of wiring capacitance in the cell (signoff's pex figure)
 | b1 | 5.28 fF | 4.05 fF | 5 fF |
 | out | 8.41 fF | 5.94 fF | 5 fF |
 | n1 | 28.70 fF | 17.73 fF | none |
-| b3 | 12.23 fF | 7.21 fF | none |
+| b3 | 11.99 fF | 7.19 fF | none |
 | e1 | 6.04 fF | 4.04 fF | none |
 | rf_c | 4.79 fF | 3.63 fF | none |
 
