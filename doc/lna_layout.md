@@ -53,7 +53,7 @@ Every port has a labelled pin on TopMetal2 in the top cell, stacked down to the 
 | ss_cold | 13 | -12.33 dB | -14.11 dB | -12.33 dB |
 | ff_hot | 2 | -13.30 dB | -12.19 dB | -12.19 dB |
 
-Magic extracts 187.4 fF of wiring capacitance in the cell (signoff's pex figure). The table gives the total on the nodes that set the gain and the match, read from the same extraction (`build/signoff/lna/netlists/lna.spice`), to every other net and to vss alone.
+Magic extracts 187.4 fF of wiring capacitance in the extracted cell (signoff's pex figure in the CI run of 9f6c7fa). The table gives the total on the nodes that set the gain and the match, read from the same extraction (`build/signoff/lna/netlists/lna.spice`), to every other net and to vss alone.
 
 | Net | Total | To vss | Schematic estimate before |
 |---|---|---|---|
